@@ -1,0 +1,192 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by independent passes that were
+given only the requirements and the plan. Every finding was shown with a failing
+case, and the plan was changed as listed below.
+
+Findings 10 to 14 came from a second reading of the plan, before the readout
+block was built. They were worked through on paper and none of them has been
+simulated yet. Apart from the layouts of psc_x1 and dly2_x1, which are in
+progress, nothing is built, so most findings are covered by a row of the pending
+list, named by its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Eight X = A project cells join OpenROAD's buffer pool. The kit's buf
+       footprint then holds 5 of 16 buffers, less than half, so the resizer
+       keeps all 16. Port buffering (global_place.tcl) puts the weakest one, a
+       psc or dly cell, on test_pulse. A psc_x1 stretches a 1.5 ns test pulse
+       to about 5 ns, which is counted in channel 1. dont_touch only protects
+       instances that already exist.
+     - high
+     - Every project cell is in DONT_USE_CELLS, the ports are buffered with
+       sg13g2_buf_1, and placed instances are dont_touch. Hold fixing with dly
+       cells is done only in a separate run that names them.
+     - Not built yet (``library:test:readout_cell_counts``,
+       ``library:test:readout_counts``).
+   * - 2
+     - The ihp-sg13g2 pdn.tcl has no macro grid. cut_rows and a 40 µm halo
+       keep the followpins off psc12_array, and check_power_grid is commented
+       out in scripts/pdn.tcl. The macro rails float while STA and Icarus
+       pass, and only routed LVS fails.
+     - high
+     - Macro supplies are brought up to an upper metal and joined by a project
+       PDN script with a macro grid. check_power_grid runs on VDD and VSS
+       before routing.
+     - Not built yet (``psmon:routed``, ``library:cell:psc12_array``).
+   * - 3
+     - Each point of a 7 by 7 table takes 2.9 s for psc_x1, 9.9 s for psc4_x1
+       and 26.5 s for psc12_array at one thread. Three corners of these cells need
+       5,780 s of CPU, 48 min on 2 cores, against a 12 min slot. At slow with
+       0.3 pF the psc_x1 fall delay is 102 ns and needs a 400 ns window.
+     - high
+     - Index grids follow each cell's real use, with a small load index for
+       the psc cells. Transients stop once the output has settled. The budget
+       is taken from measured run times, and a step that overruns fails.
+     - Not built yet (``psmon:liberty``, ``psmon:arcs``). CI prints the time of every step.
+   * - 4
+     - The swap fault patches the RTL, so catching it on a routed netlist
+       takes a second ORFS run of 10 min. The array bench (2 sites, 3 sizes,
+       5 charges, 3 corners, about 630 s of CPU at slow) runs again under the
+       symmetric fault. CI grows from 55 to about 100 min.
+     - high
+     - The swap fault is rebuilt only through Yosys synthesis and link, and
+       the count test takes the netlist as an argument. The symmetric fault
+       names one array row, and the benches run once, inside signoff. The
+       planned CI total is 50 min on 2 cores.
+     - Not built yet (``library:fault:swapped_filter_outputs``,
+       ``library:fault:symmetric_restoring``).
+   * - 5
+     - On a 12-cell array at typical, Inverter 2 hits are 0.82 ns at 100 fC
+       and 1.66 ns at 1 pC, with none at 30 fC. A setflt_l fixed at 2.0 ns is
+       wider than any Inverter 2 hit, so range 3 of channel 2 can never count.
+     - high
+     - The windows are set from the 12-cell response of extracted psc_x1
+       before setflt_m_x1 is drawn, with T1 to T3 inside the Inverter 2 range
+       and T4 in the gap between the channels.
+     - Not built yet (``library:study:array_response``). The readout test
+       holds a top-charge Inverter 2 hit that must reach range 3
+       (``library:test:readout_counts``).
+   * - 6
+     - A 4.5 ns hit keeps the delayed copy in rung 6 high until about 10 ns.
+       With the latches cleared at 6.5 ns, a 0.69 ns hit at 7.0 ns sets latch 6
+       at once and is counted in range 6. A hit during the strobe changes the
+       one-hot code mid-pulse and gives two counters runt clocks.
+     - medium
+     - The ladder is gated by an armed flag. The latches are cleared and the
+       block is re-armed only after the longest delay line has emptied and the
+       OR-tree output is low. The dead time enters the double-hit estimate.
+       Finding 10 changes how re-arm is triggered.
+     - Not built yet (``library:test:readout_counts``,
+       ``library:readout:dead_time``).
+   * - 7
+     - setflt_m at 1.0 ns typical is 1.56 to 1.84 ns at slow and about 0.70 ns
+       at fast. A single stated value misses by 56% and 30% whatever the
+       design.
+     - medium
+     - The threshold is stated per corner, and the bench prints its error
+       against the value of the corner it runs.
+     - The locked rows setflt_s_threshold, setflt_m_threshold and
+       setflt_l_threshold. The filters are not built yet
+       (``library:cell:setflt_s_x1``, ``library:cell:setflt_m_x1``,
+       ``library:cell:setflt_l_x1``).
+   * - 8
+     - Under a layout fault, signoff keeps only the net names labelled in the
+       top cell. With the Inverter 1 node unlabelled, the array bench cannot
+       attach its current source and stops with an error, and a crash is not a
+       catch.
+     - medium
+     - The Inverter 1 node of one PSC is labelled in the top cell of psc_x1,
+       psc4_x1 and psc12_array. The bench fails by name when the label is
+       missing.
+     - psc_x1 labels the node n1 in its top cell; the array bench that uses it
+       is not built yet (``library:study:array_response``).
+   * - 9
+     - With lambda = 1.1e-3, P(k ≥ 2) rounds to 6.05e-7 and not to the
+       6.04e-7 given in the DARE65T paper.
+     - low
+     - The estimate computes P(k = 2).
+     - Not built yet (``library:study:shuttle``).
+   * - 10
+     - Inverter 2 hits between 30 fC (none) and 100 fC (0.82 ns) are short. A
+       0.3 ns pulse passes the short strobe delay and drops armed, then dies in
+       the rung 6 line (about 5 ns of long-L stages, up to 1.0 ns each). The
+       tap edge that should re-arm the block never comes, the gated ladder
+       sees nothing more, and every later hit is lost. rst_n does not set
+       armed, so a reset does not recover the block.
+     - high
+     - armed is re-armed from a held busy level delayed longer than the
+       rung 6 line, and rst_n sets armed. A pulse far below T1 is ignored and
+       leaves the block armed.
+     - Not built yet (``library:readout:rearm``).
+   * - 11
+     - Take a 5 ns rung 6 line and a 0.5 ns strobe delay. Event 1 (0 to
+       1.0 ns) is counted at 1.5 ns, and its latches stay set until 6.0 ns.
+       Event 2 (2.5 to 3.5 ns) is gated off, but the ungated OR-tree output
+       still strobes at 4.0 ns and counts event 1 again. Moved to 4.8 to
+       5.8 ns, event 2 drops armed at 6.3 ns, just after re-arm at 6.0 ns,
+       and no tap edge follows to re-arm the block.
+     - high
+     - The strobe is made only for an event accepted while armed. Further
+       strobes and changes of armed are blocked until re-arm completes.
+     - Not built yet (``library:readout:dead_time``).
+   * - 12
+     - The readout test runs Icarus with -gspecify but no SDF and no corners.
+       The kit's Verilog path delays are zero until annotated, and wires have
+       no delay. With a 0.25 ns strobe delay against 0.4 ns of latch, decode
+       and routing, a hit just wider than T_k counts in range k in simulation
+       but in range k-1, or in two ranges, in silicon.
+     - high
+     - The readout test uses SDF from extracted parasitics at all three
+       corners. OpenSTA checks the strobe-to-decode and clear-to-strobe
+       margins.
+     - Not built yet (``library:readout:timing_margins``).
+   * - 13
+     - Take T1 = 0.8 ns, T2 = 1.2 ns and a 0.5 ns strobe delay. Pulses from 0
+       to 0.95 ns and from 1.1 to 2.05 ns both belong to range 1. armed falls
+       only at 1.45 ns, so the copy of pulse 1 in rung 2 (from 1.2 ns) overlaps
+       pulse 2 for 0.25 ns, sets latch 2 and counts range 2.
+     - medium
+     - The ladder gate closes directly on the falling edge of the event, and
+       only the strobe is delayed.
+     - Not built yet (``library:readout:pulse_pairs``).
+   * - 14
+     - The threshold row compares the bench with a datasheet written from the
+       same bench. A setflt_m_x1 meant for 1.2 ns that switches at 1.6 ns,
+       above setflt_l_x1 at 1.5 ns, gets 1.6 ns in its datasheet and an error
+       of 0%. A filter with one stage removed passes the same way once the
+       regenerated datasheet is committed.
+     - high
+     - The stated threshold of each filter per corner is kept in a
+       hand-written source file, set from the array response. The datasheet
+       prints it, the width-sorting bench compares with it, and no measurement
+       overwrites it.
+     - Not built yet (``library:setflt:stated_thresholds``,
+       ``library:study:width_sorting``, ``library:fault:missing_delay_stage``).
+   * - 15
+     - The plan folds NMOS1 into six 1.0 µm fingers with the NMOS Activ
+       from y = 0.40 to 1.44 µm. The substrate tap's pSD reaches y = 0.18 µm
+       and pSD.j keeps an NFET gate 0.30 µm from it, so a gate may start no
+       lower than y = 0.48 µm and is at most 0.96 µm wide below NW.d's limit
+       of 1.44 µm. A psc_x1 drawn with six 1.0 µm fingers from y = 0.44 µm
+       gave one pSD.j error per finger in the kit's DRC.
+     - medium
+     - NMOS1 is drawn as eight 0.75 µm fingers, which makes psc_x1 25 sites
+       wide (45.36 µm²) against the plan's 22.
+     - signoff drc on psc_x1.
+
+The first passes also judged these sound: the PSC fits the 3.78 µm row in
+height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at
+1.75 µm on every cell side, Icarus with -gspecify rejects pulses shorter than a
+path delay and honours conditional paths, and 6.04e-7 follows from its inputs.
+Finding 15, from the first layout of psc_x1, shows that the NMOS part of the
+first of these does not hold as stated.

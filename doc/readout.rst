@@ -1,0 +1,302 @@
+Readout block
+=============
+
+The readout block is designed but not built yet. The block and each check
+described here stand as rows on the pending list, under the keys given in the
+status table at the end.
+
+``block/readout`` counts the hits seen by four psc12_array macros and sorts each
+hit by its width into one of six ranges. Channel 2 holds ranges 1 to 3, for the
+narrow hits in Inverter 2, and channel 1 holds ranges 4 to 6, for the wide hits
+in Inverter 1. The structure follows the readout circuit of "Monitoring of
+Particle Flux and LET Variations with Pulse Stretching Inverters" (Section IV),
+with the width ranges of its Table 2 (Section III). The paper adds up the counts
+of matching ranges of the two channels, whereas this block keeps one counter per
+range.
+
+The block is a structural Verilog top, placed and routed by OpenROAD (ORFS,
+platform ihp-sg13g2) with the library's LEF, Liberty and GDS added to the kit's.
+It contains every cell of the library.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Function
+   * - test_pulse
+     - in
+     - Electrical test input, joined into the OR-tree. Held low in operation.
+   * - ref_in
+     - in
+     - Drives A of one psc_x1 and one psc4_x1 reference structure.
+   * - ref1, ref4
+     - out
+     - Outputs of the psc_x1 and psc4_x1 reference structures.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Sets armed, clears busy, the counters
+       and the capture latches.
+   * - trim[1:0]
+     - in
+     - Tap select (S1 S0) of the pdly_x1 cells in rungs 4 to 6.
+   * - sel[2:0]
+     - in
+     - Selects the counter driven onto count.
+   * - count[7:0]
+     - out
+     - Selected counter.
+   * - hit
+     - out
+     - OR-tree output, ahead of the ladder gate.
+
+The block also has VDD and VSS. The reference structures are outside the
+OR-tree.
+
+Operation
+---------
+
+The A inputs of the four macros are tied low by sg13g2_tielo. The macro outputs
+and test_pulse are joined by an OR-tree of kit OR gates, whose output is hit.
+While armed is high, hit passes the ladder gate into six rungs with rising
+thresholds T1 to T6. Rungs 1 to 3 are setflt_s_x1, setflt_m_x1 and setflt_l_x1.
+Rungs 4 to 6 are each a kit and2 fed by the gated pulse and by the same pulse
+delayed through dly and pdly cells. Each rung whose threshold the event exceeds
+sets its srcap_x1. The six latches form a thermometer code, which kit gates turn
+into a one-hot select of the highest latch that is set. The commit strobe then
+clocks the selected counter, an 8-bit ripple counter of sg13g2_dfrbp_1. An event
+narrower than T1 sets no latch and is not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 40 12
+
+   * - Range
+     - Channel
+     - Width w at the ladder gate
+     - sel
+   * - 1
+     - 2
+     - T1 ≤ w < T2
+     - 0
+   * - 2
+     - 2
+     - T2 ≤ w < T3
+     - 1
+   * - 3
+     - 2
+     - T3 ≤ w < T4
+     - 2
+   * - 4
+     - 1
+     - T4 ≤ w < T5
+     - 3
+   * - 5
+     - 1
+     - T5 ≤ w < T6
+     - 4
+   * - 6
+     - 1
+     - w ≥ T6
+     - 5
+
+sel values 6 and 7 select no counter, and count is then zero.
+
+Thresholds
+----------
+
+T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
+between the two channels, and T5 and T6 inside the Inverter 1 range. They are
+set by the array response study on extracted arrays, at the charges that bound
+the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). A first schematic run
+of twelve psc_x1 in parallel at typical gave Inverter 2 hits of 0.82 ns at
+100 fC and 1.66 ns at 1 pC, none at 30 fC, and Inverter 1 hits of 2.95 to
+5.47 ns. T1 to T3 are therefore expected between about 0.8 and 1.7 ns at
+typical. trim moves T4 to T6 after calibration.
+
+The stated threshold of each setflt cell at each corner is kept in a hand-written
+source file, set from the array response. The datasheet prints it, and the
+width-sorting bench compares its measurement with it against the specification's
+10% limit. No measurement overwrites the stated value, so a filter that drifts
+after layout, or loses a delay stage, fails its row.
+
+Arming and commit
+-----------------
+
+The ladder gate, the commit strobe and the re-arm are timed by the event itself.
+An event is handled in this order:
+
+1. With armed high, the rising edge of hit passes the ladder gate and the event
+   is accepted.
+2. Each rung whose threshold the event exceeds sets its latch. For a width just
+   above T_k, latch k is set only shortly after the event ends.
+3. The ladder gate closes directly on the falling edge of the accepted event.
+   armed falls and busy is set, and busy is held until re-arm completes.
+4. The same falling edge, delayed through dly cells, becomes the commit strobe.
+   It clocks the counter chosen by the one-hot decode, or none if no latch is
+   set.
+5. busy, delayed through a line longer than the delay line of rung 6, clears
+   the latches. Once the clear has been released for the recovery time of
+   srcap_x1 and hit is low, armed is set and busy is cleared.
+
+Every rung ANDs the gated pulse with its own delayed copy, so no latch can be
+set after the gate has closed. The code then only has to settle through the
+latch and decode delays before the strobe arrives.
+
+The design must meet the following rules.
+
+* armed is re-armed from the held busy level, never from an edge of the event.
+  A short event can die in the long-L line of rung 6 and leave no edge at its
+  tap.
+* Only the strobe is delayed. Closing the gate on the falling edge keeps a
+  second pulse that follows within the strobe delay out of the rungs, where it
+  could overlap the delayed copy of the first pulse and set a higher latch.
+* The strobe is generated only for an event accepted while armed. Until re-arm
+  completes, further strobes and changes of armed are blocked. An event in the
+  dead time therefore sets no latch, clocks no counter and does not disarm the
+  block.
+* Re-arm waits for hit to be low, so an event already under way is ignored
+  whole rather than accepted in part.
+* A pulse far below T1 is ignored. It sets no latch, clocks no counter and
+  leaves the block armed, at the latest once the normal re-arm delay has run
+  out.
+* rst_n low sets armed, clears busy, and clears the counters and capture
+  latches.
+* The latches and the one-hot decode must settle before the strobe arrives
+  (strobe-to-decode margin). The strobe must have clocked its counter and
+  returned low before the clear arrives (clear-to-strobe margin).
+
+The block is dead from the falling edge of an accepted event until armed rises
+again, a little longer than the delay of rung 6 plus the clear. This is expected
+near 10 ns at the slow corner. Hits in the dead time are lost, and the dead time
+enters the double-hit estimate.
+
+Implementation
+--------------
+
+The four psc12_array macros are placed as blocks (LEF CLASS BLOCK). ORFS cuts
+the rows around a macro and the ihp-sg13g2 grid has no macro part, so the macro
+supplies are brought up to an upper metal over the rails and joined by a project
+PDN script with a macro grid. check_power_grid runs on VDD and VSS before
+routing.
+
+dly, setflt, pdly and psc cells are buffers to OpenROAD. With them in the
+library, the kit's buffer footprint holds under half of all buffers, and the
+resizer would use them for port buffering, repair and hold fixing. Every project
+cell is therefore listed in DONT_USE_CELLS, the ports are buffered with
+sg13g2_buf_1 (BUFFER_PORTS_ARGS), and the placed instances are dont_touch so
+that remove_buffers keeps them. Hold fixing with the dly cells is shown in a
+separate run that allows only those cells, by name.
+
+The routed block is the [routed] entry of the sign-off configuration. Its GDS
+must pass the kit's DRC and LVS.
+
+Verification
+------------
+
+The readout test is an Icarus testbench that drives test_pulse and reads the six
+counters through sel and count. It runs on a given netlist, the routed one in
+CI and the synthesised one under the swap fault. The kit's Verilog models have
+zero path delays until annotated, and wires have none, so the netlist is
+annotated with SDF that OpenSTA writes from the extracted parasitics at
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Icarus runs with -gspecify
+and -ginterconnect, because without the latter it rejects the INTERCONNECT
+entries. The platform has a single OpenRCX rule set, so the wire parasitics are
+the same at all three corners and only the cell timing changes. Under the swap
+fault there is no layout, and the SDF carries cell delays only. Every range
+count must be exact at every corner.
+
+The testbench cases are kept in tests/cases/. They must hold:
+
+* pulses of known widths in each of the six ranges, including a top-charge
+  Inverter 2 hit that must reach range 3,
+* pulses far below T1, each followed by an in-range pulse that must be counted,
+* pulse pairs spaced around each T_k,
+* a second event at points across the whole dead time, including its end,
+  after which the first event is counted once and the block re-arms,
+* pulse pairs with a gap shorter than the strobe delay, where the first pulse
+  is counted in its own range and the second is ignored.
+
+OpenSTA reports the strobe-to-decode and clear-to-strobe margins on the routed
+block with the same parasitics, at all three corners. Each margin must be
+positive at every corner.
+
+A second test compares the count of each project cell in the routed netlist
+with the RTL. Two filter outputs swapped in the readout RTL is a [[fault]]
+entry. The patched copy is rebuilt only through Yosys synthesis and link, and
+the readout test must fail on that netlist.
+
+Double-hit estimate
+-------------------
+
+The estimate follows "Characterization and Measurement of the SET Pulse Duration
+of the DARE65T Standard Cell Library" (section SET characterization test
+structure). Hits are taken as Poisson with lambda equal to flux times area times
+window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Quantity
+     - Value
+   * - Sensitive area
+     - 1100 µm²
+   * - Flux
+     - 1e4 ions/(s cm²)
+   * - Window
+     - 10 ms
+   * - lambda
+     - 1.1e-3
+   * - P(k = 2)
+     - 6.04e-7
+
+The figure is the probability of exactly two hits, because P(k ≥ 2) rounds to
+6.05e-7. The shuttle target recomputes it from these inputs, then makes the
+same calculation with the block's sensitive area and its dead time as window.
+
+Status
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Pending key
+     - Item
+   * - ``library:block:readout``
+     - The block RTL and its ORFS run.
+   * - ``psmon:routed``
+     - DRC and LVS of the routed block in sign-off.
+   * - ``library:test:readout_counts``
+     - The Icarus count test.
+   * - ``library:test:readout_cell_counts``
+     - The project-cell count test on the routed netlist.
+   * - ``library:readout:rearm``
+     - Re-arm from busy, rst_n setting armed, pulses far below T1.
+   * - ``library:readout:dead_time``
+     - Strobe only for accepted events, second events across the dead time.
+   * - ``library:readout:timing_margins``
+     - SDF at three corners and the two OpenSTA margins.
+   * - ``library:readout:pulse_pairs``
+     - Gate closed on the falling edge, pairs closer than the strobe delay.
+   * - ``library:setflt:stated_thresholds``
+     - The hand-written stated thresholds.
+   * - ``library:fault:swapped_filter_outputs``
+     - The swap fault.
+   * - ``psmon:liberty``, ``psmon:arcs``
+     - Liberty of the cells that the block uses.
+   * - ``library:cell:psc4_x1``, ``library:cell:psc12_array``,
+       ``library:cell:setflt_s_x1``, ``library:cell:setflt_m_x1``,
+       ``library:cell:setflt_l_x1``, ``library:cell:srcap_x1``
+     - Cells that the block uses.
+   * - ``library:study:array_response``
+     - T1 to T6 and the stated thresholds.
+   * - ``library:study:width_sorting``
+     - The bench that checks the filters against their stated thresholds.
+   * - ``library:study:shuttle``
+     - The double-hit estimate for the block.

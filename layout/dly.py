@@ -1,0 +1,122 @@
+import math
+import sys
+
+from rowcell import RowCell, column_gap
+
+# four inverters, in / narrow long-L / wide long-L / out; widths in um
+VARIANTS = {
+    "dly2_x1": {"long": 0.44, "stages": [(0.20, 0.30), (0.15, 0.36), (0.80, 1.20), (0.74, 1.12)]},
+}
+
+N_BOTTOM = 0.50
+P_TOP = 3.30
+
+
+def place(rules, long_length, first_drain):
+    narrow = column_gap(rules, True)
+    normal = column_gap(rules, False)
+    lengths = [0.13, long_length, long_length, 0.13]
+    columns, gates = [first_drain], []
+
+    def gate(gap, length):
+        left = columns[-1] + gap
+        gates.append((left, left + length))
+        columns.append(left + length + gap)
+
+    gate(narrow, lengths[0])
+    gate(narrow, lengths[1])
+    pad_half = rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    columns.append(columns[-1] + 2 * pad_half + rules["Act.b"])
+    gate(normal, lengths[2])
+    gate(normal, lengths[3])
+    return [round(x, 3) for x in columns], [(round(a, 3), round(b, 3)) for a, b in gates]
+
+
+def covers_track(low, high, pitch, half_via=0.105):
+    track = math.ceil((low + half_via) / pitch - 1e-9) * pitch
+    return track + half_via <= high + 1e-9
+
+
+def build(name="dly2_x1"):
+    variant = VARIANTS[name]
+    probe = RowCell(name, 1)
+    rules = probe.rules
+    pitch = rules.row["metal2_pitch"]
+
+    # pins A and X must each cover a Metal2 track
+    for step in range(0, 60):
+        first = round(0.40 + 0.005 * step, 3)
+        columns, gates = place(rules, variant["long"], first)
+        a_pin = (columns[0] + 0.26, columns[0] + 0.60)
+        x_pin = (columns[5] - 0.08, columns[5] + 0.22)
+        if covers_track(*a_pin, pitch) and covers_track(*x_pin, pitch):
+            break
+    else:
+        raise ValueError(f"{name}: no placement puts A and X on Metal2 tracks")
+
+    right = columns[5] + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    sites = math.ceil((right + 0.26) / rules.row["site_width"] - 1e-9)
+    cell = RowCell(name, sites, rules)
+    wire = rules["M1.a"]
+    cap = rules["M1.c1"]
+    half_contact = rules["Cnt.a"] / 2
+    stages = variant["stages"]
+
+    # diffusion, first pair shares VSS and VDD at column 1, second pair at column 4
+    n_spans = cell.diffusion(columns[0:3], gates[0:2], [stages[0][0], stages[1][0]], N_BOTTOM, "bottom")
+    n_spans += cell.diffusion(columns[3:6], gates[2:4], [stages[2][0], stages[3][0]], N_BOTTOM, "bottom")
+    p_spans = cell.diffusion(columns[0:3], gates[0:2], [stages[0][1], stages[1][1]], P_TOP, "top")
+    p_spans += cell.diffusion(columns[3:6], gates[2:4], [stages[2][1], stages[3][1]], P_TOP, "top")
+
+    poly_low = N_BOTTOM - rules["Gat.c"]
+    poly_high = P_TOP + rules["Gat.c"]
+    for left, right_edge in gates:
+        cell.box("GatPoly.drawing", left, poly_low, right_edge, poly_high)
+
+    # supplies
+    for index in (1, 4):
+        x = columns[index]
+        cell.metal(x - wire / 2, 0, x + wire / 2, n_spans[index][1] + cap)
+        cell.metal(x - wire / 2, p_spans[index][0] - cap, x + wire / 2, cell.height)
+
+    # drains join N to P
+    for index in (0, 2, 3, 5):
+        x = columns[index]
+        cell.metal(x - wire / 2, n_spans[index][0] - cap, x + wire / 2, p_spans[index][1] + cap)
+
+    # input A on the first gate, contact pushed off the drain wire
+    a_x = columns[0] + 0.34
+    a_y = 1.80
+    cell.poly_contact(a_x, a_y)
+    a_pin = (columns[0] + 0.26, 1.50, columns[0] + 0.60, 2.40)
+    cell.metal(*a_pin)
+    cell.pin("A", *a_pin)
+
+    # first drain to the second gate, under pin A
+    g1_x = (gates[1][0] + gates[1][1]) / 2
+    g1_y = 1.14
+    cell.poly_contact(g1_x, g1_y)
+    cell.metal(columns[0] - wire / 2, g1_y - 0.10, g1_x + half_contact, g1_y + 0.10)
+
+    # second drain to the third gate, GatPoly runs under the third drain wire
+    jog_y = 1.70
+    c2_x = columns[2] + 0.11
+    cell.poly_contact(c2_x, jog_y)
+    cell.box("GatPoly.drawing", c2_x, jog_y - 0.08, gates[2][0] + 0.01, jog_y + 0.08)
+    cell.metal(columns[2], jog_y - 0.10, c2_x + half_contact, jog_y + 0.10)
+
+    # third drain to the output gate
+    g3_x = columns[5] - 0.34
+    cell.poly_contact(g3_x, jog_y)
+    cell.box("GatPoly.drawing", g3_x, jog_y - 0.15, gates[3][1], jog_y + 0.15)
+    cell.metal(columns[3] - wire / 2, jog_y - 0.10, g3_x + half_contact, jog_y + 0.10)
+
+    # output X on the last drain
+    x_pin = (columns[5] - 0.08, n_spans[5][0] - cap, columns[5] + 0.22, p_spans[5][1] + cap)
+    cell.metal(*x_pin)
+    cell.pin("X", *x_pin)
+    return cell
+
+
+if __name__ == "__main__":
+    build(sys.argv[2] if len(sys.argv) > 2 else "dly2_x1").write(sys.argv[1])
