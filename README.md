@@ -7,7 +7,7 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | cell | function | sites | area (um2) | state |
 |---|---|---|---|---|
 | psc_x1 | X = A, stretches hits; A is held low in use | 25 | 45.36 | drawn, DRC, LVS, LEF and abutment clean |
-| dly2_x1 | X = A, long-L delay, about 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean |
+| dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean |
 
 For comparison, sg13g2_inv_1 is 5.44 um2 and sg13g2_dlygate4sd3_1 is 16.33 um2. The areas are those of the sign-off run of `make` on the current sources (figures psc_x1.area_um2 and dly2_x1.area_um2). The remaining cells of the specification (psc4_x1, psc12_array, dly1_x1, dly4_x1, setflt_s_x1, setflt_m_x1, setflt_l_x1, pdly_x1, srcap_x1) are not built yet and are listed in `signoff/pending`.
 
