@@ -6,10 +6,16 @@ given only the requirements and the plan. Every finding was shown with a failing
 case, and the plan was changed as listed below.
 
 Findings 10 to 14 came from a second reading of the plan, before the readout
-block was built. They were worked through on paper and none of them has been
-simulated yet. Apart from the layouts of psc_x1 and dly2_x1, which are in
-progress, nothing is built, so most findings are covered by a row of the pending
-list, named by its key.
+block was built. They were worked through on paper and none has been simulated.
+Their fixes changed the design in the readout block description. Findings 16 to 22
+came from a review of that changed design by a pass that had only the
+requirements and the changed plan. It worked its cases through on paper, in an
+ngspice run of kit gates at typical and slow, and in an Icarus model of the
+arming loop. Finding 15 came from the first layout of psc_x1.
+
+Only psc_x1 and dly2_x1 are built so far, through layout, LVS, extraction and
+LEF. Most findings are therefore covered by a row of the pending list, named by
+its key.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +189,75 @@ list, named by its key.
      - NMOS1 is drawn as eight 0.75 µm fingers, which makes psc_x1 25 sites
        wide (45.36 µm²) against the plan's 22.
      - signoff drc on psc_x1.
+
+   * - 16
+     - In the changed arming of findings 10 and 11, the clear is busy delayed
+       and busy clears only after the clear is released. In an Icarus model
+       with a 7.75 ns busy line at slow, event 1 (0 to 1.0 ns) re-armed the
+       block at 11.24 ns, and a 0.3 ns event 0.1 ns later left a 0.4 ns gap
+       on busy that died in the line. The block was still dead at 61.6 ns and
+       ignored a 1.5 ns event.
+     - high
+     - busy is a held level that always runs through the whole busy line, and
+       armed is derived as not busy, not tap and not hit. The same model then
+       accepted and cleared events 2 and 3. The dead time becomes twice the
+       busy line.
+     - Not built yet (``library:readout:rearm``, ``library:readout:dead_time``).
+   * - 17
+     - With armed and busy in two flags, the state armed low and busy low is
+       absorbing, because the closed gate can never set busy. It is reached at
+       power-up without rst_n, by an upset, or by a runt at the ladder gate: at
+       slow an 88 ps hit leaves and2_1 as a 20 ps pulse, and a NOR latch needs
+       94 ps at S while a dfrbp_1 needs 176 ps of clock high.
+     - high
+     - The arming state is one bit, and armed is derived from it, so every
+       state re-arms once the busy line has emptied.
+     - Not built yet (``library:readout:rearm``).
+   * - 18
+     - A NOR latch of kit gates at slow is not set by a 92.8 ps pulse at S and
+       is set by 93.6 ps, with Q 123 ps after S falls instead of 66 ps. With
+       the rung AND, a range boundary lies about 75 ps (typical) and 125 ps
+       (slow) above the filter delay, about 8% of T1. The Icarus latch model
+       sets on any pulse, so a pulse at T_k plus 5% is counted one range
+       higher in simulation than in silicon.
+     - medium
+     - Range boundaries are stated per corner at the latch output beside the
+       filter thresholds, and the Icarus cases keep a 10% guard band.
+     - Not built yet (``library:readout:latch_boundaries``).
+   * - 19
+     - The top-charge Inverter 2 case uses the typical width of 1.66 ns. T3
+       scales by about 1.55 at slow, so T3 at slow passes 1.66 ns whenever T3
+       at typical is above 1.07 ns, and the case cannot reach range 3.
+     - medium
+     - The case takes its width from the array response at the corner that
+       runs.
+     - Not built yet (``library:readout:corner_widths``).
+   * - 20
+     - With rst_n setting armed, an Inverter 1 hit from 0 to 4.0 ns with rst_n
+       released at 2.5 ns has its last 1.5 ns accepted and counted in
+       channel 2.
+     - low
+     - rst_n sets busy, so the block re-arms through the busy line and the
+       event under way is ignored whole.
+     - Not built yet (``library:readout:rearm``).
+   * - 21
+     - With T2 = 1.2 ns, a 1.15 ns pulse followed after a 0.05 ns gap by a
+       second one keeps the gated signal high past 1.2 ns, because the gate
+       closes one and2 delay (70 ps at typical) after hit falls. Latch 2 sets
+       and the pair counts in range 2.
+     - low
+     - The pair case keeps a gap of at least 0.3 ns. A closer pair is one event
+       to the ladder gate.
+     - Not built yet (``library:readout:pulse_pairs``).
+   * - 22
+     - The dead time near 10 ns at slow does not follow from the parts. T6 lies
+       in 2.95 to 5.47 ns at typical, so rung 6 is 4.6 to 8.5 ns at slow and
+       the dead time was 5.3 to 9.6 ns, and 10.4 to 19.0 ns with finding 16.
+       Hits during the accepted event are lost too.
+     - low
+     - The dead time is stated from its parts, and the double-hit window is
+       the event width plus the dead time.
+     - Not built yet (``library:study:shuttle``).
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

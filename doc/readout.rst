@@ -39,7 +39,7 @@ Ports
      - Outputs of the psc_x1 and psc4_x1 reference structures.
    * - rst_n
      - in
-     - Asynchronous reset, active low. Sets armed, clears busy, the counters
+     - Asynchronous reset, active low. Sets busy and clears the counters
        and the capture latches.
    * - trim[1:0]
      - in
@@ -128,20 +128,28 @@ Arming and commit
 -----------------
 
 The ladder gate, the commit strobe and the re-arm are timed by the event itself.
-An event is handled in this order:
+The arming state is one bit, busy, held in a latch that rst_n sets. armed is
+not stored apart from it but derived as
+
+    armed = not busy and not tap and not hit
+
+where tap is the output of the busy line, a chain of dly cells longer than the
+delay line of rung 6. An event is handled in this order:
 
 1. With armed high, the rising edge of hit passes the ladder gate and the event
    is accepted.
 2. Each rung whose threshold the event exceeds sets its latch. For a width just
    above T_k, latch k is set only shortly after the event ends.
-3. The ladder gate closes directly on the falling edge of the accepted event.
-   armed falls and busy is set, and busy is held until re-arm completes.
+3. The ladder gate closes directly on the falling edge of the accepted event,
+   and the same edge sets busy.
 4. The same falling edge, delayed through dly cells, becomes the commit strobe.
    It clocks the counter chosen by the one-hot decode, or none if no latch is
    set.
-5. busy, delayed through a line longer than the delay line of rung 6, clears
-   the latches. Once the clear has been released for the recovery time of
-   srcap_x1 and hit is low, armed is set and busy is cleared.
+5. busy is a held level, so it always reaches tap, however short the event
+   was. While tap is high the latches are cleared and busy is cleared.
+6. busy low then runs through the busy line. Once tap has fallen, the clear has
+   been released for the recovery time of srcap_x1, and hit is low, armed rises
+   again.
 
 Every rung ANDs the gated pulse with its own delayed copy, so no latch can be
 set after the gate has closed. The code then only has to settle through the
@@ -149,31 +157,48 @@ latch and decode delays before the strobe arrives.
 
 The design must meet the following rules.
 
-* armed is re-armed from the held busy level, never from an edge of the event.
-  A short event can die in the long-L line of rung 6 and leave no edge at its
-  tap.
+* Re-arm follows the held busy level through the whole busy line, never an
+  edge of the event. A short event can die in the long-L line of rung 6, and a
+  short gap in busy could die in the busy line, and either would leave the
+  block dead.
+* No state with the gate closed and nothing pending exists. Because armed is
+  derived from busy, tap and hit, the block re-arms from any state of busy once
+  the busy line has emptied, also after power-up without rst_n or after an
+  upset of busy.
 * Only the strobe is delayed. Closing the gate on the falling edge keeps a
   second pulse that follows within the strobe delay out of the rungs, where it
   could overlap the delayed copy of the first pulse and set a higher latch.
 * The strobe is generated only for an event accepted while armed. Until re-arm
-  completes, further strobes and changes of armed are blocked. An event in the
-  dead time therefore sets no latch, clocks no counter and does not disarm the
-  block.
+  completes, further strobes and changes of busy are blocked. An event in the
+  dead time therefore sets no latch, clocks no counter and does not extend the
+  dead time.
 * Re-arm waits for hit to be low, so an event already under way is ignored
   whole rather than accepted in part.
-* A pulse far below T1 is ignored. It sets no latch, clocks no counter and
-  leaves the block armed, at the latest once the normal re-arm delay has run
-  out.
-* rst_n low sets armed, clears busy, and clears the counters and capture
-  latches.
+* A pulse far below T1 is ignored. It sets no latch and clocks no counter, and
+  the block is armed again once the busy line has emptied.
+* rst_n low clears the counters and capture latches and sets busy. The block
+  therefore re-arms through the busy line after rst_n rises, and an event under
+  way when rst_n rises is ignored whole.
 * The latches and the one-hot decode must settle before the strobe arrives
   (strobe-to-decode margin). The strobe must have clocked its counter and
-  returned low before the clear arrives (clear-to-strobe margin).
+  returned low before the clear arrives (clear-to-strobe margin). At the slow
+  corner the strobe delay must be at least about 0.45 ns (and2 108 ps, latch up
+  to 123 ps, decode about 0.2 ns), so one dly1_x1 (0.39 ns at slow) is too short.
+
+A capture latch needs a set pulse of a minimum width (94 ps at slow for a NOR
+latch of kit gates), and the rung AND narrows the pulse further. The boundary
+between two ranges therefore lies above the filter's own threshold T_k, by about
+75 ps at typical and 125 ps at slow for that latch. Each range boundary is stated
+per corner at the latch output, beside the filter threshold, and the Icarus
+cases keep a guard band of 10% around each boundary, because the Icarus latch
+model sets on any pulse at S.
 
 The block is dead from the falling edge of an accepted event until armed rises
-again, a little longer than the delay of rung 6 plus the clear. This is expected
-near 10 ns at the slow corner. Hits in the dead time are lost, and the dead time
-enters the double-hit estimate.
+again, which takes twice the busy line plus the clear and the arming gates. With
+T6 between 2.95 and 5.47 ns at typical, rung 6 is 4.6 to 8.5 ns long at slow,
+and the dead time is about 10 to 19 ns at slow. Hits during the accepted event
+are lost as well. The double-hit window is therefore the event width plus the
+dead time.
 
 Implementation
 --------------
@@ -213,13 +238,17 @@ count must be exact at every corner.
 The testbench cases are kept in tests/cases/. They must hold:
 
 * pulses of known widths in each of the six ranges, including a top-charge
-  Inverter 2 hit that must reach range 3,
+  Inverter 2 hit that must reach range 3, with its width taken from the array
+  response at the corner that runs,
 * pulses far below T1, each followed by an in-range pulse that must be counted,
 * pulse pairs spaced around each T_k,
-* a second event at points across the whole dead time, including its end,
-  after which the first event is counted once and the block re-arms,
-* pulse pairs with a gap shorter than the strobe delay, where the first pulse
-  is counted in its own range and the second is ignored.
+* a second event at points across the whole dead time, including its end and
+  a short event just after re-arm, after which the first event is counted once
+  and the block re-arms,
+* rst_n released during a pulse, which must not be counted,
+* pulse pairs with a gap shorter than the strobe delay but at least 0.3 ns,
+  where the first pulse is counted in its own range and the second is ignored.
+  A pair closer than that is one event to the ladder gate.
 
 OpenSTA reports the strobe-to-decode and clear-to-strobe margins on the routed
 block with the same parasitics, at all three corners. Each margin must be
@@ -277,13 +306,20 @@ Status
    * - ``library:test:readout_cell_counts``
      - The project-cell count test on the routed netlist.
    * - ``library:readout:rearm``
-     - Re-arm from busy, rst_n setting armed, pulses far below T1.
+     - Re-arm through the busy line, the single arming bit, rst_n setting
+       busy, pulses far below T1.
    * - ``library:readout:dead_time``
      - Strobe only for accepted events, second events across the dead time.
    * - ``library:readout:timing_margins``
      - SDF at three corners and the two OpenSTA margins.
    * - ``library:readout:pulse_pairs``
      - Gate closed on the falling edge, pairs closer than the strobe delay.
+   * - ``library:readout:latch_boundaries``
+     - Range boundaries stated at the latch output per corner, and the guard
+       band of the Icarus cases.
+   * - ``library:readout:corner_widths``
+     - Hit widths of the Icarus cases taken from the array response at each
+       corner.
    * - ``library:setflt:stated_thresholds``
      - The hand-written stated thresholds.
    * - ``library:fault:swapped_filter_outputs``
