@@ -7,7 +7,7 @@ CELLS := psc_x1 dly2_x1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 RULES := rules/sg13g2.toml
-SHARED := layout/rowcell.py $(RULES)
+SHARED := layout/rowcell.py rules/compare.py $(RULES)
 
 .PHONY: all cells views signoff test clean
 

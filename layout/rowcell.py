@@ -1,26 +1,27 @@
 import math
 import pathlib
-import tomllib
+import sys
 
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rules"))
+
+import compare  # noqa: E402
+
 RULES_PATH = ROOT / "rules" / "sg13g2.toml"
 DBU = 0.001
 
 
 class Rules:
+    """The rule table, read and checked once by the same loader that compares it with the kit."""
+
     def __init__(self, path=RULES_PATH):
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        self.grid = data["grid"]
-        self.layers = {name: tuple(pair) for name, pair in data["layers"].items()}
-        self.row = data["row"]
-        self.values = {}
-        for entry in data["rule"]:
-            if "value" not in entry:
-                raise ValueError(f"rule {entry.get('name')} has no value")
-            self.values[entry["name"]] = entry["value"]
+        table = compare.load_table(path)
+        self.grid = table["grid"]
+        self.layers = table["layers"]
+        self.row = table["row"]
+        self.values = {entry["name"]: entry["value"] for entry in table["rules"]}
 
     def __getitem__(self, name):
         return self.values[name]
