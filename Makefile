@@ -3,15 +3,23 @@ SIGNOFF ?= signoff
 CONFIG := signoff/psmon.toml
 
 CELLS := psc_x1 dly2_x1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+TYPICAL := typ_1p20V_25C
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/psmon_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 RULES := rules/sg13g2.toml
 SHARED := layout/rowcell.py rules/compare.py $(RULES)
+CHARACTERISER := char/characterise.py char/spice.py char/measure.py char/logic.py char/liberty.py \
+	char/cells.toml signoff/psmon.limits.toml
 
-.PHONY: all cells views signoff test clean
+.PHONY: all cells extract lib models views signoff test clean
 
-all: cells signoff
+all: signoff
 
 cells: $(GDS) $(LEF)
 
@@ -24,14 +32,36 @@ build/gds/dly2_x1.gds: layout/dly.py $(SHARED)
 build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py $(SHARED)
 	cd layout && $(PYTHON) lef.py ../$< ../cells/$*.cdl $* ../$@
 
-# copy rebuilt views over the committed ones, after a change that moves them
-views: $(LEF)
-	cp $(LEF) lef/
+# the netlist that sign-off simulates, so characterisation uses it too
+extract: $(NETLISTS)
 
-signoff: cells
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	$(SIGNOFF) extract $(CONFIG) $*
+
+lib: $(LIBERTY)
+
+build/lib/psmon_%.lib: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef)
+	$(PYTHON) char/characterise.py $* $@ --cells $(CELLS)
+
+models: $(VERILOG) $(DATASHEETS)
+
+build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py
+	$(PYTHON) char/verilog.py $< build/verilog $*
+
+build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py
+	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
+
+# copy rebuilt views over the committed ones, after a change that moves them
+views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
+	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
+	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
+
+signoff: cells lib models
 	$(SIGNOFF) run $(CONFIG)
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

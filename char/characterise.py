@@ -1,0 +1,299 @@
+import argparse
+import itertools
+import json
+import pathlib
+import re
+import sys
+import time as clock
+import tomllib
+
+import liberty
+import logic
+import measure
+import spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# edge start, and the simulated time after which an edge that has not settled fails
+START = 10e-12
+LIMIT = 2e-6
+
+# The PSP models give ngspice no truncation error, so the step never shrinks on its
+# own at a fast node. A coarse pass finds the fastest transition of the output and the
+# inner nodes, and the measuring pass then takes STEPS_PER_SLEW steps across it.
+COARSE_STEP = 20e-12
+STEPS_PER_SLEW = 10
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def load_config(path):
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    grids = data.get("grid", {})
+    for name, grid in grids.items():
+        for key in ("slews", "loads"):
+            values = grid.get(key)
+            if not values or values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+                raise ValueError(f"{path}: grid {name} {key} must rise from above zero")
+    stated = data.get("stated", {})
+    cells = {}
+    for cell in data.get("cell", []):
+        missing = {"name", "inputs", "output", "function", "grid"} - set(cell)
+        if missing:
+            raise ValueError(f"{path}: cell {cell.get('name', '?')} lacks {sorted(missing)}")
+        if cell["grid"] not in grids:
+            raise ValueError(f"{path}: cell {cell['name']} names grid {cell['grid']!r}, not defined")
+        grid = grids[cell["grid"]]
+        if stated.get("slew") not in grid["slews"] or stated.get("load") not in grid["loads"]:
+            raise ValueError(f"{path}: the stated point is not on grid {cell['grid']}")
+        cells[cell["name"]] = dict(cell, slews=grid["slews"], loads=grid["loads"])
+    if not cells:
+        raise ValueError(f"{path}: no [[cell]] entries")
+    return cells
+
+
+def node(pin):
+    return pin.lower()
+
+
+def instance(cell, ports, vdd):
+    known = set(cell["inputs"]) | {cell["output"], "VDD", "VSS"}
+    if sorted(ports) != sorted(known):
+        raise ValueError(f"{cell['name']}: netlist ports {ports} differ from {sorted(known)}")
+    lines = [f"xdut {' '.join(node(port) for port in ports)} {cell['name']}",
+             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell["inputs"]]
+    lines.append(f"cload {node(cell['output'])} 0 1f")
+    return lines
+
+
+def hold(pin, level):
+    return f"alter @v{node(pin)}[pwl] = [ 0 {level:g} 1 {level:g} ]"
+
+
+def plan(cell):
+    """every edge of a cell: pin, side state, slew, load and senses"""
+    edges = []
+    for pin in cell["inputs"]:
+        states, sense = logic.side_states(cell["function"], cell["inputs"], pin)
+        for number, state in enumerate(states):
+            for row, slew in enumerate(cell["slews"]):
+                for column, load in enumerate(cell["loads"]):
+                    for rising_in in (True, False):
+                        edges.append({
+                            "pin": pin, "state": state, "state_number": number, "sense": sense,
+                            "row": row, "column": column, "slew": slew * 1e-9, "load": load * 1e-12,
+                            "rising_in": rising_in,
+                            "rising_out": rising_in == (sense == "positive_unate"),
+                            "name": f"{pin}_{number}_{row}_{column}_{'rise' if rising_in else 'fall'}",
+                        })
+    return edges
+
+
+def edge_lines(cell, vdd, edge, step, inner):
+    ramp = measure.ramp_time(edge["slew"])
+    begin, end = (0.0, vdd) if edge["rising_in"] else (vdd, 0.0)
+    output, pin = node(cell["output"]), node(edge["pin"])
+    band = measure.SETTLED * vdd
+    condition = f"v({output}) > {vdd - band:.6g}" if edge["rising_out"] else f"v({output}) < {band:.6g}"
+    shortest = START + 2 * ramp
+    lines = [f"alter cload = {edge['load']:.6e}"]
+    lines += [hold(side, vdd * level) for side, level in edge["state"].items()]
+    lines += [
+        f"alter @v{pin}[pwl] = [ 0 {begin:g} {START:.6e} {begin:g} {START + ramp:.6e} {end:g} ]",
+        f"stop when {condition}",
+        f"tran {step:.4e} {LIMIT:.4e} 0 {step:.4e}",
+        f"let tnext = 2 * time[length(time) - 1] - {START:.6e}",
+        f"if tnext < {shortest:.6e}",
+        f"  let tnext = {shortest:.6e}",
+        "end",
+        "delete all",
+        "stop when time > $&tnext",
+        "resume",
+        f"wrdata {edge['name']}.txt v({pin}) v({output}) i(vvdd) i(v{pin})"
+        + "".join(f" v(xdut.{name})" for name in inner),
+        "delete all",
+        "destroy all",
+    ]
+    return lines
+
+
+def leakage_states(cell):
+    inputs = cell["inputs"]
+    return [dict(zip(inputs, values)) for values in itertools.product([0, 1], repeat=len(inputs))]
+
+
+def deck(cell, corner, netlist, kit, ports, steps, inner=()):
+    vdd = corner.vdd
+    lines = spice.header(f"{cell['name']} characterisation at {corner.name}", corner, netlist, kit)
+    lines += instance(cell, ports, vdd)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+    # leakage power counts the inputs' sources too, because gate current through A is
+    # dissipated in the cell even though the driver supplies it
+    for number, state in enumerate(leakage_states(cell)):
+        lines += [hold(pin, vdd * level) for pin, level in state.items()]
+        inputs = "".join(f" - v({node(pin)}) * i(v{node(pin)})" for pin in cell["inputs"])
+        lines += ["op", f"let leak_{number} = -i(vvdd)", f"let power_{number} = -{vdd:g} * i(vvdd){inputs}",
+                  f"print leak_{number}", f"print power_{number}", "destroy all"]
+    for edge in plan(cell):
+        lines += edge_lines(cell, vdd, edge, steps[edge["name"]], inner)
+    lines.append(".endc")
+    return lines
+
+
+def coarse_step(edge):
+    return min(measure.ramp_time(edge["slew"]) / 10, COARSE_STEP)
+
+
+def fine_step(edge, fastest):
+    return min(measure.ramp_time(edge["slew"]) / 4, fastest / STEPS_PER_SLEW)
+
+
+def measure_edges(cell, corner, folder, log, inner=()):
+    """leakage by state and the figures of every edge, from the files of one run"""
+    vdd = corner.vdd
+    states = leakage_states(cell)
+    printed = spice.read_prints(log, [f"{kind}_{number}" for number in range(len(states))
+                                      for kind in ("leak", "power")])
+    leakage = [{"state": state, "current": printed[f"leak_{number}"], "power": printed[f"power_{number}"]}
+               for number, state in enumerate(states)]
+    evaluate, _ = logic.parse(cell["function"])
+
+    figures = {}
+    for edge in plan(cell):
+        pin, output = node(edge["pin"]), node(cell["output"])
+        columns = [f"v({pin})", f"v({output})", "i(vvdd)", f"i(v{pin})"]
+        columns += [f"v(xdut.{name})" for name in inner]
+        data = spice.read_columns(pathlib.Path(folder) / f"{edge['name']}.txt", columns)
+        wave = {"time": data["time"], "input": data[columns[0]], "output": data[columns[1]],
+                "supply": data[columns[2]], "drive": data[columns[3]]}
+        before = dict(edge["state"], **{edge["pin"]: 0 if edge["rising_in"] else 1})
+        after = dict(edge["state"], **{edge["pin"]: 1 if edge["rising_in"] else 0})
+        if bool(evaluate(after)) != edge["rising_out"]:
+            raise ValueError(f"{cell['name']}: function and sense disagree at {edge['name']}")
+        try:
+            figures[edge["name"]] = measure.edge(
+                wave, vdd, edge["slew"], edge["load"], edge["rising_in"], edge["rising_out"],
+                leakage[states.index(before)]["current"], leakage[states.index(after)]["current"],
+                START)
+            if inner:
+                nodes = {name: data[name] for name in columns[1:2] + columns[4:]}
+                figures[edge["name"]]["fastest"] = measure.fastest_transition(data["time"], nodes, vdd)
+        except ValueError as error:
+            raise ValueError(f"{cell['name']} {edge['name']} at {corner.name}: {error}") from None
+    return leakage, figures
+
+
+def tables(cell, figures):
+    """Liberty tables per input pin, in ns and pJ, the slowest side state at each point"""
+    shape = [[None] * len(cell["loads"]) for _ in cell["slews"]]
+    measured = {}
+    for edge in plan(cell):
+        entry = figures[edge["name"]]
+        by_state = measured.setdefault(edge["pin"], {}).setdefault(
+            edge["state_number"], {kind: [row[:] for row in shape] for kind in KINDS})
+        out = "rise" if edge["rising_out"] else "fall"
+        by_state[f"cell_{out}"][edge["row"]][edge["column"]] = entry["delay"] * 1e9
+        by_state[f"{out}_transition"][edge["row"]][edge["column"]] = entry["slew"] * 1e9
+        by_state[f"{out}_power"][edge["row"]][edge["column"]] = entry["energy"] * 1e12
+
+    senses = {edge["pin"]: edge["sense"] for edge in plan(cell)}
+    result = {}
+    for pin, by_state in measured.items():
+        result[pin] = {"sense": senses[pin]}
+        for kind in KINDS:
+            result[pin][kind] = logic.slowest([state[kind] for state in by_state.values()])
+    return result
+
+
+def capacitances(cell, figures):
+    """input capacitance in pF, charge over swing, for every edge of each pin"""
+    result = {pin: {"rise": [], "fall": []} for pin in cell["inputs"]}
+    for edge in plan(cell):
+        sense = "rise" if edge["rising_in"] else "fall"
+        result[edge["pin"]][sense].append(figures[edge["name"]]["capacitance"] * 1e12)
+    return result
+
+
+def characterise(cell, corner, netlist, folder, kit):
+    ports = spice.subckt_ports(netlist, cell["name"])
+    folder = pathlib.Path(folder)
+    edges = plan(cell)
+
+    inner = spice.inner_nodes(netlist, cell["name"])
+    steps = {edge["name"]: coarse_step(edge) for edge in edges}
+    log = spice.run(folder / "coarse", cell["name"],
+                    deck(cell, corner, netlist, kit, ports, steps, inner), kit)
+    _, coarse = measure_edges(cell, corner, folder / "coarse", log, inner)
+
+    steps = {edge["name"]: fine_step(edge, coarse[edge["name"]]["fastest"]) for edge in edges}
+    log = spice.run(folder / "fine", cell["name"], deck(cell, corner, netlist, kit, ports, steps), kit)
+    leakage, figures = measure_edges(cell, corner, folder / "fine", log)
+
+    return {
+        "cell": cell["name"], "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "slews": cell["slews"], "loads": cell["loads"], "grid": cell["grid"],
+        "function": cell["function"], "inputs": cell["inputs"], "output": cell["output"],
+        "footprint": cell.get("footprint"),
+        "arcs": tables(cell, figures), "capacitance": capacitances(cell, figures),
+        "leakage": [{"state": entry["state"], "power": entry["power"]} for entry in leakage],
+        "runs": 2,
+    }
+
+
+def lef_area(path, cell):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    match = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.S)
+    if not match:
+        raise ValueError(f"{path}: no SIZE for {cell}")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise cells at one corner")
+    parser.add_argument("corner")
+    parser.add_argument("output", help="Liberty file to write")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--config", default=str(ROOT / "char" / "cells.toml"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--lef", default=str(ROOT / "lef"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "char"))
+    args = parser.parse_args(argv)
+
+    kit = spice.kit_root()
+    corners = spice.load_corners(args.limits)
+    if args.corner not in corners:
+        raise ValueError(f"no corner {args.corner} in {args.limits}")
+    corner = corners[args.corner]
+    config = load_config(args.config)
+    ngspice = spice.version()
+
+    began = clock.monotonic()
+    results = []
+    for name in args.cells:
+        if name not in config:
+            raise ValueError(f"{name} is not in {args.config}")
+        folder = pathlib.Path(args.work) / corner.name / name
+        result = characterise(config[name], corner, pathlib.Path(args.netlists) / f"{name}.spice",
+                              folder, kit)
+        result["area"] = lef_area(pathlib.Path(args.lef) / f"{name}.lef", name)
+        (folder / "result.json").write_text(json.dumps(result, indent=1))
+        results.append(result)
+
+    liberty.write(args.output, corner, results, ngspice)
+    runs = sum(result["runs"] for result in results)
+    print(f"{corner.name}: {len(results)} cells, {runs} ngspice runs, {clock.monotonic() - began:.1f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"characterise: {error}")

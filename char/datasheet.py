@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import libread
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_dlygate4sd3_1")
+
+DESCRIPTIONS = {
+    "psc_x1": "Pulse stretching cell, X = A. A is held low in use, and a particle hit on "
+              "the off-state devices appears at X stretched.",
+    "dly2_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.5 ns at typical.",
+}
+
+TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+UNITS = {"time": "1ns", "capacitance": "1pf", "leakage": "1pW", "voltage": "1V"}
+
+
+def significant(value):
+    if value == 0:
+        return "0"
+    mantissa, exponent = f"{value:.3e}".split("e")
+    digits = max(0, 3 - int(exponent))
+    return f"{float(mantissa) * 10 ** int(exponent):.{digits}f}"
+
+
+# liberty files
+
+def kit_directory():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ValueError("PDK_ROOT is not set")
+    directory = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    if not directory.is_dir():
+        raise ValueError(f"no ihp-sg13g2 standard cell Liberty folder under PDK_ROOT {root}")
+    return directory
+
+
+def project_file(lib_dir, corner):
+    return Path(lib_dir) / f"psmon_{corner}.lib"
+
+
+def kit_file(corner):
+    return kit_directory() / f"sg13g2_stdcell_{corner}.lib"
+
+
+def read_project(lib_dir):
+    return {corner: libread.read(project_file(lib_dir, corner)) for corner in CORNERS}
+
+
+def read_kit():
+    return {corner: libread.read(kit_file(corner)) for corner in CORNERS}
+
+
+def check_corners(project, kit):
+    for corner in CORNERS:
+        for library in (project[corner], kit[corner]):
+            libread.require_units(library, **UNITS)
+        for key in ("nom_voltage", "nom_temperature"):
+            ours, theirs = project[corner].number(key), kit[corner].number(key)
+            if ours != theirs:
+                raise project[corner].error(f"{key} is {ours:g}, the kit's {corner} file has {theirs:g}")
+
+
+def run_comment(project):
+    comments = {corner: project[corner].get("comment") for corner in CORNERS}
+    for corner, comment in comments.items():
+        if not comment:
+            raise project[corner].error("no comment naming the characterisation run")
+    if len(set(comments.values())) > 1:
+        first, *others = CORNERS
+        different = next(corner for corner in others if comments[corner] != comments[first])
+        raise project[different].error(
+            f"comment {comments[different]!r} differs from {comments[first]!r} of the {first} file")
+    return comments[CORNERS[0]]
+
+
+# figures of one cell at one corner
+
+def figures(library, name, slew, load):
+    cell = libread.cell(library, name)
+    result = {
+        "area": libread.area(cell),
+        "leakage": libread.leakage(cell),
+        "functions": {},
+        "capacitance": {},
+        "arcs": {},
+    }
+    for pin in libread.pins(cell, "output"):
+        result["functions"][pin] = libread.pin(cell, pin).text("function")
+    for pin in libread.pins(cell, "input"):
+        data = libread.pin_data(cell, pin)
+        for key in ("rise_capacitance", "fall_capacitance"):
+            if data[key] is None:
+                raise libread.pin(cell, pin).error(f"no {key}")
+        result["capacitance"][pin] = (data["rise_capacitance"], data["fall_capacitance"])
+
+    for arc in libread.arcs(cell):
+        if arc.timing_type not in (None, "combinational"):
+            raise arc.group.error(f"timing_type {arc.timing_type} is not described")
+        if arc.when is not None:
+            raise arc.group.error("state-dependent arcs are not described")
+        key = (arc.related_pin, arc.pin)
+        if key in result["arcs"]:
+            raise arc.group.error(f"a second arc from {arc.related_pin} to {arc.pin}")
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise arc.group.error(f"timing_sense {arc.timing_sense} is not described")
+        values = {kind: libread.lookup(arc.table(kind), slew, load, exact=True) for kind in TIMING_KINDS}
+        power = libread.internal_power(cell, arc.pin, arc.related_pin)
+        values["energy"] = sum(libread.lookup(power.table(kind), slew, load, exact=True)
+                               for kind in libread.POWER_KINDS)
+        values["sense"] = arc.timing_sense
+        result["arcs"][key] = values
+    if not result["arcs"]:
+        raise cell.error("no combinational timing arc")
+    return result
+
+
+def same_shape(per_corner, libraries, name):
+    first = per_corner[CORNERS[0]]
+    for corner in CORNERS[1:]:
+        other = per_corner[corner]
+        library = libraries[corner]
+        if other["area"] != first["area"]:
+            raise library.error(f"{name} area {other['area']:g} differs from {first['area']:g} at {CORNERS[0]}")
+        checks = (("output functions", first["functions"], other["functions"]),
+                  ("input pins", list(first["capacitance"]), list(other["capacitance"])),
+                  ("arcs", list(first["arcs"]), list(other["arcs"])),
+                  ("leakage states", list(first["leakage"]["states"]), list(other["leakage"]["states"])))
+        for label, wanted, found in checks:
+            if wanted != found:
+                raise library.error(f"{name} {label} {found} differ from {wanted} at {CORNERS[0]}")
+        for key, values in other["arcs"].items():
+            if values["sense"] != first["arcs"][key]["sense"]:
+                raise library.error(f"{name} timing_sense of {key[0]} to {key[1]} differs between corners")
+
+
+def collect(project, kit, name, slew, load):
+    table = {}
+    for cell_name, libraries in ((name, project),) + tuple((kit_cell, kit) for kit_cell in KIT_CELLS):
+        per_corner = {corner: figures(libraries[corner], cell_name, slew, load) for corner in CORNERS}
+        same_shape(per_corner, libraries, cell_name)
+        table[cell_name] = per_corner
+    return table
+
+
+# restructured text
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        for position, item in enumerate(row):
+            lines.append(f"   {'*' if position == 0 else ' '} - {item}".rstrip())
+    return lines + [""]
+
+
+def section(title):
+    return [title, "-" * len(title), ""]
+
+
+def arc_label(key):
+    return f"{key[0]} to {key[1]}"
+
+
+def corner_label(corner, library):
+    return (f"{CORNER_NAMES[corner]} ({library.number('nom_voltage'):g} V, "
+            f"{library.number('nom_temperature'):g} C)")
+
+
+def datasheet(project, kit, name, slew, load):
+    if name not in DESCRIPTIONS:
+        raise ValueError(f"no description for {name}")
+    check_corners(project, kit)
+    comment = run_comment(project)
+    table = collect(project, kit, name, slew, load)
+    typical = CORNERS[0]
+    corners = [CORNER_NAMES[corner] for corner in CORNERS]
+    labels = [corner_label(corner, project[corner]) for corner in CORNERS]
+    cell_names = list(table)
+    ours = table[name][typical]
+
+    lines = [
+        ".. generated by char/datasheet.py from the psmon and sg13g2_stdcell Liberty files of "
+        f"{', '.join(CORNERS[:-1])} and {CORNERS[-1]}; do not edit",
+        "",
+        name,
+        "=" * len(name),
+        "",
+        DESCRIPTIONS[name],
+        "",
+        f"The figures of {name} are read from the project's Liberty files, which name the run "
+        f"that made them as \"{comment}\". The kit cells {' and '.join(KIT_CELLS)} are given "
+        "beside it, from the kit's Liberty files of the same corners.",
+        "",
+        f"Delay, output slew and internal energy are taken at an input slew of {slew:g} ns "
+        f"and an output load of {load:g} pF. Times are in ns, capacitance in fF, leakage "
+        f"in pW, energy in fJ and area in um2. The corners are {', '.join(labels[:-1])} "
+        f"and {labels[-1]}.",
+        "",
+    ]
+
+    lines += section("Pins")
+    rows = [[pin, "output", f"``{function}``"] for pin, function in ours["functions"].items()]
+    rows += [[pin, "input", ""] for pin in ours["capacitance"]]
+    lines += list_table(["Pin", "Direction", "Function"], rows)
+
+    lines += section("Area")
+    rows = []
+    for cell_name in cell_names:
+        figure = table[cell_name][typical]
+        for key, values in figure["arcs"].items():
+            rows.append([cell_name, significant(figure["area"]), arc_label(key),
+                         significant(values["cell_rise"] / figure["area"]),
+                         significant(values["cell_fall"] / figure["area"])])
+    lines += ["Delay per area is given at typ, in ns/um2.", ""]
+    lines += list_table(["Cell", "Area", "Arc", "cell_rise per area", "cell_fall per area"], rows)
+
+    lines += section("Pin capacitance")
+    rows = []
+    for cell_name in cell_names:
+        for pin in table[cell_name][typical]["capacitance"]:
+            row = [cell_name, pin]
+            for corner in CORNERS:
+                rise, fall = table[cell_name][corner]["capacitance"][pin]
+                row += [significant(rise * 1000), significant(fall * 1000)]
+            rows.append(row)
+    header = ["Cell", "Pin"] + [f"{corner} {edge}" for corner in corners for edge in ("rise", "fall")]
+    lines += list_table(header, rows)
+
+    lines += section("Timing")
+    inverting = [(cell_name, key) for cell_name in cell_names
+                 for key, values in table[cell_name][typical]["arcs"].items()
+                 if values["sense"] == "negative_unate"]
+    for cell_name, (related, output) in inverting:
+        lines += [f"{cell_name} inverts from {related} to {output}, so its cell_rise is the "
+                  f"delay of the {output} rise that follows a falling {related}.", ""]
+    rows = []
+    for cell_name in cell_names:
+        for key in table[cell_name][typical]["arcs"]:
+            for kind in TIMING_KINDS:
+                rows.append([cell_name, arc_label(key), kind]
+                            + [significant(table[cell_name][corner]["arcs"][key][kind]) for corner in CORNERS])
+    lines += list_table(["Cell", "Arc", "Figure"] + corners, rows)
+
+    lines += section("Leakage")
+    rows = []
+    for cell_name in cell_names:
+        for state in table[cell_name][typical]["leakage"]["states"]:
+            rows.append([cell_name, f"``{state}``"]
+                        + [significant(table[cell_name][corner]["leakage"]["states"][state]) for corner in CORNERS])
+        rows.append([cell_name, "cell"]
+                    + [significant(table[cell_name][corner]["leakage"]["cell_leakage_power"]) for corner in CORNERS])
+    lines += ["The row named cell holds the cell_leakage_power of the Liberty file. The project's "
+              "files give the leakiest state there, and the kit's give the mean of the states.", ""]
+    lines += list_table(["Cell", "State"] + corners, rows)
+
+    lines += section("Internal energy")
+    lines += ["The energy of an arc is its rise_power plus its fall_power.", ""]
+    rows = []
+    for cell_name in cell_names:
+        for key in table[cell_name][typical]["arcs"]:
+            rows.append([cell_name, arc_label(key)]
+                        + [significant(table[cell_name][corner]["arcs"][key]["energy"] * 1000) for corner in CORNERS])
+    lines += list_table(["Cell", "Arc"] + corners, rows)
+
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def write(lib_dir, out_dir, names, slew, load, kit=None):
+    project = read_project(lib_dir)
+    kit = kit or read_kit()
+    texts = {name: datasheet(project, kit, name, slew, load) for name in names}
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = out_dir / f"{name}.rst"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write cell datasheets from the corner Liberty files.")
+    parser.add_argument("--lib-dir", required=True, help="folder of the psmon_CORNER.lib files")
+    parser.add_argument("--out-dir", required=True)
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    options = parser.parse_args(argv)
+    try:
+        slew, load = libread.stated_point()
+        for path in write(options.lib_dir, options.out_dir, options.cells, slew, load):
+            print(path)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
