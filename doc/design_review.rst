@@ -58,7 +58,11 @@ its key.
      - Index grids follow each cell's real use, with a small load index for
        the psc cells. Transients stop once the output has settled. The budget
        is taken from measured run times, and a step that overruns fails.
-     - Not built yet (``psmon:liberty``, ``psmon:arcs``). CI prints the time of every step.
+     - The characterise step of ``.ci/run``, which prints its time. For
+       psc_x1 (4 by 4 index) and dly2_x1 (7 by 7) at three corners it made
+       12 ngspice runs in 104 s, two corners at a time, in the run of the
+       commit that added the characteriser. psc4_x1 and psc12_array are not
+       built yet (``library:cell:psc4_x1``, ``library:cell:psc12_array``).
    * - 4
      - The swap fault patches the RTL, so catching it on a routed netlist
        takes a second ORFS run of 10 min. The array bench (2 sites, 3 sizes,
