@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import pathlib
 import re
@@ -154,6 +155,8 @@ def read_columns(path, names):
             values = [float(field) for field in fields]
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in {row.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: not a number in {row.strip()!r}")
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 3:
@@ -174,4 +177,6 @@ def read_prints(log, names):
             values[name] = float(found[0])
         except ValueError:
             raise ValueError(f"ngspice printed {name} = {found[0]!r}") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"ngspice printed {name} = {found[0]!r}")
     return values

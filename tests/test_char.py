@@ -178,6 +178,7 @@ def test_columns_are_read(tmp_path):
     ("", "empty"),
     ("time v(a) v(x) i(vvdd)\n0 0 0 0\n", "columns"),
     ("time v(a) v(x) i(vvdd) i(va)\n0 0 0 0 0\n1 0 0 nan? 0\n2 0 0 0 0\n", "not a number"),
+    ("time v(a) v(x) i(vvdd) i(va)\n0 0 0 0 0\n1 0 nan 0 0\n2 0 0 0 0\n", "not a number"),
     ("time v(a) v(x) i(vvdd) i(va)\n0 0 0 0 0\n1 0 0 0\n2 0 0 0 0\n", "fields"),
     ("time v(a) v(x) i(vvdd) i(va)\n0 0 0 0 0\n2 0 0 0 0\n1 0 0 0 0\n", "does not increase"),
     ("time v(a) v(x) i(vvdd) i(va)\n0 0 0 0 0\n1 0 0 0 0\n", "time points"),
@@ -203,6 +204,7 @@ def test_prints_are_read_once():
     ("power_0 = 1\n", "0 times"),
     ("leak_0 = 1\nleak_0 = 2\n", "2 times"),
     ("leak_0 = nan?\n", "leak_0 = "),
+    ("leak_0 = nan\n", "leak_0 = "),
 ])
 def test_garbled_prints_fail(log, problem):
     with pytest.raises(ValueError, match=problem):
