@@ -45,10 +45,10 @@ build/lib/psmon_%.lib: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef)
 
 models: $(VERILOG) $(DATASHEETS)
 
-build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py
+build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py char/logic.py char/cells.toml
 	$(PYTHON) char/verilog.py $< build/verilog $*
 
-build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py
+build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml
 	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
 
 # copy rebuilt views over the committed ones, after a change that moves them
