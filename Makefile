@@ -14,6 +14,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 RULES := rules/sg13g2.toml
 SHARED := layout/rowcell.py rules/compare.py $(RULES)
+REQUIREMENTS := build/requirements.stamp
 CHARACTERISER := char/characterise.py char/spice.py char/measure.py char/logic.py char/liberty.py \
 	char/cells.toml signoff/psmon.limits.toml
 
@@ -23,13 +24,18 @@ all: signoff
 
 cells: $(GDS) $(LEF)
 
-build/gds/psc_x1.gds: layout/psc_x1.py $(SHARED)
+# the Python packages the project imports, installed once into $(PYTHON) and again when the list changes
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p $(@D) && touch $@
+
+build/gds/psc_x1.gds: layout/psc_x1.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) psc_x1.py ../$@
 
-build/gds/dly2_x1.gds: layout/dly.py $(SHARED)
+build/gds/dly2_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) dly.py ../$@ dly2_x1
 
-build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py $(SHARED)
+build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) lef.py ../$< ../cells/$*.cdl $* ../$@
 
 # the netlist that sign-off simulates, so characterisation uses it too
@@ -40,15 +46,15 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 
 lib: $(LIBERTY)
 
-build/lib/psmon_%.lib: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef)
+build/lib/psmon_%.lib: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) | $(REQUIREMENTS)
 	$(PYTHON) char/characterise.py $* $@ --cells $(CELLS)
 
 models: $(VERILOG) $(DATASHEETS)
 
-build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py char/logic.py char/cells.toml
+build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py char/logic.py char/cells.toml | $(REQUIREMENTS)
 	$(PYTHON) char/verilog.py $< build/verilog $*
 
-build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml
+build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml | $(REQUIREMENTS)
 	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
 
 # copy rebuilt views over the committed ones, after a change that moves them
@@ -61,7 +67,7 @@ views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 signoff: cells lib models
 	$(SIGNOFF) run $(CONFIG)
 
-test: extract
+test: extract $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -42,6 +42,25 @@ def rectangles(region):
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
+def antenna(metal, contacts, poly, activ, start):
+    """Gate and diffusion areas in um2 reached from the start metal through contacts."""
+    metal = metal.merged()
+    poly = poly.merged()
+    diffusion = (activ - poly).merged()
+    net_metal = metal.interacting(start)
+    count = -1
+    while net_metal.count() != count:
+        count = net_metal.count()
+        touched = contacts.overlapping(net_metal)
+        net_poly = poly.overlapping(touched)
+        net_diffusion = diffusion.overlapping(touched)
+        reached = contacts.overlapping(net_poly) + contacts.overlapping(net_diffusion)
+        net_metal = metal.overlapping(reached) + net_metal
+        net_metal = net_metal.merged()
+    gate = (net_poly & activ).area()
+    return gate, net_diffusion.area()
+
+
 def abstract(gds_path, cdl_path, cell_name, rules=None):
     rules = rules or Rules()
     layout = db.Layout()
@@ -60,12 +79,16 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
     if boundary.empty():
         raise ValueError(f"{cell_name}: no prBoundary")
     metal = region("Metal1.drawing").merged()
+    contacts = region("Cont.drawing")
+    poly = region("GatPoly.drawing")
+    activ = region("Activ.drawing")
     pin_shapes = region("Metal1.pin")
     labels = [(shape.text.string, shape.text.trans.disp)
               for shape in cell.each_shape(layer("Metal1.text")) if shape.is_text()]
     directions = pin_directions(cdl_path, cell_name)
 
     pins = {}
+    antennas = {}
     for net in directions:
         spots = [point for name, point in labels if name == net]
         if not spots:
@@ -78,6 +101,16 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
             raise ValueError(f"{cell_name}: label {net} is on no pin shape")
         connected = metal.interacting(owned)
         pins[net] = connected
+        if net in USES:
+            continue
+        gate, drain = antenna(metal, contacts, poly, activ, connected)
+        area = layout.dbu ** 2
+        antennas[net] = {"gate": gate * area, "diffusion": drain * area}
+        # an input must reach a gate and an output a drain, or the layout is not the schematic
+        if directions[net] == "INPUT" and gate == 0:
+            raise ValueError(f"{cell_name}: input {net} reaches no gate")
+        if directions[net] == "OUTPUT" and drain == 0:
+            raise ValueError(f"{cell_name}: output {net} reaches no diffusion")
     claimed = db.Region()
     for connected in pins.values():
         claimed += connected
@@ -90,13 +123,14 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
         "origin": (boundary.left, boundary.bottom),
         "pins": {net: rectangles(connected) for net, connected in pins.items()},
         "directions": directions,
+        "antennas": antennas,
         "obstruction": rectangles(obstruction),
         "dbu": layout.dbu,
     }
 
 
-def number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
+def number(value, places=3):
+    text = f"{value:.{places}f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
 
 
@@ -115,6 +149,11 @@ def write(view, site, source):
              f"  SIZE {number(view['width'])} BY {number(view['height'])} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for net, boxes in view["pins"].items():
         lines += [f"  PIN {net}", f"    DIRECTION {view['directions'][net]} ;", f"    USE {USES.get(net, 'SIGNAL')} ;"]
+        areas = view["antennas"].get(net, {})
+        if areas.get("diffusion"):
+            lines.append(f"    ANTENNADIFFAREA {number(areas['diffusion'], 4)} LAYER Metal1 ;")
+        if areas.get("gate"):
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(areas['gate'], 4)} LAYER Metal1 ;"]
         if net in USES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -158,3 +159,110 @@ def test_lef_refuses_a_label_off_its_pin(tmp_path, rules):
 def test_lef_refuses_a_missing_cell(psc_gds):
     with pytest.raises(ValueError, match="no cell"):
         lef.abstract(psc_gds, ROOT / "cells" / "psc_x1.cdl", "dly2_x1")
+
+
+# antenna data
+
+KIT_MACRO = re.compile(r"^MACRO (\S+)\n(.*?)^END \1$", re.M | re.S)
+KIT_PIN = re.compile(r"^  PIN (\S+)\n(.*?)^  END \1$", re.M | re.S)
+KIT_RECT = re.compile(r"RECT (\S+) (\S+) (\S+) (\S+) ;")
+
+
+def layer_regions(layout, cell, rules):
+    return [db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers[name])))
+            for name in ("Metal1.drawing", "Cont.drawing", "GatPoly.drawing", "Activ.drawing")]
+
+
+def psc_hand_figures(rules):
+    nmos1, pmos1, pmos2, nmos2 = psc_x1.NMOS1, psc_x1.PMOS1, psc_x1.PMOS2, psc_x1.NMOS2
+    gate = nmos1["fingers"] * nmos1["width"] * nmos1["length"] + pmos1["width"] * pmos1["length"]
+
+    # PMOS2 drains on two inner columns and the last edge column, NMOS2 on its right pad
+    between = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    edge = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
+    pad = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+    drain = pmos2["width"] * (2 * between + edge) + pad * pad + rules["Gat.d"] * nmos2["width"]
+    return gate, drain
+
+
+def test_psc_antenna_matches_the_hand_figures(psc_gds, rules):
+    gate, drain = psc_hand_figures(rules)
+    assert gate == pytest.approx(8 * 0.75 * 0.13 + 0.15 * 1.0)
+    view = lef.abstract(psc_gds, ROOT / "cells" / "psc_x1.cdl", "psc_x1")
+    assert view["antennas"]["A"] == {"gate": pytest.approx(gate, abs=1e-4), "diffusion": 0}
+    assert view["antennas"]["X"] == {"gate": 0, "diffusion": pytest.approx(drain, abs=1e-4)}
+
+
+def test_dly2_antenna_matches_the_schematic(tmp_path):
+    path = dly.build("dly2_x1").write(tmp_path / "dly2_x1.gds")
+    view = lef.abstract(path, ROOT / "cells" / "dly2_x1.cdl", "dly2_x1")
+    assert view["antennas"]["A"]["gate"] == pytest.approx((0.2 + 0.3) * 0.13, abs=1e-4)
+    assert view["antennas"]["X"]["diffusion"] > 0
+    assert view["antennas"]["X"]["gate"] == 0
+
+
+def test_lef_writes_antenna_data_in_the_kit_form(psc_gds, rules):
+    view = lef.abstract(psc_gds, ROOT / "cells" / "psc_x1.cdl", "psc_x1")
+    text = lef.write(view, "CoreSite", "psc_x1.gds")
+    pin_a = KIT_PIN.search(text[text.index("  PIN A"):]).group(2)
+    assert "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.93 LAYER Metal1 ;\n" in pin_a
+    assert "ANTENNADIFFAREA" not in pin_a
+    pin_x = KIT_PIN.search(text[text.index("  PIN X"):]).group(2)
+    assert f"    ANTENNADIFFAREA {lef.number(psc_hand_figures(rules)[1], 4)} LAYER Metal1 ;\n" in pin_x
+    assert "ANTENNAGATEAREA" not in pin_x
+    for power in ("VDD", "VSS"):
+        assert "ANTENNA" not in KIT_PIN.search(text[text.index(f"  PIN {power}"):]).group(2)
+
+
+def test_antenna_reproduces_every_kit_figure(kit, rules):
+    layout = db.Layout()
+    layout.read(str(kit["gds"]))
+    checked = 0
+    for macro in KIT_MACRO.finditer(kit["cell_lef"].read_text()):
+        cell = layout.cell(macro.group(1))
+        assert cell is not None, macro.group(1)
+        regions = layer_regions(layout, cell, rules)
+        for pin in KIT_PIN.finditer(macro.group(2)):
+            body = pin.group(2)
+            expected = {kind: float(value) for kind, value in
+                        re.findall(r"ANTENNA(GATE|DIFF)AREA (\S+) LAYER Metal1", body)}
+            if not expected:
+                continue
+            start = db.Region()
+            port = body[body.index("PORT"):]
+            for rect in KIT_RECT.findall(port[:port.index("END")]):
+                start.insert(db.Box(*[round(float(value) * 1000) for value in rect]))
+            gate, drain = (area * 1e-6 for area in lef.antenna(*regions, start))
+            assert gate == pytest.approx(expected.get("GATE", 0), abs=1e-4), (macro.group(1), pin.group(1))
+            assert drain == pytest.approx(expected.get("DIFF", 0), abs=1e-4), (macro.group(1), pin.group(1))
+            checked += 1
+    assert checked > 250
+
+
+def garble(source, target, drop):
+    layout = db.Layout()
+    layout.read(str(source))
+    layout.clear_layer(layout.find_layer(db.LayerInfo(*drop)))
+    layout.write(str(target))
+    return target
+
+
+@pytest.mark.parametrize("layer, message", [
+    ("Cont.drawing", "output X reaches no diffusion"),
+    ("GatPoly.drawing", "input A reaches no gate"),
+])
+def test_lef_refuses_a_layout_with_a_pin_cut_off(psc_gds, tmp_path, rules, layer, message):
+    path = garble(psc_gds, tmp_path / "garbled.gds", rules.layers[layer])
+    with pytest.raises(ValueError, match=message):
+        lef.abstract(path, ROOT / "cells" / "psc_x1.cdl", "psc_x1")
+
+
+def test_lef_refuses_an_output_that_reaches_no_drain(tmp_path, rules):
+    cell = RowCell("open", 4, rules)
+    cell.metal(0.40, 1.50, 0.60, 2.00)
+    cell.pin("X", 0.40, 1.50, 0.60, 2.00)
+    path = cell.write(tmp_path / "open.gds")
+    schematic = tmp_path / "open.cdl"
+    schematic.write_text(".SUBCKT open X VDD VSS\n*.PININFO X:O VDD:B VSS:B\n.ENDS\n")
+    with pytest.raises(ValueError, match="output X reaches no diffusion"):
+        lef.abstract(path, schematic, "open")

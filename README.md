@@ -13,6 +13,8 @@ For comparison, sg13g2_inv_1 is 5.44 um2 and sg13g2_dlygate4sd3_1 is 16.33 um2. 
 
 psc_x1 keeps the sizes of the pulse-stretching paper for now (NMOS1 and PMOS2 6 um at 0.13 um, PMOS1 0.15 um at 1 um, NMOS2 0.15 um at 6 um). NMOS1 is folded into eight 0.75 um fingers and PMOS2 into five 1.2 um fingers, and PMOS1 and NMOS2 are drawn as one gate along x. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
+The LEF views carry antenna data in the kit's form, so that the router's antenna repair sees the gates behind each pin. An input gives ANTENNAGATEAREA (model OXIDE1), the GatPoly over Activ that it reaches through Metal1 and contacts, and an output gives ANTENNADIFFAREA, the source and drain Activ that it reaches. psc_x1's A reaches 0.93 um2 of gate (eight 0.75 by 0.13 um fingers and one 0.15 by 1 um gate) and its X 1.4205 um2 of drain. `layout/lef.py` computes both from the layout, and the same code reproduces every antenna figure of the kit's sg13g2_stdcell LEF from the kit's GDS.
+
 ## Characterisation
 
 `char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, one corner a process and one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 uses a 4 by 4 index up to 1.263 ns and 23.4 fF, because its A is tied low or driven by one port buffer and its X drives one OR input. Each cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
@@ -30,7 +32,7 @@ make          # every cell and its views, characterisation, then signoff run sig
 make test     # the project's own tests
 ```
 
-`pip install -r requirements.txt` supplies pytest and the klayout module. `.ci/run` installs what it uses, runs both commands and prints `signoff/pending`.
+Both commands install the Python packages of `requirements.txt` (pytest and the klayout module) into the interpreter that `PYTHON` names, by default `python3`, the first time they run and again whenever the list changes. `.ci/run` installs the system packages it uses, runs both commands and prints `signoff/pending`.
 
 ## Layout
 
