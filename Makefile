@@ -18,7 +18,11 @@ REQUIREMENTS := build/requirements.stamp
 CHARACTERISER := char/characterise.py char/spice.py char/measure.py char/logic.py char/liberty.py \
 	char/cells.toml signoff/psmon.limits.toml
 
-.PHONY: all cells extract lib models views signoff test clean
+BLOCK := build/block/readout.odb
+BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl
+ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
+
+.PHONY: all cells extract lib models views block signoff test clean
 
 all: signoff
 
@@ -57,6 +61,21 @@ build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.p
 build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml | $(REQUIREMENTS)
 	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
 
+# the routed readout block, from the committed LEF and Liberty and the drawn GDS
+block: $(BLOCK)
+
+$(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.lib)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder"; exit 1; }
+	rm -rf build/orfs build/block
+	mkdir -p build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/orfs \
+		PSMON_ROOT=$(CURDIR) > build/block/orfs.log 2>&1 || { tail -40 build/block/orfs.log; exit 1; }
+	grep "^Total  " build/block/orfs.log | tail -1
+	cp $(ORFS_RESULTS)/6_final.v build/block/readout.v
+	cp $(ORFS_RESULTS)/1_2_yosys.v build/block/readout_synth.v
+	cp $(ORFS_RESULTS)/6_final.gds build/block/readout.gds
+	cp $(ORFS_RESULTS)/6_final.odb $@
+
 # copy rebuilt views over the committed ones, after a change that moves them
 views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 	cp $(LEF) lef/
@@ -64,10 +83,10 @@ views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 	cp $(VERILOG) verilog/
 	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
 
-signoff: cells lib models
+signoff: cells lib models block
 	$(SIGNOFF) run $(CONFIG)
 
-test: extract $(REQUIREMENTS)
+test: extract block $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -13,9 +13,10 @@ requirements and the changed plan. It worked its cases through on paper, in an
 ngspice run of kit gates at typical and slow, and in an Icarus model of the
 arming loop. Finding 15 came from the first layout of psc_x1.
 
-Only psc_x1 and dly2_x1 are built so far, through layout, LVS, extraction and
-LEF. Most findings are therefore covered by a row of the pending list, named by
-its key.
+Only psc_x1 and dly2_x1 are built so far, through layout, LVS, extraction,
+LEF and Liberty, and a first readout block with them is placed and routed.
+Most findings are therefore covered by a row of the pending list, named by its
+key.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +38,11 @@ its key.
      - Every project cell is in DONT_USE_CELLS, the ports are buffered with
        sg13g2_buf_1, and placed instances are dont_touch. Hold fixing with dly
        cells is done only in a separate run that names them.
-     - Not built yet (``library:test:readout_cell_counts``,
-       ``library:test:readout_counts``).
+     - The first routed block (block/config.mk) and tests/test_block.py.
+       The routed netlist holds exactly the planned 5 psc_x1 and 1 dly2_x1,
+       and a copy with one more psc_x1 or one fewer dly2_x1 fails. The
+       Icarus test on the routed netlist passes. The hold-fixing run is not
+       built (``library:block:hold_run``).
    * - 2
      - The ihp-sg13g2 pdn.tcl has no macro grid. cut_rows and a 40 µm halo
        keep the followpins off psc12_array, and check_power_grid is commented
@@ -48,7 +52,10 @@ its key.
      - Macro supplies are brought up to an upper metal and joined by a project
        PDN script with a macro grid. check_power_grid runs on VDD and VSS
        before routing.
-     - Not built yet (``psmon:routed``, ``library:cell:psc12_array``).
+     - check_power_grid runs on VDD and VSS in the block step
+       (block/power_check.tcl), and signoff's routed LVS passes on the first
+       block, which has no macro. The macro grid is not built
+       (``library:cell:psc12_array``).
    * - 3
      - Each point of a 7 by 7 table takes 2.9 s for psc_x1, 9.9 s for psc4_x1
        and 26.5 s for psc12_array at one thread. Three corners of these cells need
@@ -73,7 +80,10 @@ its key.
        the count test takes the netlist as an argument. The symmetric fault
        names one array row, and the benches run once, inside signoff. The
        planned CI total is 50 min on 2 cores.
-     - Not built yet (``library:fault:swapped_filter_outputs``,
+     - The readout test takes the netlist by its path and passes on both the
+       routed netlist and the Yosys netlist of the block step
+       (tests/test_block.py). The faults are not built
+       (``library:fault:swapped_filter_outputs``,
        ``library:fault:symmetric_restoring``).
    * - 5
      - On a 12-cell array at typical, Inverter 2 hits are 0.82 ns at 100 fC

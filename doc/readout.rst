@@ -1,9 +1,10 @@
 Readout block
 =============
 
-The readout block is designed but not built yet. The block and each check
-described here stand as rows on the pending list, under the keys given in the
-status table at the end.
+A first version of the block is built, placed and routed (see First version
+below). The rest of the block and each check described here that is not built
+stands as a row on the pending list, under the keys given in the status table
+at the end.
 
 ``block/readout`` counts the hits seen by four psc12_array macros and sorts each
 hit by its width into one of six ranges. Channel 2 holds ranges 1 to 3, for the
@@ -259,6 +260,76 @@ with the RTL. Two filter outputs swapped in the readout RTL is a [[fault]]
 entry. The patched copy is rebuilt only through Yosys synthesis and link, and
 the readout test must fail on that netlist.
 
+First version
+-------------
+
+The first version in ``block/readout.v`` holds the cells built so far. Four
+psc_x1 with A tied low by sg13g2_tielo stand in for the four psc12_array
+macros, and their outputs and test_pulse enter an OR-tree of four
+sg13g2_or2_1, whose output is hit. hit, delayed through one dly2_x1 and
+inverted, clocks an 8-bit ripple counter of sg13g2_dfrbp_1 on every falling
+edge, so every hit is counted and count is that counter. ref_in drives one
+psc_x1, whose output is ref1. ref4 is held low by a sg13g2_tielo until psc4_x1
+exists. sel and trim are not yet ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Cell
+     - Count
+     - Use
+   * - psc_x1
+     - 5
+     - four sensing cells and the ref1 reference
+   * - dly2_x1
+     - 1
+     - commit delay
+   * - sg13g2_tielo
+     - 5
+     - the sensing inputs and ref4
+   * - sg13g2_or2_1
+     - 4
+     - OR-tree
+   * - sg13g2_inv_1
+     - 1
+     - strobe
+   * - sg13g2_dfrbp_1
+     - 8
+     - counter
+   * - sg13g2_buf_1
+     - 2
+     - port buffers of ref_in and ref1
+
+The flow cannot buffer a port whose net reaches a kept instance, so the
+buffers of ref_in and ref1 are drawn in the netlist and kept as well. The
+flow's own port buffering adds sg13g2_buf_1 on the other ports except ref4,
+which a tie cell drives. The nets driven by psc_x1 are kept too. Their slow
+restoring edge is the stretch, and repair_design would otherwise buffer them,
+which fails on a kept driver. The clock of the SDC starts at the output of the
+dly2_x1, because the flow clones the strobe inverter before clock tree
+synthesis, and a clock defined on the inverter's own pin then crashed
+OpenROAD. Timing-driven global placement is off, because its repair_design
+crashed on this block.
+
+block/config.mk is the ORFS configuration (platform ihp-sg13g2, die 150 by
+150 µm, core from 25 to 125 µm, because the platform's power ring needs a core
+of about 100 µm). block/dont_touch.tcl joins the supplies of the project
+instances and then keeps them, because the flow's later global connections
+skip kept instances. block/power_check.tcl runs check_power_grid on VDD and
+VSS after the power grid is built.
+
+The routed netlist is checked by two tests. The project-cell count test
+(block/cell_counts.py) compares the count of each library cell in the routed
+netlist with block/readout.v. The readout test (block/simulate.py and
+block/readout_tb.v) runs Icarus with -gspecify on a netlist given by its path,
+the routed one in CI. It feeds test_pulse pulses from
+tests/cases/readout/pulses.txt and checks that every hit is as wide as its
+test pulse, that hit and count follow the pulses exactly, through a full wrap
+of the counter and a reset, and that ref1 is stretched beyond its ref_in pulse.
+The kit's models have zero delays, and the library's models carry the delays
+of the typical Liberty file at the stated point.
+
 Double-hit estimate
 -------------------
 
@@ -298,13 +369,11 @@ Status
    * - Pending key
      - Item
    * - ``library:block:readout``
-     - The block RTL and its ORFS run.
-   * - ``psmon:routed``
-     - DRC and LVS of the routed block in sign-off.
+     - The ladder, latches, decode, busy line, sel, trim and count select.
    * - ``library:test:readout_counts``
-     - The Icarus count test.
-   * - ``library:test:readout_cell_counts``
-     - The project-cell count test on the routed netlist.
+     - The six range counts of the Icarus test.
+   * - ``library:block:hold_run``
+     - The separate hold-fixing run with the dly cells.
    * - ``library:readout:rearm``
      - Re-arm through the busy line, the single arming bit, rst_n setting
        busy, pulses far below T1.

@@ -1,0 +1,20 @@
+# kept instances are skipped by the later global connections, so join their supplies first
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+foreach cell {psc_x1 dly2_x1} {
+  set instances [get_cells -filter "ref_name == $cell"]
+  if { [llength $instances] == 0 } {
+    error "no $cell instance to keep"
+  }
+  set_dont_touch $instances
+}
+
+# the port buffers drawn in the netlist beside the kept cells
+set_dont_touch [get_cells port_*]
+
+# a psc_x1 output restores slowly by design, and repair_design would buffer it
+foreach instance [get_cells -filter "ref_name == psc_x1"] {
+  set_dont_touch [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]]
+}

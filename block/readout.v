@@ -1,0 +1,60 @@
+// Readout block, first counter path: four sensing psc_x1 with A tied low stand in
+// for the psc12_array macros, and every hit is counted on its delayed falling edge.
+module readout (
+    input        test_pulse,
+    input        ref_in,
+    input        rst_n,
+    output       ref1,
+    output       ref4,
+    output       hit,
+    output [7:0] count
+);
+
+  wire [3:0] sense_low;
+  wire [3:0] sense;
+  wire [1:0] pair;
+  wire       any_sense;
+  wire       hit_delayed;
+  wire       strobe;
+  wire [7:0] count_n;
+  wire       ref_in_buffered;
+  wire       ref1_unbuffered;
+
+  // sensing cells
+  sg13g2_tielo tie_sense0 (.L_LO(sense_low[0]));
+  sg13g2_tielo tie_sense1 (.L_LO(sense_low[1]));
+  sg13g2_tielo tie_sense2 (.L_LO(sense_low[2]));
+  sg13g2_tielo tie_sense3 (.L_LO(sense_low[3]));
+  psc_x1 sense0 (.A(sense_low[0]), .X(sense[0]));
+  psc_x1 sense1 (.A(sense_low[1]), .X(sense[1]));
+  psc_x1 sense2 (.A(sense_low[2]), .X(sense[2]));
+  psc_x1 sense3 (.A(sense_low[3]), .X(sense[3]));
+
+  // or-tree, test_pulse at the last level
+  sg13g2_or2_1 or_pair0 (.A(sense[0]), .B(sense[1]), .X(pair[0]));
+  sg13g2_or2_1 or_pair1 (.A(sense[2]), .B(sense[3]), .X(pair[1]));
+  sg13g2_or2_1 or_sense (.A(pair[0]), .B(pair[1]), .X(any_sense));
+  sg13g2_or2_1 or_hit (.A(any_sense), .B(test_pulse), .X(hit));
+
+  // reference structures; psc4_x1 is not built, so ref4 is held low
+  // port buffers drawn here, because the flow does not buffer a port that meets a kept cell
+  sg13g2_buf_1 port_ref_in (.A(ref_in), .X(ref_in_buffered));
+  psc_x1 ref_psc1 (.A(ref_in_buffered), .X(ref1_unbuffered));
+  sg13g2_buf_1 port_ref1 (.A(ref1_unbuffered), .X(ref1));
+  sg13g2_tielo tie_ref4 (.L_LO(ref4));
+
+  // commit strobe: the falling edge of hit, delayed
+  dly2_x1 commit_delay (.A(hit), .X(hit_delayed));
+  sg13g2_inv_1 commit_strobe (.A(hit_delayed), .Y(strobe));
+
+  // 8-bit ripple counter
+  sg13g2_dfrbp_1 count_bit0 (.CLK(strobe), .D(count_n[0]), .RESET_B(rst_n), .Q(count[0]), .Q_N(count_n[0]));
+  sg13g2_dfrbp_1 count_bit1 (.CLK(count_n[0]), .D(count_n[1]), .RESET_B(rst_n), .Q(count[1]), .Q_N(count_n[1]));
+  sg13g2_dfrbp_1 count_bit2 (.CLK(count_n[1]), .D(count_n[2]), .RESET_B(rst_n), .Q(count[2]), .Q_N(count_n[2]));
+  sg13g2_dfrbp_1 count_bit3 (.CLK(count_n[2]), .D(count_n[3]), .RESET_B(rst_n), .Q(count[3]), .Q_N(count_n[3]));
+  sg13g2_dfrbp_1 count_bit4 (.CLK(count_n[3]), .D(count_n[4]), .RESET_B(rst_n), .Q(count[4]), .Q_N(count_n[4]));
+  sg13g2_dfrbp_1 count_bit5 (.CLK(count_n[4]), .D(count_n[5]), .RESET_B(rst_n), .Q(count[5]), .Q_N(count_n[5]));
+  sg13g2_dfrbp_1 count_bit6 (.CLK(count_n[5]), .D(count_n[6]), .RESET_B(rst_n), .Q(count[6]), .Q_N(count_n[6]));
+  sg13g2_dfrbp_1 count_bit7 (.CLK(count_n[6]), .D(count_n[7]), .RESET_B(rst_n), .Q(count[7]), .Q_N(count_n[7]));
+
+endmodule

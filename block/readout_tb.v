@@ -1,0 +1,128 @@
+`timescale 1ns/1ps
+module readout_tb;
+
+  reg test_pulse = 1'b0;
+  reg ref_in = 1'b0;
+  reg rst_n = 1'b0;
+  wire ref1, ref4, hit;
+  wire [7:0] count;
+
+  readout dut (.test_pulse(test_pulse), .ref_in(ref_in), .rst_n(rst_n),
+               .ref1(ref1), .ref4(ref4), .hit(hit), .count(count));
+
+  real tolerance;
+  real hit_rise, ref1_rise, ref1_fall, ref_in_fall, expected_width;
+  integer hits = 0;
+  integer expected_hits = 0;
+  integer expected_count = 0;
+  integer checks = 0;
+  integer failures = 0;
+  reg watching = 1'b0;
+  reg [8*256-1:0] cases_path;
+  reg [8*256-1:0] line;
+  reg [8*32-1:0] keyword;
+  integer file, status, repeats, index, line_number;
+  real width, gap;
+
+  task check(input condition, input [8*96-1:0] what);
+    begin
+      checks = checks + 1;
+      if (!condition) begin
+        failures = failures + 1;
+        $display("FAIL at %0.3f ns, line %0d: %0s", $realtime, line_number, what);
+      end
+    end
+  endtask
+
+  // every hit must be as wide as its test pulse; the sensing outputs start unknown and
+  // settle only after the psc_x1 fall delay, so hits are watched once reset has settled
+  always @(posedge hit) hit_rise = $realtime;
+  always @(negedge hit) if (watching) begin
+    hits = hits + 1;
+    check($realtime - hit_rise > expected_width - tolerance && $realtime - hit_rise < expected_width + tolerance,
+          "hit width differs from the test pulse");
+  end
+
+  always @(posedge ref1) ref1_rise = $realtime;
+  always @(negedge ref1) ref1_fall = $realtime;
+  always @(negedge ref_in) ref_in_fall = $realtime;
+
+  initial begin
+    if (!$value$plusargs("cases=%s", cases_path)) begin
+      $display("RESULT ERROR no +cases file");
+      $finish;
+    end
+    if (!$value$plusargs("tolerance=%f", tolerance)) tolerance = 0.05;
+    file = $fopen(cases_path, "r");
+    if (file == 0) begin
+      $display("RESULT ERROR cannot open %0s", cases_path);
+      $finish;
+    end
+
+    line_number = 0;
+    #100 rst_n = 1'b1;
+    #20 watching = 1'b1;
+    check(count === 8'd0, "count is not zero after reset");
+    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0, "outputs are not low after reset");
+
+    while (!$feof(file)) begin
+      line = 0;
+      status = $fgets(line, file);
+      line_number = line_number + 1;
+      keyword = 0;
+      status = $sscanf(line, "%s", keyword);
+      if (status <= 0) begin
+        // end of file
+      end else if (keyword == "pulses") begin
+        status = $sscanf(line, "%s %d %f %f", keyword, repeats, width, gap);
+        if (status != 4 || repeats < 1 || width <= 0 || gap <= 0) begin
+          $display("RESULT ERROR line %0d: cannot read '%0s'", line_number, line);
+          $finish;
+        end
+        expected_width = width;
+        for (index = 0; index < repeats; index = index + 1) begin
+          test_pulse = 1'b1;
+          #(width) test_pulse = 1'b0;
+          #(gap);
+        end
+        expected_hits = expected_hits + repeats;
+        expected_count = (expected_count + repeats) % 256;
+        check(hits == expected_hits, "hit count differs from the pulses sent");
+        check(count === expected_count, "counter differs from the pulses sent");
+        $display("pulses %0d of %0.3f ns: hits %0d, count %0d", repeats, width, hits, count);
+      end else if (keyword == "reset") begin
+        rst_n = 1'b0;
+        #10;
+        check(count === 8'd0, "count is not zero under reset");
+        rst_n = 1'b1;
+        #10;
+        expected_count = 0;
+      end else if (keyword == "ref") begin
+        status = $sscanf(line, "%s %f %f", keyword, width, gap);
+        if (status != 3 || width <= 0 || gap <= 0) begin
+          $display("RESULT ERROR line %0d: cannot read '%0s'", line_number, line);
+          $finish;
+        end
+        ref_in = 1'b1;
+        #(width) ref_in = 1'b0;
+        #(gap);
+        check(ref1 === 1'b0, "ref1 did not return low");
+        check(ref1_fall - ref1_rise > width + tolerance && ref1_fall > ref_in_fall,
+              "ref1 is not stretched beyond the ref_in pulse");
+        check(ref4 === 1'b0, "ref4 is not low");
+        check(hit === 1'b0 && hits == expected_hits, "ref_in reached hit");
+        $display("ref %0.3f ns: ref1 high for %0.3f ns", width, ref1_fall - ref1_rise);
+      end else begin
+        $display("RESULT ERROR line %0d: unknown case '%0s'", line_number, keyword);
+        $finish;
+      end
+    end
+    $fclose(file);
+
+    if (checks == 0) $display("RESULT ERROR no checks ran");
+    else if (failures == 0) $display("RESULT PASS %0d checks", checks);
+    else $display("RESULT FAIL %0d of %0d checks", failures, checks);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,181 @@
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RTL = ROOT / "block" / "readout.v"
+ROUTED = ROOT / "build" / "block" / "readout.v"
+SYNTHESISED = ROOT / "build" / "block" / "readout_synth.v"
+sys.path.insert(0, str(ROOT / "block"))
+
+import cell_counts  # noqa: E402
+import simulate  # noqa: E402
+
+PLANNED = {"psc_x1": 5, "dly2_x1": 1}
+
+
+def statement(text, cell, name):
+    match = re.search(rf"^\s*{cell}\s+{name}\s*\(.*?\);\n", text, re.M | re.S)
+    assert match, f"no {cell} {name} in the netlist"
+    return match
+
+
+# project-cell counts
+
+def test_plan_places_the_stated_counts():
+    counts = cell_counts.instances(RTL)
+    assert {cell: counts[cell] for cell in PLANNED} == PLANNED
+    assert cell_counts.library_cells() == list(PLANNED)
+
+
+def test_routed_netlist_keeps_every_project_cell(capsys):
+    assert cell_counts.main([str(RTL), str(ROUTED)]) == 0
+    assert "psc_x1: planned 5, routed 5" in capsys.readouterr().out
+
+
+def test_routed_netlist_with_one_more_psc_fails(tmp_path, capsys):
+    text = ROUTED.read_text()
+    extra = statement(text, "psc_x1", "sense0")
+    copy = extra.group(0).replace("sense0", "sense_extra", 1)
+    planted = tmp_path / "one_more.v"
+    planted.write_text(text[:extra.end()] + copy + text[extra.end():])
+    assert cell_counts.main([str(RTL), str(planted)]) == 1
+    assert "psc_x1: planned 5, routed 6 MISMATCH" in capsys.readouterr().out
+
+
+def test_routed_netlist_with_one_fewer_dly_fails(tmp_path, capsys):
+    text = ROUTED.read_text()
+    gone = statement(text, "dly2_x1", "commit_delay")
+    planted = tmp_path / "one_fewer.v"
+    planted.write_text(text[:gone.start()] + text[gone.end():])
+    assert cell_counts.main([str(RTL), str(planted)]) == 1
+    assert "dly2_x1: planned 1, routed 0 MISMATCH" in capsys.readouterr().out
+
+
+def test_counts_read_escaped_names_and_comments(tmp_path):
+    path = tmp_path / "escaped.v"
+    path.write_text("module readout (a);\n input a; // port\n /* kept */ psc_x1 \\sense[0]  (.A(a), .X());\n"
+                    " psc_x1 other (.A(a),\n    .X());\nendmodule\n")
+    assert cell_counts.instances(path)["psc_x1"] == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module readout (a);\n input a;\n psc_x1 ;\nendmodule\n", "cannot read"),
+    ("module readout (a);\n input a;\n always @(a) b = a;\nendmodule\n", "cannot read"),
+    ("psc_x1 sense0 (.A(a));\n", "no module"),
+    ("module other (a);\n input a;\nendmodule\n", "module readout"),
+])
+def test_counts_refuse_a_garbled_netlist(tmp_path, text, message):
+    path = tmp_path / "garbled.v"
+    path.write_text(text)
+    with pytest.raises(cell_counts.NetlistError, match=message):
+        cell_counts.instances(path, "readout")
+
+
+def test_counts_refuse_a_missing_netlist(tmp_path):
+    assert cell_counts.main([str(RTL), str(tmp_path / "absent.v")]) == 2
+
+
+def test_counts_refuse_a_plan_without_a_library_cell(tmp_path):
+    config = tmp_path / "psmon.toml"
+    config.write_text('[library]\ncells = ["psc_x1", "dly2_x1", "srcap_x1"]\n')
+    assert cell_counts.main([str(RTL), str(ROUTED), "--config", str(config)]) == 2
+
+
+# readout simulation
+
+def planted_rtl(tmp_path, patch):
+    copy = tmp_path / "copy"
+    (copy / "block").mkdir(parents=True)
+    shutil.copy(RTL, copy / "block" / "readout.v")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / "readout" / patch)], cwd=copy, check=True)
+    return copy / "block" / "readout.v"
+
+
+def psc_delays():
+    text = (ROOT / "verilog" / "psc_x1.v").read_text()
+    rise, fall = re.search(r"\(A => X\) = \(([\d.]+), ([\d.]+)\);", text).groups()
+    return float(rise), float(fall)
+
+
+def test_routed_netlist_counts_every_pulse(tmp_path):
+    passed, detail, output = simulate.simulate(ROUTED, tmp_path)
+    assert passed, output
+    assert "pulses 255 of 1.200 ns: hits 262, count 255" in output
+    assert "pulses 1 of 3.000 ns: hits 263, count 0" in output
+
+
+def test_synthesised_netlist_counts_every_pulse(tmp_path):
+    # the netlist that Yosys alone writes, as a fault rebuilt only through synthesis will
+    assert cell_counts.main([str(RTL), str(SYNTHESISED)]) == 0
+    passed, detail, output = simulate.simulate(SYNTHESISED, tmp_path)
+    assert passed, output
+
+
+def test_plan_counts_every_pulse(tmp_path):
+    passed, detail, output = simulate.simulate(RTL, tmp_path)
+    assert passed, output
+
+
+def test_ref1_stretch_matches_the_psc_model(tmp_path):
+    # hand figure: ref1 rises one rise delay after ref_in and falls one fall delay after it
+    rise, fall = psc_delays()
+    passed, _, output = simulate.simulate(ROUTED, tmp_path)
+    width = float(re.search(r"ref 2\.000 ns: ref1 high for ([\d.]+) ns", output).group(1))
+    assert width == pytest.approx(2.0 + fall - rise, abs=0.002)
+
+
+@pytest.mark.parametrize("patch, symptom", [
+    ("wrong_ripple_clock.patch", "counter differs"),
+    ("test_pulse_cut.patch", "hit count differs"),
+])
+def test_planted_netlist_bug_fails(tmp_path, patch, symptom):
+    netlist = planted_rtl(tmp_path, patch)
+    passed, detail, output = simulate.simulate(netlist, tmp_path / "run")
+    assert not passed
+    assert symptom in output
+
+
+@pytest.mark.parametrize("text, message", [
+    ("pulses 2 1.0\n", "takes 3 values"),
+    ("pulses two 1.0 10\n", "cannot read"),
+    ("pulses 2 -1.0 10\n", "positive"),
+    ("burst 2 1.0 10\n", "unknown case"),
+    ("# nothing\n\n", "no cases"),
+])
+def test_garbled_cases_fail(tmp_path, text, message):
+    cases = tmp_path / "cases.txt"
+    cases.write_text(text)
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.simulate(RTL, tmp_path / "run", cases)
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert simulate.main([str(tmp_path / "absent.v"), "--work", str(tmp_path)]) == 2
+
+
+def test_netlist_that_does_not_build_fails(tmp_path):
+    netlist = tmp_path / "broken.v"
+    netlist.write_text("module readout (hit);\n output hit;\n nokit_or2 gate (.X(hit));\nendmodule\n")
+    with pytest.raises(simulate.SimulationError, match="iverilog failed"):
+        simulate.simulate(netlist, tmp_path / "run")
+
+
+@pytest.mark.parametrize("output, message", [
+    ("pulses 1 of 1.000 ns\n", "0 RESULT lines"),
+    ("RESULT PASS 3 checks\nRESULT PASS 3 checks\n", "2 RESULT lines"),
+    ("RESULT ERROR cannot open cases\n", "stopped"),
+])
+def test_verdict_needs_one_result_line(output, message):
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.verdict(output)
+
+
+def test_verdict_reads_pass_and_fail():
+    assert simulate.verdict("RESULT PASS 12 checks\n") == (True, "12 checks")
+    assert simulate.verdict("RESULT FAIL 1 of 12 checks\n") == (False, "1 of 12 checks")
