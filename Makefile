@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/psmon.toml
 
-CELLS := psc_x1 dly2_x1
+CELLS := psc_x1 dly2_x1 setflt_m_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 
@@ -39,6 +39,9 @@ build/gds/psc_x1.gds: layout/psc_x1.py $(SHARED) | $(REQUIREMENTS)
 build/gds/dly2_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) dly.py ../$@ dly2_x1
 
+build/gds/setflt_m_x1.gds: layout/setflt.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
+	cd layout && $(PYTHON) setflt.py ../$@ setflt_m_x1
+
 build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) lef.py ../$< ../cells/$*.cdl $* ../$@
 
@@ -58,7 +61,7 @@ models: $(VERILOG) $(DATASHEETS)
 build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py char/logic.py char/cells.toml | $(REQUIREMENTS)
 	$(PYTHON) char/verilog.py $< build/verilog $*
 
-build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml | $(REQUIREMENTS)
+build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml | $(REQUIREMENTS)
 	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
 
 # the routed readout block, from the committed LEF and Liberty and the drawn GDS

@@ -7,6 +7,7 @@ module readout (
     output       ref1,
     output       ref4,
     output       hit,
+    output       wide,
     output [7:0] count
 );
 
@@ -19,6 +20,8 @@ module readout (
   wire [7:0] count_n;
   wire       ref_in_buffered;
   wire       ref1_unbuffered;
+  wire       hit_wide;
+  wire       wide_high;
 
   // sensing cells
   sg13g2_tielo tie_sense0 (.L_LO(sense_low[0]));
@@ -46,6 +49,11 @@ module readout (
   // commit strobe: the falling edge of hit, delayed
   dly2_x1 commit_delay (.A(hit), .X(hit_delayed));
   sg13g2_inv_1 commit_strobe (.A(hit_delayed), .Y(strobe));
+
+  // first rung: wide goes high after a hit wider than the setflt_m_x1 threshold, until reset
+  setflt_m_x1 rung_filter (.A(hit), .X(hit_wide));
+  sg13g2_tiehi tie_wide (.L_HI(wide_high));
+  sg13g2_dfrbp_1 wide_flag (.CLK(hit_wide), .D(wide_high), .RESET_B(rst_n), .Q(wide), .Q_N());
 
   // 8-bit ripple counter
   sg13g2_dfrbp_1 count_bit0 (.CLK(strobe), .D(count_n[0]), .RESET_B(rst_n), .Q(count[0]), .Q_N(count_n[0]));

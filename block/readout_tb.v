@@ -4,11 +4,11 @@ module readout_tb;
   reg test_pulse = 1'b0;
   reg ref_in = 1'b0;
   reg rst_n = 1'b0;
-  wire ref1, ref4, hit;
+  wire ref1, ref4, hit, wide;
   wire [7:0] count;
 
   readout dut (.test_pulse(test_pulse), .ref_in(ref_in), .rst_n(rst_n),
-               .ref1(ref1), .ref4(ref4), .hit(hit), .count(count));
+               .ref1(ref1), .ref4(ref4), .hit(hit), .wide(wide), .count(count));
 
   real tolerance;
   real hit_rise, ref1_rise, ref1_fall, ref_in_fall, expected_width;
@@ -63,7 +63,7 @@ module readout_tb;
     #100 rst_n = 1'b1;
     #20 watching = 1'b1;
     check(count === 8'd0, "count is not zero after reset");
-    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0, "outputs are not low after reset");
+    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0 && wide === 1'b0, "outputs are not low after reset");
 
     while (!$feof(file)) begin
       line = 0;
@@ -93,10 +93,18 @@ module readout_tb;
       end else if (keyword == "reset") begin
         rst_n = 1'b0;
         #10;
-        check(count === 8'd0, "count is not zero under reset");
+        check(count === 8'd0 && wide === 1'b0, "count or wide is not zero under reset");
         rst_n = 1'b1;
         #10;
         expected_count = 0;
+      end else if (keyword == "wide") begin
+        status = $sscanf(line, "%s %d", keyword, repeats);
+        if (status != 2 || repeats > 1) begin
+          $display("RESULT ERROR line %0d: cannot read '%0s'", line_number, line);
+          $finish;
+        end
+        check(wide === repeats[0], "wide differs from the pulses sent");
+        $display("wide %0d", wide);
       end else if (keyword == "ref") begin
         status = $sscanf(line, "%s %f %f", keyword, width, gap);
         if (status != 3 || width <= 0 || gap <= 0) begin

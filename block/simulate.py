@@ -9,9 +9,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "block" / "readout_tb.v"
 CASES = ROOT / "tests" / "cases" / "readout" / "pulses.txt"
-MODELS = [ROOT / "verilog" / "psc_x1.v", ROOT / "verilog" / "dly2_x1.v"]
+MODELS = [ROOT / "verilog" / f"{cell}.v" for cell in ("psc_x1", "dly2_x1", "setflt_m_x1")]
 RESULT = re.compile(r"^RESULT (PASS|FAIL|ERROR)\b(.*)$", re.M)
-CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": ()}
+CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": (), "wide": (int,)}
 
 
 class SimulationError(Exception):
@@ -47,7 +47,10 @@ def read_cases(path):
             numbers = [kind(value) for kind, value in zip(form, values)]
         except ValueError:
             raise SimulationError(f"{path}:{number}: cannot read '{raw.strip()}'") from None
-        if any(value <= 0 for value in numbers):
+        if keyword == "wide":
+            if numbers[0] not in (0, 1):
+                raise SimulationError(f"{path}:{number}: wide is 0 or 1")
+        elif any(value <= 0 for value in numbers):
             raise SimulationError(f"{path}:{number}: values must be positive")
         lines.append(" ".join([keyword] + values))
     if not lines:

@@ -46,6 +46,9 @@ def load_config(path):
             raise ValueError(f"{path}: cell {cell.get('name', '?')} lacks {sorted(missing)}")
         if cell["grid"] not in grids:
             raise ValueError(f"{path}: cell {cell['name']} names grid {cell['grid']!r}, not defined")
+        tail = cell.get("tail", 0.0)
+        if isinstance(tail, bool) or not isinstance(tail, (int, float)) or not 0 <= tail < LIMIT * 1e9:
+            raise ValueError(f"{path}: cell {cell['name']} tail must be a number of ns from 0 up, found {tail!r}")
         grid = grids[cell["grid"]]
         if stated.get("slew") not in grid["slews"] or stated.get("load") not in grid["loads"]:
             raise ValueError(f"{path}: the stated point is not on grid {cell['grid']}")
@@ -93,13 +96,13 @@ def plan(cell):
     return edges
 
 
-def edge_lines(cell, vdd, edge, step, inner):
+def edge_lines(cell, vdd, edge, step, inner, until=0.0):
     ramp = measure.ramp_time(edge["slew"])
     begin, end = (0.0, vdd) if edge["rising_in"] else (vdd, 0.0)
     output, pin = node(cell["output"]), node(edge["pin"])
     band = measure.SETTLED * vdd
     condition = f"v({output}) > {vdd - band:.6g}" if edge["rising_out"] else f"v({output}) < {band:.6g}"
-    shortest = START + 2 * ramp
+    shortest = max(START + 2 * ramp, START + cell.get("tail", 0.0) * 1e-9, until)
     lines = [f"alter cload = {edge['load']:.6e}"]
     lines += [hold(side, vdd * level) for side, level in edge["state"].items()]
     lines += [
@@ -126,7 +129,7 @@ def leakage_states(cell):
     return [dict(zip(inputs, values)) for values in itertools.product([0, 1], repeat=len(inputs))]
 
 
-def deck(cell, corner, netlist, kit, ports, steps, inner=()):
+def deck(cell, corner, netlist, kit, ports, steps, inner=(), untils=None):
     vdd = corner.vdd
     lines = spice.header(f"{cell['name']} characterisation at {corner.name}", corner, netlist, kit)
     lines += instance(cell, ports, vdd)
@@ -139,7 +142,7 @@ def deck(cell, corner, netlist, kit, ports, steps, inner=()):
         lines += ["op", f"let leak_{number} = -i(vvdd)", f"let power_{number} = -{vdd:g} * i(vvdd){inputs}",
                   f"print leak_{number}", f"print power_{number}", "destroy all"]
     for edge in plan(cell):
-        lines += edge_lines(cell, vdd, edge, steps[edge["name"]], inner)
+        lines += edge_lines(cell, vdd, edge, steps[edge["name"]], inner, (untils or {}).get(edge["name"], 0.0))
     lines.append(".endc")
     return lines
 
@@ -152,7 +155,7 @@ def fine_step(edge, fastest):
     return min(measure.ramp_time(edge["slew"]) / 4, fastest / STEPS_PER_SLEW)
 
 
-def measure_edges(cell, corner, folder, log, inner=()):
+def measure_edges(cell, corner, folder, log, inner=(), final=False, untils=None):
     """leakage by state and the figures of every edge, from the files of one run"""
     vdd = corner.vdd
     states = leakage_states(cell)
@@ -178,10 +181,14 @@ def measure_edges(cell, corner, folder, log, inner=()):
             figures[edge["name"]] = measure.edge(
                 wave, vdd, edge["slew"], edge["load"], edge["rising_in"], edge["rising_out"],
                 leakage[states.index(before)]["current"], leakage[states.index(after)]["current"],
-                START)
+                START, (untils or {}).get(edge["name"], 0.0))
             if inner:
                 nodes = {name: data[name] for name in columns[1:2] + columns[4:]}
                 figures[edge["name"]]["fastest"] = measure.fastest_transition(data["time"], nodes, vdd)
+                quiet = measure.quiet_time(data["time"], nodes, vdd)
+                if final:
+                    measure.check_quiet(data["time"], quiet)
+                figures[edge["name"]]["quiet"] = quiet
         except ValueError as error:
             raise ValueError(f"{cell['name']} {edge['name']} at {corner.name}: {error}") from None
     return leakage, figures
@@ -229,9 +236,13 @@ def characterise(cell, corner, netlist, folder, kit):
                     deck(cell, corner, netlist, kit, ports, steps, inner), kit)
     _, coarse = measure_edges(cell, corner, folder / "coarse", log, inner)
 
+    # inner nodes can keep switching after the output has settled, as in a filter's delay
+    # chain after a falling input, so the measuring run lasts until they are quiet too
     steps = {edge["name"]: fine_step(edge, coarse[edge["name"]]["fastest"]) for edge in edges}
-    log = spice.run(folder / "fine", cell["name"], deck(cell, corner, netlist, kit, ports, steps), kit)
-    leakage, figures = measure_edges(cell, corner, folder / "fine", log)
+    untils = {edge["name"]: 2 * coarse[edge["name"]]["quiet"] - START for edge in edges}
+    log = spice.run(folder / "fine", cell["name"],
+                    deck(cell, corner, netlist, kit, ports, steps, inner, untils), kit)
+    leakage, figures = measure_edges(cell, corner, folder / "fine", log, inner, final=True, untils=untils)
 
     return {
         "cell": cell["name"], "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,

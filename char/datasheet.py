@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import libread
+import thresholds
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
@@ -14,6 +15,10 @@ DESCRIPTIONS = {
     "psc_x1": "Pulse stretching cell, X = A. A is held low in use, and a particle hit on "
               "the off-state devices appears at X stretched.",
     "dly2_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.5 ns at typical.",
+    "setflt_m_x1": "SET-width filter, X = A AND A delayed through two long-L stages. A positive "
+                   "pulse on A narrower than the threshold is removed, and a wider one passes, "
+                   "shortened by about the threshold. A falling A ends the output pulse within "
+                   "one gate delay.",
 }
 
 TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -207,6 +212,21 @@ def datasheet(project, kit, name, slew, load):
     rows = [[pin, "output", f"``{function}``"] for pin, function in ours["functions"].items()]
     rows += [[pin, "input", ""] for pin in ours["capacitance"]]
     lines += list_table(["Pin", "Direction", "Function"], rows)
+
+    if thresholds.is_filter(name):
+        stated = thresholds.per_corner(name)
+        missing = [corner for corner in CORNERS if corner not in stated]
+        if missing:
+            raise ValueError(f"no stated threshold of {name} at {', '.join(missing)}")
+        lines += section("Threshold")
+        lines += ["The threshold is the narrowest positive pulse on A, measured at half the supply, "
+                  "that gives a pulse at X crossing half the supply, with X loaded by one input of "
+                  "sg13g2_nor2_1. The stated values are set from the 12-cell array response "
+                  "(doc/array_response.rst) and kept in char/thresholds.toml. The width-sorting bench "
+                  "(bench/width_sorting.py) measures the extracted cell against them at every corner, "
+                  "within the specification's 10%.", ""]
+        lines += list_table(["Corner", "Stated threshold (ns)"],
+                            [[label, significant(stated[corner])] for corner, label in zip(CORNERS, labels)])
 
     lines += section("Area")
     rows = []

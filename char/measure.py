@@ -53,17 +53,42 @@ def settle_time(time, values, rail, vdd, start):
                      f"by {time[-1]:.4g} s")
 
 
+# a node is quiet once it stays this close to its last value, as a share of vdd; the
+# measuring run must show every node quiet over the last QUIET_SHARE of its record
+QUIET = 0.05
+QUIET_SHARE = 0.2
+
+
+def quiet_time(time, nodes, vdd):
+    """earliest time after which every node stays within QUIET of its last value"""
+    band = QUIET * vdd
+    latest = time[0]
+    for values in nodes.values():
+        final = values[-1]
+        last = max((index for index, value in enumerate(values) if abs(value - final) > band), default=None)
+        if last is not None:
+            latest = max(latest, time[last + 1])
+    return latest
+
+
+def check_quiet(time, quiet):
+    if quiet > time[-1] - QUIET_SHARE * (time[-1] - time[0]):
+        raise ValueError(f"a node is still moving at {quiet:.4g} s, near the end of the record "
+                         f"at {time[-1]:.4g} s")
+
+
 def window_end(start, settled, ramp):
     """twice the settling time, and never short of two input ramps"""
     return max(start + 2 * (settled - start), start + 2 * ramp)
 
 
-def edge(wave, vdd, slew, load, rising_in, rising_out, leakage_before, leakage_after, start):
+def edge(wave, vdd, slew, load, rising_in, rising_out, leakage_before, leakage_after, start, until=0.0):
     """delay, slew, internal energy and input charge of one edge
 
     wave holds time, input, output, the vdd source current and the input source current
     (ngspice's sign, positive into the source's plus node). leakage_* are supply currents
-    in A of the static states before and after the edge."""
+    in A of the static states before and after the edge. The window runs to until where
+    inner nodes settle later than the output."""
     time, input_, output = wave["time"], wave["input"], wave["output"]
     ramp = ramp_time(slew)
 
@@ -74,7 +99,7 @@ def edge(wave, vdd, slew, load, rising_in, rising_out, leakage_before, leakage_a
 
     rail = vdd if rising_out else 0.0
     settled = settle_time(time, output, rail, vdd, output_half)
-    stop = window_end(start, settled, ramp)
+    stop = max(window_end(start, settled, ramp), until)
     if time[-1] < stop * (1 - 1e-9):
         raise ValueError(f"data end at {time[-1]:.4g} s, before the window end {stop:.4g} s")
 

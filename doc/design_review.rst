@@ -11,10 +11,12 @@ Their fixes changed the design in the readout block description. Findings 16 to 
 came from a review of that changed design by a pass that had only the
 requirements and the changed plan. It worked its cases through on paper, in an
 ngspice run of kit gates at typical and slow, and in an Icarus model of the
-arming loop. Finding 15 came from the first layout of psc_x1.
+arming loop. Finding 15 came from the first layout of psc_x1. Findings 23 and
+24 came from the array response of twelve extracted psc_x1.
 
-Only psc_x1 and dly2_x1 are built so far, through layout, LVS, extraction,
-LEF and Liberty, and a first readout block with them is placed and routed.
+Only psc_x1, dly2_x1 and setflt_m_x1 are built so far, through layout, LVS,
+extraction, LEF and Liberty, and a first readout block with them is placed and
+routed.
 Most findings are therefore covered by a row of the pending list, named by its
 key.
 
@@ -93,8 +95,11 @@ key.
      - The windows are set from the 12-cell response of extracted psc_x1
        before setflt_m_x1 is drawn, with T1 to T3 inside the Inverter 2 range
        and T4 in the gap between the channels.
-     - Not built yet (``library:study:array_response``). The readout test
-       holds a top-charge Inverter 2 hit that must reach range 3
+     - The array response of twelve extracted psc_x1
+       (doc/array_response.rst, ``python3 bench/array_response.py --halve``)
+       set T1 to T3 in char/thresholds.toml before setflt_m_x1 was drawn. At
+       typical T3 is 1.59 ns, below the top-charge Inverter 2 hit of
+       1.739 ns. The readout case of that hit waits for the ladder
        (``library:test:readout_counts``).
    * - 6
      - A 4.5 ns hit keeps the delayed copy in rung 6 high until about 10 ns.
@@ -115,9 +120,9 @@ key.
      - medium
      - The threshold is stated per corner, and the bench prints its error
        against the value of the corner it runs.
-     - The locked rows setflt_s_threshold, setflt_m_threshold and
-       setflt_l_threshold. The filters are not built yet
-       (``library:cell:setflt_s_x1``, ``library:cell:setflt_m_x1``,
+     - The locked row setflt_m_threshold passes at every corner in the
+       sign-off run of setflt_m_x1 (+0.7% typ, +2.3% slow, -1.4% fast). The
+       other filters are not built yet (``library:cell:setflt_s_x1``,
        ``library:cell:setflt_l_x1``).
    * - 8
      - Under a layout fault, signoff keeps only the net names labelled in the
@@ -272,6 +277,29 @@ key.
      - The dead time is stated from its parts, and the double-hit window is
        the event width plus the dead time.
      - Not built yet (``library:study:shuttle``).
+
+   * - 23
+     - The stated thresholds cannot follow the array at slow and fast. The
+       Inverter 2 width of LET 5 is 0.871 ns at typical, 1.889 ns at slow and
+       0.476 ns at fast, while the long-L chain of setflt_m_x1 moves by 1.61
+       and 0.69 times. A filter stated at the array's slow width would miss
+       its own stated value by about 26%, whatever its length.
+     - medium
+     - T2 and T3 are placed at the typical widths, and the slow and fast
+       values are the typical ones times the chain's own ratios, so each
+       filter can hold the specification's 10% at every corner. The channel 2
+       ranges then move against the LET ranges at slow and fast, most near
+       LET 5. At LET 30 the array and the chain move alike.
+     - char/thresholds.toml and the row setflt_m_threshold. The shift of the
+       ranges is written in doc/readout.rst (Thresholds) and has no fix.
+   * - 24
+     - An Inverter 1 strike of LET 1 is a partial swing of 0.735 ns at
+       typical, inside channel 2, and 3.374 ns at slow, inside the gap where
+       T4 lies. It is counted below its LET range.
+     - low
+     - None in the readout, because the width of a partial swing carries no
+       site. It is written in doc/readout.rst (Thresholds).
+     - The array response table (doc/array_response.rst).
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

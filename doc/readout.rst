@@ -112,18 +112,52 @@ Thresholds
 
 T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
-set by the array response study on extracted arrays, at the charges that bound
-the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). A first schematic run
-of twelve psc_x1 in parallel at typical gave Inverter 2 hits of 0.82 ns at
-100 fC and 1.66 ns at 1 pC, none at 30 fC, and Inverter 1 hits of 2.95 to
-5.47 ns. T1 to T3 are therefore expected between about 0.8 and 1.7 ns at
-typical. trim moves T4 to T6 after calibration.
+set from the array response of twelve extracted psc_x1 (doc/array_response.rst),
+at the charges that bound the LET ranges of Table 2 (1, 5, 30 and
+100 MeV cm²/mg). At typical, Inverter 2 hits are 0.871 ns at LET 5 and
+1.588 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 4.818 to
+5.164 ns from LET 5 up. trim moves T4 to T6 after calibration.
 
-The stated threshold of each setflt cell at each corner is kept in a hand-written
-source file, set from the array response. The datasheet prints it, and the
-width-sorting bench compares its measurement with it against the specification's
-10% limit. No measurement overwrites the stated value, so a filter that drifts
-after layout, or loses a delay stage, fails its row.
+T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at typical.
+Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. A delay line
+cannot follow the array across the corners. The LET 5 width is 2.17 times the
+typical one at slow and 0.55 times at fast, while the filter's long-L chain
+gives 1.61 and 0.69 in schematic runs. The slow and fast values are therefore
+the typical ones times the chain's own ratios, and the ranges of channel 2 move
+against the LET ranges at slow and fast, most of all near LET 5. At LET 30 the
+array and the chain move alike (2.617 ns against 2.56 ns at slow, 1.123 ns
+against 1.10 ns at fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T1 (ns)
+     - T2 (ns)
+     - T3 (ns)
+   * - typ_1p20V_25C
+     - 0.45
+     - 0.87
+     - 1.59
+   * - slow_1p08V_125C
+     - 0.72
+     - 1.40
+     - 2.56
+   * - fast_1p32V_m40C
+     - 0.31
+     - 0.60
+     - 1.10
+
+The near-threshold Inverter 1 hit of LET 1 is a partial swing of 0.735 ns at
+typical, which falls into channel 2, and 3.374 ns at slow, which falls into the
+gap where T4 lies. A struck Inverter 1 at the lowest LET can therefore be
+counted in a lower range than its LET.
+
+The stated thresholds are kept in the hand-written file char/thresholds.toml.
+The datasheet prints them, and the width-sorting bench compares its measurement
+with them against the specification's 10% limit. No measurement overwrites a
+stated value, so a filter that drifts after layout, or loses a delay stage,
+fails its row.
 
 Arming and commit
 -----------------
@@ -196,8 +230,10 @@ model sets on any pulse at S.
 
 The block is dead from the falling edge of an accepted event until armed rises
 again, which takes twice the busy line plus the clear and the arming gates. With
-T6 between 2.95 and 5.47 ns at typical, rung 6 is 4.6 to 8.5 ns long at slow,
-and the dead time is about 10 to 19 ns at slow. Hits during the accepted event
+T6 inside the typical Inverter 1 range of 4.818 to 5.164 ns, about 5.0 ns, rung 6
+is about 8.1 ns long at slow if its delay line scales as the filter chain does
+(1.61), the busy line is longer still, and the dead time is about 17 ns or more
+at slow. Hits during the accepted event
 are lost as well. The double-hit window is therefore the event width plus the
 dead time.
 
@@ -268,9 +304,12 @@ psc_x1 with A tied low by sg13g2_tielo stand in for the four psc12_array
 macros, and their outputs and test_pulse enter an OR-tree of four
 sg13g2_or2_1, whose output is hit. hit, delayed through one dly2_x1 and
 inverted, clocks an 8-bit ripple counter of sg13g2_dfrbp_1 on every falling
-edge, so every hit is counted and count is that counter. ref_in drives one
-psc_x1, whose output is ref1. ref4 is held low by a sg13g2_tielo until psc4_x1
-exists. sel and trim are not yet ports.
+edge, so every hit is counted and count is that counter. One rung of the
+ladder is built: hit enters a setflt_m_x1, whose output clocks a sg13g2_dfrbp_1
+with D tied high, so the output wide rises after the first hit wider than T2
+and stays high until rst_n. ref_in drives one psc_x1, whose output is ref1.
+ref4 is held low by a sg13g2_tielo until psc4_x1 exists. sel and trim are not
+yet ports.
 
 .. list-table::
    :header-rows: 1
@@ -285,9 +324,15 @@ exists. sel and trim are not yet ports.
    * - dly2_x1
      - 1
      - commit delay
+   * - setflt_m_x1
+     - 1
+     - the rung of T2
    * - sg13g2_tielo
      - 5
      - the sensing inputs and ref4
+   * - sg13g2_tiehi
+     - 1
+     - D of the wide flag
    * - sg13g2_or2_1
      - 4
      - OR-tree
@@ -295,8 +340,8 @@ exists. sel and trim are not yet ports.
      - 1
      - strobe
    * - sg13g2_dfrbp_1
-     - 8
-     - counter
+     - 9
+     - counter and wide flag
    * - sg13g2_buf_1
      - 2
      - port buffers of ref_in and ref1
@@ -326,7 +371,11 @@ block/readout_tb.v) runs Icarus with -gspecify on a netlist given by its path,
 the routed one in CI. It feeds test_pulse pulses from
 tests/cases/readout/pulses.txt and checks that every hit is as wide as its
 test pulse, that hit and count follow the pulses exactly, through a full wrap
-of the counter and a reset, and that ref1 is stretched beyond its ref_in pulse.
+of the counter and a reset, that wide rises only after a pulse wider than T2,
+and that ref1 is stretched beyond its ref_in pulse. The rung cases keep 10%
+clear of both the stated 0.87 ns and the 1.008 ns rise delay of the
+setflt_m_x1 model, and no case is narrower than 0.75 ns, because the commit
+delay removes a hit about as narrow as its own 0.56 ns.
 The kit's models have zero delays, and the library's models carry the delays
 of the typical Liberty file at the stated point.
 

@@ -117,7 +117,7 @@ class RowCell:
         self.box("Metal1.pin", x1, y1, x2, y2)
         self.pins.setdefault(net, []).append((x1, y1, x2, y2))
         if len(self.pins[net]) == 1:
-            self.label("Metal1.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+            self.label("Metal1.text", net, self.snap_down((x1 + x2) / 2), self.snap_down((y1 + y2) / 2))
 
     def metal(self, x1, y1, x2, y2):
         return self.box("Metal1.drawing", x1, y1, x2, y2)

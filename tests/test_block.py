@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "block"))
 import cell_counts  # noqa: E402
 import simulate  # noqa: E402
 
-PLANNED = {"psc_x1": 5, "dly2_x1": 1}
+PLANNED = {"psc_x1": 5, "dly2_x1": 1, "setflt_m_x1": 1}
 
 
 def statement(text, cell, name):
@@ -106,8 +106,8 @@ def psc_delays():
 def test_routed_netlist_counts_every_pulse(tmp_path):
     passed, detail, output = simulate.simulate(ROUTED, tmp_path)
     assert passed, output
-    assert "pulses 255 of 1.200 ns: hits 262, count 255" in output
-    assert "pulses 1 of 3.000 ns: hits 263, count 0" in output
+    assert "pulses 255 of 1.200 ns: hits 263, count 255" in output
+    assert "pulses 1 of 3.000 ns: hits 264, count 0" in output
 
 
 def test_synthesised_netlist_counts_every_pulse(tmp_path):
@@ -133,6 +133,7 @@ def test_ref1_stretch_matches_the_psc_model(tmp_path):
 @pytest.mark.parametrize("patch, symptom", [
     ("wrong_ripple_clock.patch", "counter differs"),
     ("test_pulse_cut.patch", "hit count differs"),
+    ("rung_bypassed.patch", "wide differs"),
 ])
 def test_planted_netlist_bug_fails(tmp_path, patch, symptom):
     netlist = planted_rtl(tmp_path, patch)

@@ -143,6 +143,43 @@ def test_edge_whose_data_stops_short_of_the_window_fails():
     measure.edge(wave, VDD, 0.06e-9, 0.0, True, True, 0.0, 0.0, 0.0)
 
 
+def test_quiet_time_takes_the_later_node_in_both_orders():
+    time = [index * 1e-12 for index in range(1001)]
+    early = [ramp(t, 100e-12, 200e-12, 0.0, VDD) for t in time]
+    late = [ramp(t, 100e-12, 500e-12, VDD, 0.0) for t in time]
+    # the late node is within 5% of its rail from 481 ps
+    expected = 481e-12
+    assert measure.quiet_time(time, {"a": early, "b": late}, VDD) == pytest.approx(expected, abs=1.5e-12)
+    assert measure.quiet_time(time, {"b": late, "a": early}, VDD) == pytest.approx(expected, abs=1.5e-12)
+
+
+def test_quiet_band_is_five_percent_of_vdd():
+    time = [0.0, 1e-12, 2e-12, 3e-12, 10e-12]
+    inside = [0.0, 0.0, 0.0599, 0.0, 0.0]
+    outside = [0.0, 0.0, 0.0601, 0.0, 0.0]
+    assert measure.quiet_time(time, {"x": inside}, VDD) == 0.0
+    assert measure.quiet_time(time, {"x": outside}, VDD) == 3e-12
+
+
+def test_node_moving_near_the_end_of_the_record_fails():
+    time = [index * 1e-12 for index in range(101)]
+    measure.check_quiet(time, 79.9e-12)
+    with pytest.raises(ValueError, match="still moving"):
+        measure.check_quiet(time, 80.1e-12)
+
+
+def test_energy_window_runs_to_the_quiet_inner_nodes():
+    # supply current flows on to 700 ps, after the output has settled at 300 ps
+    wave = synthetic_edge(end=1.6e-9, points=3201)
+    wave["supply"] = [-10e-6 if t < 700e-12 else 0.0 for t in wave["time"]]
+    short = measure.edge(wave, VDD, 0.06e-9, 0.0, True, True, 0.0, 0.0, 0.0)
+    full = measure.edge(wave, VDD, 0.06e-9, 0.0, True, True, 0.0, 0.0, 0.0, until=1.5e-9)
+    assert short["energy"] == pytest.approx(10e-6 * 600e-12 * VDD, rel=1e-6)
+    assert full["energy"] == pytest.approx(10e-6 * 700e-12 * VDD, rel=1e-6)
+    with pytest.raises(ValueError, match="window end"):
+        measure.edge(wave, VDD, 0.06e-9, 0.0, True, True, 0.0, 0.0, 0.0, until=1.7e-9)
+
+
 def test_input_charge_of_the_wrong_sign_fails():
     wave = synthetic_edge(drive=2e-6)
     with pytest.raises(ValueError, match="input drew"):
@@ -347,6 +384,8 @@ def test_configuration_of_the_library():
     ("loads = [0.001, 0.004,", "loads = [0.004, 0.001,", "must rise"),
     ('grid = "psc"', 'grid = "nokit"', "not defined"),
     ('function = "A"\ngrid = "kit"', 'grid = "kit"', "lacks"),
+    ("tail = 5.0", "tail = -0.1", "tail"),
+    ("tail = 5.0", "tail = true", "tail"),
 ])
 def test_garbled_configuration_fails(tmp_path, old, new, problem):
     assert old in CONFIG
@@ -432,8 +471,9 @@ def test_garbled_data_of_a_run_fails(one_point, tmp_path):
     cell = dict(characterise.load_config(ROOT / "char" / "cells.toml")["dly2_x1"],
                 slews=[0.0966], loads=[0.0234])
     corner = spice.load_corners(ROOT / "signoff" / "psmon.limits.toml")["typ_1p20V_25C"]
+    inner = spice.inner_nodes(ROOT / "build" / "extracted" / "dly2_x1.spice", "dly2_x1")
     with pytest.raises(ValueError, match="not a number"):
-        characterise.measure_edges(cell, corner, fine, log)
+        characterise.measure_edges(cell, corner, fine, log, inner, final=True)
 
 
 def test_missing_netlist_stops_characterisation(tmp_path):

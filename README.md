@@ -8,16 +8,19 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 |---|---|---|---|---|
 | psc_x1 | X = A, stretches hits; A is held low in use | 25 | 45.36 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
+| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.87 ns stated at typical) | 19 | 34.47 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 2.3% of the stated value at every corner |
 
-For comparison, sg13g2_inv_1 is 5.44 um2 and sg13g2_dlygate4sd3_1 is 16.33 um2. The areas are those of the sign-off run of `make` on the current sources (figures psc_x1.area_um2 and dly2_x1.area_um2). The remaining cells of the specification (psc4_x1, psc12_array, dly1_x1, dly4_x1, setflt_s_x1, setflt_m_x1, setflt_l_x1, pdly_x1, srcap_x1) are not built yet and are listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, and sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2. The areas are those of the sign-off run of `make` on the current sources (figures psc_x1.area_um2 and dly2_x1.area_um2). The remaining cells of the specification (psc4_x1, psc12_array, dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1, srcap_x1) are not built yet and are listed in `signoff/pending`.
 
 psc_x1 keeps the sizes of the pulse-stretching paper for now (NMOS1 and PMOS2 6 um at 0.13 um, PMOS1 0.15 um at 1 um, NMOS2 0.15 um at 6 um). NMOS1 is folded into eight 0.75 um fingers and PMOS2 into five 1.2 um fingers, and PMOS1 and NMOS2 are drawn as one gate along x. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
 The LEF views carry antenna data in the kit's form, so that the router's antenna repair sees the gates behind each pin. An input gives ANTENNAGATEAREA (model OXIDE1), the GatPoly over Activ that it reaches through Metal1 and contacts, and an output gives ANTENNADIFFAREA, the source and drain Activ that it reaches. psc_x1's A reaches 0.93 um2 of gate (eight 0.75 by 0.13 um fingers and one 0.15 by 1 um gate) and its X 1.4205 um2 of drain. `layout/lef.py` computes both from the layout, and the same code reproduces every antenna figure of the kit's sg13g2_stdcell LEF from the kit's GDS.
 
+setflt_m_x1 is two stages of two long-L inverters (L 0.56 um), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, by hand, from the 12-cell array response in `doc/array_response.rst`, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +0.7% at typical, +2.3% at slow and -1.4% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the threshold by about -49%, which the same row catches.
+
 ## Characterisation
 
-`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, one corner a process and one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 uses a 4 by 4 index up to 1.263 ns and 23.4 fF, because its A is tied low or driven by one port buffer and its X drives one OR input. Each cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
+`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, one corner a process and one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 uses a 4 by 4 index up to 1.263 ns and 23.4 fF, because its A is tied low or driven by one port buffer and its X drives one OR input. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
 
 `char/verilog.py` writes the Verilog models in `verilog/` from the typical Liberty file. Their specify delays are the table entries at 0.0966 ns input slew and 23.4 fF load, the point that the datasheets in `doc/datasheets/` also state. The datasheets set sg13g2_inv_1 and sg13g2_dlygate4sd3_1 beside each cell.
 
@@ -47,7 +50,8 @@ Both commands install the Python packages of `requirements.txt` (pytest and the 
 | rules/ | the rule table and row record, and their comparison with the kit |
 | layout/ | the row and device module, one generator per cell family, the LEF writer |
 | cells/ | schematics (CDL), written apart from the layouts |
-| char/ | the characteriser, its cell and index table, and the Verilog and datasheet writers |
+| char/ | the characteriser, its cell and index table, the stated filter thresholds, and the Verilog and datasheet writers |
+| bench/ | the array response bench and the width-sorting bench |
 | lib/ | Liberty files, one per corner, generated by `char/characterise.py` and committed |
 | lef/ | LEF views, generated by `layout/lef.py` and committed; `make views` refreshes them |
 | verilog/ | Verilog models with specify blocks, generated from the typical Liberty file |
