@@ -12,7 +12,12 @@ came from a review of that changed design by a pass that had only the
 requirements and the changed plan. It worked its cases through on paper, in an
 ngspice run of kit gates at typical and slow, and in an Icarus model of the
 arming loop. Finding 15 came from the first layout of psc_x1. Findings 23 and
-24 came from the array response of twelve extracted psc_x1.
+24 came from the array response of twelve extracted psc_x1, and findings 25 to
+29, with more cases for 23 and 24, from a review of the changed thresholds,
+setflt_m_x1 and the first readout block by a pass that had only the
+requirements and the changed plan. It worked its cases in ngspice on its own
+schematic of setflt_m_x1 and kit cells, without routing capacitance, and in
+Icarus.
 
 Only psc_x1, dly2_x1 and setflt_m_x1 are built so far, through layout, LVS,
 extraction, LEF and Liberty, and a first readout block with them is placed and
@@ -283,23 +288,85 @@ key.
        Inverter 2 width of LET 5 is 0.871 ns at typical, 1.889 ns at slow and
        0.476 ns at fast, while the long-L chain of setflt_m_x1 moves by 1.61
        and 0.69 times. A filter stated at the array's slow width would miss
-       its own stated value by about 26%, whatever its length.
+       its own stated value by about 26%, whatever its length. With the chain's
+       ratios, the LET 5 hit at fast (0.476 ns) falls below T2 (0.60 ns) into
+       range 1, and at slow hits below LET 5 reach range 2. Range 3 spans only
+       9.5% of width at typical and 6.0% at slow, so a T3 that passes its row
+       at +9% puts LET 100 hits in range 2.
      - medium
      - T2 and T3 are placed at the typical widths, and the slow and fast
        values are the typical ones times the chain's own ratios, so each
-       filter can hold the specification's 10% at every corner. The channel 2
-       ranges then move against the LET ranges at slow and fast, most near
-       LET 5. At LET 30 the array and the chain move alike.
-     - char/thresholds.toml and the row setflt_m_threshold. The shift of the
-       ranges is written in doc/readout.rst (Thresholds) and has no fix.
+       filter can hold the specification's 10% at every corner. The shift of
+       the ranges against the LET ranges has no fix in a fixed delay line. T3
+       needs a tighter limit than the row's 10%, or trim.
+     - char/thresholds.toml and the row setflt_m_threshold. The shift is
+       written in doc/readout.rst (Thresholds). The T3 limit waits for
+       setflt_l_x1 (``library:cell:setflt_l_x1``).
    * - 24
      - An Inverter 1 strike of LET 1 is a partial swing of 0.735 ns at
-       typical, inside channel 2, and 3.374 ns at slow, inside the gap where
-       T4 lies. It is counted below its LET range.
+       typical, peaking at 0.73 V, above the 0.604 V switching point of
+       sg13g2_or2_1. It leaves three OR levels as a full pulse of about
+       0.77 ns, between T1 and T2, and is counted in channel 2. At typical it is
+       narrower than every Inverter 2 hit, so no T4 separates the channels.
+       From LET 5 up, the gap between the channels scaled by the chain's
+       ratios leaves T4 a window of 1.84 to 2.10 ns at typical (6.6%), tighter
+       than a 10% row.
+     - high
+     - None at the filter without resizing the PSC. The overlap is written in
+       doc/readout.rst (Thresholds). T4 needs a limit near 5%, or trim,
+       centred near 1.97, 3.17 and 1.36 ns.
+     - The array response table (doc/array_response.rst). The T4 rung waits
+       for pdly_x1 (``library:cell:pdly_x1``).
+   * - 25
+     - The Verilog model of setflt_m_x1 is a buffer with specify delays
+       (1.008, 0.170) from the Liberty table at 23.4 fF, so Icarus removes
+       pulses narrower than 1.008 ns, 16% above the stated 0.87 ns. A 0.95 ns
+       test pulse sets the flag in the cell and not in Icarus, and Icarus
+       ignores PATHPULSE.
+     - high
+     - The Icarus cases keep 10% clear of both values for now. A filter model
+       with an inertial internal delay at the stated threshold and a transport
+       delay for the rest of the path is needed before the range cases of
+       the ladder.
+     - ``library:views:filter_model``.
+   * - 26
+     - The counter of the first block is clocked through dly2_x1, whose
+       model removes pulses narrower than about 0.56 ns, so range 1 hits
+       between T1 (0.435 ns) and 0.56 ns at typical are not counted in Icarus.
+       A four-stage long-L chain of the same devices swallows pulses below
+       about 0.33 ns at typical and 0.57 ns at slow, close to T1 at slow.
+     - high
+     - The Icarus cases keep every pulse at 0.75 ns or wider and say why. The
+       strobe of the full readout must come from a held level, as the busy
+       line does, and the narrowest counted hit must be stated per corner.
+     - ``library:readout:narrow_hits``.
+   * - 27
+     - Just above its threshold, setflt_m_x1 gives only a runt (peak 0.85 V,
+       68 ps wide at typical; 0.85 V of 1.08 V, 107 ps at slow). A
+       sg13g2_dfrbp_1 needs a clock pulse of 0.112 and 0.176 ns, so the wide
+       flag sets only from 0.935 ns at typical and 1.535 ns at slow, 8% and
+       10% above T2. The width-sorting bench, with a nor2 input load and a
+       VDD/2 crossing, does not see it.
+     - medium
+     - The range boundary is stated at the capture element with its real
+       load, beside the filter's own threshold.
+     - ``library:readout:latch_boundaries``.
+   * - 28
+     - Each sg13g2_or2_1 level widens a pulse by 33, 50 and 20 ps (typical,
+       slow, fast), so three levels add 11 to 12% of T2. The thresholds are
+       stated as widths at the array output, and the bench measures at the
+       filter input. An input that enters the tree one level later sees a
+       threshold 20 to 50 ps higher.
+     - medium
+     - A balanced tree, and a bench of the whole path from the array output
+       to the capture element.
+     - ``library:readout:tree_widening``.
+   * - 29
+     - T1 was stated as 0.45 ns, not half of T2 (0.435 ns), and 0.72 and
+       0.31 ns at slow and fast, 3.4% off the chain's ratios.
      - low
-     - None in the readout, because the width of a partial swing carries no
-       site. It is written in doc/readout.rst (Thresholds).
-     - The array response table (doc/array_response.rst).
+     - T1 is stated as 0.435, 0.70 and 0.30 ns.
+     - char/thresholds.toml.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

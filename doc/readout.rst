@@ -136,15 +136,15 @@ against 1.10 ns at fast).
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.45
+     - 0.435
      - 0.87
      - 1.59
    * - slow_1p08V_125C
-     - 0.72
+     - 0.70
      - 1.40
      - 2.56
    * - fast_1p32V_m40C
-     - 0.31
+     - 0.30
      - 0.60
      - 1.10
 
