@@ -336,3 +336,36 @@ def test_a_failed_ngspice_run_fails(tmp_path, kit, typical):
     text = NETLIST.read_text()
     with pytest.raises(ValueError, match="ngspice"):
         bench.simulate(tmp_path, typical, ports, text, kit, 1, "inverter2", bench.charge(5), bench.STEP)
+
+
+def documented_width(site, let, corner):
+    """width in ns of one row of the results table in doc/array_response.rst"""
+    text = (ROOT / "doc" / "array_response.rst").read_text()
+    results = text[text.index("Results\n-------"):]
+    header = re.search(r"\.\. list-table::.*?\n\n((?:   [*\s] - .*\n)+)", results, re.S).group(1)
+    rows = re.findall(r"   \* - (.*?)\n((?:     - .*\n)+)", header)
+    names = [rows[0][0]] + re.findall(r"     - (.*)", rows[0][1])
+    column = names.index(f"{corner} (ns)")
+    for first, rest in rows[1:]:
+        cells = [first] + re.findall(r"     - (.*)", rest)
+        if cells[0] == f"Inverter {site[-1]}" and cells[1] == str(let):
+            return None if cells[column] == "no hit" else float(cells[column])
+    raise ValueError(f"no row for {site} at LET {let}")
+
+
+def test_twelve_cell_width_matches_the_documented_run(tmp_path, kit, typical):
+    # one row of the table in doc/array_response.rst, run again; swapped sites would give
+    # an Inverter 1 width of about 4.8 ns here
+    ports, text = bench.probed_netlist(NETLIST)
+    width = bench.simulate(tmp_path / "doc", typical, ports, text, kit, 12, "inverter2",
+                           bench.charge(5), bench.STEP)
+    documented = documented_width("inverter2", 5, "typ_1p20V_25C")
+    assert documented == 0.871
+    assert width * 1e9 == pytest.approx(documented, abs=0.0006)
+
+
+def test_documented_table_reader_refuses_a_missing_row():
+    assert documented_width("inverter1", 100, "slow_1p08V_125C") == 8.720
+    assert documented_width("inverter2", 1, "fast_1p32V_m40C") is None
+    with pytest.raises(ValueError, match="no row"):
+        documented_width("inverter2", 7, "typ_1p20V_25C")
