@@ -22,7 +22,7 @@ BLOCK := build/block/readout.odb
 BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block signoff test clean
+.PHONY: all cells extract lib models views block array_response signoff test clean
 
 all: signoff
 
@@ -78,6 +78,10 @@ $(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.l
 	cp $(ORFS_RESULTS)/1_2_yosys.v build/block/readout_synth.v
 	cp $(ORFS_RESULTS)/6_final.gds build/block/readout.gds
 	cp $(ORFS_RESULTS)/6_final.odb $@
+
+# the study behind doc/array_response.rst, not part of CI
+array_response: build/extracted/psc_x1.spice | $(REQUIREMENTS)
+	$(PYTHON) bench/array_response.py --halve
 
 # copy rebuilt views over the committed ones, after a change that moves them
 views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)

@@ -60,9 +60,10 @@ def subckt_ports(netlist, cell):
     found = re.findall(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
     if len(found) != 1:
         raise ValueError(f"{path}: {len(found)} subcircuits named {cell}, expected one")
-    if not re.search(rf"(?im)^\s*\.ends\b", text):
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\s*\.ends\b", text)
+    if not body:
         raise ValueError(f"{path}: {cell} has no .ends")
-    devices = re.findall(r"(?im)^\s*[xm]\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", text)
+    devices = re.findall(r"(?im)^\s*[xm]\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", body.group(1))
     if not devices:
         raise ValueError(f"{path}: {cell} holds no transistor")
     return found[0].split()

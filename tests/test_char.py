@@ -278,6 +278,8 @@ def test_ports_and_inner_nodes(tmp_path):
     (NETLIST + NETLIST, "2 subcircuits"),
     (NETLIST.replace("sg13_lv_nmos", "res").replace("sg13_lv_pmos", "res"), "no transistor"),
     (NETLIST.replace(".ends buf_case\n", ""), "no .ends"),
+    (NETLIST.replace("sg13_lv_nmos", "res").replace("sg13_lv_pmos", "res")
+     + ".subckt other A\nX0 A A 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends other\n", "no transistor"),
 ])
 def test_garbled_netlist_fails(tmp_path, text, problem):
     path = tmp_path / "buf_case.spice"

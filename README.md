@@ -16,6 +16,8 @@ psc_x1 keeps the sizes of the pulse-stretching paper for now (NMOS1 and PMOS2 6 
 
 The LEF views carry antenna data in the kit's form, so that the router's antenna repair sees the gates behind each pin. An input gives ANTENNAGATEAREA (model OXIDE1), the GatPoly over Activ that it reaches through Metal1 and contacts, and an output gives ANTENNADIFFAREA, the source and drain Activ that it reaches. psc_x1's A reaches 0.93 um2 of gate (eight 0.75 by 0.13 um fingers and one 0.15 by 1 um gate) and its X 1.4205 um2 of drain. `layout/lef.py` computes both from the layout, and the same code reproduces every antenna figure of the kit's sg13g2_stdcell LEF from the kit's GDS.
 
+`make array_response` runs the array response study of `doc/array_response.rst` (48 ngspice runs, about 10 minutes with two at once) and writes its table to `build/bench/array_response/`. It is not part of CI.
+
 setflt_m_x1 is two stages of two long-L inverters (L 0.56 um), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, by hand, from the 12-cell array response in `doc/array_response.rst`, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +0.7% at typical, +2.3% at slow and -1.4% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the threshold by about -49%, which the same row catches.
 
 ## Characterisation
