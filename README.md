@@ -30,7 +30,7 @@ At that point and typical, dly2_x1 delays a rise by 0.559 ns and a fall by 0.545
 
 ## Readout block
 
-`block/readout.v` is the first version of the monitor's readout: four psc_x1 with A tied low stand in for the psc12_array macros, their outputs and test_pulse form hit through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. ref_in drives a psc_x1 reference whose output is ref1. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. In the routed block of `make block`, the netlist holds 37 cells (5 psc_x1, 1 dly2_x1 and 31 kit cells) with 836 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
+`block/readout.v` is the first version of the monitor's readout: four psc_x1 with A tied low stand in for the psc12_array macros, their outputs and test_pulse form hit through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets the flag wide. ref_in drives a psc_x1 reference whose output is ref1. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. In the routed block of `make block`, the netlist holds 42 cells (5 psc_x1, 1 dly2_x1, 1 setflt_m_x1 and 35 kit cells) with 945 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
 
 To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step.
 
