@@ -3,7 +3,7 @@ add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
-foreach cell {psc_x1 dly2_x1 setflt_m_x1} {
+foreach cell $::env(PSMON_CELLS) {
   set instances [get_cells -filter "ref_name == $cell"]
   if { [llength $instances] == 0 } {
     error "no $cell instance to keep"
