@@ -17,7 +17,7 @@ import spice  # noqa: E402
 VDD = 1.2
 LEVEL = 0.6
 
-# fC, LET times 10.35 fC per um per MeV cm2/mg times 2 um, worked by hand
+# fC, LET times 10.35 fC per um per MeV cm2/mg times 2 um, as fixed numbers apart from the bench's formula
 HAND_CHARGES = {1: 20.7, 5: 103.5, 30: 621.0, 100: 2070.0}
 
 

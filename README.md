@@ -18,7 +18,7 @@ The LEF views carry antenna data in the kit's form, so that the router's antenna
 
 `make array_response` runs the array response study of `doc/array_response.rst` (48 ngspice runs, about 10 minutes with two at once) and writes its table to `build/bench/array_response/`. It is not part of CI.
 
-setflt_m_x1 is two stages of two long-L inverters (L 0.56 um), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, by hand, from the 12-cell array response in `doc/array_response.rst`, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +0.7% at typical, +2.3% at slow and -1.4% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the threshold by about -49%, which the same row catches.
+setflt_m_x1 is two stages of two long-L inverters (L 0.56 um), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, chosen from the 12-cell array response in `doc/array_response.rst`, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +0.7% at typical, +2.3% at slow and -1.4% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the threshold by about -49%, which the same row catches.
 
 ## Characterisation
 
