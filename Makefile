@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/psmon.toml
 
-CELLS := psc_x1 dly2_x1 setflt_m_x1
+CELLS := psc_x1 dly2_x1 setflt_m_x1 srcap_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 
@@ -15,14 +15,16 @@ DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 RULES := rules/sg13g2.toml
 SHARED := layout/rowcell.py rules/compare.py $(RULES)
 REQUIREMENTS := build/requirements.stamp
-CHARACTERISER := char/characterise.py char/spice.py char/measure.py char/logic.py char/liberty.py \
-	char/cells.toml signoff/psmon.limits.toml
+CHARACTERISER := char/characterise.py char/latch.py char/spice.py char/measure.py char/logic.py \
+	char/liberty.py char/cells.toml signoff/psmon.limits.toml
+MODEL_WRITER := char/verilog.py char/libread.py char/logic.py char/thresholds.py char/thresholds.toml char/cells.toml
+CORNER_MODELS := $(CORNERS:%=build/verilog/%/models.stamp)
 
 BLOCK := build/block/readout.odb
 BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block array_response signoff test clean
+.PHONY: all cells extract lib models views block array_response latch_boundary signoff test clean
 
 all: signoff
 
@@ -42,6 +44,9 @@ build/gds/dly2_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
 build/gds/setflt_m_x1.gds: layout/setflt.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) setflt.py ../$@ setflt_m_x1
 
+build/gds/srcap_x1.gds: layout/srcap.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
+	cd layout && $(PYTHON) srcap.py ../$@
+
 build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) lef.py ../$< ../cells/$*.cdl $* ../$@
 
@@ -58,8 +63,13 @@ build/lib/psmon_%.lib: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) | $(REQ
 
 models: $(VERILOG) $(DATASHEETS)
 
-build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib char/verilog.py char/libread.py char/logic.py char/cells.toml | $(REQUIREMENTS)
+build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib $(MODEL_WRITER) | $(REQUIREMENTS)
 	$(PYTHON) char/verilog.py $< build/verilog $*
+
+# models of every corner from the committed Liberty files, for the readout test at each corner
+build/verilog/%/models.stamp: lib/psmon_%.lib $(MODEL_WRITER) | $(REQUIREMENTS)
+	$(PYTHON) char/verilog.py $< $(@D) $(CELLS)
+	touch $@
 
 build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml | $(REQUIREMENTS)
 	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
@@ -83,17 +93,21 @@ $(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.l
 array_response: build/extracted/psc_x1.spice | $(REQUIREMENTS)
 	$(PYTHON) bench/array_response.py --halve
 
+# the range boundary of the setflt_m_x1 rung at its capture latch, behind char/thresholds.toml
+latch_boundary: build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice | $(REQUIREMENTS)
+	$(PYTHON) bench/latch_boundary.py setflt_m_x1
+
 # copy rebuilt views over the committed ones, after a change that moves them
 views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
-	cp $(LEF) lef/
-	cp $(LIBERTY) lib/
-	cp $(VERILOG) verilog/
-	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
+	cp -p $(LEF) lef/
+	cp -p $(LIBERTY) lib/
+	cp -p $(VERILOG) verilog/
+	mkdir -p doc/datasheets && cp -p $(DATASHEETS) doc/datasheets/
 
 signoff: cells lib models block
 	$(SIGNOFF) run $(CONFIG)
 
-test: extract block $(REQUIREMENTS)
+test: extract block $(CORNER_MODELS) $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -18,3 +18,14 @@ set_dont_touch [get_cells port_*]
 foreach instance [get_cells -filter "ref_name == psc_x1"] {
   set_dont_touch [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]]
 }
+
+# every signal net of a capture latch; repair_design tried to split the reset net in front
+# of the kept latch and stopped with RSZ-3006
+foreach instance [get_cells -filter "ref_name == srcap_x1"] {
+  foreach pin [get_pins -of_objects $instance] {
+    set net [get_nets -quiet -of_objects $pin]
+    if { $net != "" } {
+      set_dont_touch $net
+    }
+  }
+}

@@ -21,7 +21,8 @@ module readout (
   wire       ref_in_buffered;
   wire       ref1_unbuffered;
   wire       hit_wide;
-  wire       wide_high;
+  wire       wide_latched;
+  wire       reset_n;
 
   // sensing cells
   sg13g2_tielo tie_sense0 (.L_LO(sense_low[0]));
@@ -44,25 +45,26 @@ module readout (
   sg13g2_buf_1 port_ref_in (.A(ref_in), .X(ref_in_buffered));
   psc_x1 ref_psc1 (.A(ref_in_buffered), .X(ref1_unbuffered));
   sg13g2_buf_1 port_ref1 (.A(ref1_unbuffered), .X(ref1));
+  sg13g2_buf_1 port_rst_n (.A(rst_n), .X(reset_n));
   sg13g2_tielo tie_ref4 (.L_LO(ref4));
 
   // commit strobe: the falling edge of hit, delayed
   dly2_x1 commit_delay (.A(hit), .X(hit_delayed));
   sg13g2_inv_1 commit_strobe (.A(hit_delayed), .Y(strobe));
 
-  // first rung: wide goes high after a hit wider than the setflt_m_x1 threshold, until reset
+  // first rung: wide is set by a hit wider than the setflt_m_x1 threshold, until reset
   setflt_m_x1 rung_filter (.A(hit), .X(hit_wide));
-  sg13g2_tiehi tie_wide (.L_HI(wide_high));
-  sg13g2_dfrbp_1 wide_flag (.CLK(hit_wide), .D(wide_high), .RESET_B(rst_n), .Q(wide), .Q_N());
+  srcap_x1 rung_latch (.S(hit_wide), .RESET_B(reset_n), .Q(wide_latched));
+  sg13g2_buf_1 port_wide (.A(wide_latched), .X(wide));
 
   // 8-bit ripple counter
-  sg13g2_dfrbp_1 count_bit0 (.CLK(strobe), .D(count_n[0]), .RESET_B(rst_n), .Q(count[0]), .Q_N(count_n[0]));
-  sg13g2_dfrbp_1 count_bit1 (.CLK(count_n[0]), .D(count_n[1]), .RESET_B(rst_n), .Q(count[1]), .Q_N(count_n[1]));
-  sg13g2_dfrbp_1 count_bit2 (.CLK(count_n[1]), .D(count_n[2]), .RESET_B(rst_n), .Q(count[2]), .Q_N(count_n[2]));
-  sg13g2_dfrbp_1 count_bit3 (.CLK(count_n[2]), .D(count_n[3]), .RESET_B(rst_n), .Q(count[3]), .Q_N(count_n[3]));
-  sg13g2_dfrbp_1 count_bit4 (.CLK(count_n[3]), .D(count_n[4]), .RESET_B(rst_n), .Q(count[4]), .Q_N(count_n[4]));
-  sg13g2_dfrbp_1 count_bit5 (.CLK(count_n[4]), .D(count_n[5]), .RESET_B(rst_n), .Q(count[5]), .Q_N(count_n[5]));
-  sg13g2_dfrbp_1 count_bit6 (.CLK(count_n[5]), .D(count_n[6]), .RESET_B(rst_n), .Q(count[6]), .Q_N(count_n[6]));
-  sg13g2_dfrbp_1 count_bit7 (.CLK(count_n[6]), .D(count_n[7]), .RESET_B(rst_n), .Q(count[7]), .Q_N(count_n[7]));
+  sg13g2_dfrbp_1 count_bit0 (.CLK(strobe), .D(count_n[0]), .RESET_B(reset_n), .Q(count[0]), .Q_N(count_n[0]));
+  sg13g2_dfrbp_1 count_bit1 (.CLK(count_n[0]), .D(count_n[1]), .RESET_B(reset_n), .Q(count[1]), .Q_N(count_n[1]));
+  sg13g2_dfrbp_1 count_bit2 (.CLK(count_n[1]), .D(count_n[2]), .RESET_B(reset_n), .Q(count[2]), .Q_N(count_n[2]));
+  sg13g2_dfrbp_1 count_bit3 (.CLK(count_n[2]), .D(count_n[3]), .RESET_B(reset_n), .Q(count[3]), .Q_N(count_n[3]));
+  sg13g2_dfrbp_1 count_bit4 (.CLK(count_n[3]), .D(count_n[4]), .RESET_B(reset_n), .Q(count[4]), .Q_N(count_n[4]));
+  sg13g2_dfrbp_1 count_bit5 (.CLK(count_n[4]), .D(count_n[5]), .RESET_B(reset_n), .Q(count[5]), .Q_N(count_n[5]));
+  sg13g2_dfrbp_1 count_bit6 (.CLK(count_n[5]), .D(count_n[6]), .RESET_B(reset_n), .Q(count[6]), .Q_N(count_n[6]));
+  sg13g2_dfrbp_1 count_bit7 (.CLK(count_n[6]), .D(count_n[7]), .RESET_B(reset_n), .Q(count[7]), .Q_N(count_n[7]));
 
 endmodule

@@ -10,7 +10,7 @@ module readout_tb;
   readout dut (.test_pulse(test_pulse), .ref_in(ref_in), .rst_n(rst_n),
                .ref1(ref1), .ref4(ref4), .hit(hit), .wide(wide), .count(count));
 
-  real tolerance;
+  real tolerance, boundary;
   real hit_rise, ref1_rise, ref1_fall, ref_in_fall, expected_width;
   integer hits = 0;
   integer expected_hits = 0;
@@ -53,6 +53,7 @@ module readout_tb;
       $finish;
     end
     if (!$value$plusargs("tolerance=%f", tolerance)) tolerance = 0.05;
+    if (!$value$plusargs("boundary=%f", boundary)) boundary = 0.0;
     file = $fopen(cases_path, "r");
     if (file == 0) begin
       $display("RESULT ERROR cannot open %0s", cases_path);
@@ -90,6 +91,22 @@ module readout_tb;
         check(hits == expected_hits, "hit count differs from the pulses sent");
         check(count === expected_count, "counter differs from the pulses sent");
         $display("pulses %0d of %0.3f ns: hits %0d, count %0d", repeats, width, hits, count);
+      end else if (keyword == "boundary") begin
+        // one pulse at a share of the rung's range boundary of the corner that runs
+        status = $sscanf(line, "%s %f", keyword, width);
+        if (status != 2 || width <= 0 || boundary <= 0) begin
+          $display("RESULT ERROR line %0d: cannot read '%0s', or no +boundary", line_number, line);
+          $finish;
+        end
+        expected_width = width * boundary;
+        test_pulse = 1'b1;
+        #(expected_width) test_pulse = 1'b0;
+        #(20);
+        expected_hits = expected_hits + 1;
+        expected_count = (expected_count + 1) % 256;
+        check(hits == expected_hits, "hit count differs from the pulses sent");
+        check(count === expected_count, "counter differs from the pulses sent");
+        $display("boundary pulse of %0.3f ns: hits %0d, count %0d, wide %0d", expected_width, hits, count, wide);
       end else if (keyword == "reset") begin
         rst_n = 1'b0;
         #10;

@@ -7,11 +7,18 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+
+import thresholds  # noqa: E402
+
+TYPICAL = "typ_1p20V_25C"
 TESTBENCH = ROOT / "block" / "readout_tb.v"
 CASES = ROOT / "tests" / "cases" / "readout" / "pulses.txt"
-MODELS = [ROOT / "verilog" / f"{cell}.v" for cell in ("psc_x1", "dly2_x1", "setflt_m_x1")]
+CELLS = ("psc_x1", "dly2_x1", "setflt_m_x1", "srcap_x1")
+RUNG = "setflt_m_x1"
 RESULT = re.compile(r"^RESULT (PASS|FAIL|ERROR)\b(.*)$", re.M)
-CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": (), "wide": (int,)}
+CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": (), "wide": (int,),
+              "boundary": (float,)}
 
 
 class SimulationError(Exception):
@@ -68,10 +75,29 @@ def verdict(output):
     return kind == "PASS", detail.strip()
 
 
-def simulate(netlist, work, cases=CASES, tolerance=0.05):
+def models(corner=None):
+    """the library's models: the committed ones of typical, or those written from the Liberty
+    file of one corner"""
+    folder = ROOT / "verilog" if corner is None else ROOT / "build" / "verilog" / corner
+    found = [folder / f"{cell}.v" for cell in CELLS]
+    for path in found:
+        if not path.is_file():
+            raise SimulationError(f"no model {path}")
+    return found
+
+
+def boundary(corner):
+    try:
+        return thresholds.boundary(RUNG, corner or TYPICAL)
+    except thresholds.ThresholdError as error:
+        raise SimulationError(str(error)) from None
+
+
+def simulate(netlist, work, cases=CASES, tolerance=0.05, corner=None):
     netlist = pathlib.Path(netlist)
     if not netlist.is_file():
         raise SimulationError(f"no netlist {netlist}")
+    limit = boundary(corner)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
@@ -81,14 +107,15 @@ def simulate(netlist, work, cases=CASES, tolerance=0.05):
     clean.write_text("\n".join(read_cases(cases)) + "\n")
 
     program = work / "readout_tb.vvp"
-    sources = [TESTBENCH, netlist, *MODELS, *kit_models()]
+    sources = [TESTBENCH, netlist, *models(corner), *kit_models()]
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", "readout_tb", "-o", str(program),
                                *map(str, sources)], capture_output=True, text=True)
     (work / "iverilog.out").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         errors = [line for line in compiled.stderr.splitlines() if "error" in line.lower()]
         raise SimulationError("iverilog failed:\n" + "\n".join(errors[-20:] or compiled.stderr.splitlines()[-20:]))
-    run = subprocess.run(["vvp", "-n", str(program), f"+cases={clean}", f"+tolerance={tolerance}"],
+    run = subprocess.run(["vvp", "-n", str(program), f"+cases={clean}", f"+tolerance={tolerance}",
+                          f"+boundary={limit}"],
                          capture_output=True, text=True, cwd=work)
     output = run.stdout + run.stderr
     (work / "vvp.out").write_text(output)
@@ -104,9 +131,11 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "icarus"))
     parser.add_argument("--cases", default=str(CASES))
     parser.add_argument("--tolerance", type=float, default=0.05)
+    parser.add_argument("--corner", help="models written from this corner's Liberty (default: the committed ones)")
     options = parser.parse_args(argv)
     try:
-        passed, detail, output = simulate(options.netlist, options.work, options.cases, options.tolerance)
+        passed, detail, output = simulate(options.netlist, options.work, options.cases, options.tolerance,
+                                          options.corner)
     except (OSError, SimulationError) as error:
         print(f"readout simulation: {error}", file=sys.stderr)
         return 2

@@ -7,6 +7,7 @@ import sys
 import time as clock
 import tomllib
 
+import latch
 import liberty
 import logic
 import measure
@@ -26,6 +27,12 @@ STEPS_PER_SLEW = 10
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
+# what a [[cell]] entry must give, by its kind
+KEYS = {
+    "combinational": {"name", "inputs", "output", "function", "grid"},
+    "latch": {"name", "set", "clear", "output", "grid", "storage", "constraint_slews"},
+}
+
 
 def load_config(path):
     try:
@@ -41,9 +48,19 @@ def load_config(path):
     stated = data.get("stated", {})
     cells = {}
     for cell in data.get("cell", []):
-        missing = {"name", "inputs", "output", "function", "grid"} - set(cell)
+        kind = cell.get("kind", "combinational")
+        if kind not in KEYS:
+            raise ValueError(f"{path}: cell {cell.get('name', '?')} is of kind {kind!r}, not one of {sorted(KEYS)}")
+        missing = KEYS[kind] - set(cell)
         if missing:
             raise ValueError(f"{path}: cell {cell.get('name', '?')} lacks {sorted(missing)}")
+        if kind == "latch":
+            if len(cell["storage"]) != 2 or cell["set"] == cell["clear"]:
+                raise ValueError(f"{path}: cell {cell['name']} needs two storage nodes and two different inputs")
+            cell = dict(cell, inputs=[cell["set"], cell["clear"]])
+            slews = cell["constraint_slews"]
+            if not slews or slews[0] <= 0 or any(b <= a for a, b in zip(slews, slews[1:])):
+                raise ValueError(f"{path}: cell {cell['name']} constraint_slews must rise from above zero")
         if cell["grid"] not in grids:
             raise ValueError(f"{path}: cell {cell['name']} names grid {cell['grid']!r}, not defined")
         tail = cell.get("tail", 0.0)
@@ -292,8 +309,8 @@ def main(argv=None):
         if name not in config:
             raise ValueError(f"{name} is not in {args.config}")
         folder = pathlib.Path(args.work) / corner.name / name
-        result = characterise(config[name], corner, pathlib.Path(args.netlists) / f"{name}.spice",
-                              folder, kit)
+        run = latch.characterise if config[name].get("kind") == "latch" else characterise
+        result = run(config[name], corner, pathlib.Path(args.netlists) / f"{name}.spice", folder, kit)
         result["area"] = lef_area(pathlib.Path(args.lef) / f"{name}.lef", name)
         (folder / "result.json").write_text(json.dumps(result, indent=1))
         results.append(result)

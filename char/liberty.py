@@ -81,6 +81,91 @@ def cell_lines(result):
     return lines
 
 
+def constraint_name(result):
+    count = len(result["constraint_slews"])
+    return f"constraint_{count}x{count}", f"pulse_{count}", f"passive_{result['grid']}_{len(result['slews'])}"
+
+
+def one_row(kind, template, index, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row_text(index)}");',
+            f'{pad}  values ("{row_text(values)}");', f"{pad}}}"]
+
+
+def constraint_table(kind, template, index, values, indent):
+    pad = " " * indent
+    rows = [f'{pad}    "{row_text(row)}"' for row in values]
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row_text(index)}");',
+            f'{pad}  index_2 ("{row_text(index)}");', f"{pad}  values ( \\",
+            ", \\\n".join(rows) + " \\", f"{pad}  );", f"{pad}}}"]
+
+
+def latch_lines(result):
+    """an RS latch: set and clear pins, reset winning, Q the stored value"""
+    name, set_pin, clear_pin, output = result["cell"], result["set"], result["clear"], result["output"]
+    template = template_name(result)
+    constraint, pulse, passive = constraint_name(result)
+    index = result["constraint_slews"]
+    powers = [entry["power"] * 1e12 for entry in result["leakage"]]
+    lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])};"]
+    if result.get("footprint"):
+        lines.append(f'    cell_footprint : "{result["footprint"]}";')
+    lines.append(f"    cell_leakage_power : {number(max(powers))};")
+    for entry, power in zip(result["leakage"], powers):
+        lines += ["    leakage_power () {", f"      value : {number(power)};",
+                  f'      when : "{when(entry["state"])}";', "    }"]
+    # set is the enable and the data both, so the latch takes a 1 while set is high; Yosys
+    # refuses a latch group without enable and data_in, and a plain preset would leave the
+    # state with set and clear both active undefined
+    lines += ["    latch (IQ, IQN) {", f'      enable : "{set_pin}";', f'      data_in : "{set_pin}";',
+              f'      clear : "!{clear_pin}";', "    }"]
+
+    arcs = result["arcs"]
+    lines += [f"    pin ({output}) {{", '      direction : "output";', '      function : "IQ";',
+              f"      min_capacitance : {number(result['loads'][0])};",
+              f"      max_capacitance : {number(result['loads'][-1])};"]
+    for related, kind, arc, edge in ((set_pin, "preset", "preset_set", "rise"), (clear_pin, "clear", "clear", "fall"),
+                                     (clear_pin, "preset", "preset_clear", "rise")):
+        lines += ["      timing () {", f'        related_pin : "{related}";', "        timing_sense : positive_unate;",
+                  f"        timing_type : {kind};"]
+        for table_kind in (f"cell_{edge}", f"{edge}_transition"):
+            lines += table(table_kind, template, result, arcs[arc][table_kind], 8)
+        lines.append("      }")
+    lines += ["      internal_power () {", f'        related_pin : "{set_pin}";']
+    lines += table("rise_power", f"power_{template}", result, arcs["preset_set"]["rise_power"], 8)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{clear_pin}";']
+    lines += table("rise_power", f"power_{template}", result, arcs["preset_clear"]["rise_power"], 8)
+    lines += table("fall_power", f"power_{template}", result, arcs["clear"]["fall_power"], 8)
+    lines += ["      }", "    }"]
+
+    constraints = result["constraints"]
+    for pin in (clear_pin, set_pin):
+        rise = result["capacitance"][pin]["rise"]
+        fall = result["capacitance"][pin]["fall"]
+        mean_rise, mean_fall = sum(rise) / len(rise), sum(fall) / len(fall)
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      max_transition : {number(result['slews'][-1])};",
+                  f"      capacitance : {number((mean_rise + mean_fall) / 2)};",
+                  f"      rise_capacitance : {number(mean_rise)};",
+                  f"      rise_capacitance_range ({number(min(rise))}, {number(max(rise))});",
+                  f"      fall_capacitance : {number(mean_fall)};",
+                  f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});"]
+        if pin == clear_pin:
+            for kind, values in (("recovery_falling", constraints["recovery"]), ("removal_falling", constraints["removal"])):
+                lines += ["      timing () {", f'        related_pin : "{set_pin}";', f"        timing_type : {kind};"]
+                lines += constraint_table("rise_constraint", constraint, index, values, 8)
+                lines.append("      }")
+        width, edge = (constraints["pulse_clear"], "fall") if pin == clear_pin else (constraints["pulse_set"], "rise")
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        lines += one_row(f"{edge}_constraint", pulse, index, width, 8)
+        lines += ["      }", "      internal_power () {"]
+        for kind in ("rise_power", "fall_power"):
+            lines += one_row(kind, passive, result["slews"], result["input_power"][pin][kind], 8)
+        lines += ["      }", "    }"]
+    lines.append("  }")
+    return lines
+
+
 def write(path, corner, results, ngspice):
     name = f"psmon_{corner.name}"
     lines = [
@@ -132,7 +217,22 @@ def write(path, corner, results, ngspice):
                       f'    index_1 ("{row_text(result["slews"])}");',
                       f'    index_2 ("{row_text(result["loads"])}");', "  }"]
     for result in results:
-        lines += cell_lines(result)
+        if result.get("kind") != "latch":
+            continue
+        constraint, pulse, passive = constraint_name(result)
+        if constraint in templates:
+            continue
+        templates[constraint] = result
+        lines += [f"  lu_table_template ({constraint}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{row_text(result["constraint_slews"])}");',
+                  f'    index_2 ("{row_text(result["constraint_slews"])}");', "  }",
+                  f"  lu_table_template ({pulse}) {{", "    variable_1 : constrained_pin_transition;",
+                  f'    index_1 ("{row_text(result["constraint_slews"])}");', "  }",
+                  f"  power_lut_template ({passive}) {{", "    variable_1 : input_transition_time;",
+                  f'    index_1 ("{row_text(result["slews"])}");', "  }"]
+    for result in results:
+        lines += latch_lines(result) if result.get("kind") == "latch" else cell_lines(result)
     lines.append("}")
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(path).write_text("\n".join(lines) + "\n")

@@ -457,6 +457,39 @@ def internal_power(cell_group, pin_name, related_pin):
     return arc(cell_group, pin_name, related_pin, kind="internal_power")
 
 
+# constraints
+
+def constraint_table(cell_group, pin_name, related_pin, timing_type, kind):
+    found = [group for group in pin(cell_group, pin_name).children("timing")
+             if group.get("timing_type") == timing_type and related_pins(group) == [related_pin]]
+    if len(found) != 1:
+        raise cell_group.error(f"{len(found)} {timing_type} groups of {pin_name} against {related_pin}, expected one")
+    tables = found[0].children(kind)
+    if len(tables) != 1 or tables[0].table is None:
+        raise found[0].error(f"{len(tables)} {kind} tables, expected one")
+    return tables[0].table
+
+
+def constraint(cell_group, pin_name, related_pin, timing_type, kind, slew, exact=True):
+    """a constraint with both pins at one slew, between the grid points where exact is false"""
+    table = constraint_table(cell_group, pin_name, related_pin, timing_type, kind)
+    wanted = {"constrained_pin_transition", "related_pin_transition"}
+    if not set(table.variables) <= wanted or not table.variables:
+        raise table.error(f"{kind} is over {', '.join(table.variables)}, not pin slews")
+    row = segment(table.index_1, slew, table, "slew")
+    column = segment(table.index_2, slew, table, "slew") if len(table.variables) == 2 else (0, 0, 0.0)
+    if exact and (row[2] or column[2]):
+        raise table.error(f"slew {slew:g} is not a grid point of {kind}")
+    values = table.values
+
+    def at(index_1, index_2):
+        return values[index_1][index_2] if len(table.variables) == 2 else values[0][index_1]
+
+    near = at(row[0], column[0]) * (1 - column[2]) + at(row[0], column[1]) * column[2]
+    far = at(row[1], column[0]) * (1 - column[2]) + at(row[1], column[1]) * column[2]
+    return near * (1 - row[2]) + far * row[2]
+
+
 # stated point of the datasheet and the specify delays
 
 def stated_point(path=CELLS):

@@ -19,7 +19,12 @@ def load(path=PATH):
         raise ThresholdError(f"{path}: no [filters] table")
     if not isinstance(corners, dict) or not corners:
         raise ThresholdError(f"{path}: no [thresholds.CORNER] tables")
-    for corner, values in corners.items():
+    boundaries = data.get("boundaries", {})
+    if not isinstance(boundaries, dict):
+        raise ThresholdError(f"{path}: [boundaries] must hold [boundaries.CORNER] tables")
+    for corner, values in list(corners.items()) + list(boundaries.items()):
+        if not isinstance(values, dict):
+            raise ThresholdError(f"{path}: {corner} must be a table of values")
         for name, value in values.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ThresholdError(f"{path}: {corner} {name} must be a positive number of ns, found {value!r}")
@@ -49,3 +54,15 @@ def stated(cell, corner, path=PATH):
 
 def is_filter(cell, path=PATH):
     return cell in load(path)["filters"]
+
+
+def boundary(cell, corner, path=PATH):
+    """range boundary in ns at the capture latch output of a filter's rung"""
+    data = load(path)
+    key = data["filters"].get(cell)
+    if key is None:
+        raise ThresholdError(f"{path}: {cell} is not a filter in [filters]")
+    table = data.get("boundaries", {}).get(corner)
+    if table is None or key not in table:
+        raise ThresholdError(f"{path}: corner {corner} states no boundary {key} for {cell}")
+    return float(table[key])

@@ -324,11 +324,14 @@ key.
        test pulse sets the flag in the cell and not in Icarus, and Icarus
        ignores PATHPULSE.
      - high
-     - The Icarus cases keep 10% clear of both values for now. A filter model
-       with an inertial internal delay at the stated threshold and a transport
-       delay for the rest of the path is needed before the range cases of
-       the ladder.
-     - ``library:views:filter_model``.
+     - Mended with srcap_x1. The model passes a copy of A delayed
+       inertially by the stated threshold of its corner, ANDs it with A and
+       delays the fall of the result by the cell's fall delay, so Icarus keeps
+       a rise that the specify path has scheduled. Its threshold is the
+       greater of the stated one and the rise less the fall delay (1.402 ns
+       at slow against 1.40 ns).
+     - tests/test_verilog.py, pulses at 0.98 and 1.02 times the stated
+       threshold at each corner; the boundary cases of tests/test_block.py.
    * - 26
      - The counter of the first block is clocked through dly2_x1, whose
        model removes pulses narrower than about 0.56 ns, so range 1 hits
@@ -349,8 +352,11 @@ key.
        VDD/2 crossing, does not see it.
      - medium
      - The range boundary is stated at the capture element with its real
-       load, beside the filter's own threshold.
-     - ``library:readout:latch_boundaries``.
+       load, beside the filter's own threshold. srcap_x1 is set by the runt,
+       and the boundary of the T2 rung lies 14 ps above T2 at typical, 49 ps
+       at slow and 4 ps below at fast.
+     - bench/latch_boundary.py, char/thresholds.toml and the Icarus boundary
+       cases; the other rungs under ``library:readout:latch_boundaries``.
    * - 28
      - Each sg13g2_or2_1 level widens a pulse by 33, 50 and 20 ps (typical,
        slow, fast), so three levels add 11 to 12% of T2. The thresholds are
@@ -367,6 +373,48 @@ key.
      - low
      - T1 is stated as 0.435, 0.70 and 0.30 ns.
      - char/thresholds.toml.
+   * - 30
+     - The first schematic of srcap_x1 named its fed-back node q beside the
+       port Q. SPICE is not case sensitive, so every ngspice run joined the
+       two, and the first sizing runs simulated a latch whose loop was
+       loaded by Q.
+     - high
+     - The node is fb and the OAI output qn, and the schematic says why.
+       Sizing was run again on the corrected netlist.
+     - signoff lvs; char/latch.py refuses a netlist without the storage
+       nodes fb and qn.
+   * - 31
+     - A Liberty latch with clear !RESET_B and preset S leaves the state with
+       both active undefined, and a reader that takes it as unknown cannot
+       reach the recovery and removal of RESET_B against S, which start from
+       that state.
+     - medium
+     - The latch group takes S as both enable and data_in, with clear
+       !RESET_B, so reset wins in the function itself, and the release of
+       RESET_B while S is high is a preset arc from RESET_B, as the kit's
+       sg13g2_dllrq_1 has one. Yosys also refuses a latch group without
+       enable and data_in, which the first routed run showed.
+     - signoff arcs, the recovery and removal items of srcap_x1.
+   * - 32
+     - Leakage taken at the end of a 2.5 ns transient was 32 nA in the state
+       with RESET_B high and S and Q low, against 0.13 nA at the operating
+       point, because the node between the S and RESET_B NMOS floats and
+       charges through sub-threshold current for microseconds.
+     - medium
+     - Leakage of each state comes from an operating point steered into
+       the state by a nodeset on fb and qn.
+     - signoff arcs, the leakage items of srcap_x1.
+   * - 33
+     - The rung's set pulse just above T2 is a runt. A latch of kit gates
+       needs 94 ps at slow (finding 27), which moves the boundary 65 to
+       135 ps above T2.
+     - medium
+     - srcap_x1 has a narrow PMOS stack of S and fb against 1 um NMOS, so a
+       low runt pulls qn down, and a separate inverter drives Q so that the
+       load never reaches the loop. Its minimum S pulse is 45 ps at typical
+       with sharp edges.
+     - The min_pulse_width of S in the Liberty files and its second
+       simulation in tests/test_latch.py.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

@@ -223,10 +223,12 @@ The design must meet the following rules.
 A capture latch needs a set pulse of a minimum width (94 ps at slow for a NOR
 latch of kit gates), and the rung AND narrows the pulse further. The boundary
 between two ranges therefore lies above the filter's own threshold T_k, by about
-75 ps at typical and 125 ps at slow for that latch. Each range boundary is stated
-per corner at the latch output, beside the filter threshold, and the Icarus
-cases keep a guard band of 10% around each boundary, because the Icarus latch
-model sets on any pulse at S.
+75 ps at typical and 125 ps at slow for that latch. srcap_x1 needs 45 ps at
+typical and 65 ps at slow with sharp edges, and is set by the filter's
+runt, so its boundary lies within 50 ps of T2 at every corner (Latch boundaries
+below). Each range boundary is stated per corner at the latch output, beside
+the filter threshold, and the Icarus cases keep a guard band of 10% around each
+boundary, because the Icarus latch model sets on any pulse at S.
 
 The block is dead from the falling edge of an accepted event until armed rises
 again, which takes twice the busy line plus the clear and the arming gates. With
@@ -305,11 +307,11 @@ macros, and their outputs and test_pulse enter an OR-tree of four
 sg13g2_or2_1, whose output is hit. hit, delayed through one dly2_x1 and
 inverted, clocks an 8-bit ripple counter of sg13g2_dfrbp_1 on every falling
 edge, so every hit is counted and count is that counter. One rung of the
-ladder is built: hit enters a setflt_m_x1, whose output clocks a sg13g2_dfrbp_1
-with D tied high, so the output wide rises after the first hit wider than T2
-and stays high until rst_n. ref_in drives one psc_x1, whose output is ref1.
-ref4 is held low by a sg13g2_tielo until psc4_x1 exists. sel and trim are not
-yet ports.
+ladder is built: hit enters a setflt_m_x1, whose output sets a srcap_x1, so
+the output wide rises after the first hit wider than the rung's boundary and
+stays high until rst_n. ref_in drives one psc_x1, whose output is ref1. ref4
+is held low by a sg13g2_tielo until psc4_x1 exists. sel and trim are not yet
+ports.
 
 .. list-table::
    :header-rows: 1
@@ -326,13 +328,13 @@ yet ports.
      - commit delay
    * - setflt_m_x1
      - 1
-     - the rung of T2
+     - the filter of the T2 rung
+   * - srcap_x1
+     - 1
+     - the capture latch of the T2 rung, whose Q is wide
    * - sg13g2_tielo
      - 5
      - the sensing inputs and ref4
-   * - sg13g2_tiehi
-     - 1
-     - D of the wide flag
    * - sg13g2_or2_1
      - 4
      - OR-tree
@@ -340,22 +342,24 @@ yet ports.
      - 1
      - strobe
    * - sg13g2_dfrbp_1
-     - 9
-     - counter and wide flag
+     - 8
+     - counter
    * - sg13g2_buf_1
-     - 2
-     - port buffers of ref_in and ref1
+     - 4
+     - port buffers of ref_in, ref1, rst_n and wide
 
 The flow cannot buffer a port whose net reaches a kept instance, so the
-buffers of ref_in and ref1 are drawn in the netlist and kept as well. The
-flow's own port buffering adds sg13g2_buf_1 on the other ports except ref4,
-which a tie cell drives. The nets driven by psc_x1 are kept too. Their slow
-restoring edge is the stretch, and repair_design would otherwise buffer them,
-which fails on a kept driver. The clock of the SDC starts at the output of the
-dly2_x1, because the flow clones the strobe inverter before clock tree
-synthesis, and a clock defined on the inverter's own pin then crashed
-OpenROAD. Timing-driven global placement is off, because its repair_design
-crashed on this block.
+buffers of ref_in, ref1, rst_n and wide are drawn in the netlist and kept as
+well. The flow's own port buffering adds sg13g2_buf_1 on the other ports
+except ref4, which a tie cell drives. The nets driven by psc_x1 are kept too.
+Their slow restoring edge is the stretch, and repair_design would otherwise
+buffer them, which fails on a kept driver. Every signal net of srcap_x1 is
+kept as well, because repair_design tried to split the reset net in front of
+the kept latch and stopped (RSZ-3006). The clock of the SDC starts at the
+output of the dly2_x1, because the flow clones the strobe inverter before
+clock tree synthesis, and a clock defined on the inverter's own pin then
+crashed OpenROAD. Timing-driven global placement is off, because its
+repair_design crashed on this block.
 
 block/config.mk is the ORFS configuration (platform ihp-sg13g2, die 150 by
 150 µm, core from 25 to 125 µm, because the platform's power ring needs a core
@@ -369,15 +373,69 @@ The routed netlist is checked by two tests. The project-cell count test
 netlist with block/readout.v. The readout test (block/simulate.py and
 block/readout_tb.v) runs Icarus with -gspecify on a netlist given by its path,
 the routed one in CI. It feeds test_pulse pulses from
-tests/cases/readout/pulses.txt and checks that every hit is as wide as its
-test pulse, that hit and count follow the pulses exactly, through a full wrap
-of the counter and a reset, that wide rises only after a pulse wider than T2,
-and that ref1 is stretched beyond its ref_in pulse. The rung cases keep 10%
-clear of both the stated 0.87 ns and the 1.008 ns rise delay of the
-setflt_m_x1 model, and no case is narrower than 0.75 ns, because the commit
-delay removes a hit about as narrow as its own 0.56 ns.
-The kit's models have zero delays, and the library's models carry the delays
-of the typical Liberty file at the stated point.
+tests/cases/readout/pulses.txt with the committed models of typical and checks
+that every hit is as wide as its test pulse, that hit and count follow the
+pulses exactly, through a full wrap of the counter and a reset, that wide rises
+only after a pulse wider than T2, and that ref1 is stretched beyond its ref_in
+pulse. No case there is narrower than 0.75 ns, because the commit delay removes
+a hit about as narrow as its own 0.56 ns. The cases of
+tests/cases/readout/boundaries.txt then run once at each corner, with models
+that char/verilog.py writes from that corner's Liberty file, and send pulses of
+0.9, 1.1 and 2 times the rung's range boundary of that corner. The kit's models
+have zero delays in these runs, and the library's models carry the delays of
+their Liberty file at the stated point.
+
+The Verilog model of a filter passes a copy of A delayed inertially by the
+stated threshold of its corner, ANDs it with A, and delays the fall of the
+result by the cell's fall delay before the specify path. A pulse narrower than
+the threshold is removed, and a wider one leaves after the cell's rise delay
+and ends one fall delay after A. The delayed fall keeps Icarus from cancelling
+a rise that the specify path has already scheduled, which made the earlier
+buffer model remove every pulse narrower than its rise delay (1.008 ns at
+typical). The model's threshold is the greater of the stated threshold and the
+rise delay less the fall delay, which is 1.402 ns at slow against 1.40 ns
+stated. The latch model is set by a pulse of any width on S.
+
+Latch boundaries
+----------------
+
+The range boundary of a rung is the narrowest pulse into its filter that still
+sets the capture latch. bench/latch_boundary.py finds it by bisection to 2 ps
+on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
+(``make latch_boundary``), and char/thresholds.toml states it beside the
+filter's threshold. srcap_x1 is set by the runt that the filter leaves just
+above its threshold, so the boundary lies close to the filter's own threshold,
+where a latch of kit gates needs 65 to 135 ps more (design review finding 27).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T2 stated (ns)
+     - setflt_m_x1 threshold (ns)
+     - Boundary at srcap_x1 (ns)
+     - Boundary stated (ns)
+   * - typ_1p20V_25C
+     - 0.87
+     - 0.8758
+     - 0.8836
+     - 0.884
+   * - slow_1p08V_125C
+     - 1.40
+     - 1.4322
+     - 1.4486
+     - 1.449
+   * - fast_1p32V_m40C
+     - 0.60
+     - 0.5914
+     - 0.5961
+     - 0.596
+
+The filter thresholds are those of the width-sorting bench in the sign-off run
+of issue 9, and the boundaries those of one run of ``make latch_boundary`` on
+the current layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary
+keep the 10% guard band, and the model threshold lies inside it at every
+corner.
 
 Double-hit estimate
 -------------------
@@ -433,20 +491,20 @@ Status
    * - ``library:readout:pulse_pairs``
      - Gate closed on the falling edge, pairs closer than the strobe delay.
    * - ``library:readout:latch_boundaries``
-     - Range boundaries stated at the latch output per corner, and the guard
-       band of the Icarus cases.
+     - Range boundaries at the latch output of the rungs other than T2.
+   * - ``library:readout:narrow_hits``
+     - The narrowest counted hit per corner, and a strobe from a held level.
+   * - ``library:readout:tree_widening``
+     - A bench of the path from the array output through the OR-tree and
+       filter to the capture latch.
    * - ``library:readout:corner_widths``
      - Hit widths of the Icarus cases taken from the array response at each
        corner.
-   * - ``library:setflt:stated_thresholds``
-     - The hand-written stated thresholds.
    * - ``library:fault:swapped_filter_outputs``
      - The swap fault.
-   * - ``psmon:liberty``, ``psmon:arcs``
-     - Liberty of the cells that the block uses.
    * - ``library:cell:psc4_x1``, ``library:cell:psc12_array``,
-       ``library:cell:setflt_s_x1``, ``library:cell:setflt_m_x1``,
-       ``library:cell:setflt_l_x1``, ``library:cell:srcap_x1``
+       ``library:cell:setflt_s_x1``, ``library:cell:setflt_l_x1``,
+       ``library:cell:pdly_x1``
      - Cells that the block uses.
    * - ``library:study:array_response``
      - T1 to T6 and the stated thresholds.

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "block"))
 import cell_counts  # noqa: E402
 import simulate  # noqa: E402
 
-PLANNED = {"psc_x1": 5, "dly2_x1": 1, "setflt_m_x1": 1}
+PLANNED = {"psc_x1": 5, "dly2_x1": 1, "setflt_m_x1": 1, "srcap_x1": 1}
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 
 def statement(text, cell, name):
@@ -57,6 +58,25 @@ def test_routed_netlist_with_one_fewer_dly_fails(tmp_path, capsys):
     assert "dly2_x1: planned 1, routed 0 MISMATCH" in capsys.readouterr().out
 
 
+def test_routed_netlist_with_one_more_latch_fails(tmp_path, capsys):
+    text = ROUTED.read_text()
+    extra = statement(text, "srcap_x1", "rung_latch")
+    copy = extra.group(0).replace("rung_latch", "rung_latch_extra", 1)
+    planted = tmp_path / "one_more.v"
+    planted.write_text(text[:extra.end()] + copy + text[extra.end():])
+    assert cell_counts.main([str(RTL), str(planted)]) == 1
+    assert "srcap_x1: planned 1, routed 2 MISMATCH" in capsys.readouterr().out
+
+
+def test_routed_netlist_with_one_fewer_filter_fails(tmp_path, capsys):
+    text = ROUTED.read_text()
+    gone = statement(text, "setflt_m_x1", "rung_filter")
+    planted = tmp_path / "one_fewer.v"
+    planted.write_text(text[:gone.start()] + text[gone.end():])
+    assert cell_counts.main([str(RTL), str(planted)]) == 1
+    assert "setflt_m_x1: planned 1, routed 0 MISMATCH" in capsys.readouterr().out
+
+
 def test_counts_read_escaped_names_and_comments(tmp_path):
     path = tmp_path / "escaped.v"
     path.write_text("module readout (a);\n input a; // port\n /* kept */ psc_x1 \\sense[0]  (.A(a), .X());\n"
@@ -83,7 +103,7 @@ def test_counts_refuse_a_missing_netlist(tmp_path):
 
 def test_counts_refuse_a_plan_without_a_library_cell(tmp_path):
     config = tmp_path / "psmon.toml"
-    config.write_text('[library]\ncells = ["psc_x1", "dly2_x1", "srcap_x1"]\n')
+    config.write_text('[library]\ncells = ["psc_x1", "dly2_x1", "srcap_x1", "setflt_l_x1"]\n')
     assert cell_counts.main([str(RTL), str(ROUTED), "--config", str(config)]) == 2
 
 
@@ -120,6 +140,26 @@ def test_synthesised_netlist_counts_every_pulse(tmp_path):
 def test_plan_counts_every_pulse(tmp_path):
     passed, detail, output = simulate.simulate(RTL, tmp_path)
     assert passed, output
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_routed_rung_sorts_pulses_around_its_boundary_at_each_corner(tmp_path, corner):
+    passed, detail, output = simulate.simulate(ROUTED, tmp_path, CASES / "readout" / "boundaries.txt", corner=corner)
+    assert passed, output
+    assert output.count("boundary pulse") == 5
+
+
+def test_rung_bypassed_fails_the_boundary_cases(tmp_path):
+    netlist = planted_rtl(tmp_path, "rung_bypassed.patch")
+    passed, _, output = simulate.simulate(netlist, tmp_path / "run", CASES / "readout" / "boundaries.txt",
+                                          corner="slow_1p08V_125C")
+    assert not passed
+    assert "wide differs" in output
+
+
+def test_boundary_case_without_a_stated_boundary_fails(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="nocorner states no boundary"):
+        simulate.simulate(RTL, tmp_path, CASES / "readout" / "boundaries.txt", corner="nocorner")
 
 
 def test_ref1_stretch_matches_the_psc_model(tmp_path):

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import dly  # noqa: E402
 import lef  # noqa: E402
 import psc_x1  # noqa: E402
+import srcap  # noqa: E402
 from rowcell import RowCell, Rules  # noqa: E402
 
 
@@ -24,6 +25,13 @@ def rules():
 def psc_gds(tmp_path_factory):
     path = tmp_path_factory.mktemp("psc") / "psc_x1.gds"
     psc_x1.build().write(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def srcap_gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("srcap") / "srcap_x1.gds"
+    srcap.build().write(path)
     return path
 
 
@@ -85,6 +93,13 @@ def test_dly2_pins_cover_tracks(tmp_path, rules):
         assert dly.covers_track(box[0], box[2], rules.row["metal2_pitch"]), net
 
 
+def test_srcap_pins_cover_tracks(rules):
+    cell = srcap.build()
+    for net in ("S", "RESET_B", "Q"):
+        box = cell.pins[net][0]
+        assert dly.covers_track(box[0], box[2], rules.row["metal2_pitch"]), net
+
+
 # row frame
 
 def test_psc_frame_follows_row_record(psc_gds, rules):
@@ -98,6 +113,32 @@ def test_psc_frame_follows_row_record(psc_gds, rules):
     well = db.Region(top.begin_shapes_rec(layout.layer(*rules.layers["NWell.drawing"]))).bbox()
     assert (well.bottom, well.top) == (round(row["nwell_bottom"] * 1000), round(row["nwell_top"] * 1000))
     assert well.left == -round(row["nwell_overhang"] * 1000)
+
+
+def test_srcap_width_is_whole_sites(srcap_gds, rules):
+    layout = db.Layout()
+    layout.read(str(srcap_gds))
+    top = layout.cell("srcap_x1")
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*rules.layers["prBoundary.boundary"]))).bbox()
+    site = round(rules.row["site_width"] * 1000)
+    assert boundary.width() % site == 0
+    assert boundary.width() // site <= 10
+
+
+def test_srcap_nmos_gates_fit_between_substrate_psd_and_nwell(srcap_gds, rules):
+    layout = db.Layout()
+    layout.read(str(srcap_gds))
+    top = layout.cell("srcap_x1")
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*rules.layers[name])))
+
+    gates = (region("Activ.drawing") & region("GatPoly.drawing")) - region("pSD.drawing")
+    low = round((rules.row["substrate_psd_half_height"] + rules["pSD.j"]) * 1000)
+    high = round((rules.row["nwell_bottom"] - rules["NW.d"]) * 1000)
+    assert gates.count() == 7
+    for gate in gates.each():
+        assert low <= gate.bbox().bottom and gate.bbox().top <= high
 
 
 def test_psc_labels_the_inverter1_node(psc_gds, rules):
@@ -199,6 +240,14 @@ def test_dly2_antenna_matches_the_schematic(tmp_path):
     assert view["antennas"]["A"]["gate"] == pytest.approx((0.2 + 0.3) * 0.13, abs=1e-4)
     assert view["antennas"]["X"]["diffusion"] > 0
     assert view["antennas"]["X"]["gate"] == 0
+
+
+def test_srcap_inputs_reach_both_fingers(srcap_gds):
+    view = lef.abstract(srcap_gds, ROOT / "cells" / "srcap_x1.cdl", "srcap_x1")
+    widths = srcap.WIDTHS
+    assert view["antennas"]["S"]["gate"] == pytest.approx((widths["MNS"] + widths["MPS"]) * 0.13, abs=1e-4)
+    assert view["antennas"]["RESET_B"]["gate"] == pytest.approx((widths["MNR"] + widths["MPR"]) * 0.13, abs=1e-4)
+    assert view["antennas"]["Q"]["diffusion"] > 0
 
 
 def test_lef_writes_antenna_data_in_the_kit_form(psc_gds, rules):

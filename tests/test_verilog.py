@@ -229,3 +229,46 @@ def test_command_fails_on_garbled_file(tmp_path):
     assert result.returncode != 0
     assert str(path) in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# filter model
+
+PULSES = """\
+`timescale 1ns/1ps
+module bench;
+  reg a = 1'b0;
+  wire x;
+  setflt_m_x1 dut (x, a);
+  always @(posedge x) $display("pass %0.3f", $realtime);
+  initial begin
+    #10 a = 1'b1;
+    #({short}) a = 1'b0;
+    #10 a = 1'b1;
+    #({long}) a = 1'b0;
+    #10 $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
+def test_filter_model_passes_pulses_above_the_stated_threshold_only(tmp_path, corner):
+    import thresholds
+    library = libread.read(ROOT / "lib" / f"psmon_{corner}.lib")
+    stated = thresholds.stated("setflt_m_x1", corner)
+    (tmp_path / "setflt_m_x1.v").write_text(verilog.model(library, "setflt_m_x1", SLEW, LOAD, "probe.lib"))
+    (tmp_path / "bench.v").write_text(PULSES.format(short=f"{0.98 * stated:.4f}", long=f"{1.02 * stated:.4f}"))
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"),
+                    str(tmp_path / "setflt_m_x1.v")], check=True, capture_output=True, text=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True, text=True).stdout
+    passes = [float(time) for time in re.findall(r"pass (\S+)", shown)]
+    # only the second pulse, which starts at 20 ns plus the first pulse, passes
+    assert len(passes) == 1 and passes[0] > 20 + 0.98 * stated
+
+
+def test_filter_model_of_a_corner_without_a_stated_threshold_is_refused(tmp_path):
+    text = (ROOT / "lib" / "psmon_typ_1p20V_25C.lib").read_text().replace("psmon_typ_1p20V_25C", "psmon_nocorner")
+    path = tmp_path / "psmon_nocorner.lib"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="no thresholds for corner nocorner"):
+        verilog.model(libread.read(path), "setflt_m_x1", SLEW, LOAD, path.name)

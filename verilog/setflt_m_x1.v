@@ -5,7 +5,12 @@ module setflt_m_x1 (X, A);
   output X;
   input A;
 
-  buf (X, A);
+  wire late, pass, held;
+
+  assign #(0.870) late = A;
+  and (pass, A, late);
+  assign #(0, 0.170) held = pass;
+  buf (X, held);
 
   specify
     (A => X) = (1.008, 0.170);

@@ -9,8 +9,9 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | psc_x1 | X = A, stretches hits; A is held low in use | 25 | 45.36 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.87 ns stated at typical) | 19 | 34.47 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 2.3% of the stated value at every corner |
+| srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
-For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, and sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2. The areas are those of the sign-off run of `make` on the current sources (figures psc_x1.area_um2 and dly2_x1.area_um2). The remaining cells of the specification (psc4_x1, psc12_array, dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1, srcap_x1) are not built yet and are listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures psc_x1.area_um2 and dly2_x1.area_um2). The remaining cells of the specification (psc4_x1, psc12_array, dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
 
 psc_x1 keeps the sizes of the pulse-stretching paper for now (NMOS1 and PMOS2 6 um at 0.13 um, PMOS1 0.15 um at 1 um, NMOS2 0.15 um at 6 um). NMOS1 is folded into eight 0.75 um fingers and PMOS2 into five 1.2 um fingers, and PMOS1 and NMOS2 are drawn as one gate along x. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
@@ -20,17 +21,21 @@ The LEF views carry antenna data in the kit's form, so that the router's antenna
 
 setflt_m_x1 is two stages of two long-L inverters (L 0.56 um), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, chosen from the 12-cell array response in `doc/array_response.rst`, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +0.7% at typical, +2.3% at slow and -1.4% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the threshold by about -49%, which the same row catches.
 
+srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.8836, 1.4486 and 0.5961 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
+
 ## Characterisation
 
 `char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, one corner a process and one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 uses a 4 by 4 index up to 1.263 ns and 23.4 fF, because its A is tied low or driven by one port buffer and its X drives one OR input. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
 
-`char/verilog.py` writes the Verilog models in `verilog/` from the typical Liberty file. Their specify delays are the table entries at 0.0966 ns input slew and 23.4 fF load, the point that the datasheets in `doc/datasheets/` also state. The datasheets set sg13g2_inv_1 and sg13g2_dlygate4sd3_1 beside each cell.
+srcap_x1 is characterised by `char/latch.py` on a 4 by 4 index up to 1.263 ns and 64.8 fF, because Q drives a decode gate or a port buffer. Each run starts with RESET_B low and brings the latch into its state with events before the measured edge. Its Liberty latch group takes S as both enable and data_in, with clear !RESET_B, because Yosys refuses a latch without enable and data_in and because reset must win in the function itself. The delay tables are the preset arc from S, the clear arc from RESET_B (the slower of S low and S high) and the preset arc from RESET_B, which a release of RESET_B while S is high makes. The minimum pulse widths of S and RESET_B and the recovery and removal of RESET_B against a falling S are found by a bisection to 1 ps over all points at once, on a 3 by 3 index up to 0.3294 ns. A point works when Q ends within 10% of its rail and, where Q must stand, never strays by 40% of the supply, and the stated value is 3% or 2 ps beyond the least working time. Leakage of each of the five states comes from an operating point with a nodeset on the storage nodes, because a transient leaves the floating node of the NMOS stack charging for microseconds.
+
+`char/verilog.py` writes the Verilog models in `verilog/` from the typical Liberty file. Their specify delays are the table entries at 0.0966 ns input slew and 23.4 fF load, the point that the datasheets in `doc/datasheets/` also state. The model of a filter removes pulses narrower than its stated threshold through an inertial copy of A. The model of srcap_x1 carries $width for S and RESET_B and $recrem for RESET_B against a falling S, because only $recrem takes the negative removal limit. Icarus reads and ignores these checks. The datasheets set sg13g2_inv_1 and sg13g2_dlygate4sd3_1 beside each cell, and sg13g2_dllrq_1 beside srcap_x1.
 
 At that point and typical, dly2_x1 delays a rise by 0.559 ns and a fall by 0.545 ns, against 0.464 and 0.480 ns for sg13g2_dlygate4sd3_1 on the same area. The figures are those of the committed Liberty files, made by `make lib`.
 
 ## Readout block
 
-`block/readout.v` is the first version of the monitor's readout: four psc_x1 with A tied low stand in for the psc12_array macros, their outputs and test_pulse form hit through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets the flag wide. ref_in drives a psc_x1 reference whose output is ref1. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. In the routed block of `make block`, the netlist holds 42 cells (5 psc_x1, 1 dly2_x1, 1 setflt_m_x1 and 35 kit cells) with 945 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
+`block/readout.v` is the first version of the monitor's readout: four psc_x1 with A tied low stand in for the psc12_array macros, their outputs and test_pulse form hit through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. ref_in drives a psc_x1 reference whose output is ref1. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. In the routed block of `make block`, the netlist holds 40 cells (5 psc_x1, 1 dly2_x1, 1 setflt_m_x1, 1 srcap_x1 and 32 kit cells) with 896 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
 
 To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step.
 
