@@ -432,8 +432,8 @@ where a latch of kit gates needs 65 to 135 ps more (design review finding 27).
      - 0.596
 
 The filter thresholds are those of the width-sorting bench in the sign-off run
-of issue 9, and the boundaries those of one run of ``make latch_boundary`` on
-the current layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary
+of ``make`` (errors of +0.67%, +2.30% and -1.43% against T2), and the
+boundaries those of one run of ``make latch_boundary`` on the current layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary
 keep the 10% guard band, and the model threshold lies inside it at every
 corner.
 
