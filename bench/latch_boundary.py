@@ -51,7 +51,9 @@ def judge(data, vdd, width, stop):
     return final >= 0.9 * vdd
 
 
-class Bench:
+class Bench(width_sorting.Bench):
+    """the filter driving the latch; the bracket and bisection runs are the width-sorting bench's"""
+
     def __init__(self, cell, corner, filter_netlist, latch_netlist, folder, kit):
         self.cell, self.corner, self.kit = cell, corner, kit
         self.folder = pathlib.Path(folder)
@@ -84,22 +86,11 @@ class Bench:
         lines.append(".endc")
         return lines
 
-    def decide(self, widths):
-        name = "bracket" if self.runs == 0 else f"step{self.runs:02d}"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        for stale in self.folder.glob(f"{name}_*.txt"):
-            stale.unlink()
-        spice.run(self.folder, name, self.deck(name, widths), self.kit)
-        self.runs += 1
-        found = []
-        for index, width in enumerate(widths):
-            path = self.folder / f"{name}_{index:02d}.txt"
-            try:
-                found.append(judge(spice.read_columns(path, COLUMNS), self.corner.vdd, width * 1e-12,
-                                   stop_time(width * 1e-12)))
-            except ValueError as error:
-                raise ValueError(f"{path}: {error}") from None
-        return found
+    def judged(self, path, width):
+        try:
+            return judge(spice.read_columns(path, COLUMNS), self.corner.vdd, width * 1e-12, stop_time(width * 1e-12))
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
 
 
 def main(argv=None):
@@ -122,7 +113,7 @@ def main(argv=None):
         began = clock.monotonic()
         bench = Bench(args.cell, corner, extracted / f"{args.cell}.spice", extracted / f"{LATCH}.spice",
                       pathlib.Path(args.work) / name / args.cell, kit)
-        found = width_sorting.search(bench.decide)
+        found = bench.threshold()
         boundary = found["threshold"] / 1000
         stated = thresholds.stated(args.cell, name)
         print(f"{name}, {stated:.3f}, {boundary:.4f}, {1000 * (boundary - stated):.0f}")

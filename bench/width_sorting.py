@@ -187,13 +187,14 @@ class Bench:
         spice.run(self.folder, name, self.deck(name, widths), self.kit)
         self.runs += 1
 
-        passed = []
-        for index, width in enumerate(widths):
-            result = outcome(self.folder / f"{name}_{index:02d}.txt", self.corner.vdd, width)
-            verdict = "passes" if result["passed"] else "fails "
-            print(f"{width:10.3f} ps  {verdict}  X peak {result['peak']:.4f} V", file=sys.stderr)
-            passed.append(result["passed"])
-        return passed
+        return [self.judged(self.folder / f"{name}_{index:02d}.txt", width) for index, width in enumerate(widths)]
+
+    def judged(self, path, width):
+        """whether the run of a width in ps passes"""
+        result = outcome(path, self.corner.vdd, width)
+        verdict = "passes" if result["passed"] else "fails "
+        print(f"{width:10.3f} ps  {verdict}  X peak {result['peak']:.4f} V", file=sys.stderr)
+        return result["passed"]
 
     def threshold(self):
         return search(self.decide)

@@ -11,10 +11,11 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import thresholds  # noqa: E402
 
+import cell_counts  # noqa: E402
+
 TYPICAL = "typ_1p20V_25C"
 TESTBENCH = ROOT / "block" / "readout_tb.v"
 CASES = ROOT / "tests" / "cases" / "readout" / "pulses.txt"
-CELLS = ("psc_x1", "dly2_x1", "setflt_m_x1", "srcap_x1")
 RUNG = "setflt_m_x1"
 RESULT = re.compile(r"^RESULT (PASS|FAIL|ERROR)\b(.*)$", re.M)
 CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": (), "wide": (int,),
@@ -79,7 +80,10 @@ def models(corner=None):
     """the library's models: the committed ones of typical, or those written from the Liberty
     file of one corner"""
     folder = ROOT / "verilog" if corner is None else ROOT / "build" / "verilog" / corner
-    found = [folder / f"{cell}.v" for cell in CELLS]
+    try:
+        found = [folder / f"{cell}.v" for cell in cell_counts.library_cells()]
+    except (OSError, cell_counts.NetlistError) as error:
+        raise SimulationError(str(error)) from None
     for path in found:
         if not path.is_file():
             raise SimulationError(f"no model {path}")

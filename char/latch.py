@@ -188,14 +188,8 @@ def measure_run(run, data, vdd, leak_before, leak_after):
         middle = output_half
     else:
         middle = edge
-    drawn = -measure.integral(time, data["supply"], begin, stop) * vdd
-    leaked = vdd * (leak_before * (middle - begin) + leak_after * (stop - middle))
-    result["energy"] = drawn - leaked - (run["load"] * vdd * vdd if (before, after) == (0, 1) else 0.0)
-    charge = -measure.integral(time, data["drive"], begin, stop)
-    capacitance = (charge if run["rising"] else -charge) / vdd
-    if capacitance <= 0:
-        raise ValueError(f"input drew {charge:.4g} C on a {'rising' if run['rising'] else 'falling'} edge")
-    result["capacitance"] = capacitance
+    result["energy"], result["capacitance"] = measure.drawn(
+        data, vdd, run["load"], run["rising"], (before, after) == (0, 1), leak_before, leak_after, begin, middle, stop)
     return result
 
 

@@ -16,13 +16,13 @@ def template_name(result):
     return f"delay_{result['grid']}_{len(result['slews'])}x{len(result['loads'])}"
 
 
-def table(kind, template, result, values, indent):
+def grid_table(kind, template, first, second, values, indent):
     pad = " " * indent
     rows = [f'{pad}    "{row_text(row)}"' for row in values]
     return [
         f"{pad}{kind} ({template}) {{",
-        f'{pad}  index_1 ("{row_text(result["slews"])}");',
-        f'{pad}  index_2 ("{row_text(result["loads"])}");',
+        f'{pad}  index_1 ("{row_text(first)}");',
+        f'{pad}  index_2 ("{row_text(second)}");',
         f"{pad}  values ( \\",
         ", \\\n".join(rows) + " \\",
         f"{pad}  );",
@@ -30,22 +30,45 @@ def table(kind, template, result, values, indent):
     ]
 
 
+def table(kind, template, result, values, indent):
+    return grid_table(kind, template, result["slews"], result["loads"], values, indent)
+
+
 def when(state):
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
 
 
-def cell_lines(result):
-    name = result["cell"]
-    template = template_name(result)
+def cell_head(result):
+    """name, area, footprint and leakage by state of a cell"""
     powers = [entry["power"] * 1e12 for entry in result["leakage"]]
     # the worst state stands for the cell, so a leakage budget built on it is never short
-    lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])};"]
+    lines = [f"  cell ({result['cell']}) {{", f"    area : {number(result['area'])};"]
     if result.get("footprint"):
         lines.append(f'    cell_footprint : "{result["footprint"]}";')
     lines.append(f"    cell_leakage_power : {number(max(powers))};")
     for entry, power in zip(result["leakage"], powers):
         lines += ["    leakage_power () {", f"      value : {number(power)};",
                   f'      when : "{when(entry["state"])}";', "    }"]
+    return lines
+
+
+def input_head(result, pin):
+    """an input pin's group up to its timing, with the mean capacitance of its edges"""
+    rise = result["capacitance"][pin]["rise"]
+    fall = result["capacitance"][pin]["fall"]
+    mean_rise, mean_fall = sum(rise) / len(rise), sum(fall) / len(fall)
+    return [f"    pin ({pin}) {{", '      direction : "input";',
+            f"      max_transition : {number(result['slews'][-1])};",
+            f"      capacitance : {number((mean_rise + mean_fall) / 2)};",
+            f"      rise_capacitance : {number(mean_rise)};",
+            f"      rise_capacitance_range ({number(min(rise))}, {number(max(rise))});",
+            f"      fall_capacitance : {number(mean_fall)};",
+            f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});"]
+
+
+def cell_lines(result):
+    template = template_name(result)
+    lines = cell_head(result)
 
     output = result["output"]
     lines += [f"    pin ({output}) {{", '      direction : "output";',
@@ -66,17 +89,7 @@ def cell_lines(result):
     lines.append("    }")
 
     for pin in result["inputs"]:
-        rise = result["capacitance"][pin]["rise"]
-        fall = result["capacitance"][pin]["fall"]
-        mean_rise, mean_fall = sum(rise) / len(rise), sum(fall) / len(fall)
-        lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                  f"      max_transition : {number(result['slews'][-1])};",
-                  f"      capacitance : {number((mean_rise + mean_fall) / 2)};",
-                  f"      rise_capacitance : {number(mean_rise)};",
-                  f"      rise_capacitance_range ({number(min(rise))}, {number(max(rise))});",
-                  f"      fall_capacitance : {number(mean_fall)};",
-                  f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});",
-                  "    }"]
+        lines += input_head(result, pin) + ["    }"]
     lines.append("  }")
     return lines
 
@@ -92,28 +105,13 @@ def one_row(kind, template, index, values, indent):
             f'{pad}  values ("{row_text(values)}");', f"{pad}}}"]
 
 
-def constraint_table(kind, template, index, values, indent):
-    pad = " " * indent
-    rows = [f'{pad}    "{row_text(row)}"' for row in values]
-    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row_text(index)}");',
-            f'{pad}  index_2 ("{row_text(index)}");', f"{pad}  values ( \\",
-            ", \\\n".join(rows) + " \\", f"{pad}  );", f"{pad}}}"]
-
-
 def latch_lines(result):
     """an RS latch: set and clear pins, reset winning, Q the stored value"""
-    name, set_pin, clear_pin, output = result["cell"], result["set"], result["clear"], result["output"]
+    set_pin, clear_pin, output = result["set"], result["clear"], result["output"]
     template = template_name(result)
     constraint, pulse, passive = constraint_name(result)
     index = result["constraint_slews"]
-    powers = [entry["power"] * 1e12 for entry in result["leakage"]]
-    lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])};"]
-    if result.get("footprint"):
-        lines.append(f'    cell_footprint : "{result["footprint"]}";')
-    lines.append(f"    cell_leakage_power : {number(max(powers))};")
-    for entry, power in zip(result["leakage"], powers):
-        lines += ["    leakage_power () {", f"      value : {number(power)};",
-                  f'      when : "{when(entry["state"])}";', "    }"]
+    lines = cell_head(result)
     # set is the enable and the data both, so the latch takes a 1 while set is high; Yosys
     # refuses a latch group without enable and data_in, and a plain preset would leave the
     # state with set and clear both active undefined
@@ -140,20 +138,11 @@ def latch_lines(result):
 
     constraints = result["constraints"]
     for pin in (clear_pin, set_pin):
-        rise = result["capacitance"][pin]["rise"]
-        fall = result["capacitance"][pin]["fall"]
-        mean_rise, mean_fall = sum(rise) / len(rise), sum(fall) / len(fall)
-        lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                  f"      max_transition : {number(result['slews'][-1])};",
-                  f"      capacitance : {number((mean_rise + mean_fall) / 2)};",
-                  f"      rise_capacitance : {number(mean_rise)};",
-                  f"      rise_capacitance_range ({number(min(rise))}, {number(max(rise))});",
-                  f"      fall_capacitance : {number(mean_fall)};",
-                  f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});"]
+        lines += input_head(result, pin)
         if pin == clear_pin:
             for kind, values in (("recovery_falling", constraints["recovery"]), ("removal_falling", constraints["removal"])):
                 lines += ["      timing () {", f'        related_pin : "{set_pin}";', f"        timing_type : {kind};"]
-                lines += constraint_table("rise_constraint", constraint, index, values, 8)
+                lines += grid_table("rise_constraint", constraint, index, index, values, 8)
                 lines.append("      }")
         width, edge = (constraints["pulse_clear"], "fall") if pin == clear_pin else (constraints["pulse_set"], "rise")
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]

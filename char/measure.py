@@ -103,15 +103,8 @@ def edge(wave, vdd, slew, load, rising_in, rising_out, leakage_before, leakage_a
     if time[-1] < stop * (1 - 1e-9):
         raise ValueError(f"data end at {time[-1]:.4g} s, before the window end {stop:.4g} s")
 
-    drawn = -integral(time, wave["supply"], 0.0, stop) * vdd
-    leaked = vdd * (leakage_before * output_half + leakage_after * (stop - output_half))
-    energy = drawn - leaked - (load * vdd * vdd if rising_out else 0.0)
-
-    charge = -integral(time, wave["drive"], 0.0, stop)
-    capacitance = (charge if rising_in else -charge) / vdd
-    if capacitance <= 0:
-        raise ValueError(f"input drew {charge:.4g} C on a {'rising' if rising_in else 'falling'} edge")
-
+    energy, capacitance = drawn(wave, vdd, load, rising_in, rising_out, leakage_before, leakage_after,
+                                0.0, output_half, stop)
     return {
         "delay": output_half - input_half,
         "slew": high - low,
@@ -119,6 +112,21 @@ def edge(wave, vdd, slew, load, rising_in, rising_out, leakage_before, leakage_a
         "capacitance": capacitance,
         "window": stop,
     }
+
+
+def drawn(wave, vdd, load, rising_in, charges_load, leakage_before, leakage_after, begin, middle, stop):
+    """internal energy and input capacitance over begin to stop; leakage is that of the state
+    before middle and after it, and the load's CV2 is taken out where the output charges it"""
+    time = wave["time"]
+    supplied = -integral(time, wave["supply"], begin, stop) * vdd
+    leaked = vdd * (leakage_before * (middle - begin) + leakage_after * (stop - middle))
+    energy = supplied - leaked - (load * vdd * vdd if charges_load else 0.0)
+
+    charge = -integral(time, wave["drive"], begin, stop)
+    capacitance = (charge if rising_in else -charge) / vdd
+    if capacitance <= 0:
+        raise ValueError(f"input drew {charge:.4g} C on a {'rising' if rising_in else 'falling'} edge")
+    return energy, capacitance
 
 
 def fastest_transition(time, nodes, vdd):

@@ -122,6 +122,23 @@ class RowCell:
     def metal(self, x1, y1, x2, y2):
         return self.box("Metal1.drawing", x1, y1, x2, y2)
 
+    def vertical(self, x, low, high):
+        """a Metal1 wire of minimum width centred on x"""
+        half = self.rules["M1.a"] / 2
+        return self.metal(x - half, low, x + half, high)
+
+    def strap(self, x1, x2, y):
+        """a Metal1 wire of minimum width along y, covering both ends"""
+        half = self.rules["M1.a"] / 2
+        return self.metal(min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
+
+    def landing(self, x, y, gate):
+        """a contacted GatPoly landing at x with a stub to the gate (left, right)"""
+        self.poly_contact(x, y)
+        # as tall as the landing, so that landing, stub and gate leave no notch
+        stub = self.rules["Cnt.a"] / 2 + self.rules["Cnt.d"]
+        self.box("GatPoly.drawing", min(x, gate[0]), y - stub, max(x, gate[1]), y + stub)
+
     def contact(self, x, y):
         half = self.rules["Cnt.a"] / 2
         return self.box("Cont.drawing", x - half, y - half, x + half, y + half)

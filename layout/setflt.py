@@ -97,24 +97,9 @@ def build(name="setflt_m_x1"):
     poly_low = N_BOTTOM - rules["Gat.c"]
     poly_high = P_TOP + rules["Gat.c"]
 
-    def vertical(x, low, high):
-        cell.metal(x - half_wire, low, x + half_wire, high)
-
-    def strap(x1, x2, y):
-        cell.metal(min(x1, x2) - half_wire, y - half_wire, max(x1, x2) + half_wire, y + half_wire)
-
-    def landing(x, y, gate):
-        """contact on a poly landing at x, with a stub to the gate"""
-        cell.poly_contact(x, y)
-        # as tall as the landing, so that landing, stub and gate leave no notch
-        stub = rules["Cnt.a"] / 2 + rules["Cnt.d"]
-        left = min(x, gate[0])
-        right = max(x, gate[1])
-        cell.box("GatPoly.drawing", left, y - stub, right, y + stub)
-
     def supplies(x, n_span, p_span):
-        vertical(x, 0, n_span[1] + cap)
-        vertical(x, p_span[0] - cap, cell.height)
+        cell.vertical(x, 0, n_span[1] + cap)
+        cell.vertical(x, p_span[0] - cap, cell.height)
 
     # long-L chain, one Activ piece per inverter
     wn, wp = variant["chain"]
@@ -128,14 +113,14 @@ def build(name="setflt_m_x1"):
 
         # drain rows meet only through the next gate, so the A wire can pass between them
         drain = stage["drain"]
-        vertical(drain, n_spans[1][0] - cap, Y_LOW + half_wire)
-        vertical(drain, Y_HIGH - half_wire, p_spans[1][1] + cap)
+        cell.vertical(drain, n_spans[1][0] - cap, Y_LOW + half_wire)
+        cell.vertical(drain, Y_HIGH - half_wire, p_spans[1][1] + cap)
         target = chain[index + 1]["supply"] if index + 1 < len(chain) else nand["columns"][0]
-        strap(drain, target, Y_LOW)
-        strap(drain, target, Y_HIGH)
+        cell.strap(drain, target, Y_LOW)
+        cell.strap(drain, target, Y_HIGH)
         if index > 0:
-            landing(stage["supply"], Y_LOW, stage["gate"])
-            landing(stage["supply"], Y_HIGH, stage["gate"])
+            cell.landing(stage["supply"], Y_LOW, stage["gate"])
+            cell.landing(stage["supply"], Y_HIGH, stage["gate"])
 
     # nand of A and the delayed A
     n0, n1, n2 = nand["columns"]
@@ -149,20 +134,20 @@ def build(name="setflt_m_x1"):
     p_spans = cell.fingers(n0 - half_pad, p_bottom, wp_nand, 0.13, 2, poly_low=poly_low)["contacts"]
     for gate in nand["gates"]:
         cell.box("GatPoly.drawing", gate[0], poly_low, gate[1], poly_high)
-    vertical(n0, 0, n_contacts[n0][1] + cap)
-    vertical(n0, p_spans[0][0] - cap, cell.height)
-    vertical(n2, p_spans[2][0] - cap, cell.height)
-    landing(n0, Y_LOW, gate_d)
-    landing(n0, Y_HIGH, gate_d)
+    cell.vertical(n0, 0, n_contacts[n0][1] + cap)
+    cell.vertical(n0, p_spans[0][0] - cap, cell.height)
+    cell.vertical(n2, p_spans[2][0] - cap, cell.height)
+    cell.landing(n0, Y_LOW, gate_d)
+    cell.landing(n0, Y_HIGH, gate_d)
     a_x = (gate_a[0] + gate_a[1]) / 2
     cell.poly_contact(a_x, Y_A)
 
     # nand output: N row at n2, P row at n1, joined through the output gate
     out_supply = output["supply"]
-    vertical(n2, n_contacts[n2][0] - cap, Y_LOW + half_wire)
-    strap(n2, out_supply, Y_LOW)
-    vertical(n1, Y_HIGH - half_wire, p_spans[1][1] + cap)
-    strap(n1, out_supply, Y_HIGH)
+    cell.vertical(n2, n_contacts[n2][0] - cap, Y_LOW + half_wire)
+    cell.strap(n2, out_supply, Y_LOW)
+    cell.vertical(n1, Y_HIGH - half_wire, p_spans[1][1] + cap)
+    cell.strap(n1, out_supply, Y_HIGH)
 
     # output inverter
     wn_out, wp_out = OUTPUT
@@ -171,8 +156,8 @@ def build(name="setflt_m_x1"):
     p_spans = cell.diffusion(columns, [output["gate"]], [wp_out], P_TOP, "top")
     cell.box("GatPoly.drawing", output["gate"][0], poly_low, output["gate"][1], poly_high)
     supplies(out_supply, n_spans[0], p_spans[0])
-    landing(out_supply, Y_LOW, output["gate"])
-    landing(out_supply, Y_HIGH, output["gate"])
+    cell.landing(out_supply, Y_LOW, output["gate"])
+    cell.landing(out_supply, Y_HIGH, output["gate"])
     drain = output["drain"]
     x_left, x_right = x_pad(drain)
     x_pin = (x_left, n_spans[1][0] - cap, x_right, p_spans[1][1] + cap)
@@ -181,11 +166,11 @@ def build(name="setflt_m_x1"):
 
     # input A: pad over the first supply column, wire to the nand
     first_stage = chain[0]
-    landing(first_stage["supply"], Y_A, first_stage["gate"])
+    cell.landing(first_stage["supply"], Y_A, first_stage["gate"])
     pad = a_pad(first_stage["supply"])
     cell.metal(*pad)
     cell.pin("A", *pad)
-    strap(first_stage["supply"], a_x, Y_A)
+    cell.strap(first_stage["supply"], a_x, Y_A)
     return cell
 
 

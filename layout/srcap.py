@@ -84,17 +84,6 @@ def build(name="srcap_x1"):
     poly_low = N_BOTTOM - rules["Gat.c"]
     poly_high = P_TOP + rules["Gat.c"]
 
-    def vertical(x, low, high):
-        cell.metal(x - half_wire, low, x + half_wire, high)
-
-    def strap(x1, x2, y):
-        cell.metal(min(x1, x2) - half_wire, y - half_wire, max(x1, x2) + half_wire, y + half_wire)
-
-    def landing(x, y, gate):
-        """contact on a poly landing at x, with a stub to the gate"""
-        cell.poly_contact(x, y)
-        cell.box("GatPoly.drawing", min(x, gate[0]), y - stub, max(x, gate[1]), y + stub)
-
     # N row; the two MNR fingers form one run, so that their qn contact can be drawn apart
     n_finger = WIDTHS["MNS"] / FINGERS
     r_fingers = (g[4][0], g[5][1])
@@ -118,50 +107,50 @@ def build(name="srcap_x1"):
 
     # supplies
     for index in (1, 3):
-        vertical(c[index], 0, n_spans[index][1] + cap)
+        cell.vertical(c[index], 0, n_spans[index][1] + cap)
     for index in (1, 5):
-        vertical(c[index], p_spans[index][0] - cap, cell.height)
-    vertical(c[7], 0, n_out[0][1] + cap)
-    vertical(c[7], p_out[0][0] - cap, cell.height)
+        cell.vertical(c[index], p_spans[index][0] - cap, cell.height)
+    cell.vertical(c[7], 0, n_out[0][1] + cap)
+    cell.vertical(c[7], p_out[0][0] - cap, cell.height)
 
     # fb: drain rows meet only through g1, so that qn can pass between them
     # the landings sit right of the g1 centre, Cnt.e clear of the MPF diffusion that runs Act.c past g0
     fb_x = max((g[1][0] + g[1][1]) / 2, g[0][1] + rules["Act.c"] + rules["Cnt.e"] + half_contact)
-    vertical(c[0], n_spans[0][0] - cap, Y_LOW + half_wire)
-    vertical(c[0], Y_HIGH - half_wire, p_spans[0][1] + cap)
+    cell.vertical(c[0], n_spans[0][0] - cap, Y_LOW + half_wire)
+    cell.vertical(c[0], Y_HIGH - half_wire, p_spans[0][1] + cap)
     for y in (Y_LOW, Y_HIGH):
         cell.poly_contact(fb_x, y)
-        strap(c[0], fb_x, y)
+        cell.strap(c[0], fb_x, y)
 
     # qn from the MPS/MPR drain at c4 and the MNR drain at c5 to the gates of both inverters
-    landing(c[0], Y_MID, g[0])
-    landing(c[7], Y_MID, g[6])
-    strap(c[0], c[7], Y_MID)
-    vertical(c[4], Y_MID - half_wire, p_spans[4][1] + cap)
+    cell.landing(c[0], Y_MID, g[0])
+    cell.landing(c[7], Y_MID, g[6])
+    cell.strap(c[0], c[7], Y_MID)
+    cell.vertical(c[4], Y_MID - half_wire, p_spans[4][1] + cap)
     qn_y = N_BOTTOM + WIDTHS["MNR"] / FINGERS - rules["Cnt.c"] - half_contact
     cell.contact(c[5], qn_y)
     cell.metal(c[5] - half_contact - cap, qn_y - half_contact, c[5] + half_contact + cap, qn_y + half_contact)
-    vertical(c[5], qn_y - half_contact, Y_MID + half_wire)
+    cell.vertical(c[5], qn_y - half_contact, Y_MID + half_wire)
 
     # mid: over the VSS contact at c3, and under the qn contact at c5
     # the lower strap runs more than 1 um beside the VSS rail and keeps M1.e from it
     mid_high = n_spans[3][1] + cap + clear
     mid_low = rules.row["rail_width"] / 2 + rules["M1.e"] + half_wire
-    strap(c[2], c[4], mid_high)
-    strap(c[4], c[6], mid_low)
-    vertical(c[2], n_spans[2][0] - cap, mid_high)
-    vertical(c[4], mid_low, mid_high)
-    vertical(c[6], mid_low, n_spans[6][1] + cap)
+    cell.strap(c[2], c[4], mid_high)
+    cell.strap(c[4], c[6], mid_low)
+    cell.vertical(c[2], n_spans[2][0] - cap, mid_high)
+    cell.vertical(c[4], mid_low, mid_high)
+    cell.vertical(c[6], mid_low, n_spans[6][1] + cap)
 
     # input S: bar over c3 joins both MNS fingers, pad above the qn track
-    landing(c[3], Y_HIGH, (g[2][0], g[3][1]))
+    cell.landing(c[3], Y_HIGH, (g[2][0], g[3][1]))
     s_left, s_right = pad_x(c[3])
     s_pad = (s_left, Y_MID + clear, s_right, P_TOP)
     cell.metal(*s_pad)
     cell.pin("S", *s_pad)
 
     # input RESET_B: bar from g4 to a landing over c6, pad below the qn track
-    landing(c[6], Y_LOW, (g[4][0], g[5][1]))
+    cell.landing(c[6], Y_LOW, (g[4][0], g[5][1]))
     r_left, r_right = pad_x(c[6])
     r_pad = (r_left, n_spans[6][1] + cap + rules["M1.b"], r_right, Y_MID - clear)
     cell.metal(*r_pad)

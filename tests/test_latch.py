@@ -1,5 +1,3 @@
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -214,7 +212,6 @@ def test_verilog_latch_model_carries_the_timing_checks(written, tmp_path):
     assert "$recrem (posedge RESET_B, negedge S, 0.080, -0.030);" in text
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_verilog_latch_model_sets_clears_and_lets_the_clear_win(written, tmp_path):
     model = tmp_path / "srcap_x1.v"
     model.write_text(verilog.model(libread.read(written), "srcap_x1", 0.0966, 0.0234, written.name))
@@ -299,8 +296,8 @@ def pulse_sets_q(width, slew, folder):
     return spice.read_prints(log, ["last"])["last"] > VDD / 2
 
 
-@pytest.mark.skipif(not NETLIST.is_file() or "PDK_ROOT" not in os.environ, reason="no extracted srcap_x1")
 def test_stated_set_pulse_sets_q_and_one_a_fifth_shorter_does_not(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing; make extract writes it"
     cell = libread.cell(libread.read(LIBERTY), "srcap_x1")
     stated = libread.constraint(cell, "S", "S", "min_pulse_width", "rise_constraint", 0.0186) * 1e-9
     assert pulse_sets_q(stated, 0.0186e-9, tmp_path / "stated")

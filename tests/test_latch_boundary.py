@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -97,9 +96,9 @@ def sets_latch(width, folder):
     return spice.read_prints(log, ["last"])["last"] > VDD / 2
 
 
-@pytest.mark.skipif(not (EXTRACTED / "srcap_x1.spice").is_file() or "PDK_ROOT" not in os.environ,
-                    reason="no extracted rung")
 def test_stated_boundary_lies_within_two_percent_of_the_extracted_rung(tmp_path):
+    for cell in ("setflt_m_x1", "srcap_x1"):
+        assert (EXTRACTED / f"{cell}.spice").is_file(), f"no extracted {cell}; make extract writes it"
     stated = thresholds.boundary("setflt_m_x1", "typ_1p20V_25C") * 1e-9
     assert not sets_latch(0.98 * stated, tmp_path / "below")
     assert sets_latch(1.02 * stated, tmp_path / "above")
