@@ -5,6 +5,7 @@ CONFIG := signoff/psmon.toml
 CELLS := psc_x1 dly2_x1 setflt_m_x1 srcap_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
+ADOPTED := nmos1_0u75
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -24,7 +25,7 @@ BLOCK := build/block/readout.odb
 BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block array_response latch_boundary signoff test clean
+.PHONY: all cells extract lib models views block array_response resizing latch_boundary signoff test clean
 
 all: signoff
 
@@ -92,6 +93,11 @@ $(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.l
 # the study behind doc/array_response.rst, not part of CI
 array_response: build/extracted/psc_x1.spice | $(REQUIREMENTS)
 	$(PYTHON) bench/array_response.py --halve
+
+# the resizing study behind doc/resizing.rst on schematics, then the adopted cell extracted, not part of CI
+resizing: build/extracted/psc_x1.spice | $(REQUIREMENTS)
+	$(PYTHON) bench/resizing.py
+	$(PYTHON) bench/resizing.py --only $(ADOPTED) --netlist $<
 
 # the range boundary of the setflt_m_x1 rung at its capture latch, behind char/thresholds.toml
 latch_boundary: build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice | $(REQUIREMENTS)

@@ -47,6 +47,10 @@ LIMIT = 200e-9
 # X counts as settled below this share of VDD
 SETTLED = 0.05
 
+# strap and route on the array output until psc12_array and its routed net exist, about
+# 11.3 um of strap and 40 um of route (design review finding 37)
+STRAP = 4.8e-15
+
 # delivered charge against the nominal one
 CHARGE_TOLERANCE = 0.01
 
@@ -101,20 +105,23 @@ def source_lines(site, amount):
     return [f"iinj {plus} inj {wave}", f"vinj inj {minus} 0"]
 
 
-def array_lines(ports, cells):
+def array_lines(ports, cells, strap=STRAP):
     if cells < 1:
         raise ValueError(f"an array needs at least one cell, not {cells}")
+    if strap < 0:
+        raise ValueError(f"a strap of {strap:.4g} F is negative")
     nodes = {"x": "out", "a": "a", "vdd": "vdd", "vss": "vss"}
     pins = " ".join(nodes[port.lower()] for port in ports)
     lines = [f"xhit {pins} n1hit {PROBED}"]
     lines += [f"xcell{index} {pins} {CELL}" for index in range(1, cells)]
     lines.append(f"xload load out vss vdd vss {LOAD}")
+    if strap > 0:
+        lines.append(f"cstrap out vss {strap:.6e}")
     return lines
 
 
-def deck(corner, netlist, kit, ports, cells, site, amount, step):
-    band = SETTLED * corner.vdd
-    title = f"{CELL} array of {cells}, {site} hit of {amount * 1e15:.4g} fC at {corner.name}"
+def bench_lines(corner, netlist, kit, ports, cells, site, amount, strap, title):
+    """models, supplies, the array and the strike, without run control"""
     lines = spice.header(title, corner, netlist, kit)
     lines += [
         f".include {kit / STDCELL}",
@@ -122,8 +129,15 @@ def deck(corner, netlist, kit, ports, cells, site, amount, step):
         "vvss vss 0 0",
         "va a 0 0",
     ]
-    lines += array_lines(ports, cells)
+    lines += array_lines(ports, cells, strap)
     lines += source_lines(site, amount)
+    return lines
+
+
+def deck(corner, netlist, kit, ports, cells, site, amount, step, strap=STRAP):
+    band = SETTLED * corner.vdd
+    title = f"{CELL} array of {cells}, {site} hit of {amount * 1e15:.4g} fC at {corner.name}"
+    lines = bench_lines(corner, netlist, kit, ports, cells, site, amount, strap, title)
     lines += [
         ".control",
         "set wr_singlescale",
@@ -215,24 +229,35 @@ def read_wave(folder):
     return spice.read_columns(pathlib.Path(folder) / "wave.txt", COLUMNS)
 
 
-def evaluate(folder, site, amount, vdd):
+def record(folder, site, amount, vdd):
+    """width at VDD/2, the highest output and the lowest n1 of the struck cell, from one run"""
     wave = read_wave(folder)
     check_charge(wave, amount)
     check_sense(site, wave)
     check_settled(wave["time"], wave["v(out)"], vdd)
-    return width(wave["time"], wave["v(out)"], 0.5 * vdd)
+    return {"width": width(wave["time"], wave["v(out)"], 0.5 * vdd),
+            "out_peak": max(wave["v(out)"]), "n1_low": min(wave["v(n1hit)"])}
 
 
-def simulate(folder, corner, ports, text, kit, cells, site, amount, step):
+def evaluate(folder, site, amount, vdd):
+    return record(folder, site, amount, vdd)["width"]
+
+
+def strike(folder, corner, ports, text, kit, cells, site, amount, step, strap=STRAP):
+    """one run of the array struck in one cell, as record() gives it"""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
-    spice.run(folder, "hit", deck(corner, netlist, kit, ports, cells, site, amount, step), kit)
+    spice.run(folder, "hit", deck(corner, netlist, kit, ports, cells, site, amount, step, strap), kit)
     try:
-        return evaluate(folder, site, amount, corner.vdd)
+        return record(folder, site, amount, corner.vdd)
     except ValueError as error:
         raise ValueError(f"{folder}: {error}") from None
+
+
+def simulate(folder, corner, ports, text, kit, cells, site, amount, step, strap=STRAP):
+    return strike(folder, corner, ports, text, kit, cells, site, amount, step, strap)["width"]
 
 
 def largest_change(pairs):
@@ -328,7 +353,7 @@ def main(argv=None):
 
     results = {name: {site: {let: widths[name, site, let] for let in LETS} for site in SITES}
                for name in names}
-    record = {"cell": CELL, "cells": args.cells, "load": LOAD, "step": STEP, "ngspice": ngspice,
+    record = {"cell": CELL, "cells": args.cells, "load": LOAD, "strap": STRAP, "step": STEP, "ngspice": ngspice,
               "netlist": str(pathlib.Path(args.netlist).resolve()),
               "widths": {name: {site: {str(let): value for let, value in by_let.items()}
                                 for site, by_let in by_site.items()} for name, by_site in results.items()}}

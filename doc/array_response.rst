@@ -13,6 +13,9 @@ writes (``build/extracted/psc_x1.spice``) and places twelve cells in parallel.
 All A inputs are joined and held at 0 V, and all X outputs are joined into one
 output node. The output drives input A of the kit's sg13g2_or2_1, with B tied
 to VSS, because the array output enters the OR-tree there in the readout block.
+A stated capacitance of 4.8 fF to VSS stands for the strap of the array macro and
+its route to the OR-tree (about 11.3 µm and 40 µm, design review finding 37),
+until the extracted psc12_array and its routed net take its place.
 The struck cell is a copy of the extracted subcircuit with the Inverter 1 node
 n1 as a fifth port. The bench stops with an error if the netlist has no net n1.
 
@@ -67,9 +70,10 @@ in which ngspice measures the width itself.
 Results
 -------
 
-The widths were made by ``python3 bench/array_response.py --halve``. It ran
-ngspice-45 on the extracted netlist of ``make extract`` with twelve cells at
-the three corners, in 48 runs (24 cases at 2 ps, then again at 1 ps).
+The widths were made by ``python3 bench/array_response.py --halve --jobs 6``. It
+ran ngspice-45 on the extracted netlist of ``make extract`` for the resized psc_x1
+(doc/resizing.rst) with twelve cells at the three corners, in 48 runs (24 cases
+at 2 ps, then again at 1 ps).
 
 .. list-table::
    :header-rows: 1
@@ -83,27 +87,27 @@ the three corners, in 48 runs (24 cases at 2 ps, then again at 1 ps).
    * - Inverter 1
      - 1
      - 20.7
-     - 0.735
-     - 3.374
-     - no hit
+     - 3.795
+     - 6.750
+     - 2.592
    * - Inverter 1
      - 5
      - 103.5
-     - 4.818
-     - 8.376
-     - 3.303
+     - 4.088
+     - 7.050
+     - 2.897
    * - Inverter 1
      - 30
      - 621
-     - 5.035
-     - 8.591
-     - 3.522
+     - 4.305
+     - 7.288
+     - 3.106
    * - Inverter 1
      - 100
      - 2070
-     - 5.164
-     - 8.720
-     - 3.651
+     - 4.441
+     - 7.437
+     - 3.237
    * - Inverter 2
      - 1
      - 20.7
@@ -113,26 +117,26 @@ the three corners, in 48 runs (24 cases at 2 ps, then again at 1 ps).
    * - Inverter 2
      - 5
      - 103.5
-     - 0.871
-     - 1.889
-     - 0.476
+     - 0.624
+     - 0.980
+     - 0.445
    * - Inverter 2
      - 30
      - 621
-     - 1.588
-     - 2.617
-     - 1.123
+     - 0.835
+     - 1.191
+     - 0.659
    * - Inverter 2
      - 100
      - 2070
-     - 1.739
-     - 2.774
-     - 1.268
+     - 0.963
+     - 1.321
+     - 0.787
 
-An Inverter 1 strike of 20.7 fC lies close to its threshold. At typical, n1
-falls only to 0.51 V and the output peaks at 0.73 V, so the 0.735 ns hit is a
-partial swing and is shorter than every Inverter 2 hit. At fast, the output
-peaks at 0.47 V. No Inverter 2 strike of 20.7 fC is a hit at any corner.
+Every hit is full swing (doc/resizing.rst, Bench). An Inverter 1 strike of
+20.7 fC drives n1 below 0 V and the output above 90% of VDD at every corner. No
+Inverter 2 strike of 20.7 fC is a hit at any corner. The detection threshold
+charge of Inverter 2 is 38.6, 29.1 and 50.1 fC at typical, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -141,17 +145,14 @@ peaks at 0.47 V. No Inverter 2 strike of 20.7 fC is a hit at any corner.
      - Largest change at 1 ps
      - Case
    * - typ_1p20V_25C
-     - 0.647 %
-     - Inverter 1, 20.7 fC
+     - 0.029 %
+     - Inverter 2, 621 fC
    * - slow_1p08V_125C
-     - 0.183 %
-     - Inverter 1, 20.7 fC
+     - 0.022 %
+     - Inverter 2, 621 fC
    * - fast_1p32V_m40C
-     - 0.052 %
-     - Inverter 2, 103.5 fC
-
-Apart from the two near-threshold Inverter 1 hits, halving the step moves no
-width by more than 0.052 %.
+     - 0.023 %
+     - Inverter 2, 2070 fC
 
 Comparison with the paper
 -------------------------
@@ -171,26 +172,25 @@ only.
      - Inverter 2, typical (ns)
    * - 1 to 5
      - 4.24 to 4.46
-     - 0.735 to 4.818
+     - 3.795 to 4.088
      - 0.24 to 0.94
-     - no hit to 0.871
+     - no hit to 0.624
    * - 5 to 30
      - 4.46 to 4.65
-     - 4.818 to 5.035
+     - 4.088 to 4.305
      - 0.94 to 1.17
-     - 0.871 to 1.588
+     - 0.624 to 0.835
    * - 30 to 100
      - 4.65 to 4.79
-     - 5.035 to 5.164
+     - 4.305 to 4.441
      - 1.17 to 1.30
-     - 1.588 to 1.739
+     - 0.835 to 0.963
 
 The paper finds that the width of either site grows by almost 550 ps from LET 1
-to 100. At typical, the growth from LET 5 to 100 is 346 ps for Inverter 1 and
-868 ps for Inverter 2, and LET 1 gives no full-swing hit at either site. The
+to 100. At typical, the growth from LET 1 to 100 is 646 ps for Inverter 1, and
+from LET 5 to 100 it is 339 ps for Inverter 2, which gives no hit at LET 1. The
 paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
-here keeps driving, so the output of an Inverter 2 strike of 2070 fC rises to
-2.16 V at typical and n1 of an Inverter 1 strike of 103.5 fC falls to −0.67 V.
-The paper does not state the load on the array output, so the two sets of
-widths are not expected to agree.
+here keeps driving, so the struck node passes the rail (n1 of an Inverter 1
+strike of 20.7 fC falls to −0.60 V at typical). The paper does not state the load
+on the array output, so the two sets of widths are not expected to agree.

@@ -17,9 +17,13 @@ arming loop. Finding 15 came from the first layout of psc_x1. Findings 23 and
 setflt_m_x1 and the first readout block by a pass that had only the
 requirements and the changed plan. It worked its cases in ngspice on its own
 schematic of setflt_m_x1 and kit cells, without routing capacitance, and in
-Icarus.
+Icarus. Findings 30 to 33 came from the design of srcap_x1. Findings 34 to
+38 came from a review of the changed plan, which put the resizing of psc_x1 ahead
+of the array macro, by a pass that had only the requirements, the changed plan
+and the measured array response. It ran schematic decks of twelve psc_x1 in
+ngspice without layout parasitics.
 
-Only psc_x1, dly2_x1 and setflt_m_x1 are built so far, through layout, LVS,
+psc_x1, dly2_x1, setflt_m_x1 and srcap_x1 are built so far, through layout, LVS,
 extraction, LEF and Liberty, and a first readout block with them is placed and
 routed.
 Most findings are therefore covered by a row of the pending list, named by its
@@ -301,7 +305,14 @@ key.
        needs a tighter limit than the row's 10%, or trim.
      - char/thresholds.toml and the row setflt_m_threshold. The shift is
        written in doc/readout.rst (Thresholds). The T3 limit waits for
-       setflt_l_x1 (``library:cell:setflt_l_x1``).
+       setflt_l_x1 (``library:cell:setflt_l_x1``). The resizing of psc_x1
+       (doc/resizing.rst) fixed the tracking. The LET 5 Inverter 2 width
+       of the resized array moves 1.57 and 0.71 times at slow and fast, and
+       the chain of the redrawn setflt_m_x1 (L 0.42 µm) 1.61 and 0.68 times,
+       so T2 and T3 are now stated at the array's own widths at every corner
+       and setflt_m_threshold compares the filter with the array. T3 has a
+       tolerance of 15.4, 10.9 and 19.4% at typical, slow and fast, so a
+       10% row resolves it.
    * - 24
      - An Inverter 1 strike of LET 1 is a partial swing of 0.735 ns at
        typical, peaking at 0.73 V, above the 0.604 V switching point of
@@ -316,7 +327,12 @@ key.
        doc/readout.rst (Thresholds). T4 needs a limit near 5%, or trim,
        centred near 1.97, 3.17 and 1.36 ns.
      - The array response table (doc/array_response.rst). The T4 rung waits
-       for pdly_x1 (``library:cell:pdly_x1``).
+       for pdly_x1 (``library:cell:pdly_x1``). The resizing of psc_x1 fixed
+       the overlap. On twelve extracted cells an Inverter 1 strike of LET 1
+       is a full-swing hit of 3.795, 6.750 and 2.592 ns at typical, slow and
+       fast, 3.9, 5.1 and 3.3 times the widest Inverter 2 hit, so T4 has a
+       tolerance of 53 to 67%. Not fixed: an Inverter 2 strike of LET 1 is
+       still no hit at any corner (``library:resizing:inverter2_let1``).
    * - 25
      - The Verilog model of setflt_m_x1 is a buffer with specify delays
        (1.008, 0.170) from the Liberty table at 23.4 fF, so Icarus removes
@@ -415,6 +431,78 @@ key.
        with sharp edges.
      - The min_pulse_width of S in the Liberty files and its second
        simulation in tests/test_latch.py.
+   * - 34
+     - No NMOS2 length from 0.5 to 24 µm lifts the shared output of twelve
+       cells to VDD/2 at LET 1 (20.7 fC). The best peak is 0.43 V at typical
+       and 0.35 V at fast, at L = 6 µm with minimum NMOS1 and PMOS2, and a
+       minimum PMOS2 then loses LET 100 at Inverter 1. A rule that demands
+       LET 1 at both sites never adopts a size and holds up the array.
+     - high
+     - The adoption rule is ordered: growth, Inverter 1 full swing from LET 1,
+       Inverter 2 full swing from LET 5 with LET 1 sought, a channel gap of
+       1.25 and at most 25 sites. The candidate that meets most of it is
+       adopted, and each unmet part is a pending row. Series stacks of NMOS2
+       and PMOS1 are among the candidates.
+     - The resizing study (doc/resizing.rst, ``bench/resizing.py``). Of 21
+       candidates, the adopted one meets all five parts on twelve extracted
+       cells at three corners. No candidate, series stacks of NMOS2 up to
+       four devices included, reaches LET 1 at Inverter 2. Its threshold
+       charge is 38.6, 29.1 and 50.1 fC at typical, slow and fast
+       (``library:resizing:inverter2_let1``).
+   * - 35
+     - The chain of setflt_m_x1 moves 1.61 times at slow and 0.69 times at
+       fast, the LET 5 Inverter 2 width 2.17 and 0.55 times. At fast a LET 5
+       hit is 0.476 ns against T2 = 0.60 ns and is counted in range 1, while
+       every width-sorting row passes, because each filter is compared only
+       with its own corner's value.
+     - high
+     - Filter stages are chosen to track the array across corners, and the
+       error of each stated threshold against the array's boundary width at
+       each corner is reported.
+     - The resized array moves 1.57 and 0.71 times, and the chain of
+       setflt_m_x1, on the same 0.15 µm NMOS as NMOS2, 1.61 and 0.68 times.
+       T2 and T3 are stated at the array's widths of each corner, so the row
+       setflt_m_threshold is the error of the filter against the array. A
+       project row per boundary from the extracted psc12_array waits for the
+       array study (``library:study:array_response``).
+   * - 36
+     - The widths saturate, so the step from LET 30 to 100 is about
+       0.1 ns × ln(100/30) = 0.12 ns whatever the sizes. T3 = 1.59 ns at +10%
+       is 1.749 ns, above every LET 100 Inverter 2 hit (1.739 ns), and a 10%
+       band around T6 spans every Inverter 1 width from LET 5 to 100.
+     - high
+     - The study reports each width step and the tolerance each boundary
+       needs. A boundary that 10% cannot resolve is stated as unresolved, and
+       its ranges are not claimed.
+     - The resizing study's boundary table (doc/resizing.rst, Boundaries).
+       On the adopted cell, T2, T3 and T4 are resolved at every corner. T5
+       and T6 are not (2.0 to 7.2%), and T1 has no Inverter 2 width at LET 1
+       (``library:resizing:unresolved_boundaries``).
+   * - 37
+     - A strap of about 11.3 µm and 40 µm of route add about 4.8 fF. That
+       lowers the fast LET 1 Inverter 2 peak from 0.348 to 0.314 V and widens
+       the slow LET 1 Inverter 1 hit from 3.77 to 3.85 ns. A change to
+       psc4_x1, psc12_array or the route would leave the thresholds stale.
+     - medium
+     - Thresholds are derived from the extracted array that the block uses,
+       with its routed output load, again whenever psc_x1, psc4_x1,
+       psc12_array or the route changes. A stated load stands in until
+       psc12_array exists.
+     - The array response and resizing benches carry the stated 4.8 fF
+       (``STRAP`` of ``bench/array_response.py``), and the thresholds were
+       derived again with it for the resized psc_x1. The array and its
+       routed load wait for psc12_array (``library:cell:psc12_array``,
+       ``library:study:array_response``).
+   * - 38
+     - srcap_x1 needs about 9 CPU minutes and a 3 by 3 psc12_array table about
+       22, so characterisation alone passes 15 minutes on 2 cores before seven
+       more cells. The 330 s measured was on 8 cores with four cells.
+     - medium
+     - The budget is for the CI machine's 8 cores and is kept from measured
+       step times. Each cell and corner becomes its own job.
+     - The step times that ``.ci/run`` prints. Characterisation still runs
+       one job a corner. The split into one job a cell and corner comes with
+       psc4_x1 (``library:cell:psc4_x1``).
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

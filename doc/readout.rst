@@ -112,21 +112,19 @@ Thresholds
 
 T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
-set from the array response of twelve extracted psc_x1 (doc/array_response.rst),
-at the charges that bound the LET ranges of Table 2 (1, 5, 30 and
-100 MeV cm²/mg). At typical, Inverter 2 hits are 0.871 ns at LET 5 and
-1.588 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 4.818 to
-5.164 ns from LET 5 up. trim moves T4 to T6 after calibration.
+set from the array response of twelve extracted psc_x1 with the stated strap and
+route capacitance (doc/array_response.rst), at the charges that bound the LET
+ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). At typical, Inverter 2 hits are
+0.624 ns at LET 5 and 0.835 ns at LET 30, and LET 1 gives none. Inverter 1 hits
+are 3.795 to 4.441 ns from LET 1 up. trim moves T4 to T6 after calibration.
 
-T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at typical.
-Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. A delay line
-cannot follow the array across the corners. The LET 5 width is 2.17 times the
-typical one at slow and 0.55 times at fast, while the filter's long-L chain
-gives 1.61 and 0.69 in schematic runs. The slow and fast values are therefore
-the typical ones times the chain's own ratios, and the ranges of channel 2 move
-against the LET ranges at slow and fast, most of all near LET 5. At LET 30 the
-array and the chain move alike (2.617 ns against 2.56 ns at slow, 1.123 ns
-against 1.10 ns at fast).
+T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
+corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
+delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
+restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
+width is 1.57 times the typical one at slow and 0.71 times at fast, and the chain
+of setflt_m_x1 gives 1.61 and 0.68 times. The width-sorting row of each filter
+therefore compares the filter with the array's own width at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +134,25 @@ against 1.10 ns at fast).
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.435
-     - 0.87
-     - 1.59
+     - 0.312
+     - 0.624
+     - 0.835
    * - slow_1p08V_125C
-     - 0.70
-     - 1.40
-     - 2.56
+     - 0.490
+     - 0.980
+     - 1.191
    * - fast_1p32V_m40C
-     - 0.30
-     - 0.60
-     - 1.10
+     - 0.2225
+     - 0.445
+     - 0.659
 
-The near-threshold Inverter 1 hit of LET 1 is a partial swing of 0.735 ns at
-typical, which falls into channel 2, and 3.374 ns at slow, which falls into the
-gap where T4 lies. A struck Inverter 1 at the lowest LET can therefore be
-counted in a lower range than its LET.
+A threshold that is off by 10% still leaves both neighbouring ranges at T2 and
+T3, whose tolerances are at least 21.5% and 10.9% (doc/resizing.rst,
+Boundaries). The Inverter 1 width grows by only 0.13 to 0.31 ns between
+neighbouring LETs, 2.0 to 7.2% of the width, so T5 and T6 are not resolved by a
+10% filter, and channel 1 sorts its hits into one range until they get trim or a
+tighter limit. The narrowest Inverter 1 hit is 3.3 to 5.1 times the widest
+Inverter 2 hit, so T4 separates the channels with room to spare.
 
 The stated thresholds are kept in the hand-written file char/thresholds.toml.
 The datasheet prints them, and the width-sorting bench compares its measurement
@@ -232,9 +233,9 @@ boundary, because the Icarus latch model sets on any pulse at S.
 
 The block is dead from the falling edge of an accepted event until armed rises
 again, which takes twice the busy line plus the clear and the arming gates. With
-T6 inside the typical Inverter 1 range of 4.818 to 5.164 ns, about 5.0 ns, rung 6
-is about 8.1 ns long at slow if its delay line scales as the filter chain does
-(1.61), the busy line is longer still, and the dead time is about 17 ns or more
+T6 inside the typical Inverter 1 range of 3.795 to 4.441 ns, about 4.3 ns, rung 6
+is about 6.9 ns long at slow if its delay line scales as the filter chain does
+(1.61), the busy line is longer still, and the dead time is about 14 ns or more
 at slow. Hits during the accepted event
 are lost as well. The double-hit window is therefore the event width plus the
 dead time.
@@ -393,8 +394,10 @@ and ends one fall delay after A. The delayed fall keeps Icarus from cancelling
 a rise that the specify path has already scheduled, which made the earlier
 buffer model remove every pulse narrower than its rise delay (1.008 ns at
 typical). The model's threshold is the greater of the stated threshold and the
-rise delay less the fall delay, which is 1.402 ns at slow against 1.40 ns
-stated. The latch model is set by a pulse of any width on S.
+rise delay less the fall delay. For the setflt_m_x1 of L 0.42 µm it is the stated
+threshold at every corner, because the rise delay less the fall delay is 0.586,
+0.975 and 0.380 ns at typical, slow and fast. The latch model is set by a pulse
+of any width on S.
 
 Latch boundaries
 ----------------
@@ -405,7 +408,8 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 (``make latch_boundary``), and char/thresholds.toml states it beside the
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
-where a latch of kit gates needs 65 to 135 ps more (design review finding 27).
+where a latch of kit gates needs 65 to 135 ps more (design review finding 27). At fast
+the boundary lies 16 ps below T2, because the filter itself switches 4.3% early.
 
 .. list-table::
    :header-rows: 1
@@ -416,24 +420,25 @@ where a latch of kit gates needs 65 to 135 ps more (design review finding 27).
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.87
-     - 0.8758
-     - 0.8836
-     - 0.884
+     - 0.624
+     - 0.6258
+     - 0.6320
+     - 0.632
    * - slow_1p08V_125C
-     - 1.40
-     - 1.4322
-     - 1.4486
-     - 1.449
+     - 0.980
+     - 1.0070
+     - 1.0227
+     - 1.023
    * - fast_1p32V_m40C
-     - 0.60
-     - 0.5914
-     - 0.5961
-     - 0.596
+     - 0.445
+     - 0.4258
+     - 0.4289
+     - 0.429
 
 The filter thresholds are those of the width-sorting bench in the sign-off run
-of ``make`` (errors of +0.67%, +2.30% and -1.43% against T2), and the
-boundaries those of one run of ``make latch_boundary`` on the current layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary
+of ``signoff run signoff/psmon.toml`` (errors of +0.29%, +2.76% and -4.32%
+against T2), and the boundaries those of one run of ``make latch_boundary`` on
+the current layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary
 keep the 10% guard band, and the model threshold lies inside it at every
 corner.
 

@@ -38,6 +38,12 @@ def nm(value):
     return int(round(value / DBU))
 
 
+def series_gates(rules, x_left, length, count):
+    """Gate spans of a series stack along x; the inner nodes take no contact, so the gates sit Gat.b apart."""
+    pitch = length + rules["Gat.b"]
+    return [(round(x_left + index * pitch, 3), round(x_left + index * pitch + length, 3)) for index in range(count)]
+
+
 class RowCell:
     """A cell of the sg13g2_stdcell row: frame, rails, taps and wells come from the row record."""
 
@@ -249,6 +255,21 @@ class RowCell:
         self.contact(left, y_centre)
         self.contact(right, y_centre)
         return {"left": left, "right": right, "poly": poly, "activ": (x_left, y_centre - pad / 2, x_right, y_centre + pad / 2)}
+
+    def joined_gates(self, gates, channel, side):
+        """Vertical gates across a channel (low, high), joined by a GatPoly bar Gat.c beyond it on side
+        "top" or "bottom"; the other ends take the plain end cap. Returns the bar."""
+        rules = self.rules
+        low, high = channel[0] - rules["Gat.c"], channel[1] + rules["Gat.c"]
+        if side == "top":
+            bar = (gates[0][0], high, gates[-1][1], high + rules["Gat.a"])
+        elif side == "bottom":
+            bar = (gates[0][0], low - rules["Gat.a"], gates[-1][1], low)
+        else:
+            raise ValueError(f"{self.name}: a gate bar goes on the top or bottom side, not {side!r}")
+        for left, right in gates:
+            self.box("GatPoly.drawing", left, min(low, bar[1]), right, max(high, bar[3]))
+        return self.box("GatPoly.drawing", *bar)
 
     # output
 

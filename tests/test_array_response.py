@@ -355,17 +355,17 @@ def documented_width(site, let, corner):
 
 def test_twelve_cell_width_matches_the_documented_run(tmp_path, kit, typical):
     # one row of the table in doc/array_response.rst, run again; swapped sites would give
-    # an Inverter 1 width of about 4.8 ns here
+    # an Inverter 1 width of about 4.1 ns here
     ports, text = bench.probed_netlist(NETLIST)
     width = bench.simulate(tmp_path / "doc", typical, ports, text, kit, 12, "inverter2",
                            bench.charge(5), bench.STEP)
     documented = documented_width("inverter2", 5, "typ_1p20V_25C")
-    assert documented == 0.871
+    assert documented == 0.624
     assert width * 1e9 == pytest.approx(documented, abs=0.0006)
 
 
 def test_documented_table_reader_refuses_a_missing_row():
-    assert documented_width("inverter1", 100, "slow_1p08V_125C") == 8.720
+    assert documented_width("inverter1", 100, "slow_1p08V_125C") == 7.437
     assert documented_width("inverter2", 1, "fast_1p32V_m40C") is None
     with pytest.raises(ValueError, match="no row"):
         documented_width("inverter2", 7, "typ_1p20V_25C")

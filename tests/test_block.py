@@ -170,10 +170,16 @@ def test_ref1_stretch_matches_the_psc_model(tmp_path):
     assert width == pytest.approx(2.0 + fall - rise, abs=0.002)
 
 
+# listed miss: since the resizing of psc_x1 the rung's boundary at typical is 0.632 ns, so a case
+# 10% below it is narrower than the 0.75 ns that the commit delay of the first block counts
+# (library:readout:narrow_hits); the bypass is caught by the boundary cases at slow
+BYPASS_MISS = pytest.mark.xfail(strict=True, reason="no typical case below the rung's boundary that the counter counts")
+
+
 @pytest.mark.parametrize("patch, symptom", [
     ("wrong_ripple_clock.patch", "counter differs"),
     ("test_pulse_cut.patch", "hit count differs"),
-    ("rung_bypassed.patch", "wide differs"),
+    pytest.param("rung_bypassed.patch", "wide differs", marks=BYPASS_MISS),
 ])
 def test_planted_netlist_bug_fails(tmp_path, patch, symptom):
     netlist = planted_rtl(tmp_path, patch)

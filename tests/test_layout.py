@@ -13,7 +13,7 @@ import dly  # noqa: E402
 import lef  # noqa: E402
 import psc_x1  # noqa: E402
 import srcap  # noqa: E402
-from rowcell import RowCell, Rules  # noqa: E402
+from rowcell import RowCell, Rules, series_gates  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -59,6 +59,17 @@ def test_strip_refuses_a_channel_as_wide_as_its_pad(rules):
     cell.strip(0.30, 1.0, 0.29, 1.0)
     with pytest.raises(ValueError, match="strip"):
         cell.strip(0.30, 2.5, 0.30, 1.0)
+
+
+def test_series_gates_meet_in_one_bar_beyond_the_end_cap(rules):
+    cell = RowCell("probe", 10, rules)
+    gates = series_gates(rules, 1.0, 0.5, 3)
+    assert gates[1][0] - gates[0][1] == pytest.approx(rules["Gat.b"])
+    bar = cell.joined_gates(gates, (1.0, 1.15), "top")
+    assert bar == pytest.approx((1.0, 1.15 + rules["Gat.c"], gates[-1][1], 1.15 + rules["Gat.c"] + rules["Gat.a"]))
+    poly = db.Region(cell.cell.begin_shapes_rec(cell.layer("GatPoly.drawing"))).merged()
+    assert poly.count() == 1
+    assert poly.bbox().bottom == round((1.0 - rules["Gat.c"]) * 1000)
 
 
 def test_contact_stack_needs_one_contact_of_room(rules):
@@ -149,6 +160,60 @@ def test_psc_labels_the_inverter1_node(psc_gds, rules):
     assert "n1" in texts
 
 
+# psc_x1 sizes
+
+PSC_SIZES = [
+    ("placeholder", psc_x1.SIZES),
+    ("paper", {"nmos1": {"width": 6.0, "fingers": 8}, "pmos1": {"width": 0.15, "length": 1.0, "stack": 1},
+               "pmos2": {"width": 6.0, "fingers": 5}, "nmos2": {"width": 0.15, "length": 6.0, "stack": 1}}),
+    ("stacked_nmos2", {"nmos1": {"width": 0.75, "fingers": 1}, "pmos1": {"width": 0.15, "length": 4.0, "stack": 1},
+                       "pmos2": {"width": 2.4, "fingers": 2}, "nmos2": {"width": 0.15, "length": 2.0, "stack": 2}}),
+    ("wide_channels", {"nmos1": {"width": 3.0, "fingers": 4}, "pmos1": {"width": 0.2, "length": 2.0, "stack": 2},
+                       "pmos2": {"width": 3.6, "fingers": 3}, "nmos2": {"width": 0.2, "length": 4.0, "stack": 1}}),
+    ("long_stacks", {"nmos1": {"width": 1.5, "fingers": 2}, "pmos1": {"width": 0.15, "length": 3.0, "stack": 2},
+                     "pmos2": {"width": 1.2, "fingers": 1}, "nmos2": {"width": 0.15, "length": 1.5, "stack": 4}}),
+]
+
+
+@pytest.mark.parametrize("sizes", [sizes for _, sizes in PSC_SIZES], ids=[name for name, _ in PSC_SIZES])
+def test_psc_boundary_is_its_sites(sizes, rules):
+    cell = psc_x1.build(sizes)
+    boundary = db.Region(cell.cell.begin_shapes_rec(cell.layer("prBoundary.boundary"))).bbox()
+    assert cell.sites <= psc_x1.MAX_SITES
+    assert boundary.width() == round(cell.sites * rules.row["site_width"] * 1000)
+
+
+@pytest.mark.parametrize("device, sizes, message", [
+    ("nmos1", {"width": 0.8, "fingers": 1}, "finger"),
+    ("pmos2", {"width": 2.6, "fingers": 2}, "finger"),
+    ("nmos1", {"width": 1.0, "fingers": 3}, "grid"),
+    ("nmos2", {"width": 0.15, "length": 6.0, "stack": 4}, "sites"),
+])
+def test_psc_refuses_sizes_it_cannot_draw(device, sizes, message):
+    with pytest.raises(ValueError, match=message):
+        psc_x1.build(dict(psc_x1.SIZES, **{device: sizes}))
+
+
+@pytest.mark.parametrize("device, inverter, first, second", [
+    ("nmos1", "inverter1", {"width": 1.5, "fingers": 2}, {"width": 3.0, "fingers": 4}),
+    ("nmos1", "inverter1", {"width": 3.0, "fingers": 4}, {"width": 1.5, "fingers": 2}),
+    ("pmos2", "inverter2", {"width": 1.2, "fingers": 1}, {"width": 3.6, "fingers": 3}),
+    ("pmos2", "inverter2", {"width": 3.6, "fingers": 3}, {"width": 1.2, "fingers": 1}),
+])
+def test_psc_sensitive_areas_follow_the_sensitive_device(device, inverter, first, second):
+    before, after = (psc_x1.sensitive_areas(dict(psc_x1.SIZES, **{device: sizes})) for sizes in (first, second))
+    other = "inverter2" if inverter == "inverter1" else "inverter1"
+    assert (after[inverter] > before[inverter]) == (second["width"] > first["width"])
+    assert (after[inverter] < before[inverter]) == (second["width"] < first["width"])
+    assert after[other] == before[other]
+
+
+def test_psc_sensitive_areas_count_drain_columns_whole(rules):
+    areas = psc_x1.sensitive_areas()
+    assert areas["inverter1"] == pytest.approx(drain_columns(psc_x1.SIZES["nmos1"], rules))
+    assert areas["inverter2"] == pytest.approx(drain_columns(psc_x1.SIZES["pmos2"], rules))
+
+
 # LEF writer
 
 def test_lef_pins_follow_the_subckt_order(psc_gds):
@@ -214,21 +279,29 @@ def layer_regions(layout, cell, rules):
             for name in ("Metal1.drawing", "Cont.drawing", "GatPoly.drawing", "Activ.drawing")]
 
 
-def psc_hand_figures(rules):
-    nmos1, pmos1, pmos2, nmos2 = psc_x1.NMOS1, psc_x1.PMOS1, psc_x1.PMOS2, psc_x1.NMOS2
-    gate = nmos1["fingers"] * nmos1["width"] * nmos1["length"] + pmos1["width"] * pmos1["length"]
-
-    # PMOS2 drains on two inner columns and the last edge column, NMOS2 on its right pad
+def drain_columns(device, rules):
+    """Activ of the drain columns of a fingered device that starts and ends on its source where it can;
+    an odd count leaves one drain on an edge column. Fingers at least as wide as a contact pad."""
     between = 2 * rules["Cnt.f"] + rules["Cnt.a"]
     edge = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
+    fingers = device["fingers"]
+    edges = fingers % 2
+    inner = (fingers + 1) // 2 - edges
+    return device["width"] / fingers * (inner * between + edges * edge)
+
+
+def psc_hand_figures(rules):
+    nmos1, pmos1, pmos2, nmos2 = (psc_x1.SIZES[device] for device in ("nmos1", "pmos1", "pmos2", "nmos2"))
+    gate = nmos1["width"] * 0.13 + pmos1["stack"] * pmos1["width"] * pmos1["length"]
+
+    # X reaches the PMOS2 drains and the NMOS2 end pad with the strip between pad and gate
     pad = rules["Cnt.a"] + 2 * rules["Cnt.c"]
-    drain = pmos2["width"] * (2 * between + edge) + pad * pad + rules["Gat.d"] * nmos2["width"]
+    drain = drain_columns(pmos2, rules) + pad * pad + rules["Gat.d"] * nmos2["width"]
     return gate, drain
 
 
 def test_psc_antenna_matches_the_hand_figures(psc_gds, rules):
     gate, drain = psc_hand_figures(rules)
-    assert gate == pytest.approx(8 * 0.75 * 0.13 + 0.15 * 1.0)
     view = lef.abstract(psc_gds, ROOT / "cells" / "psc_x1.cdl", "psc_x1")
     assert view["antennas"]["A"] == {"gate": pytest.approx(gate, abs=1e-4), "diffusion": 0}
     assert view["antennas"]["X"] == {"gate": 0, "diffusion": pytest.approx(drain, abs=1e-4)}
@@ -254,10 +327,11 @@ def test_lef_writes_antenna_data_in_the_kit_form(psc_gds, rules):
     view = lef.abstract(psc_gds, ROOT / "cells" / "psc_x1.cdl", "psc_x1")
     text = lef.write(view, "CoreSite", "psc_x1.gds")
     pin_a = KIT_PIN.search(text[text.index("  PIN A"):]).group(2)
-    assert "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.93 LAYER Metal1 ;\n" in pin_a
+    gate, drain = psc_hand_figures(rules)
+    assert f"    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA {lef.number(gate, 4)} LAYER Metal1 ;\n" in pin_a
     assert "ANTENNADIFFAREA" not in pin_a
     pin_x = KIT_PIN.search(text[text.index("  PIN X"):]).group(2)
-    assert f"    ANTENNADIFFAREA {lef.number(psc_hand_figures(rules)[1], 4)} LAYER Metal1 ;\n" in pin_x
+    assert f"    ANTENNADIFFAREA {lef.number(drain, 4)} LAYER Metal1 ;\n" in pin_x
     assert "ANTENNAGATEAREA" not in pin_x
     for power in ("VDD", "VSS"):
         assert "ANTENNA" not in KIT_PIN.search(text[text.index(f"  PIN {power}"):]).group(2)

@@ -8,7 +8,7 @@ module psc_x1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.069, 9.653);
+    (A => X) = (0.169, 10.009);
   endspecify
 endmodule
 `endcelldefine
