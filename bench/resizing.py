@@ -17,7 +17,9 @@ sys.path.insert(0, str(ROOT / "layout"))
 import array_response as strike  # noqa: E402
 import libread  # noqa: E402
 import measure  # noqa: E402
+import psc_x1  # noqa: E402
 import spice  # noqa: E402
+from rowcell import Rules  # noqa: E402
 
 CANDIDATES = ROOT / "bench" / "resizing.toml"
 CELL = strike.CELL
@@ -102,7 +104,7 @@ def number(value):
 
 def stack_lines(prefix, drain, gate, source, body, model, sizes):
     count = sizes["stack"]
-    nodes = [drain] + [f"{prefix.lower()}s{index}" for index in range(1, count)] + [source]
+    nodes = [drain] + [f"{prefix[1:].lower()}s{index}" for index in range(1, count)] + [source]
     return [f"x{prefix}{'' if count == 1 else chr(ord('a') + index)} {nodes[index]} {gate} {nodes[index + 1]} "
             f"{body} {model} w={number(sizes['width'])} l={number(sizes['length'])} ng=1"
             for index in range(count)]
@@ -122,14 +124,12 @@ def schematic(sizes, name=CELL):
 
 def layout_site_area():
     """area of one site of the row in um2"""
-    from rowcell import Rules
     row = Rules().row
     return row["site_width"] * row["height"]
 
 
 def drawn(sizes):
     """sites and sensitive drain areas as the generator draws the candidate, or None where it cannot"""
-    import psc_x1
     try:
         sites = psc_x1.build(sizes).sites
         areas = psc_x1.sensitive_areas(sizes)
@@ -298,7 +298,7 @@ def widest(strikes):
     return max(widths) if widths else None
 
 
-def boundary(strikes, name, site, let):
+def boundary(strikes, site, let):
     """width at a boundary and the share of it that a threshold may be off and still leave
     both neighbouring ranges; for T4, the midpoint of the gap between the channels"""
     if site is None:
@@ -331,7 +331,7 @@ def corner_figures(strikes, thresholds, inputs, vdd):
         "steps": steps,
         "steps_not_wider": sum(steps_not_wider(strikes[site]) for site in strike.SITES),
         "gap": gap,
-        "boundaries": {name: boundary(strikes, name, site, let) for name, site, let in BOUNDARIES},
+        "boundaries": {name: boundary(strikes, site, let) for name, site, let in BOUNDARIES},
         "thresholds": thresholds,
         "inputs": inputs,
     }

@@ -462,7 +462,8 @@ key.
      - The resized array moves 1.57 and 0.71 times, and the chain of
        setflt_m_x1, on the same 0.15 µm NMOS as NMOS2, 1.61 and 0.68 times.
        T2 and T3 are stated at the array's widths of each corner, so the row
-       setflt_m_threshold is the error of the filter against the array. A
+       setflt_m_threshold is the error of the filter against the array:
+       +0.29, +2.76 and -4.32% at typical, slow and fast in the sign-off run. A
        project row per boundary from the extracted psc12_array waits for the
        array study (``library:study:array_response``).
    * - 36

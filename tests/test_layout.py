@@ -163,7 +163,7 @@ def test_psc_labels_the_inverter1_node(psc_gds, rules):
 # psc_x1 sizes
 
 PSC_SIZES = [
-    ("placeholder", psc_x1.SIZES),
+    ("adopted", psc_x1.SIZES),
     ("paper", {"nmos1": {"width": 6.0, "fingers": 8}, "pmos1": {"width": 0.15, "length": 1.0, "stack": 1},
                "pmos2": {"width": 6.0, "fingers": 5}, "nmos2": {"width": 0.15, "length": 6.0, "stack": 1}}),
     ("stacked_nmos2", {"nmos1": {"width": 0.75, "fingers": 1}, "pmos1": {"width": 0.15, "length": 4.0, "stack": 1},

@@ -160,24 +160,24 @@ def test_narrowest_and_widest_in_either_order(widths):
 def test_boundary_tolerance_is_the_nearer_step_over_the_width():
     # Inverter 2 at 0, 0.6, 0.8 and 0.9 ns: T2 has min(0.6, 0.2) / 0.6, T3 min(0.2, 0.1) / 0.8
     by_site = {"inverter2": strikes([None, 0.6, 0.8, 0.9]), "inverter1": strikes([3.0, 3.3, 3.5, 3.6])}
-    assert resizing.boundary(by_site, "T1", "inverter2", 1) == {"width": None, "tolerance": None}
-    assert resizing.boundary(by_site, "T2", "inverter2", 5)["tolerance"] == pytest.approx(0.2 / 0.6)
-    assert resizing.boundary(by_site, "T3", "inverter2", 30)["tolerance"] == pytest.approx(0.1 / 0.8)
-    assert resizing.boundary(by_site, "T5", "inverter1", 5)["tolerance"] == pytest.approx(0.2 / 3.3)
+    assert resizing.boundary(by_site, "inverter2", 1) == {"width": None, "tolerance": None}
+    assert resizing.boundary(by_site, "inverter2", 5)["tolerance"] == pytest.approx(0.2 / 0.6)
+    assert resizing.boundary(by_site, "inverter2", 30)["tolerance"] == pytest.approx(0.1 / 0.8)
+    assert resizing.boundary(by_site, "inverter1", 5)["tolerance"] == pytest.approx(0.2 / 3.3)
     # T4 at the middle of 0.9 and 3.0 ns
-    gap = resizing.boundary(by_site, "T4", None, None)
+    gap = resizing.boundary(by_site, None, None)
     assert gap["width"] == pytest.approx(1.95)
     assert gap["tolerance"] == pytest.approx(2.1 / 3.9)
 
 
 def test_a_gap_of_one_quarter_gives_a_t4_tolerance_just_above_ten_percent():
     by_site = {"inverter2": strikes([None, 0.6, 0.8, 1.0]), "inverter1": strikes([1.25, 3.3, 3.5, 3.6])}
-    assert resizing.boundary(by_site, "T4", None, None)["tolerance"] == pytest.approx(0.25 / 2.25)
+    assert resizing.boundary(by_site, None, None)["tolerance"] == pytest.approx(0.25 / 2.25)
 
 
 def test_overlapping_channels_leave_t4_undefined():
     by_site = {"inverter2": strikes([None, 0.6, 0.8, 1.0]), "inverter1": strikes([0.9, 3.3, 3.5, 3.6])}
-    assert resizing.boundary(by_site, "T4", None, None) == {"width": None, "tolerance": None}
+    assert resizing.boundary(by_site, None, None) == {"width": None, "tolerance": None}
 
 
 # adoption rule
@@ -331,7 +331,7 @@ def test_a_missing_candidate_file_fails(tmp_path):
 def test_a_stack_gets_inner_nodes():
     sizes = resizing.load_candidates()["nmos2_2ux3"]
     lines = [line.split() for line in resizing.schematic(sizes).splitlines() if line.startswith("xMN2")]
-    assert [fields[1:4] for fields in lines] == [["X", "n1", "mn2s1"], ["mn2s1", "n1", "mn2s2"], ["mn2s2", "n1", "VSS"]]
+    assert [fields[1:4] for fields in lines] == [["X", "n1", "n2s1"], ["n2s1", "n1", "n2s2"], ["n2s2", "n1", "VSS"]]
     assert all("l=2u" in fields and "w=0.15u" in fields for fields in lines)
 
 
