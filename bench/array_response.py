@@ -229,7 +229,7 @@ def read_wave(folder):
     return spice.read_columns(pathlib.Path(folder) / "wave.txt", COLUMNS)
 
 
-def record(folder, site, amount, vdd):
+def strike_figures(folder, site, amount, vdd):
     """width at VDD/2, the highest output and the lowest n1 of the struck cell, from one run"""
     wave = read_wave(folder)
     check_charge(wave, amount)
@@ -240,20 +240,28 @@ def record(folder, site, amount, vdd):
 
 
 def evaluate(folder, site, amount, vdd):
-    return record(folder, site, amount, vdd)["width"]
+    return strike_figures(folder, site, amount, vdd)["width"]
 
 
-def strike(folder, corner, ports, text, kit, cells, site, amount, step, strap=STRAP):
-    """one run of the array struck in one cell, as record() gives it"""
+def run_in_folder(folder, name, text, kit, lines, judge):
+    """Write the netlist text into the run's own folder, run the deck that lines(netlist) gives,
+    and judge its ngspice log; an error names the folder."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
-    spice.run(folder, "hit", deck(corner, netlist, kit, ports, cells, site, amount, step, strap), kit)
+    log = spice.run(folder, name, lines(netlist), kit)
     try:
-        return record(folder, site, amount, corner.vdd)
+        return judge(log)
     except ValueError as error:
         raise ValueError(f"{folder}: {error}") from None
+
+
+def strike(folder, corner, ports, text, kit, cells, site, amount, step, strap=STRAP):
+    """one run of the array struck in one cell, as strike_figures() gives it"""
+    return run_in_folder(folder, "hit", text, kit,
+                         lambda netlist: deck(corner, netlist, kit, ports, cells, site, amount, step, strap),
+                         lambda log: strike_figures(folder, site, amount, corner.vdd))
 
 
 def simulate(folder, corner, ports, text, kit, cells, site, amount, step, strap=STRAP):

@@ -197,16 +197,13 @@ def decide(wave, site, vdd):
 
 
 def detect(folder, corner, ports, text, kit, site, amount, step=strike.STEP, strap=strike.STRAP):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text(text)
-    spice.run(folder, "detect", detect_lines(corner, netlist, kit, ports, site, amount, step, strap), kit)
-    try:
-        wave = spice.read_columns(folder / "detect.txt", ("v(out)", "v(n1hit)"))
+    def judge(log):
+        wave = spice.read_columns(pathlib.Path(folder) / "detect.txt", ("v(out)", "v(n1hit)"))
         return decide(wave, site, corner.vdd)
-    except ValueError as error:
-        raise ValueError(f"{folder}: {error}") from None
+
+    return strike.run_in_folder(folder, "detect", text, kit,
+                                lambda netlist: detect_lines(corner, netlist, kit, ports, site, amount, step, strap),
+                                judge)
 
 
 def threshold(folder, corner, ports, text, kit, site, strap=strike.STRAP):
@@ -263,17 +260,13 @@ def input_figures(wave, leakage, vdd):
 
 
 def input_run(folder, corner, ports, text, kit):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text(text)
-    log = spice.run(folder, "input", input_lines(corner, netlist, kit, ports), kit)
-    try:
+    def judge(log):
         leakage = spice.read_prints(log, ["leakage"])["leakage"]
-        wave = spice.read_columns(folder / "input.txt", ("v(n1)", "v(x)", "i(va)"))
+        wave = spice.read_columns(pathlib.Path(folder) / "input.txt", ("v(n1)", "v(x)", "i(va)"))
         return input_figures(wave, leakage, corner.vdd)
-    except ValueError as error:
-        raise ValueError(f"{folder}: {error}") from None
+
+    return strike.run_in_folder(folder, "input", text, kit,
+                                lambda netlist: input_lines(corner, netlist, kit, ports), judge)
 
 
 # figures of one candidate

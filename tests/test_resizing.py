@@ -335,10 +335,14 @@ def test_a_stack_gets_inner_nodes():
     assert all("l=2u" in fields and "w=0.15u" in fields for fields in lines)
 
 
-def um(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)([un]?)", text)
+def si(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([upnf]?)", text)
     assert match, text
-    return round(float(match.group(1)) * {"u": 1.0, "n": 1e-3, "": 1e6}[match.group(2)], 6)
+    return float(match.group(1)) * {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+
+
+def um(text):
+    return round(si(text) * 1e6, 6)
 
 
 def devices(text):
@@ -422,9 +426,14 @@ MODEL = {"sg13_lv_nmos": {"oxide": 2.2404e-9, "bottom": 0.97636e-3, "edge": 2.52
 PERMITTIVITY = 3.9
 
 
-def si(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)([upnf]?)", text)
-    return float(match.group(1)) * {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+def extracted_elements(netlist):
+    """fields and named values of every element line of the extracted psc_x1"""
+    text = netlist.read_text()
+    body = re.search(r"(?ims)^\.subckt psc_x1 [^\n]*\n(.*?)^\.ends", text).group(1)
+    for line in body.splitlines():
+        fields = line.split()
+        if fields:
+            yield fields, {key: si(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
 
 
 def hand_node_capacitance(netlist, node):
@@ -432,18 +441,12 @@ def hand_node_capacitance(netlist, node):
     bias, gate overlaps, and half the channel of an NMOS that is on with its drain there. The
     gates on the node's devices are taken as held, which n1 through the long PMOS1 is not, so
     this is an upper estimate."""
-    text = netlist.read_text()
-    body = re.search(r"(?ims)^\.subckt psc_x1 [^\n]*\n(.*?)^\.ends", text).group(1)
     total = 0.0
-    for line in body.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
+    for fields, values in extracted_elements(netlist):
         if fields[0][0].lower() == "c" and node in (fields[1], fields[2]):
             total += si(fields[3])
         elif fields[0][0].lower() == "x":
             drain, gate, source, _, model = fields[1:6]
-            values = {key: si(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
             if node not in (drain, source):
                 continue
             kind = MODEL[model]
@@ -476,12 +479,9 @@ def test_inverter2_threshold_matches_the_hand_charge(tmp_path):
 # figures against second measurements of the adopted cell
 
 def extracted_drain_area(netlist, model, gate, node):
-    text = netlist.read_text()
     total = 0.0
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0][0].lower() == "x" and fields[5] == model and fields[2] == gate:
-            values = {key: si(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+    for fields, values in extracted_elements(netlist):
+        if fields[0][0].lower() == "x" and fields[5] == model and fields[2] == gate:
             total += values["ad"] if fields[1] == node else values["as"] if fields[3] == node else 0.0
     return total * 1e12
 
