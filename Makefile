@@ -2,10 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/psmon.toml
 
-CELLS := psc_x1 dly2_x1 setflt_m_x1 srcap_x1
+CELLS := psc_x1 psc4_x1 psc12_array dly2_x1 setflt_m_x1 srcap_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 ADOPTED := nmos1_0u75
+# cells placed off the rows as macros
+MACROS := psc12_array
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -36,8 +38,14 @@ $(REQUIREMENTS): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p $(@D) && touch $@
 
-build/gds/psc_x1.gds: layout/psc_x1.py $(SHARED) | $(REQUIREMENTS)
+build/gds/psc_x1.gds: layout/psc_x1.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) psc_x1.py ../$@
+
+build/gds/psc4_x1.gds: layout/psc4.py layout/psc_x1.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
+	cd layout && $(PYTHON) psc4.py ../$@
+
+build/gds/psc12_array.gds: layout/psc12.py layout/psc4.py layout/psc_x1.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
+	cd layout && $(PYTHON) psc12.py ../$@
 
 build/gds/dly2_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) dly.py ../$@ dly2_x1
@@ -49,7 +57,7 @@ build/gds/srcap_x1.gds: layout/srcap.py layout/dly.py $(SHARED) | $(REQUIREMENTS
 	cd layout && $(PYTHON) srcap.py ../$@
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py $(SHARED) | $(REQUIREMENTS)
-	cd layout && $(PYTHON) lef.py ../$< ../cells/$*.cdl $* ../$@
+	cd layout && $(PYTHON) lef.py ../$< ../cells/$*.cdl $* ../$@ $(if $(filter $*,$(MACROS)),--block)
 
 # the netlist that sign-off simulates, so characterisation uses it too
 extract: $(NETLISTS)

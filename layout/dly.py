@@ -1,7 +1,7 @@
 import math
 import sys
 
-from rowcell import RowCell, column_gap
+from rowcell import RowCell, Rules, column_gap
 
 # four inverters, in / narrow long-L / wide long-L / out; widths in um
 VARIANTS = {
@@ -32,7 +32,10 @@ def place(rules, long_length, first_drain):
     return [round(x, 3) for x in columns], [(round(a, 3), round(b, 3)) for a, b in gates]
 
 
-def covers_track(low, high, pitch, half_via=0.105):
+def covers_track(low, high, pitch, rules=None):
+    """whether a Via1 on some Metal2 track of the pitch fits, with its Metal1 side enclosure, in [low, high]"""
+    rules = rules or Rules()
+    half_via = rules["V1.a"] / 2 + rules["V1.c"]
     track = math.ceil((low + half_via) / pitch - 1e-9) * pitch
     return track + half_via <= high + 1e-9
 
@@ -49,7 +52,7 @@ def build(name="dly2_x1"):
         columns, gates = place(rules, variant["long"], first)
         a_pin = (columns[0] + 0.26, columns[0] + 0.60)
         x_pin = (columns[5] - 0.08, columns[5] + 0.22)
-        if covers_track(*a_pin, pitch) and covers_track(*x_pin, pitch):
+        if covers_track(*a_pin, pitch, rules) and covers_track(*x_pin, pitch, rules):
             break
     else:
         raise ValueError(f"{name}: no placement puts A and X on Metal2 tracks")

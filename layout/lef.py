@@ -61,6 +61,25 @@ def antenna(metal, contacts, poly, activ, start):
     return gate, net_diffusion.area()
 
 
+# each metal with the via below it that joins it to the one under it
+STACK = (("Metal1", None), ("Metal2", "Via1"), ("Metal3", "Via2"), ("Metal4", "Via3"))
+
+
+def nets_through_vias(metals, vias, start):
+    """The metal of each layer joined to the start shapes, through the vias of the stack."""
+    joined = {name: metals[name].interacting(start.get(name, db.Region())) for name in metals}
+    size = -1
+    while sum(region.count() for region in joined.values()) != size:
+        size = sum(region.count() for region in joined.values())
+        for (lower, _), (upper, via) in zip(STACK, STACK[1:]):
+            if upper not in metals:
+                break
+            cuts = vias[via].interacting(joined[lower]) + vias[via].interacting(joined[upper])
+            joined[upper] = (joined[upper] + metals[upper].interacting(cuts)).merged()
+            joined[lower] = (joined[lower] + metals[lower].interacting(cuts)).merged()
+    return joined
+
+
 def abstract(gds_path, cdl_path, cell_name, rules=None):
     rules = rules or Rules()
     layout = db.Layout()
@@ -78,32 +97,36 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
     boundary = region("prBoundary.boundary").bbox()
     if boundary.empty():
         raise ValueError(f"{cell_name}: no prBoundary")
-    metal = region("Metal1.drawing").merged()
+    levels = [name for name, via in STACK if f"{name}.drawing" in rules.layers and (via is None or
+                                                                                   f"{via}.drawing" in rules.layers)]
+    metals = {name: region(f"{name}.drawing").merged() for name in levels}
+    vias = {via: region(f"{via}.drawing") for name, via in STACK if via and name in levels}
     contacts = region("Cont.drawing")
     poly = region("GatPoly.drawing")
     activ = region("Activ.drawing")
-    pin_shapes = region("Metal1.pin")
-    labels = [(shape.text.string, shape.text.trans.disp)
-              for shape in cell.each_shape(layer("Metal1.text")) if shape.is_text()]
+    labels = [(shape.text.string, shape.text.trans.disp, name) for name in levels if f"{name}.text" in rules.layers
+              for shape in cell.each_shape(layer(f"{name}.text")) if shape.is_text()]
+    pin_shapes = {name: region(f"{name}.pin") for name in levels if f"{name}.pin" in rules.layers}
     directions = pin_directions(cdl_path, cell_name)
 
     pins = {}
     antennas = {}
     for net in directions:
-        spots = [point for name, point in labels if name == net]
+        spots = [(point, name) for text, point, name in labels if text == net]
         if not spots:
             raise ValueError(f"{cell_name}: pin {net} has no label")
-        owned = db.Region()
-        for polygon in pin_shapes.each():
-            if any(polygon.inside(point) or polygon.bbox().contains(point) for point in spots):
-                owned.insert(polygon)
-        if owned.is_empty():
+        owned = {}
+        for point, name in spots:
+            for polygon in pin_shapes.get(name, db.Region()).each():
+                if polygon.inside(point) or polygon.bbox().contains(point):
+                    owned.setdefault(name, db.Region()).insert(polygon)
+        if not owned:
             raise ValueError(f"{cell_name}: label {net} is on no pin shape")
-        connected = metal.interacting(owned)
-        pins[net] = connected
+        connected = nets_through_vias(metals, vias, owned)
+        pins[net] = {name: shapes for name, shapes in connected.items() if not shapes.is_empty()}
         if net in USES:
             continue
-        gate, drain = antenna(metal, contacts, poly, activ, connected)
+        gate, drain = antenna(metals["Metal1"], contacts, poly, activ, connected["Metal1"])
         area = layout.dbu ** 2
         antennas[net] = {"gate": gate * area, "diffusion": drain * area}
         # an input must reach a gate and an output a drain, or the layout is not the schematic
@@ -111,20 +134,24 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
             raise ValueError(f"{cell_name}: input {net} reaches no gate")
         if directions[net] == "OUTPUT" and drain == 0:
             raise ValueError(f"{cell_name}: output {net} reaches no diffusion")
-    claimed = db.Region()
-    for connected in pins.values():
-        claimed += connected
-    obstruction = metal - claimed
+    obstruction = {}
+    for name in levels:
+        claimed = db.Region()
+        for connected in pins.values():
+            claimed += connected.get(name, db.Region())
+        rest = metals[name] - claimed
+        if not rest.is_empty():
+            obstruction[name] = rectangles(rest)
 
     return {
         "name": cell_name,
         "width": boundary.width() * layout.dbu,
         "height": boundary.height() * layout.dbu,
         "origin": (boundary.left, boundary.bottom),
-        "pins": {net: rectangles(connected) for net, connected in pins.items()},
+        "pins": {net: {name: rectangles(shapes) for name, shapes in layers.items()} for net, layers in pins.items()},
         "directions": directions,
         "antennas": antennas,
-        "obstruction": rectangles(obstruction),
+        "obstruction": obstruction,
         "dbu": layout.dbu,
     }
 
@@ -134,7 +161,8 @@ def number(value, places=3):
     return "0" if text in ("-0", "") else text
 
 
-def write(view, site, source):
+def write(view, site, source, block=False):
+    """a row cell on the site, or with block a macro of CLASS BLOCK whose supplies the level above reaches"""
     dbu = view["dbu"]
     left, bottom = view["origin"]
 
@@ -145,23 +173,29 @@ def write(view, site, source):
     name = view["name"]
     lines = [f"# generated by layout/lef.py from {source}; do not edit",
              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {number(view['width'])} BY {number(view['height'])} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
-    for net, boxes in view["pins"].items():
+             f"MACRO {name}", f"  CLASS {'BLOCK' if block else 'CORE'} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {number(view['width'])} BY {number(view['height'])} ;", "  SYMMETRY X Y ;"]
+    if not block:
+        lines.append(f"  SITE {site} ;")
+    for net, layers in view["pins"].items():
         lines += [f"  PIN {net}", f"    DIRECTION {view['directions'][net]} ;", f"    USE {USES.get(net, 'SIGNAL')} ;"]
         areas = view["antennas"].get(net, {})
         if areas.get("diffusion"):
             lines.append(f"    ANTENNADIFFAREA {number(areas['diffusion'], 4)} LAYER Metal1 ;")
         if areas.get("gate"):
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(areas['gate'], 4)} LAYER Metal1 ;"]
-        if net in USES:
+        if net in USES and not block:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        {rect(box)}" for box in boxes]
+        lines.append("    PORT")
+        for layer, boxes in layers.items():
+            lines.append(f"      LAYER {layer} ;")
+            lines += [f"        {rect(box)}" for box in boxes]
         lines += ["    END", f"  END {net}"]
     if view["obstruction"]:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      {rect(box)}" for box in view["obstruction"]]
+        lines.append("  OBS")
+        for layer, boxes in view["obstruction"].items():
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      {rect(box)}" for box in boxes]
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
@@ -173,12 +207,13 @@ def main(argv=None):
     parser.add_argument("cdl")
     parser.add_argument("cell")
     parser.add_argument("output")
+    parser.add_argument("--block", action="store_true", help="a macro of CLASS BLOCK, placed off the rows")
     options = parser.parse_args(argv)
     rules = Rules()
     view = abstract(options.gds, options.cdl, options.cell, rules)
     source = f"{options.cell}.gds"
     pathlib.Path(options.output).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(options.output).write_text(write(view, rules.row["site"], source))
+    pathlib.Path(options.output).write_text(write(view, rules.row["site"], source, options.block))
 
 
 if __name__ == "__main__":

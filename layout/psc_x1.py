@@ -145,7 +145,7 @@ def x_pin(rules, drain, width):
     below = math.floor(nm(drain) / nm(pitch)) * pitch
     for track in sorted((below, below + pitch), key=lambda track: abs(track - drain)):
         pin = (round(min(track - cover, drain - half), 3), round(max(track + cover, drain + half), 3))
-        if pin[0] >= rules["M1.b"] / 2 and pin[1] <= width - rules["M1.b"] / 2 and covers_track(*pin, pitch):
+        if pin[0] >= rules["M1.b"] / 2 and pin[1] <= width - rules["M1.b"] / 2 and covers_track(*pin, pitch, rules):
             return pin
     return None
 
@@ -206,12 +206,26 @@ def span(gates):
     return (gates[0][0], gates[-1][1])
 
 
-def draw(sizes, name):
-    """The cell and, per inverter, a point on each sensitive drain column."""
-    rules = Rules()
-    layout = plan(sizes, rules)
+def shifted(layout, offset):
+    """The placement moved right by offset um, a whole number of sites."""
+    def move(value):
+        return None if value is None else round(value + offset, 3)
+
+    moved = dict(layout)
+    for key in ("n_columns", "p_columns"):
+        moved[key] = [move(x) for x in layout[key]]
+    for key in ("nmos1", "nmos2", "pmos1", "pmos2"):
+        moved[key] = [(move(left), move(right)) for left, right in layout[key]]
+    moved["pin"] = tuple(move(x) for x in layout["pin"])
+    moved["n1"] = tuple(move(x) for x in layout["n1"])
+    return moved
+
+
+def draw_body(cell, sizes, layout, n1_label=True):
+    """One PSC's devices and wires in a row cell at the placement's x; returns, per inverter, a point
+    on each sensitive drain column, and the Metal1 boxes of A and X."""
+    rules = cell.rules
     level, widths = layout["level"], layout["widths"]
-    cell = RowCell(name, layout["sites"], rules)
     wire, cap, space = rules["M1.a"], rules["M1.c1"], rules["M1.b"]
     cover = rules["Cnt.a"] / 2 + rules["M1.c1"]
     landing = rules["Cnt.a"] / 2 + rules["Cnt.d"]
@@ -258,7 +272,6 @@ def draw(sizes, name):
     cell.poly_contact(a_x, a_y)
     a_pin = (a_x - cover, a_low, a_x + cover, a_high)
     cell.metal(*a_pin)
-    cell.pin("A", *a_pin)
 
     # node n1: contact on an NMOS2 gate at the end of the n1 strap, joined to the PMOS2 bar
     contact, link = layout["n1"]
@@ -280,7 +293,9 @@ def draw(sizes, name):
     cell.vertical(p_columns[0], strap[0], p_spans[0][1] + cap)
     strap_left = p_columns[0] - wire / 2
     cell.metal(strap_left, strap[0], contact + cover, strap[1])
-    cell.label("Metal1.text", "n1", cell.snap_down((strap_left + contact) / 2), cell.snap_down(n1_y))
+    n1_spot = (cell.snap_down((strap_left + contact) / 2), cell.snap_down(n1_y))
+    if n1_label:
+        cell.label("Metal1.text", "n1", *n1_spot)
 
     # output X: PMOS2 drains down to the X strap, the NMOS2 drain up to it under the pin
     drain = n_columns[-1]
@@ -290,17 +305,31 @@ def draw(sizes, name):
     cell.metal(min(joined) - wire / 2, level["x_strap"][0], max(joined) + wire / 2, level["x_strap"][1])
     x_pin_box = (layout["pin"][0], n_spans[-1][0] - cap, layout["pin"][1], level["x_strap"][1])
     cell.metal(*x_pin_box)
-    cell.pin("X", *x_pin_box)
-
-    # a size that the placement above misjudges fails here, not in sign-off
-    for layer, rule in (("Metal1.drawing", "M1.b"), ("GatPoly.drawing", "Gat.b")):
-        shapes = db.Region(cell.cell.begin_shapes_rec(cell.layer(layer))).merged()
-        if not shapes.space_check(nm(rules[rule])).is_empty():
-            raise ValueError(f"{name}: {describe(sizes)} leaves {layer.split('.')[0]} under {rule}")
 
     drains = {"inverter1": [(n_columns[index], (n_spans[index][0] + n_spans[index][1]) / 2) for index in n1_drains],
               "inverter2": [(p_columns[index], (p_spans[index][0] + p_spans[index][1]) / 2) for index in x_drains]}
-    return cell, drains
+    return {"drains": drains, "A": a_pin, "X": x_pin_box, "n1": n1_spot}
+
+
+def check_spacing(cell, sizes):
+    """a size that the placement misjudges fails here, not in sign-off"""
+    rules = cell.rules
+    for layer, rule in (("Metal1.drawing", "M1.b"), ("GatPoly.drawing", "Gat.b")):
+        shapes = db.Region(cell.cell.begin_shapes_rec(cell.layer(layer))).merged()
+        if not shapes.space_check(nm(rules[rule])).is_empty():
+            raise ValueError(f"{cell.name}: {describe(sizes)} leaves {layer.split('.')[0]} under {rule}")
+
+
+def draw(sizes, name):
+    """The cell and, per inverter, a point on each sensitive drain column."""
+    rules = Rules()
+    layout = plan(sizes, rules)
+    cell = RowCell(name, layout["sites"], rules)
+    body = draw_body(cell, sizes, layout)
+    cell.pin("A", *body["A"])
+    cell.pin("X", *body["X"])
+    check_spacing(cell, sizes)
+    return cell, body["drains"]
 
 
 def build(sizes=SIZES, name=NAME):

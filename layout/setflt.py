@@ -74,11 +74,11 @@ def build(name="setflt_m_x1"):
     for step in range(0, 100):
         first = round(0.40 + 0.005 * step, 3)
         pad = a_pad(first)
-        if not covers_track(pad[0], pad[2], pitch):
+        if not covers_track(pad[0], pad[2], pitch, rules):
             continue
         for extra in range(0, 100):
             chain, nand, output = place(rules, variant, first, round(0.005 * extra, 3))
-            if covers_track(*x_pad(output["drain"]), pitch):
+            if covers_track(*x_pad(output["drain"]), pitch, rules):
                 placement = chain, nand, output
                 break
         if placement:

@@ -67,7 +67,7 @@ def build(name="srcap_x1"):
         first = round(EDGE + half_pad + 0.005 * step, 3)
         columns, gates = place(rules, first)
         pads = [pad_x(columns[3]), pad_x(columns[6]), q_pad_x(columns[8])]
-        if all(covers_track(*pad, pitch) for pad in pads):
+        if all(covers_track(*pad, pitch, rules) for pad in pads):
             break
     else:
         raise ValueError(f"{name}: no placement puts S, RESET_B and Q on Metal2 tracks")

@@ -132,6 +132,7 @@ def kit_paths():
     stdcell = kit / "libs.ref" / "sg13g2_stdcell"
     return {
         "rules": kit / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json",
+        "deck": kit / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_maximal.drc",
         "layers": kit / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp",
         "tech_lef": stdcell / "lef" / "sg13g2_tech.lef",
         "cell_lef": stdcell / "lef" / "sg13g2_stdcell.lef",
@@ -197,6 +198,10 @@ def load_table(path=TABLE):
         for key in ("about", "kit_key"):
             if key in rule and (not isinstance(rule[key], str) or not rule[key]):
                 raise CompareError(f"{label} {key} must be text, found {rule[key]!r}")
+        if "deck" in rule and rule["deck"] is not True:
+            raise CompareError(f"{label} deck must be true where given, found {rule['deck']!r}")
+        if rule.get("deck") and "kit_key" in rule:
+            raise CompareError(f"{label} takes its value from the deck, so it has no kit_key")
 
     return {"path": Path(path), "grid": grid, "layers": layers, "row": dict(row), "rules": rules}
 
@@ -207,7 +212,24 @@ def rule_key(rule):
     return rule.get("kit_key", rule["name"].replace(".", "_"))
 
 
-def compare_rules(table, rule_values_path):
+DECK_VALUE = re.compile(r'output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)[^"=]*"\)')
+
+
+def deck_values(deck_path):
+    """Rule values as the kit's DRC deck states them at the end of each rule's message."""
+    text = read_text(deck_path, "DRC deck")
+    values = {}
+    for name, value in DECK_VALUE.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise CompareError(f"DRC deck {deck_path}: rule {name} states {value!r}, not a number") from None
+    if not values:
+        raise CompareError(f"DRC deck {deck_path} states no rule values")
+    return values
+
+
+def compare_rules(table, rule_values_path, deck_path=None):
     text = read_text(rule_values_path, "rule values")
     try:
         data = json.loads(text)
@@ -226,9 +248,22 @@ def compare_rules(table, rule_values_path):
     elif not math.isclose(kit["grid"], grid, rel_tol=1e-9):
         mismatches.append(f"grid: table {fmt(grid)}, kit {fmt(kit['grid'])}")
 
+    # the rule-value file leaves out a few rules whose value only the deck's message gives
+    if any(rule.get("deck") for rule in table["rules"]):
+        stated = deck_values(deck_path or kit_paths()["deck"])
+        kit = dict(kit)
+        for rule in table["rules"]:
+            if rule.get("deck"):
+                kit.pop(rule_key(rule), None)
+                if rule["name"] in stated:
+                    kit[f"deck {rule['name']}"] = stated[rule["name"]]
+
     for rule in table["rules"]:
-        key = rule_key(rule)
+        key = f"deck {rule['name']}" if rule.get("deck") else rule_key(rule)
         value = rule["value"]
+        if rule.get("deck") and key not in kit:
+            mismatches.append(f"{rule['name']}: the kit's DRC deck states no value for it")
+            continue
         if key not in kit:
             mismatches.append(f"{rule['name']}: no key {key} in the kit's rule values")
             continue

@@ -67,12 +67,67 @@ def test_missing_kit_key_is_a_mismatch(table_copy, kit):
 
 def test_key_dropped_from_kit_is_a_mismatch(tmp_path, table, kit):
     data = json.loads(kit["rules"].read_text())
-    key = compare.rule_key(table["rules"][-1])
+    rule = table["rules"][0]
+    key = compare.rule_key(rule)
     del data["drc_rules"][key]
     path = tmp_path / "rules.json"
     path.write_text(json.dumps(data))
-    assert compare.compare_rules(table, path) == [
-        f"{table['rules'][-1]['name']}: no key {key} in the kit's rule values"]
+    assert compare.compare_rules(table, path) == [f"{rule['name']}: no key {key} in the kit's rule values"]
+
+
+# values that only the deck's messages state
+
+DECK_RULES = [rule["name"] for rule in RULES if rule.get("deck")]
+
+
+def deck_copy(tmp_path, kit, name, replacement):
+    text = kit["deck"].read_text()
+    message = compare.DECK_VALUE.search(text[text.index(f'output("{name}"'):]).group(0)
+    path = tmp_path / "deck.drc"
+    path.write_text(text.replace(message, replacement(message)))
+    return path
+
+
+def test_deck_rules_are_stated_by_the_deck(kit):
+    stated = compare.deck_values(kit["deck"])
+    assert DECK_RULES and all(name in stated for name in DECK_RULES)
+
+
+@pytest.mark.parametrize("name", DECK_RULES)
+def test_deck_value_changed_is_a_mismatch(tmp_path, table, kit, name):
+    value = next(rule["value"] for rule in RULES if rule["name"] == name)
+    step = table["grid"]
+    path = deck_copy(tmp_path, kit, name,
+                     lambda message: message.replace(f"= {value:g}", f"= {number_text(value + step)}"))
+    mismatches = compare.compare_rules(table, kit["rules"], path)
+    assert len(mismatches) == 1 and mismatches[0].startswith(f"{name}: table ")
+
+
+def test_deck_rule_missing_from_deck(tmp_path, table, kit):
+    name = DECK_RULES[0]
+    path = deck_copy(tmp_path, kit, name, lambda message: message.replace(f'"{name}"', '"nokit.rule"'))
+    assert compare.compare_rules(table, kit["rules"], path) == [f"{name}: the kit's DRC deck states no value for it"]
+
+
+def test_deck_without_values(tmp_path, table, kit):
+    path = tmp_path / "deck.drc"
+    path.write_text("# no rules here\n")
+    with pytest.raises(compare.CompareError, match="states no rule values"):
+        compare.compare_rules(table, kit["rules"], path)
+
+
+def test_deck_missing_file(tmp_path, table, kit):
+    with pytest.raises(compare.CompareError, match="cannot read"):
+        compare.compare_rules(table, kit["rules"], tmp_path / "absent.drc")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (rule_edit("M2.c1", "deck", "deck = false"), "deck must be true"),
+    (rule_edit("M2.c1", "deck", 'deck = true\nkit_key = "Mn_c"'), "has no kit_key"),
+])
+def test_deck_flag_garbled(table_copy, edit, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.load_table(table_copy(edit))
 
 
 # unreadable rule values
