@@ -12,9 +12,18 @@ CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_dlygate4sd3_1")
 KIT_LATCH = "sg13g2_dllrq_1"
 
+# library cells set beside an array, so that a reader sees what sharing the output costs
+LIBRARY_BESIDE = {"psc4_x1": ("psc_x1",), "psc12_array": ("psc_x1", "psc4_x1")}
+
 DESCRIPTIONS = {
     "psc_x1": "Pulse stretching cell, X = A. A is held low in use, and a particle hit on "
               "the off-state devices appears at X stretched.",
+    "psc4_x1": "Four pulse stretching cells with one A and one X, X = A. A is held low in use, "
+               "and a particle hit on the off-state devices of any of the four appears at X "
+               "stretched.",
+    "psc12_array": "Macro of three psc4_x1 rows, twelve pulse stretching cells with one A and one "
+                   "X, X = A. A is tied low in use. VDD and VSS are reached on Metal4 by the "
+                   "block's power grid.",
     "dly2_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.5 ns at typical.",
     "setflt_m_x1": "SET-width filter, X = A AND A delayed through two long-L stages. A positive "
                    "pulse on A narrower than the threshold is removed, and a wider one passes, "
@@ -170,7 +179,8 @@ def same_shape(per_corner, libraries, name):
 
 def collect(project, kit, name, slew, load):
     table = {}
-    for cell_name, libraries in ((name, project),) + tuple((kit_cell, kit) for kit_cell in KIT_CELLS):
+    beside = tuple((cell_name, project) for cell_name in LIBRARY_BESIDE.get(name, ()))
+    for cell_name, libraries in ((name, project),) + beside + tuple((kit_cell, kit) for kit_cell in KIT_CELLS):
         per_corner = {corner: figures(libraries[corner], cell_name, slew, load) for corner in CORNERS}
         same_shape(per_corner, libraries, cell_name)
         table[cell_name] = per_corner
@@ -230,7 +240,11 @@ def datasheet(project, kit, name, slew, load):
     cell_names = list(table)
     ours = table[name][typical]
 
-    lines = heading(name, comment, f"The kit cells {' and '.join(KIT_CELLS)} are given")
+    beside = f"The kit cells {' and '.join(KIT_CELLS)} are given"
+    if name in LIBRARY_BESIDE:
+        beside = (f"The library's {' and '.join(LIBRARY_BESIDE[name])}, from the same files, and the kit "
+                  f"cells {' and '.join(KIT_CELLS)} are given")
+    lines = heading(name, comment, beside)
     lines += [
         f"Delay, output slew and internal energy are taken at an input slew of {slew:g} ns "
         f"and an output load of {load:g} pF. Times are in ns, capacitance in fF, leakage "

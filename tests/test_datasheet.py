@@ -201,8 +201,8 @@ def test_missing_corner_file_is_refused(tmp_path):
 
 
 def test_cell_without_description_is_refused(project, kit):
-    with pytest.raises(ValueError, match="no description for psc4_x1"):
-        datasheet.datasheet(project, kit, "psc4_x1", SLEW, LOAD)
+    with pytest.raises(ValueError, match="no description for pdly_x1"):
+        datasheet.datasheet(project, kit, "pdly_x1", SLEW, LOAD)
 
 
 # command line
