@@ -7,11 +7,13 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | cell | function | sites | area (um2) | state |
 |---|---|---|---|---|
 | psc_x1 | X = A, stretches hits; A is held low in use | 12 | 21.77 | resized for SG13G2, drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
+| psc4_x1 | X = A, four PSCs with one A and one X | 48 | 87.09 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
+| psc12_array | X = A, macro of three psc4_x1 rows (24 by 12.18 um, LEF CLASS BLOCK) | | 292.32 | drawn, DRC, LVS and LEF clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.624 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 2.3% of the stated value at every corner |
 | srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
-For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures psc_x1.area_um2 and dly2_x1.area_um2). The remaining cells of the specification (psc4_x1, psc12_array, dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
 
 psc_x1 is sized for SG13G2 by the resizing study of `doc/resizing.rst` (`bench/resizing.py`, 21 candidates on twelve cells sharing one output, at three corners). NMOS1 is one 0.75 um finger, PMOS1 two 0.15 by 2 um devices in series, PMOS2 one 1.2 um finger and NMOS2 0.15 by 4 um. On twelve extracted cells an Inverter 1 strike of LET 1 is a full-swing hit at every corner, and the narrowest Inverter 1 hit is at least 3.3 times the widest Inverter 2 hit. An Inverter 2 strike of LET 1 is no hit at any corner, which stands on `signoff/pending`. `layout/psc_x1.py` draws any size of the study's family and sets the width from the devices. The N devices share one Activ run and so do the P devices, and PMOS1 and NMOS2 are drawn as gates along x across a 0.15 um channel. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
@@ -19,13 +21,15 @@ The LEF views carry antenna data in the kit's form, so that the router's antenna
 
 `make array_response` runs the array response study of `doc/array_response.rst` (48 ngspice runs, under a minute with six at once) and writes its table to `build/bench/array_response/`. `make resizing` runs the resizing study of `doc/resizing.rst`, 21 candidates on schematics and then the adopted one on its extracted netlist, in about 2,100 ngspice runs spread over every core, and writes its figures and tables to `build/bench/resizing/`. Neither is part of CI.
 
+`layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
+
 setflt_m_x1 is two stages of two long-L inverters (L 0.42 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of twelve extracted psc_x1 (`doc/array_response.rst`), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +0.3% at typical, +2.8% at slow and -4.3% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the threshold by about -46%, which the same row catches.
 
 srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6320, 1.0227 and 0.4289 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
 
 ## Characterisation
 
-`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, one corner a process and one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 uses a 4 by 4 index up to 1.263 ns and 23.4 fF, because its A is tied low or driven by one port buffer and its X drives one OR input. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each combinational cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
+`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, one corner a process and one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 and psc4_x1 use a 4 by 4 index up to 1.263 ns and 23.4 fF, because their A is tied low or driven by one port buffer and their X drives one OR input. psc12_array uses one slew (0.0966 ns) and two loads (4 and 23.4 fF), because its A is tied low by a tie cell and its X drives one OR input beside the macro. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each combinational cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
 
 srcap_x1 is characterised by `char/latch.py` on a 4 by 4 index up to 1.263 ns and 64.8 fF, because Q drives a decode gate or a port buffer. Each run starts with RESET_B low and brings the latch into its state with events before the measured edge. Its Liberty latch group takes S as both enable and data_in, with clear !RESET_B, because Yosys refuses a latch without enable and data_in and because reset must win in the function itself. The delay tables are the preset arc from S, the clear arc from RESET_B (the slower of S low and S high) and the preset arc from RESET_B, which a release of RESET_B while S is high makes. The minimum pulse widths of S and RESET_B and the recovery and removal of RESET_B against a falling S are found by a bisection to 1 ps over all points at once, on a 3 by 3 index up to 0.3294 ns. A point works when Q ends within 10% of its rail and, where Q must stand, never strays by 40% of the supply, and the stated value is 3% or 2 ps beyond the least working time. Leakage of each of the five states comes from an operating point with a nodeset on the storage nodes, because a transient leaves the floating node of the NMOS stack charging for microseconds.
 
