@@ -59,8 +59,15 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 
 lib: $(LIBERTY)
 
-build/lib/psmon_%.lib: $(NETLISTS) $(CHARACTERISER) $(CELLS:%=lef/%.lef) | $(REQUIREMENTS)
-	$(PYTHON) char/characterise.py $* $@ --cells $(CELLS)
+# one job per cell and corner, so that make -j spreads them over the cores, and one merge per corner
+define CHARACTERISE_CORNER
+build/char/$(1)/%/result.json: build/extracted/%.spice lef/%.lef $(CHARACTERISER) | $(REQUIREMENTS)
+	$(PYTHON) char/characterise.py cell $(1) $$*
+
+build/lib/psmon_$(1).lib: $(CELLS:%=build/char/$(1)/%/result.json) $(CHARACTERISER) | $(REQUIREMENTS)
+	$(PYTHON) char/characterise.py merge $(1) $$@ --cells $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call CHARACTERISE_CORNER,$(corner))))
 
 models: $(VERILOG) $(DATASHEETS)
 

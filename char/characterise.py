@@ -283,41 +283,120 @@ def lef_area(path, cell):
     return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
+# what the Liberty writer reads from a result, by the kind of cell
+RESULT_KEYS = {
+    "combinational": {"cell", "corner", "vdd", "temp", "ngspice", "area", "slews", "loads", "grid", "function",
+                      "inputs", "output", "arcs", "capacitance", "leakage", "runs"},
+    "latch": {"cell", "corner", "vdd", "temp", "ngspice", "area", "slews", "loads", "grid", "constraint_slews",
+              "set", "clear", "output", "inputs", "arcs", "input_power", "capacitance", "constraints", "leakage",
+              "runs"},
+}
+
+
+def result_path(work, corner, name):
+    return pathlib.Path(work) / corner / name / "result.json"
+
+
+def characterise_cell(name, config, corner, netlists, lef, work, kit, ngspice):
+    """characterise one cell at one corner and write its result.json"""
+    if name not in config:
+        raise ValueError(f"{name} is not in the cell table")
+    path = result_path(work, corner.name, name)
+    folder = path.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    path.unlink(missing_ok=True)
+
+    run = latch.characterise if config[name].get("kind") == "latch" else characterise
+    result = run(config[name], corner, pathlib.Path(netlists) / f"{name}.spice", folder, kit)
+    result["area"] = lef_area(pathlib.Path(lef) / f"{name}.lef", name)
+    result["ngspice"] = ngspice
+
+    # an interrupted job must leave no result behind for the merge to take
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(json.dumps(result, indent=1))
+    partial.replace(path)
+    return result
+
+
+def read_result(work, corner, name):
+    path = result_path(work, corner.name, name)
+    try:
+        result = json.loads(path.read_text())
+    except OSError as error:
+        raise ValueError(f"{path}: no result ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: not readable JSON ({error})") from None
+    if not isinstance(result, dict):
+        raise ValueError(f"{path}: not a result object")
+    kind = result.get("kind", "combinational")
+    if kind not in RESULT_KEYS:
+        raise ValueError(f"{path}: kind {kind!r} is not one of {sorted(RESULT_KEYS)}")
+    missing = RESULT_KEYS[kind] - set(result)
+    if missing:
+        raise ValueError(f"{path}: lacks {sorted(missing)}")
+    if result["cell"] != name:
+        raise ValueError(f"{path}: result of cell {result['cell']!r}, expected {name}")
+    if (result["corner"], result["vdd"], result["temp"]) != (corner.name, corner.vdd, corner.temp):
+        raise ValueError(f"{path}: result of corner {result['corner']!r} at {result['vdd']} V and "
+                         f"{result['temp']} C, expected {corner.name} at {corner.vdd:g} V and {corner.temp:g} C")
+    return result
+
+
+def merge(work, corner, names, output):
+    """write the Liberty file of one corner from the results of the named cells, in their order"""
+    if not names:
+        raise ValueError("no cells to merge")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"cells named more than once: {repeated}")
+    results = [read_result(work, corner, name) for name in names]
+    versions = sorted({result["ngspice"] for result in results})
+    if len(versions) != 1:
+        raise ValueError(f"{corner.name}: results of different ngspice versions {versions}")
+
+    output = pathlib.Path(output)
+    partial = output.with_name(output.name + ".part")
+    liberty.write(partial, corner, results, versions[0])
+    partial.replace(output)
+    return results
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="characterise cells at one corner")
-    parser.add_argument("corner")
-    parser.add_argument("output", help="Liberty file to write")
-    parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--config", default=str(ROOT / "char" / "cells.toml"))
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
-    parser.add_argument("--lef", default=str(ROOT / "lef"))
-    parser.add_argument("--work", default=str(ROOT / "build" / "char"))
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--config", default=str(ROOT / "char" / "cells.toml"))
+    common.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
+    common.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    common.add_argument("--lef", default=str(ROOT / "lef"))
+    common.add_argument("--work", default=str(ROOT / "build" / "char"))
+    parser = argparse.ArgumentParser(description="characterise a cell at one corner, or merge a corner's cells")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    one = modes.add_parser("cell", parents=[common],
+                           help="characterise one cell and write CORNER/CELL/result.json under --work")
+    one.add_argument("corner")
+    one.add_argument("cell")
+    combined = modes.add_parser("merge", parents=[common],
+                                help="write the Liberty file of one corner from its results")
+    combined.add_argument("corner")
+    combined.add_argument("output", help="Liberty file to write")
+    combined.add_argument("--cells", nargs="+", required=True)
     args = parser.parse_args(argv)
 
-    kit = spice.kit_root()
     corners = spice.load_corners(args.limits)
     if args.corner not in corners:
         raise ValueError(f"no corner {args.corner} in {args.limits}")
     corner = corners[args.corner]
+
+    if args.mode == "merge":
+        results = merge(args.work, corner, args.cells, args.output)
+        runs = sum(result["runs"] for result in results)
+        print(f"{corner.name}: {len(results)} cells, {runs} ngspice runs, wrote {args.output}")
+        return
+
+    kit = spice.kit_root()
     config = load_config(args.config)
-    ngspice = spice.version()
-
     began = clock.monotonic()
-    results = []
-    for name in args.cells:
-        if name not in config:
-            raise ValueError(f"{name} is not in {args.config}")
-        folder = pathlib.Path(args.work) / corner.name / name
-        run = latch.characterise if config[name].get("kind") == "latch" else characterise
-        result = run(config[name], corner, pathlib.Path(args.netlists) / f"{name}.spice", folder, kit)
-        result["area"] = lef_area(pathlib.Path(args.lef) / f"{name}.lef", name)
-        (folder / "result.json").write_text(json.dumps(result, indent=1))
-        results.append(result)
-
-    liberty.write(args.output, corner, results, ngspice)
-    runs = sum(result["runs"] for result in results)
-    print(f"{corner.name}: {len(results)} cells, {runs} ngspice runs, {clock.monotonic() - began:.1f} s")
+    result = characterise_cell(args.cell, config, corner, args.netlists, args.lef, args.work, kit, spice.version())
+    print(f"{corner.name} {args.cell}: {result['runs']} ngspice runs, {clock.monotonic() - began:.1f} s")
 
 
 if __name__ == "__main__":
