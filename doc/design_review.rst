@@ -76,11 +76,11 @@ key.
      - Index grids follow each cell's real use, with a small load index for
        the psc cells. Transients stop once the output has settled. The budget
        is taken from measured run times, and a step that overruns fails.
-     - The characterise step of ``.ci/run``, which prints its time. For
-       psc_x1 (4 by 4 index) and dly2_x1 (7 by 7) at three corners it made
-       12 ngspice runs in 104 s, two corners at a time, in the run of the
-       commit that added the characteriser. psc4_x1 and psc12_array are not
-       built yet (``library:cell:psc4_x1``, ``library:cell:psc12_array``).
+     - The characterise step of ``.ci/run``, which prints its time. In a
+       ``make -j8 lib`` of the six cells built so far, each cell and corner
+       its own job, psc4_x1 (4 by 4 index) took 28 to 62 s and psc12_array
+       (one slew by two loads, because its A is tied low) 7 to 15 s a corner,
+       at one thread each.
    * - 4
      - The swap fault patches the RTL, so catching it on a routed netlist
        takes a second ORFS run of 10 min. The array bench (2 sites, 3 sizes,
@@ -491,9 +491,12 @@ key.
        psc12_array exists.
      - The array response and resizing benches carry the stated 4.8 fF
        (``STRAP`` of ``bench/array_response.py``), and the thresholds were
-       derived again with it for the resized psc_x1. The array and its
-       routed load wait for psc12_array (``library:cell:psc12_array``,
-       ``library:study:array_response``).
+       derived again with it for the resized psc_x1. psc12_array is now
+       drawn, and its extracted X net carries 9.27 fF of wire and coupling
+       against 3.71 fF in twelve separate psc_x1, so its strap alone is
+       about 5.6 fF, above the stated 4.8 fF of strap and route. The
+       thresholds are not yet derived from it
+       (``library:study:array_response``).
    * - 38
      - srcap_x1 needs about 9 CPU minutes and a 3 by 3 psc12_array table about
        22, so characterisation alone passes 15 minutes on 2 cores before seven
@@ -501,9 +504,12 @@ key.
      - medium
      - The budget is for the CI machine's 8 cores and is kept from measured
        step times. Each cell and corner becomes its own job.
-     - The step times that ``.ci/run`` prints. Characterisation still runs
-       one job a corner. The split into one job a cell and corner comes with
-       psc4_x1 (``library:cell:psc4_x1``).
+     - The step times that ``.ci/run`` prints. Each cell and corner is now a
+       make job of its own and one merge a corner writes the Liberty file
+       (tests/test_char_merge.py). On 8 cores with the six cells built so
+       far, ``make -j8 lib`` took 158 s against 184 s for the former one job
+       a corner on the same cells, and the step is set by the slowest
+       job, srcap_x1 at 124 s.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at
