@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,3 +86,12 @@ def row_edit(key, value):
 
 def rule_edit(name, key, line):
     return ("[[rule]]", key, line, name)
+
+
+def without_layer(source, target, layer):
+    """a copy of a GDS with every shape of one (layer, datatype) removed"""
+    layout = db.Layout()
+    layout.read(str(source))
+    layout.clear_layer(layout.find_layer(db.LayerInfo(*layer)))
+    layout.write(str(target))
+    return target

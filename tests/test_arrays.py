@@ -15,6 +15,7 @@ import psc12  # noqa: E402
 import psc4  # noqa: E402
 import psc_x1  # noqa: E402
 from rowcell import Rules  # noqa: E402
+from conftest import without_layer  # noqa: E402
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
@@ -50,14 +51,6 @@ def labels(path, name, rules):
                 if shape.is_text():
                     found.append((shape.text.string, layer))
     return found
-
-
-def without_layer(source, target, layer):
-    layout = db.Layout()
-    layout.read(str(source))
-    layout.clear_layer(layout.find_layer(db.LayerInfo(*layer)))
-    layout.write(str(target))
-    return target
 
 
 # every PSC of an array on its input and output

@@ -14,6 +14,7 @@ import lef  # noqa: E402
 import psc_x1  # noqa: E402
 import srcap  # noqa: E402
 from rowcell import RowCell, Rules, series_gates  # noqa: E402
+from conftest import without_layer  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -362,20 +363,12 @@ def test_antenna_reproduces_every_kit_figure(kit, rules):
     assert checked > 250
 
 
-def garble(source, target, drop):
-    layout = db.Layout()
-    layout.read(str(source))
-    layout.clear_layer(layout.find_layer(db.LayerInfo(*drop)))
-    layout.write(str(target))
-    return target
-
-
 @pytest.mark.parametrize("layer, message", [
     ("Cont.drawing", "output X reaches no diffusion"),
     ("GatPoly.drawing", "input A reaches no gate"),
 ])
 def test_lef_refuses_a_layout_with_a_pin_cut_off(psc_gds, tmp_path, rules, layer, message):
-    path = garble(psc_gds, tmp_path / "garbled.gds", rules.layers[layer])
+    path = without_layer(psc_gds, tmp_path / "garbled.gds", rules.layers[layer])
     with pytest.raises(ValueError, match=message):
         lef.abstract(path, ROOT / "cells" / "psc_x1.cdl", "psc_x1")
 
