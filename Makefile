@@ -24,7 +24,8 @@ MODEL_WRITER := char/verilog.py char/libread.py char/logic.py char/thresholds.py
 CORNER_MODELS := $(CORNERS:%=build/verilog/%/models.stamp)
 
 BLOCK := build/block/readout.odb
-BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl
+BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl \
+	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
 .PHONY: all cells extract lib models views block array_response resizing latch_boundary signoff test clean

@@ -6,7 +6,7 @@ export VERILOG_FILES = $(PSMON_ROOT)/block/readout.v
 export SDC_FILE = $(PSMON_ROOT)/block/readout.sdc
 
 # the library's own views beside the kit's
-export PSMON_CELLS = psc_x1 dly2_x1 setflt_m_x1 srcap_x1
+export PSMON_CELLS = psc_x1 psc4_x1 psc12_array dly2_x1 setflt_m_x1 srcap_x1
 export ADDITIONAL_LEFS = $(foreach cell,$(PSMON_CELLS),$(PSMON_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(PSMON_CELLS),$(PSMON_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(PSMON_ROOT)/lib/psmon_typ_1p20V_25C.lib
@@ -18,6 +18,12 @@ export DONT_USE_CELLS = $(PSMON_CELLS)
 export BUFFER_PORTS_ARGS = -buffer_cell sg13g2_buf_1
 export PRE_FLOORPLAN_TCL = $(PSMON_ROOT)/block/dont_touch.tcl
 export POST_PDN_TCL = $(PSMON_ROOT)/block/power_check.tcl
+
+# psc12_array macros, placed under the platform's stripes and joined to them by a macro grid
+export MACRO_PLACEMENT_TCL = $(PSMON_ROOT)/block/macro_place.tcl
+export MACRO_PLACE_HALO = 2.4 2.4
+export TAPCELL_TCL = $(PSMON_ROOT)/block/tapcell.tcl
+export PDN_TCL = $(PSMON_ROOT)/block/pdn.tcl
 
 # the platform's power ring needs a core of about 100 um
 export DIE_AREA = 0 0 150 150

@@ -14,9 +14,11 @@ foreach cell $::env(PSMON_CELLS) {
 # the port buffers drawn in the netlist beside the kept cells
 set_dont_touch [get_cells port_*]
 
-# a psc_x1 output restores slowly by design, and repair_design would buffer it
-foreach instance [get_cells -filter "ref_name == psc_x1"] {
-  set_dont_touch [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]]
+# a psc output restores slowly by design, and repair_design would buffer it
+foreach cell {psc_x1 psc4_x1 psc12_array} {
+  foreach instance [get_cells -filter "ref_name == $cell"] {
+    set_dont_touch [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]]
+  }
 }
 
 # every signal net of a capture latch; repair_design tried to split the reset net in front

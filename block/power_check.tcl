@@ -1,2 +1,7 @@
-check_power_grid -net VDD
-check_power_grid -net VSS
+# check_power_grid stops with PSM-0069 on an open supply and returns 1 on a connected one, so
+# any other result stops the flow as well
+foreach net {VDD VSS} {
+  if { [check_power_grid -net $net] != 1 } {
+    error "power grid check of $net did not pass"
+  }
+}

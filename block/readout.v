@@ -1,5 +1,5 @@
-// Readout block, first counter path: four sensing psc_x1 with A tied low stand in
-// for the psc12_array macros, and every hit is counted on its delayed falling edge.
+// Readout block, first counter path: four psc12_array macros with A tied low, and every
+// hit is counted on its delayed falling edge.
 module readout (
     input        test_pulse,
     input        ref_in,
@@ -20,19 +20,20 @@ module readout (
   wire [7:0] count_n;
   wire       ref_in_buffered;
   wire       ref1_unbuffered;
+  wire       ref4_unbuffered;
   wire       hit_wide;
   wire       wide_latched;
   wire       reset_n;
 
-  // sensing cells
+  // sensing macros
   sg13g2_tielo tie_sense0 (.L_LO(sense_low[0]));
   sg13g2_tielo tie_sense1 (.L_LO(sense_low[1]));
   sg13g2_tielo tie_sense2 (.L_LO(sense_low[2]));
   sg13g2_tielo tie_sense3 (.L_LO(sense_low[3]));
-  psc_x1 sense0 (.A(sense_low[0]), .X(sense[0]));
-  psc_x1 sense1 (.A(sense_low[1]), .X(sense[1]));
-  psc_x1 sense2 (.A(sense_low[2]), .X(sense[2]));
-  psc_x1 sense3 (.A(sense_low[3]), .X(sense[3]));
+  psc12_array sense0 (.A(sense_low[0]), .X(sense[0]));
+  psc12_array sense1 (.A(sense_low[1]), .X(sense[1]));
+  psc12_array sense2 (.A(sense_low[2]), .X(sense[2]));
+  psc12_array sense3 (.A(sense_low[3]), .X(sense[3]));
 
   // or-tree, test_pulse at the last level
   sg13g2_or2_1 or_pair0 (.A(sense[0]), .B(sense[1]), .X(pair[0]));
@@ -40,13 +41,14 @@ module readout (
   sg13g2_or2_1 or_sense (.A(pair[0]), .B(pair[1]), .X(any_sense));
   sg13g2_or2_1 or_hit (.A(any_sense), .B(test_pulse), .X(hit));
 
-  // reference structures; psc4_x1 is not built, so ref4 is held low
+  // reference structures
   // port buffers drawn here, because the flow does not buffer a port that meets a kept cell
   sg13g2_buf_1 port_ref_in (.A(ref_in), .X(ref_in_buffered));
   psc_x1 ref_psc1 (.A(ref_in_buffered), .X(ref1_unbuffered));
   sg13g2_buf_1 port_ref1 (.A(ref1_unbuffered), .X(ref1));
+  psc4_x1 ref_psc4 (.A(ref_in_buffered), .X(ref4_unbuffered));
+  sg13g2_buf_1 port_ref4 (.A(ref4_unbuffered), .X(ref4));
   sg13g2_buf_1 port_rst_n (.A(rst_n), .X(reset_n));
-  sg13g2_tielo tie_ref4 (.L_LO(ref4));
 
   // commit strobe: the falling edge of hit, delayed
   dly2_x1 commit_delay (.A(hit), .X(hit_delayed));

@@ -11,7 +11,7 @@ module readout_tb;
                .ref1(ref1), .ref4(ref4), .hit(hit), .wide(wide), .count(count));
 
   real tolerance, boundary;
-  real hit_rise, ref1_rise, ref1_fall, ref_in_fall, expected_width;
+  real hit_rise, ref1_rise, ref1_fall, ref4_rise, ref4_fall, ref_in_fall, expected_width;
   integer hits = 0;
   integer expected_hits = 0;
   integer expected_count = 0;
@@ -35,7 +35,7 @@ module readout_tb;
   endtask
 
   // every hit must be as wide as its test pulse; the sensing outputs start unknown and
-  // settle only after the psc_x1 fall delay, so hits are watched once reset has settled
+  // settle only after the psc12_array fall delay, so hits are watched once reset has settled
   always @(posedge hit) hit_rise = $realtime;
   always @(negedge hit) if (watching) begin
     hits = hits + 1;
@@ -45,6 +45,8 @@ module readout_tb;
 
   always @(posedge ref1) ref1_rise = $realtime;
   always @(negedge ref1) ref1_fall = $realtime;
+  always @(posedge ref4) ref4_rise = $realtime;
+  always @(negedge ref4) ref4_fall = $realtime;
   always @(negedge ref_in) ref_in_fall = $realtime;
 
   initial begin
@@ -134,9 +136,12 @@ module readout_tb;
         check(ref1 === 1'b0, "ref1 did not return low");
         check(ref1_fall - ref1_rise > width + tolerance && ref1_fall > ref_in_fall,
               "ref1 is not stretched beyond the ref_in pulse");
-        check(ref4 === 1'b0, "ref4 is not low");
+        check(ref4 === 1'b0, "ref4 did not return low");
+        check(ref4_fall - ref4_rise > width + tolerance && ref4_fall > ref_in_fall,
+              "ref4 is not stretched beyond the ref_in pulse");
         check(hit === 1'b0 && hits == expected_hits, "ref_in reached hit");
-        $display("ref %0.3f ns: ref1 high for %0.3f ns", width, ref1_fall - ref1_rise);
+        $display("ref %0.3f ns: ref1 high for %0.3f ns, ref4 high for %0.3f ns", width, ref1_fall - ref1_rise,
+                 ref4_fall - ref4_rise);
       end else begin
         $display("RESULT ERROR line %0d: unknown case '%0s'", line_number, keyword);
         $finish;

@@ -303,16 +303,15 @@ First version
 -------------
 
 The first version in ``block/readout.v`` holds the cells built so far. Four
-psc_x1 with A tied low by sg13g2_tielo stand in for the four psc12_array
-macros, and their outputs and test_pulse enter an OR-tree of four
-sg13g2_or2_1, whose output is hit. hit, delayed through one dly2_x1 and
-inverted, clocks an 8-bit ripple counter of sg13g2_dfrbp_1 on every falling
-edge, so every hit is counted and count is that counter. One rung of the
-ladder is built: hit enters a setflt_m_x1, whose output sets a srcap_x1, so
-the output wide rises after the first hit wider than the rung's boundary and
-stays high until rst_n. ref_in drives one psc_x1, whose output is ref1. ref4
-is held low by a sg13g2_tielo until psc4_x1 exists. sel and trim are not yet
-ports.
+psc12_array macros, each with A tied low by its own sg13g2_tielo, and
+test_pulse enter an OR-tree of four sg13g2_or2_1, whose output is hit. hit,
+delayed through one dly2_x1 and inverted, clocks an 8-bit ripple counter of
+sg13g2_dfrbp_1 on every falling edge, so every hit is counted and count is that
+counter. One rung of the ladder is built: hit enters a setflt_m_x1, whose
+output sets a srcap_x1, so the output wide rises after the first hit wider
+than the rung's boundary and stays high until rst_n. The buffered ref_in drives
+one psc_x1, whose output is ref1, and one psc4_x1, whose output is ref4. sel
+and trim are not yet ports.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +320,15 @@ ports.
    * - Cell
      - Count
      - Use
+   * - psc12_array
+     - 4
+     - sensing macros
+   * - psc4_x1
+     - 1
+     - the ref4 reference
    * - psc_x1
-     - 5
-     - four sensing cells and the ref1 reference
+     - 1
+     - the ref1 reference
    * - dly2_x1
      - 1
      - commit delay
@@ -334,8 +339,8 @@ ports.
      - 1
      - the capture latch of the T2 rung, whose Q is wide
    * - sg13g2_tielo
-     - 5
-     - the sensing inputs and ref4
+     - 4
+     - the macro inputs
    * - sg13g2_or2_1
      - 4
      - OR-tree
@@ -346,28 +351,90 @@ ports.
      - 8
      - counter
    * - sg13g2_buf_1
-     - 4
-     - port buffers of ref_in, ref1, rst_n and wide
+     - 5
+     - port buffers of ref_in, ref1, ref4, rst_n and wide
 
 The flow cannot buffer a port whose net reaches a kept instance, so the
-buffers of ref_in, ref1, rst_n and wide are drawn in the netlist and kept as
-well. The flow's own port buffering adds sg13g2_buf_1 on the other ports
-except ref4, which a tie cell drives. The nets driven by psc_x1 are kept too.
-Their slow restoring edge is the stretch, and repair_design would otherwise
-buffer them, which fails on a kept driver. Every signal net of srcap_x1 is
-kept as well, because repair_design tried to split the reset net in front of
-the kept latch and stopped (RSZ-3006). The clock of the SDC starts at the
-output of the dly2_x1, because the flow clones the strobe inverter before
-clock tree synthesis, and a clock defined on the inverter's own pin then
-crashed OpenROAD. Timing-driven global placement is off, because its
-repair_design crashed on this block.
+buffers of ref_in, ref1, ref4, rst_n and wide are drawn in the netlist and
+kept as well. The flow's own port buffering adds sg13g2_buf_1 on the other
+ports. The nets driven by psc_x1, psc4_x1 and psc12_array are kept too. Their
+slow restoring edge is the stretch, and repair_design would otherwise buffer
+them, which fails on a kept driver. Every signal net of srcap_x1 is kept as
+well, because repair_design tried to split the reset net in front of the kept
+latch and stopped (RSZ-3006). The clock of the SDC starts at the output of the
+dly2_x1, because the flow clones the strobe inverter before clock tree
+synthesis, and a clock defined on the inverter's own pin then crashed
+OpenROAD. Timing-driven global placement is off, because its repair_design
+crashed on this block.
 
 block/config.mk is the ORFS configuration (platform ihp-sg13g2, die 150 by
 150 µm, core from 25 to 125 µm, because the platform's power ring needs a core
 of about 100 µm). block/dont_touch.tcl joins the supplies of the project
 instances and then keeps them, because the flow's later global connections
-skip kept instances. block/power_check.tcl runs check_power_grid on VDD and
-VSS after the power grid is built.
+skip kept instances. In the routed block of ``make block`` on the current
+sources, the netlist holds 41 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
+1 dly2_x1, 1 setflt_m_x1, 1 srcap_x1 and 32 kit cells) with 1946 µm² of cell
+area in a 99.4 by 98.3 µm core, without fill and decap cells.
+
+Macro placement and power grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The platform's grid has Metal1 rails on the rows and TopMetal1 (vertical) and
+TopMetal2 (horizontal) stripes of 2.2 µm, VSS at 13.6 µm from the core origin
+(25.44, 26.46) and then VDD and VSS in turn every 37.8 µm. Stripes of the two
+supplies therefore lie further apart than a macro is wide (24 µm), and a macro
+grid reaches only the stripes over its own macro. block/macro_place.tcl
+(MACRO_PLACEMENT_TCL) places each macro over one of the four points in the core
+where a TopMetal1 stripe crosses a TopMetal2 stripe of the other supply. Every
+macro is placed in R0, with the TopMetal2 stripe 4.94 to 7.14 µm above its
+lower edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Origin (µm)
+     - TopMetal1 stripe
+     - TopMetal2 stripe
+   * - sense0
+     - 65.28, 34.02
+     - VDD, x 76.84
+     - VSS, y 40.06
+   * - sense1
+     - 65.28, 109.62
+     - VDD, x 76.84
+     - VSS, y 115.66
+   * - sense2
+     - 25.44, 71.82
+     - VSS, x 39.04
+     - VDD, y 77.86
+   * - sense3
+     - 100.8, 71.82
+     - VSS, x 114.64
+     - VDD, y 77.86
+
+block/tapcell.tcl (TAPCELL_TCL) cuts the rows with a halo of 2.4 µm
+(MACRO_PLACE_HALO) around each macro. block/pdn.tcl (PDN_TCL) sources the
+platform's pdn.tcl and adds two macro grids for psc12_array with the same
+halo. The first has two VSS and VDD pairs of 1.2 µm Metal5 stripes across each
+macro, below and above the TopMetal2 stripe, joined to the macro's Metal4
+supplies and to the TopMetal1 stripe over the macro. The second stacks vias
+from each Metal4 supply to the TopMetal2 stripe of its own net. pdngen cuts
+the TopMetal1 stripes of every grid that it builds together with a grid
+stacking through TopMetal1, so block/pdn.tcl builds the platform grid and the
+first macro grid itself, and the flow's own pdngen then adds the stacks. The
+TopMetal1 stripe over a macro passes between its two pairs of Metal4 supplies,
+at least the TopMetal1 spacing (1.64 µm) from the TopMetal1 pads of the
+stacks. pdngen also adds a VSS TopMetal1 strap between sense2 and sense3,
+because the rows that these macros cut reach no VSS stripe there.
+
+block/power_check.tcl (POST_PDN_TCL) runs check_power_grid on VDD and VSS
+after the power grid is built. In this OpenROAD the check stops with PSM-0069
+on an open supply and returns 1 otherwise, and the script stops the flow on
+any other result as well. The block tests run the flow's PDN step and
+block/power_check.tcl on a copy of the database that enters it. With
+block/pdn.tcl both supplies are connected, and with a copy that keeps only the
+platform's grid the check fails on VDD with all four macros unconnected.
 
 The routed netlist is checked by two tests. The project-cell count test
 (block/cell_counts.py) compares the count of each library cell in the routed
@@ -377,8 +444,8 @@ the routed one in CI. It feeds test_pulse pulses from
 tests/cases/readout/pulses.txt with the committed models of typical and checks
 that every hit is as wide as its test pulse, that hit and count follow the
 pulses exactly, through a full wrap of the counter and a reset, that wide rises
-only after a pulse wider than T2, and that ref1 is stretched beyond its ref_in
-pulse. No case there is narrower than 0.75 ns, because the commit delay removes
+only after a pulse wider than T2, and that ref1 and ref4 are stretched beyond
+their ref_in pulse. No case there is narrower than 0.75 ns, because the commit delay removes
 a hit about as narrow as its own 0.56 ns. The cases of
 tests/cases/readout/boundaries.txt then run once at each corner, with models
 that char/verilog.py writes from that corner's Liberty file, and send pulses of

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import shutil
@@ -11,12 +12,13 @@ CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "block" / "readout.v"
 ROUTED = ROOT / "build" / "block" / "readout.v"
 SYNTHESISED = ROOT / "build" / "block" / "readout_synth.v"
+PDN_STAGE = ROOT / "build" / "orfs" / "results" / "ihp-sg13g2" / "readout" / "base" / "2_3_floorplan_tapcell.odb"
 sys.path.insert(0, str(ROOT / "block"))
 
 import cell_counts  # noqa: E402
 import simulate  # noqa: E402
 
-PLANNED = {"psc_x1": 5, "dly2_x1": 1, "setflt_m_x1": 1, "srcap_x1": 1}
+PLANNED = {"psc_x1": 1, "psc4_x1": 1, "psc12_array": 4, "dly2_x1": 1, "setflt_m_x1": 1, "srcap_x1": 1}
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 
@@ -36,17 +38,36 @@ def test_plan_places_the_stated_counts():
 
 def test_routed_netlist_keeps_every_project_cell(capsys):
     assert cell_counts.main([str(RTL), str(ROUTED)]) == 0
-    assert "psc_x1: planned 5, routed 5" in capsys.readouterr().out
+    assert "psc12_array: planned 4, routed 4" in capsys.readouterr().out
 
 
 def test_routed_netlist_with_one_more_psc_fails(tmp_path, capsys):
     text = ROUTED.read_text()
-    extra = statement(text, "psc_x1", "sense0")
+    extra = statement(text, "psc_x1", "ref_psc1")
+    copy = extra.group(0).replace("ref_psc1", "ref_psc1_extra", 1)
+    planted = tmp_path / "one_more.v"
+    planted.write_text(text[:extra.end()] + copy + text[extra.end():])
+    assert cell_counts.main([str(RTL), str(planted)]) == 1
+    assert "psc_x1: planned 1, routed 2 MISMATCH" in capsys.readouterr().out
+
+
+def test_routed_netlist_with_one_more_macro_fails(tmp_path, capsys):
+    text = ROUTED.read_text()
+    extra = statement(text, "psc12_array", "sense0")
     copy = extra.group(0).replace("sense0", "sense_extra", 1)
     planted = tmp_path / "one_more.v"
     planted.write_text(text[:extra.end()] + copy + text[extra.end():])
     assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "psc_x1: planned 5, routed 6 MISMATCH" in capsys.readouterr().out
+    assert "psc12_array: planned 4, routed 5 MISMATCH" in capsys.readouterr().out
+
+
+def test_routed_netlist_with_one_fewer_macro_fails(tmp_path, capsys):
+    text = ROUTED.read_text()
+    gone = statement(text, "psc12_array", "sense3")
+    planted = tmp_path / "one_fewer.v"
+    planted.write_text(text[:gone.start()] + text[gone.end():])
+    assert cell_counts.main([str(RTL), str(planted)]) == 1
+    assert "psc12_array: planned 4, routed 3 MISMATCH" in capsys.readouterr().out
 
 
 def test_routed_netlist_with_one_fewer_dly_fails(tmp_path, capsys):
@@ -107,6 +128,82 @@ def test_counts_refuse_a_plan_without_a_library_cell(tmp_path):
     assert cell_counts.main([str(RTL), str(ROUTED), "--config", str(config)]) == 2
 
 
+# power grid check
+
+def macro_halo():
+    match = re.search(r"^export MACRO_PLACE_HALO = (.+)$", (ROOT / "block" / "config.mk").read_text(), re.M)
+    assert match, "block/config.mk sets no MACRO_PLACE_HALO"
+    return match.group(1).strip()
+
+
+def openroad(tmp_path, script):
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
+    path = tmp_path / "run.tcl"
+    path.write_text(script)
+    environment = dict(os.environ, PLATFORM_DIR=str(pathlib.Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"),
+                       MACRO_PLACE_HALO=macro_halo())
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(path)], capture_output=True, text=True,
+                         cwd=tmp_path, env=environment)
+    return run.returncode, run.stdout + run.stderr
+
+
+def power_grid(tmp_path, pdn):
+    """the flow's PDN step and block/power_check.tcl on a copy of the database that enters it"""
+    assert PDN_STAGE.is_file(), f"no {PDN_STAGE}"
+    database = tmp_path / "pdn_stage.odb"
+    shutil.copy(PDN_STAGE, database)
+    return openroad(tmp_path, f"read_db {database}\nsource {pdn}\npdngen\n"
+                              f"source {ROOT / 'block' / 'power_check.tcl'}\n")
+
+
+def test_power_grid_reaches_every_macro(tmp_path):
+    status, output = power_grid(tmp_path, ROOT / "block" / "pdn.tcl")
+    assert status == 0, output
+    assert "All shapes on net VDD are connected" in output
+    assert "All shapes on net VSS are connected" in output
+
+
+def test_power_grid_without_the_macro_grid_fails(tmp_path):
+    sources = [line for line in (ROOT / "block" / "pdn.tcl").read_text().splitlines() if line.startswith("source ")]
+    assert len(sources) == 1
+    planted = tmp_path / "pdn.tcl"
+    planted.write_text("# Deliberate test bug, written by tests/test_block.py: block/pdn.tcl without its macro grid,\n"
+                       "# so no psc12_array supply reaches the platform grid.\n" + sources[0] + "\n")
+    status, output = power_grid(tmp_path, planted)
+    assert status != 0
+    assert "Check connectivity failed on VDD" in output
+    for macro in ("sense0", "sense1", "sense2", "sense3"):
+        assert f"Unconnected instance {macro}/VDD" in output
+
+
+@pytest.mark.parametrize("results, passes", [
+    ({"VDD": "1", "VSS": "1"}, True),
+    ({"VDD": "0", "VSS": "1"}, False),
+    ({"VDD": "1", "VSS": "0"}, False),
+    ({"VDD": "1", "VSS": ""}, False),
+    ({"VDD": "error", "VSS": "1"}, False),
+])
+def test_power_check_stops_on_any_open_supply(tmp_path, results, passes):
+    # check_power_grid replaced by a stand-in that answers each net as listed
+    answers = " ".join(f"{net} {{{value}}}" for net, value in results.items())
+    status, output = openroad(tmp_path, f"""proc check_power_grid {{option net}} {{
+  set answer [dict get {{{answers}}} $net]
+  if {{$answer == "error"}} {{ error "PSM-0069 stand-in" }}
+  return $answer
+}}
+source {ROOT / 'block' / 'power_check.tcl'}
+puts "power check passed"
+""")
+    assert (status == 0 and "power check passed" in output) == passes, output
+
+
+def test_power_check_on_a_missing_database_fails(tmp_path):
+    status, output = openroad(tmp_path, f"read_db {tmp_path / 'absent.odb'}\n"
+                                        f"source {ROOT / 'block' / 'power_check.tcl'}\n")
+    assert status != 0
+
+
 # readout simulation
 
 def planted_rtl(tmp_path, patch):
@@ -117,8 +214,8 @@ def planted_rtl(tmp_path, patch):
     return copy / "block" / "readout.v"
 
 
-def psc_delays():
-    text = (ROOT / "verilog" / "psc_x1.v").read_text()
+def psc_delays(cell):
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
     rise, fall = re.search(r"\(A => X\) = \(([\d.]+), ([\d.]+)\);", text).groups()
     return float(rise), float(fall)
 
@@ -162,11 +259,12 @@ def test_boundary_case_without_a_stated_boundary_fails(tmp_path):
         simulate.simulate(RTL, tmp_path, CASES / "readout" / "boundaries.txt", corner="nocorner")
 
 
-def test_ref1_stretch_matches_the_psc_model(tmp_path):
-    # hand figure: ref1 rises one rise delay after ref_in and falls one fall delay after it
-    rise, fall = psc_delays()
+@pytest.mark.parametrize("output_port, cell", [("ref1", "psc_x1"), ("ref4", "psc4_x1")])
+def test_reference_stretch_matches_the_psc_model(tmp_path, output_port, cell):
+    # hand figure: the reference output rises one rise delay after ref_in and falls one fall delay after it
+    rise, fall = psc_delays(cell)
     passed, _, output = simulate.simulate(ROUTED, tmp_path)
-    width = float(re.search(r"ref 2\.000 ns: ref1 high for ([\d.]+) ns", output).group(1))
+    width = float(re.search(rf"ref 2\.000 ns: .*\b{output_port} high for ([\d.]+) ns", output).group(1))
     assert width == pytest.approx(2.0 + fall - rise, abs=0.002)
 
 
