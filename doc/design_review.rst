@@ -63,10 +63,15 @@ key.
      - Macro supplies are brought up to an upper metal and joined by a project
        PDN script with a macro grid. check_power_grid runs on VDD and VSS
        before routing.
-     - check_power_grid runs on VDD and VSS in the block step
-       (block/power_check.tcl), and signoff's routed LVS passes on the first
-       block, which has no macro. The macro grid is not built
-       (``library:cell:psc12_array``).
+     - psc12_array brings VDD and VSS up to four Metal4 stripes. The block
+       places each macro under a TopMetal1 stripe of one supply and a
+       TopMetal2 stripe of the other (block/macro_place.tcl), and the macro
+       grids of block/pdn.tcl join the stripes to both. check_power_grid
+       runs on VDD and VSS after the PDN step and stops the flow on an open
+       supply (block/power_check.tcl). tests/test_block.py runs it on the
+       flow's own database, and a PDN script without the macro grid fails
+       on VDD of all four macros. signoff's routed DRC and LVS pass on the
+       block with its four macros.
    * - 3
      - Each point of a 7 by 7 table takes 2.9 s for psc_x1, 9.9 s for psc4_x1
        and 26.5 s for psc12_array at one thread. Three corners of these cells need

@@ -574,12 +574,11 @@ Status
        corner.
    * - ``library:fault:swapped_filter_outputs``
      - The swap fault.
-   * - ``library:cell:psc4_x1``, ``library:cell:psc12_array``,
-       ``library:cell:setflt_s_x1``, ``library:cell:setflt_l_x1``,
+   * - ``library:cell:setflt_s_x1``, ``library:cell:setflt_l_x1``,
        ``library:cell:pdly_x1``
      - Cells that the block uses.
-   * - ``library:study:array_response``
-     - T1 to T6 and the stated thresholds.
+   * - ``library:study:array_response``, ``library:thresholds:psc12_array``
+     - T1 to T6 and the stated thresholds, from the extracted psc12_array.
    * - ``library:study:width_sorting``
      - The bench that checks the filters against their stated thresholds.
    * - ``library:study:shuttle``
