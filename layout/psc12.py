@@ -52,7 +52,8 @@ class Macro:
 
 def rows_into(macro, row, origin_y):
     """Three copies of the psc4_x1 row, the middle one flipped about its VDD rail, merged into the macro
-    with their labels dropped, returned as the y of each row's origin and whether it is flipped."""
+    without their boundaries, pins and labels, returned as the y of each row's origin and whether it is
+    flipped."""
     height = row.height
     placements = []
     for index in range(ROWS):
@@ -61,7 +62,7 @@ def rows_into(macro, row, origin_y):
         placements.append((base, flipped))
         transform = db.Trans(db.Trans.M0 if flipped else db.Trans.R0, db.Vector(nm(MARGIN_X), nm(base)))
         for name in macro.rules.layers:
-            if name.endswith(".text"):
+            if name.endswith((".text", ".pin", ".boundary")):
                 continue
             source = row.layout.layer(*macro.rules.layers[name])
             shapes = db.Region(row.cell.begin_shapes_rec(source)).transformed(transform)

@@ -121,7 +121,9 @@ def test_psc12_boundary_holds_every_shape(drawn, rules):
     layout = db.Layout()
     layout.read(str(drawn["psc12_array"]))
     cell = layout.cell("psc12_array")
-    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers["prBoundary.boundary"]))).bbox()
+    boundaries = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers["prBoundary.boundary"])))
+    assert boundaries.count() == 1
+    boundary = boundaries.bbox()
     for layer in rules.layers:
         if layer.endswith(".text") or layer == "prBoundary.boundary":
             continue

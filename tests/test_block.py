@@ -41,61 +41,33 @@ def test_routed_netlist_keeps_every_project_cell(capsys):
     assert "psc12_array: planned 4, routed 4" in capsys.readouterr().out
 
 
-def test_routed_netlist_with_one_more_psc_fails(tmp_path, capsys):
+@pytest.mark.parametrize("cell, instance, planned", [
+    ("psc_x1", "ref_psc1", 1),
+    ("psc12_array", "sense0", 4),
+    ("srcap_x1", "rung_latch", 1),
+])
+def test_routed_netlist_with_one_more_fails(tmp_path, capsys, cell, instance, planned):
     text = ROUTED.read_text()
-    extra = statement(text, "psc_x1", "ref_psc1")
-    copy = extra.group(0).replace("ref_psc1", "ref_psc1_extra", 1)
+    extra = statement(text, cell, instance)
+    copy = extra.group(0).replace(instance, f"{instance}_extra", 1)
     planted = tmp_path / "one_more.v"
     planted.write_text(text[:extra.end()] + copy + text[extra.end():])
     assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "psc_x1: planned 1, routed 2 MISMATCH" in capsys.readouterr().out
+    assert f"{cell}: planned {planned}, routed {planned + 1} MISMATCH" in capsys.readouterr().out
 
 
-def test_routed_netlist_with_one_more_macro_fails(tmp_path, capsys):
+@pytest.mark.parametrize("cell, instance, planned", [
+    ("psc12_array", "sense3", 4),
+    ("dly2_x1", "commit_delay", 1),
+    ("setflt_m_x1", "rung_filter", 1),
+])
+def test_routed_netlist_with_one_fewer_fails(tmp_path, capsys, cell, instance, planned):
     text = ROUTED.read_text()
-    extra = statement(text, "psc12_array", "sense0")
-    copy = extra.group(0).replace("sense0", "sense_extra", 1)
-    planted = tmp_path / "one_more.v"
-    planted.write_text(text[:extra.end()] + copy + text[extra.end():])
-    assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "psc12_array: planned 4, routed 5 MISMATCH" in capsys.readouterr().out
-
-
-def test_routed_netlist_with_one_fewer_macro_fails(tmp_path, capsys):
-    text = ROUTED.read_text()
-    gone = statement(text, "psc12_array", "sense3")
+    gone = statement(text, cell, instance)
     planted = tmp_path / "one_fewer.v"
     planted.write_text(text[:gone.start()] + text[gone.end():])
     assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "psc12_array: planned 4, routed 3 MISMATCH" in capsys.readouterr().out
-
-
-def test_routed_netlist_with_one_fewer_dly_fails(tmp_path, capsys):
-    text = ROUTED.read_text()
-    gone = statement(text, "dly2_x1", "commit_delay")
-    planted = tmp_path / "one_fewer.v"
-    planted.write_text(text[:gone.start()] + text[gone.end():])
-    assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "dly2_x1: planned 1, routed 0 MISMATCH" in capsys.readouterr().out
-
-
-def test_routed_netlist_with_one_more_latch_fails(tmp_path, capsys):
-    text = ROUTED.read_text()
-    extra = statement(text, "srcap_x1", "rung_latch")
-    copy = extra.group(0).replace("rung_latch", "rung_latch_extra", 1)
-    planted = tmp_path / "one_more.v"
-    planted.write_text(text[:extra.end()] + copy + text[extra.end():])
-    assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "srcap_x1: planned 1, routed 2 MISMATCH" in capsys.readouterr().out
-
-
-def test_routed_netlist_with_one_fewer_filter_fails(tmp_path, capsys):
-    text = ROUTED.read_text()
-    gone = statement(text, "setflt_m_x1", "rung_filter")
-    planted = tmp_path / "one_fewer.v"
-    planted.write_text(text[:gone.start()] + text[gone.end():])
-    assert cell_counts.main([str(RTL), str(planted)]) == 1
-    assert "setflt_m_x1: planned 1, routed 0 MISMATCH" in capsys.readouterr().out
+    assert f"{cell}: planned {planned}, routed {planned - 1} MISMATCH" in capsys.readouterr().out
 
 
 def test_counts_read_escaped_names_and_comments(tmp_path):
