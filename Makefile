@@ -66,6 +66,9 @@ extract: $(NETLISTS)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 
+# the array's schematic instantiates psc4_x1 from its own file
+build/extracted/psc12_array.spice: cells/psc4_x1.cdl
+
 lib: $(LIBERTY)
 
 # one job per cell and corner, so that make -j spreads them over the cores, and one merge per corner
