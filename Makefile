@@ -74,25 +74,25 @@ lib: $(LIBERTY)
 # one job per cell and corner, so that make -j spreads them over the cores, and one merge per corner
 define CHARACTERISE_CORNER
 build/char/$(1)/%/result.json: build/extracted/%.spice lef/%.lef $(CHARACTERISER) | $(REQUIREMENTS)
-	$(PYTHON) char/characterise.py cell $(1) $$*
+	$(PYTHON) -m char.characterise cell $(1) $$*
 
 build/lib/psmon_$(1).lib: $(CELLS:%=build/char/$(1)/%/result.json) $(CHARACTERISER) | $(REQUIREMENTS)
-	$(PYTHON) char/characterise.py merge $(1) $$@ --cells $(CELLS)
+	$(PYTHON) -m char.characterise merge $(1) $$@ --cells $(CELLS)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CHARACTERISE_CORNER,$(corner))))
 
 models: $(VERILOG) $(DATASHEETS)
 
 build/verilog/%.v: build/lib/psmon_$(TYPICAL).lib $(MODEL_WRITER) | $(REQUIREMENTS)
-	$(PYTHON) char/verilog.py $< build/verilog $*
+	$(PYTHON) -m char.verilog $< build/verilog $*
 
 # models of every corner from the committed Liberty files, for the readout test at each corner
 build/verilog/%/models.stamp: lib/psmon_%.lib $(MODEL_WRITER) | $(REQUIREMENTS)
-	$(PYTHON) char/verilog.py $< $(@D) $(CELLS)
+	$(PYTHON) -m char.verilog $< $(@D) $(CELLS)
 	touch $@
 
 build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml | $(REQUIREMENTS)
-	$(PYTHON) char/datasheet.py --lib-dir build/lib --out-dir build/datasheets $*
+	$(PYTHON) -m char.datasheet --lib-dir build/lib --out-dir build/datasheets $*
 
 # the routed readout block, from the committed LEF and Liberty and the drawn GDS
 block: $(BLOCK)
@@ -111,16 +111,16 @@ $(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.l
 
 # the study behind doc/array_response.rst, not part of CI
 array_response: build/extracted/psc_x1.spice | $(REQUIREMENTS)
-	$(PYTHON) bench/array_response.py --halve
+	$(PYTHON) -m bench.array_response --halve
 
 # the resizing study behind doc/resizing.rst on schematics, then the adopted cell extracted, not part of CI
 resizing: build/extracted/psc_x1.spice | $(REQUIREMENTS)
-	$(PYTHON) bench/resizing.py
-	$(PYTHON) bench/resizing.py --only $(ADOPTED) --netlist $<
+	$(PYTHON) -m bench.resizing
+	$(PYTHON) -m bench.resizing --only $(ADOPTED) --netlist $<
 
 # the range boundary of the setflt_m_x1 rung at its capture latch, behind char/thresholds.toml
 latch_boundary: build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice | $(REQUIREMENTS)
-	$(PYTHON) bench/latch_boundary.py setflt_m_x1
+	$(PYTHON) -m bench.latch_boundary setflt_m_x1
 
 # copy rebuilt views over the committed ones, after a change that moves them
 views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)

@@ -7,11 +7,9 @@ import shlex
 import sys
 import time as clock
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "char"))
+from char import measure, spice
 
-import measure  # noqa: E402
-import spice  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CELL = "psc_x1"
 PROBED = "psc_x1_n1"

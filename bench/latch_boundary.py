@@ -3,14 +3,10 @@ import pathlib
 import sys
 import time as clock
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "char"))
-sys.path.insert(0, str(ROOT / "bench"))
+from bench import width_sorting
+from char import measure, spice, thresholds
 
-import measure  # noqa: E402
-import spice  # noqa: E402
-import thresholds  # noqa: E402
-import width_sorting  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LATCH = "srcap_x1"
 COLUMNS = ("v(a)", "v(q)")

@@ -9,16 +9,13 @@ import sys
 import time as clock
 import tomllib
 
+from bench import array_response as strike
+from char import libread, measure, spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "char"))
-sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "layout"))
 
-import array_response as strike  # noqa: E402
-import libread  # noqa: E402
-import measure  # noqa: E402
 import psc_x1  # noqa: E402
-import spice  # noqa: E402
 from rowcell import Rules  # noqa: E402
 
 CANDIDATES = ROOT / "bench" / "resizing.toml"
@@ -603,8 +600,8 @@ def main(argv=None):
         print(f"adopted: {adopted} (parts met "
               f"{''.join('1' if part else '0' for part in results[adopted]['parts'])})")
 
-    command = ["python3", "bench/resizing.py"] + [shlex.quote(argument) for argument in
-                                                  (argv if argv is not None else sys.argv[1:])]
+    command = ["python3", "-m", "bench.resizing"] + [shlex.quote(argument) for argument in
+                                                        (argv if argv is not None else sys.argv[1:])]
     record = {"command": " ".join(command), "ngspice": ngspice, "source": source, "cells": CELLS,
               "strap": strike.STRAP, "step": strike.STEP, "netlist": args.netlist, "adopted": adopted,
               "kit_reference": reference, "candidates": results}

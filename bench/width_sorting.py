@@ -4,12 +4,9 @@ import pathlib
 import sys
 import time as clock
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "char"))
+from char import measure, spice, thresholds
 
-import measure  # noqa: E402
-import spice  # noqa: E402
-import thresholds  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PORTS = ("X", "A", "VDD", "VSS")

@@ -6,12 +6,10 @@ import shutil
 import subprocess
 import sys
 
+from block import cell_counts
+from char import thresholds
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "char"))
-
-import thresholds  # noqa: E402
-
-import cell_counts  # noqa: E402
 
 TYPICAL = "typ_1p20V_25C"
 TESTBENCH = ROOT / "block" / "readout_tb.v"

@@ -7,11 +7,7 @@ import sys
 import time as clock
 import tomllib
 
-import latch
-import liberty
-import logic
-import measure
-import spice
+from char import latch, liberty, logic, measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 

@@ -1,11 +1,9 @@
-#!/usr/bin/env python3
 import argparse
 import os
 import sys
 from pathlib import Path
 
-import libread
-import thresholds
+from char import libread, thresholds
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}

@@ -1,8 +1,7 @@
 import itertools
 import pathlib
 
-import measure
-import spice
+from char import measure, spice
 
 # Every run starts with the clear asserted, so that no run begins in the latch's
 # metastable operating point. The events before PREFIX_END bring the latch into the

@@ -1,11 +1,8 @@
-#!/usr/bin/env python3
 import argparse
 import sys
 from pathlib import Path
 
-import libread
-import logic
-import thresholds
+from char import libread, logic, thresholds
 
 def expression(tree, top=True):
     kind = tree[0]

@@ -70,7 +70,7 @@ in which ngspice measures the width itself.
 Results
 -------
 
-The widths were made by ``python3 bench/array_response.py --halve --jobs 6``. It
+The widths were made by ``python3 -m bench.array_response --halve --jobs 6``. It
 ran ngspice-45 on the extracted netlist of ``make extract`` for the resized psc_x1
 (doc/resizing.rst) with twelve cells at the three corners, in 48 runs (24 cases
 at 2 ps, then again at 1 ps).

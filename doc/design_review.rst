@@ -110,7 +110,7 @@ key.
        before setflt_m_x1 is drawn, with T1 to T3 inside the Inverter 2 range
        and T4 in the gap between the channels.
      - The array response of twelve extracted psc_x1
-       (doc/array_response.rst, ``python3 bench/array_response.py --halve``)
+       (doc/array_response.rst, ``python3 -m bench.array_response --halve``)
        set T1 to T3 in char/thresholds.toml before setflt_m_x1 was drawn. At
        typical T3 is 1.59 ns, below the top-charge Inverter 2 hit of
        1.739 ns. The readout case of that hit waits for the ladder

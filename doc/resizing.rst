@@ -825,9 +825,9 @@ Commands
    * - Figures
      - Command
    * - Candidates, schematic
-     - ``python3 bench/resizing.py --jobs 5``
+     - ``python3 -m bench.resizing --jobs 5``
    * - nmos1_0u75, extracted
-     - ``python3 bench/resizing.py --only nmos1_0u75 --netlist build/extracted/psc_x1.spice --jobs 5``,
+     - ``python3 -m bench.resizing --only nmos1_0u75 --netlist build/extracted/psc_x1.spice --jobs 5``,
        after ``make extract``
    * - base and pmos1_4u, extracted
      - the same, with SIZES of ``layout/psc_x1.py`` and the schematic set to the

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "rules"))
+sys.path.insert(0, str(ROOT))
 
 import compare  # noqa: E402
 

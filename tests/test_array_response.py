@@ -5,14 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from bench import array_response as bench
+from char import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "array_response"
 NETLIST = ROOT / "build" / "extracted" / "psc_x1.spice"
 LIMITS = ROOT / "signoff" / "psmon.limits.toml"
-sys.path.insert(0, str(ROOT / "bench"))
-
-import array_response as bench  # noqa: E402
-import spice  # noqa: E402
 
 VDD = 1.2
 LEVEL = 0.6

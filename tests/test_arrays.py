@@ -5,12 +5,12 @@ import sys
 import klayout.db as db
 import pytest
 
+from char import libread
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-sys.path.insert(0, str(ROOT / "char"))
 
 import lef  # noqa: E402
-import libread  # noqa: E402
 import psc12  # noqa: E402
 import psc4  # noqa: E402
 import psc_x1  # noqa: E402

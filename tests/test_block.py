@@ -3,9 +3,10 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
+
+from block import cell_counts, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -13,10 +14,6 @@ RTL = ROOT / "block" / "readout.v"
 ROUTED = ROOT / "build" / "block" / "readout.v"
 SYNTHESISED = ROOT / "build" / "block" / "readout_synth.v"
 PDN_STAGE = ROOT / "build" / "orfs" / "results" / "ihp-sg13g2" / "readout" / "base" / "2_3_floorplan_tapcell.odb"
-sys.path.insert(0, str(ROOT / "block"))
-
-import cell_counts  # noqa: E402
-import simulate  # noqa: E402
 
 PLANNED = {"psc_x1": 1, "psc4_x1": 1, "psc12_array": 4, "dly2_x1": 1, "setflt_m_x1": 1, "srcap_x1": 1}
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")

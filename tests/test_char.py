@@ -1,19 +1,12 @@
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+from char import characterise, liberty, libread, logic, measure, spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
-sys.path.insert(0, str(ROOT / "char"))
-
-import characterise  # noqa: E402
-import liberty  # noqa: E402
-import libread  # noqa: E402
-import logic  # noqa: E402
-import measure  # noqa: E402
-import spice  # noqa: E402
 
 VDD = 1.2
 COLUMNS = ["v(a)", "v(x)", "i(vvdd)", "i(va)"]

@@ -1,18 +1,13 @@
 import copy
 import json
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "char"))
+from char import characterise, latch, liberty, spice
 
-import characterise  # noqa: E402
-import latch  # noqa: E402
-import liberty  # noqa: E402
-import spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CORNER = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 NGSPICE = "ngspice-45"

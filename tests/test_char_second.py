@@ -1,15 +1,12 @@
 import math
 import pathlib
 import re
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "char"))
+from char import libread, spice
 
-import libread  # noqa: E402
-import spice  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 LIBERTY = ROOT / "lib" / "psmon_typ_1p20V_25C.lib"
 NETLISTS = ROOT / "build" / "extracted"

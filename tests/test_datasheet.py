@@ -6,11 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from char import datasheet
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "char" / "psmon_typ_1p20V_25C.lib"
-sys.path.insert(0, str(ROOT / "char"))
-
-import datasheet  # noqa: E402
 
 SLEW, LOAD = 0.0966, 0.0234
 
@@ -213,9 +212,9 @@ def run(lib_dir, out_dir, *cells, pdk_root=None):
         environment.pop("PDK_ROOT", None)
     else:
         environment["PDK_ROOT"] = str(pdk_root)
-    return subprocess.run([sys.executable, str(ROOT / "char" / "datasheet.py"), "--lib-dir", str(lib_dir),
+    return subprocess.run([sys.executable, "-m", "char.datasheet", "--lib-dir", str(lib_dir),
                            "--out-dir", str(out_dir), *cells],
-                          capture_output=True, text=True, env=environment)
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
 
 
 def test_command_writes_what_the_module_renders(tmp_path, project, kit):

@@ -1,18 +1,11 @@
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "char"))
+from char import characterise, latch, liberty, libread, spice, verilog
 
-import characterise  # noqa: E402
-import latch  # noqa: E402
-import liberty  # noqa: E402
-import libread  # noqa: E402
-import spice  # noqa: E402
-import verilog  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 CELL = {"name": "srcap_x1", "set": "S", "clear": "RESET_B", "output": "Q", "inputs": ["S", "RESET_B"],

@@ -1,15 +1,11 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "char"))
+from bench import latch_boundary
+from char import spice, thresholds
 
-import latch_boundary  # noqa: E402
-import spice  # noqa: E402
-import thresholds  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 EXTRACTED = ROOT / "build" / "extracted"

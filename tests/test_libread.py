@@ -1,15 +1,13 @@
 import os
-import sys
 import time
 from pathlib import Path
 
 import pytest
 
+from char import libread
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "char" / "psmon_typ_1p20V_25C.lib"
-sys.path.insert(0, str(ROOT / "char"))
-
-import libread  # noqa: E402
 
 
 def kit_liberty():

@@ -1,17 +1,14 @@
 import math
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+from bench import resizing
+from char import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "resizing"
-sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "char"))
-
-import resizing  # noqa: E402
-import spice  # noqa: E402
 
 VDD = 1.2
 LETS = (1, 5, 30, 100)
@@ -462,8 +459,8 @@ def test_inverter2_threshold_matches_the_hand_charge(tmp_path):
     """Twelve X nodes, the OR input and the strap charged to VDD/2 against the bisection of the
     extracted cell at typical; a factor of two either way falls outside the band. On the
     resized cell the hand figure is 46.9 fC (5.91 fF a node) and the bisection 38.6 fC."""
-    import array_response
-    import libread
+    from bench import array_response
+    from char import libread
     kit = spice.kit_root()
     corner = spice.load_corners(ROOT / "signoff" / "psmon.limits.toml")["typ_1p20V_25C"]
     library = libread.read(kit / resizing.KIT_LIBERTY.format(corner=corner.name))
@@ -495,8 +492,8 @@ def test_sensitive_areas_match_the_extraction():
 
 def test_input_capacitance_and_leakage_match_the_liberty_file(tmp_path):
     """the bench's one-cell run against the characteriser's figures of the same extracted cell"""
-    import array_response
-    import libread
+    from bench import array_response
+    from char import libread
     kit = spice.kit_root()
     corner = spice.load_corners(ROOT / "signoff" / "psmon.limits.toml")["typ_1p20V_25C"]
     ports, text = array_response.probed_netlist(EXTRACTED)

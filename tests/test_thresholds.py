@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "char"))
+from char import thresholds
 
-import thresholds  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 TEXT = (ROOT / "char" / "thresholds.toml").read_text()

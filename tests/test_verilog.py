@@ -6,12 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from char import libread, verilog
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "char" / "psmon_typ_1p20V_25C.lib"
-sys.path.insert(0, str(ROOT / "char"))
-
-import libread  # noqa: E402
-import verilog  # noqa: E402
 
 SLEW, LOAD = 0.0966, 0.0234
 
@@ -203,7 +201,7 @@ def test_cell_that_cannot_be_modelled_is_refused(tmp_path, old, new, problem):
 # command line
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "char" / "verilog.py"), *map(str, arguments)],
+    return subprocess.run([sys.executable, "-m", "char.verilog", *map(str, arguments)], cwd=ROOT,
                           capture_output=True, text=True)
 
 
@@ -253,7 +251,7 @@ endmodule
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
 def test_filter_model_passes_pulses_above_the_stated_threshold_only(tmp_path, corner):
-    import thresholds
+    from char import thresholds
     library = libread.read(ROOT / "lib" / f"psmon_{corner}.lib")
     stated = thresholds.stated("setflt_m_x1", corner)
     (tmp_path / "setflt_m_x1.v").write_text(verilog.model(library, "setflt_m_x1", SLEW, LOAD, "probe.lib"))

@@ -6,15 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from bench import width_sorting
+from char import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "width_sorting"
-sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "char"))
 
-import spice  # noqa: E402
-import width_sorting  # noqa: E402
-
-BENCH = ROOT / "bench" / "width_sorting.py"
 STANDIN = CASES / "setflt_test.spice"
 STATED = CASES / "thresholds.toml"
 TYPICAL = "typ_1p20V_25C"
@@ -38,7 +35,7 @@ def environment():
 
 
 def run_bench(*arguments):
-    return subprocess.run([sys.executable, str(BENCH), *map(str, arguments)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "bench.width_sorting", *map(str, arguments)], cwd=ROOT,
                           env=environment(), capture_output=True, text=True)
 
 

@@ -29,7 +29,7 @@ srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedba
 
 ## Characterisation
 
-`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, with one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each cell at each corner is a make job of its own (`char/characterise.py cell CORNER CELL`), which writes `build/char/CORNER/CELL/result.json` once it has finished, and `make -j` spreads these jobs over the cores. `char/characterise.py merge` then writes the Liberty file of a corner from the results of the cells in CELLS, in that order, and fails on a result that is missing, unreadable or made for another cell or corner. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 and psc4_x1 use a 4 by 4 index up to 1.263 ns and 23.4 fF, because their A is tied low or driven by one port buffer and their X drives one OR input. psc12_array uses one slew (0.0966 ns) and two loads (4 and 23.4 fF), because its A is tied low by a tie cell and its X drives one OR input beside the macro. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each combinational cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
+`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, with one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each cell at each corner is a make job of its own (`python3 -m char.characterise cell CORNER CELL`), which writes `build/char/CORNER/CELL/result.json` once it has finished, and `make -j` spreads these jobs over the cores. `python3 -m char.characterise merge` then writes the Liberty file of a corner from the results of the cells in CELLS, in that order, and fails on a result that is missing, unreadable or made for another cell or corner. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 and psc4_x1 use a 4 by 4 index up to 1.263 ns and 23.4 fF, because their A is tied low or driven by one port buffer and their X drives one OR input. psc12_array uses one slew (0.0966 ns) and two loads (4 and 23.4 fF), because its A is tied low by a tie cell and its X drives one OR input beside the macro. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each combinational cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
 
 srcap_x1 is characterised by `char/latch.py` on a 4 by 4 index up to 1.263 ns and 64.8 fF, because Q drives a decode gate or a port buffer. Each run starts with RESET_B low and brings the latch into its state with events before the measured edge. Its Liberty latch group takes S as both enable and data_in, with clear !RESET_B, because Yosys refuses a latch without enable and data_in and because reset must win in the function itself. The delay tables are the preset arc from S, the clear arc from RESET_B (the slower of S low and S high) and the preset arc from RESET_B, which a release of RESET_B while S is high makes. The minimum pulse widths of S and RESET_B and the recovery and removal of RESET_B against a falling S are found by a bisection to 1 ps over all points at once, on a 3 by 3 index up to 0.3294 ns. A point works when Q ends within 10% of its rail and, where Q must stand, never strays by 40% of the supply, and the stated value is 3% or 2 ps beyond the least working time. Leakage of each of the five states comes from an operating point with a nodeset on the storage nodes, because a transient leaves the floating node of the NMOS stack charging for microseconds.
 
@@ -53,6 +53,8 @@ make test     # the project's own tests
 ```
 
 Both commands install the Python packages of `requirements.txt` (pytest and the klayout module) into the interpreter that `PYTHON` names, by default `python3`, the first time they run and again whenever the list changes. `.ci/run` installs the system packages it uses, runs both commands and prints `signoff/pending`.
+
+The folders char/, bench/ and block/ are Python packages, and the benches import the characteriser's helpers from char. Their scripts are run as modules from the project's root, for example `python3 -m bench.width_sorting setflt_m_x1`. The layout generators are run from layout/ (`cd layout && python3 psc_x1.py ../build/gds/psc_x1.gds`).
 
 ## Layout
 
