@@ -112,19 +112,23 @@ Thresholds
 
 T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
-set from the array response of twelve extracted psc_x1 with the stated strap and
-route capacitance (doc/array_response.rst), at the charges that bound the LET
-ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). At typical, Inverter 2 hits are
-0.624 ns at LET 5 and 0.835 ns at LET 30, and LET 1 gives none. Inverter 1 hits
-are 3.795 to 4.441 ns from LET 1 up. trim moves T4 to T6 after calibration.
+set from the array response of the extracted psc12_array at the charges that
+bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
+drives one input of sg13g2_or2_1 and the largest routed output net of the
+readout block, 5.25 fF on the most loaded of the four psc12_array outputs. The
+widths below are those of the run of bench/array_response.py at the three
+corners on the extracted cells of commit 788ee7d. At typical, Inverter 2 hits are
+0.691 ns at LET 5 and 0.907 ns at LET 30, and LET 1 gives none. Inverter 1 hits
+are 3.863 to 4.514 ns from LET 1 up. trim moves T4 to T6 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.57 times the typical one at slow and 0.71 times at fast, and the chain
-of setflt_m_x1 gives 1.61 and 0.68 times. The width-sorting row of each filter
-therefore compares the filter with the array's own width at every corner.
+width is 1.600 times the typical one at slow and 0.652 times at fast, and the
+chain of setflt_m_x1 gives 1.619 and 0.679 times (its thresholds under Latch
+boundaries). The width-sorting row of each filter therefore compares the filter
+with the array's own width at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,25 +138,29 @@ therefore compares the filter with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.312
-     - 0.624
-     - 0.835
+     - 0.3455
+     - 0.691
+     - 0.907
    * - slow_1p08V_125C
-     - 0.490
-     - 0.980
-     - 1.191
+     - 0.5525
+     - 1.105
+     - 1.321
    * - fast_1p32V_m40C
-     - 0.2225
-     - 0.445
-     - 0.659
+     - 0.225
+     - 0.450
+     - 0.705
 
-A threshold that is off by 10% still leaves both neighbouring ranges at T2 and
-T3, whose tolerances are at least 21.5% and 10.9% (doc/resizing.rst,
-Boundaries). The Inverter 1 width grows by only 0.13 to 0.31 ns between
-neighbouring LETs, 2.0 to 7.2% of the width, so T5 and T6 are not resolved by a
-10% filter, and channel 1 sorts its hits into one range until they get trim or a
-tighter limit. The narrowest Inverter 1 hit is 3.3 to 5.1 times the widest
-Inverter 2 hit, so T4 separates the channels with room to spare.
+The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
+and the figures here come from the widths of the same array response run. A
+threshold that is off by 10% still leaves both neighbouring ranges at T2, whose
+tolerance is at least 19.6%. T3 has a tolerance of 14.3% at typical and 18.3% at
+fast, but only 9.9% at slow, where the LET 100 width (1.452 ns) lies 0.131 ns
+above it, so a 10% filter does not resolve T3 at slow. The Inverter 1 width grows
+by only 0.13 to 0.31 ns between neighbouring LETs, 2.0 to 7.1% of the width, so
+T5 and T6 are not resolved by a 10% filter, and channel 1 sorts its hits into
+one range until they get trim or a tighter limit. The narrowest Inverter 1 hit
+is 3.2 to 4.7 times the widest Inverter 2 hit, so T4 separates the channels with
+room to spare.
 
 The stated thresholds are kept in the hand-written file char/thresholds.toml.
 The datasheet prints them, and the width-sorting bench compares its measurement
@@ -233,9 +241,9 @@ boundary, because the Icarus latch model sets on any pulse at S.
 
 The block is dead from the falling edge of an accepted event until armed rises
 again, which takes twice the busy line plus the clear and the arming gates. With
-T6 inside the typical Inverter 1 range of 3.795 to 4.441 ns, about 4.3 ns, rung 6
-is about 6.9 ns long at slow if its delay line scales as the filter chain does
-(1.61), the busy line is longer still, and the dead time is about 14 ns or more
+T6 inside the typical Inverter 1 range of 3.863 to 4.514 ns, about 4.4 ns, rung 6
+is about 7.1 ns long at slow if its delay line scales as the filter chain does
+(1.62), the busy line is longer still, and the dead time is about 14 ns or more
 at slow. Hits during the accepted event
 are lost as well. The double-hit window is therefore the event width plus the
 dead time.
@@ -461,9 +469,10 @@ and ends one fall delay after A. The delayed fall keeps Icarus from cancelling
 a rise that the specify path has already scheduled, which made the earlier
 buffer model remove every pulse narrower than its rise delay (1.008 ns at
 typical). The model's threshold is the greater of the stated threshold and the
-rise delay less the fall delay. For the setflt_m_x1 of L 0.42 µm it is the stated
-threshold at every corner, because the rise delay less the fall delay is 0.586,
-0.975 and 0.380 ns at typical, slow and fast. The latch model is set by a pulse
+rise delay less the fall delay. For the setflt_m_x1 of L 0.46 µm it is the stated
+threshold at every corner, because the rise delay less the fall delay in the
+corner models that ``make test`` writes from the committed Liberty files is 0.653,
+1.089 and 0.425 ns at typical, slow and fast. The latch model is set by a pulse
 of any width on S.
 
 Latch boundaries
@@ -475,8 +484,10 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 (``make latch_boundary``), and char/thresholds.toml states it beside the
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
-where a latch of kit gates needs 65 to 135 ps more (design review finding 27). At fast
-the boundary lies 16 ps below T2, because the filter itself switches 4.3% early.
+where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
+boundary lies 8, 32 and 24 ps above T2 at typical, slow and fast. The filter's
+own threshold accounts for 0, 15 and 20 ps of this (it switches 0.06%, 1.3% and
+4.3% late), and srcap_x1 for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -487,27 +498,27 @@ the boundary lies 16 ps below T2, because the filter itself switches 4.3% early.
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.624
-     - 0.6258
-     - 0.6320
-     - 0.632
+     - 0.691
+     - 0.6914
+     - 0.6992
+     - 0.699
    * - slow_1p08V_125C
-     - 0.980
-     - 1.0070
-     - 1.0227
-     - 1.023
+     - 1.105
+     - 1.1195
+     - 1.1367
+     - 1.137
    * - fast_1p32V_m40C
-     - 0.445
-     - 0.4258
-     - 0.4289
-     - 0.429
+     - 0.450
+     - 0.4695
+     - 0.4742
+     - 0.474
 
-The filter thresholds are those of the width-sorting bench in the sign-off run
-of ``signoff run signoff/psmon.toml`` (errors of +0.29%, +2.76% and -4.32%
-against T2), and the boundaries those of one run of ``make latch_boundary`` on
-the current layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary
-keep the 10% guard band, and the model threshold lies inside it at every
-corner.
+The filter thresholds are those of the width-sorting bench in the run of
+``signoff run signoff/psmon.toml --only spec,drc,lvs,abutment,lef,liberty,logic,arcs,rebuilt``
+on the setflt_m_x1 of L 0.46 µm (errors of +0.06%, +1.32% and +4.34% against T2),
+and the boundaries those of one run of ``make latch_boundary`` on the same
+layouts. The Icarus cases at 0.9 and 1.1 times the stated boundary keep the 10%
+guard band, and the model threshold lies inside it at every corner.
 
 Double-hit estimate
 -------------------
@@ -577,8 +588,8 @@ Status
    * - ``library:cell:setflt_s_x1``, ``library:cell:setflt_l_x1``,
        ``library:cell:pdly_x1``
      - Cells that the block uses.
-   * - ``library:study:array_response``, ``library:thresholds:psc12_array``
-     - T1 to T6 and the stated thresholds, from the extracted psc12_array.
+   * - ``library:study:array_response``
+     - The array response bench on psc4_x1 and psc12_array, and T4 to T6.
    * - ``library:study:width_sorting``
      - The bench that checks the filters against their stated thresholds.
    * - ``library:study:shuttle``

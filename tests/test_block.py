@@ -240,9 +240,9 @@ def test_reference_stretch_matches_the_psc_model(tmp_path, output_port, cell):
     assert width == pytest.approx(2.0 + fall - rise, abs=0.002)
 
 
-# listed miss: since the resizing of psc_x1 the rung's boundary at typical is 0.632 ns, so a case
-# 10% below it is narrower than the 0.75 ns that the commit delay of the first block counts
-# (library:readout:narrow_hits); the bypass is caught by the boundary cases at slow
+# listed miss: the rung's boundary at typical is 0.699 ns, so a case 10% below it is narrower
+# than the 0.75 ns that the commit delay of the first block counts (library:readout:narrow_hits);
+# the bypass is caught by the boundary cases at slow
 BYPASS_MISS = pytest.mark.xfail(strict=True, reason="no typical case below the rung's boundary that the counter counts")
 
 
