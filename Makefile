@@ -28,7 +28,7 @@ BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_to
 	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block array_response resizing latch_boundary signoff test clean
+.PHONY: all cells extract lib models views block route_load array_response resizing latch_boundary signoff test clean
 
 all: signoff
 
@@ -91,7 +91,8 @@ build/verilog/%/models.stamp: lib/psmon_%.lib $(MODEL_WRITER) | $(REQUIREMENTS)
 	$(PYTHON) -m char.verilog $< $(@D) $(CELLS)
 	touch $@
 
-build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml | $(REQUIREMENTS)
+build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml \
+		char/stretch.py char/stretch.toml | $(REQUIREMENTS)
 	$(PYTHON) -m char.datasheet --lib-dir build/lib --out-dir build/datasheets $*
 
 # the routed readout block, from the committed LEF and Liberty and the drawn GDS
@@ -107,11 +108,17 @@ $(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.l
 	cp $(ORFS_RESULTS)/6_final.v build/block/readout.v
 	cp $(ORFS_RESULTS)/1_2_yosys.v build/block/readout_synth.v
 	cp $(ORFS_RESULTS)/6_final.gds build/block/readout.gds
+	cp $(ORFS_RESULTS)/6_final.spef build/block/readout.spef
 	cp $(ORFS_RESULTS)/6_final.odb $@
 
-# the study behind doc/array_response.rst, not part of CI
-array_response: build/extracted/psc_x1.spice | $(REQUIREMENTS)
-	$(PYTHON) -m bench.array_response --halve
+# the routed load on the psc12_array outputs, which the array response bench puts on every array
+route_load: $(BLOCK)
+	$(PYTHON) -m block.route_load
+
+# the study behind doc/array_response.rst and the stretch figures of the datasheets, not part of CI
+array_response: build/extracted/psc_x1.spice build/extracted/psc4_x1.spice build/extracted/psc12_array.spice \
+		| $(REQUIREMENTS)
+	$(PYTHON) -m bench.array_response --corners $(CORNERS) --halve --stretch char/stretch.toml
 
 # the resizing study behind doc/resizing.rst on schematics, then the adopted cell extracted, not part of CI
 resizing: build/extracted/psc_x1.spice | $(REQUIREMENTS)

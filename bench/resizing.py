@@ -19,7 +19,7 @@ import psc_x1  # noqa: E402
 from rowcell import Rules  # noqa: E402
 
 CANDIDATES = ROOT / "bench" / "resizing.toml"
-CELL = strike.CELL
+CELL = strike.ARRAYS[1]
 CELLS = 12
 GROUPS = ("nmos1", "pmos1", "pmos2", "nmos2")
 KIT_CELL = "sg13g2_inv_1"
@@ -30,17 +30,12 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 FULL_HIGH = 0.9
 FULL_LOW = 0.1
 
-# detection threshold charge, bisected on a log scale between the bounds by count
-LOW_CHARGE = 1e-15
-HIGH_CHARGE = strike.charge(strike.LETS[-1])
-BISECTIONS = 10
+# strap and route on the output of twelve copies, about 11.3 um of strap and 40 um of route
+# (design review finding 37)
+STRAP = 4.8e-15
 
-# A detection run ends at the first crossing of VDD/2, or at DETECT_END. Without a crossing
-# it is a miss only if the output has by then fallen DECIDED of VDD below its peak or stays
-# below FAR of VDD, so a slow crossing after the end cannot be missed.
+# a detection run of this study ends at the first crossing of VDD/2, or here
 DETECT_END = 3e-9
-DECIDED = 0.05
-FAR = 0.25
 
 # adoption rule
 GAP = 1.25
@@ -146,71 +141,31 @@ def swing(site, result, vdd):
     return "full" if high and low else "partial"
 
 
-def bisect(detect, low, high, count):
-    """least charge found to give a hit, on a log scale, as (highest miss, lowest hit);
-    None when even high gives no hit"""
-    if not 0 < low < high or count < 1:
-        raise ValueError(f"bisection from {low:.4g} to {high:.4g} in {count} steps")
-    if not detect(high):
-        return None
-    if detect(low):
-        raise ValueError(f"a hit already at the lower bound of {low * 1e15:.4g} fC, so the threshold is not bracketed")
-    for _ in range(count):
-        middle = math.sqrt(low * high)
-        if detect(middle):
-            high = middle
-        else:
-            low = middle
-    return low, high
-
-
-def detect_lines(corner, netlist, kit, ports, site, amount, step, strap):
-    title = f"{CELL} array of {CELLS}, {site} detection at {amount * 1e15:.5g} fC at {corner.name}"
-    lines = strike.bench_lines(corner, netlist, kit, ports, CELLS, site, amount, strap, title)
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"stop when v(out) > {corner.vdd / 2:.6g}",
-        f"tran {step:.4e} {DETECT_END:.4e} 0 {step:.4e}",
-        "wrdata detect.txt v(out) v(n1hit)",
-        ".endc",
-    ]
+def array_lines(ports, cells, strap):
+    """twelve copies of the cell on one output, the first struck, with the OR input and the strap"""
+    if cells < 1:
+        raise ValueError(f"an array needs at least one cell, not {cells}")
+    if strap < 0:
+        raise ValueError(f"a strap of {strap:.4g} F is negative")
+    nodes = {"x": "out", "a": "a", "vdd": "vdd", "vss": "vss"}
+    pins = " ".join(nodes[port.lower()] for port in ports)
+    lines = strike.array_lines(CELL, ports, strap)
+    lines[1:1] = [f"xcell{index} {pins} {CELL}" for index in range(1, cells)]
     return lines
 
 
-def decide(wave, site, vdd):
-    """whether one detection run saw a hit; a run that cannot tell fails"""
-    time, out = wave["time"], wave["v(out)"]
-    strike.check_sense(site, wave)
-    if max(out) > vdd / 2:
-        return True
-    if time[-1] < DETECT_END * (1 - 1e-6):
-        raise ValueError(f"the run ends at {time[-1]:.4g} s without a crossing, short of {DETECT_END:.4g} s")
-    if out[-1] > max(out) - DECIDED * vdd and max(out) >= FAR * vdd:
-        raise ValueError(f"X is still at {out[-1]:.4g} V of its {max(out):.4g} V peak at {time[-1]:.4g} s, "
-                         f"so the run cannot tell a hit")
-    return False
+class Copies(strike.Setup):
+    """the array of this study: CELLS copies of one psc_x1 and a stated strap"""
+
+    def __init__(self, corner, text, kit, strap=STRAP):
+        super().__init__(corner, text, kit, strap)
+
+    def array(self, cell, ports):
+        return array_lines(ports, CELLS, self.route)
 
 
-def detect(folder, corner, ports, text, kit, site, amount, step=strike.STEP, strap=strike.STRAP):
-    def judge(log):
-        wave = spice.read_columns(pathlib.Path(folder) / "detect.txt", ("v(out)", "v(n1hit)"))
-        return decide(wave, site, corner.vdd)
-
-    return strike.run_in_folder(folder, "detect", text, kit,
-                                lambda netlist: detect_lines(corner, netlist, kit, ports, site, amount, step, strap),
-                                judge)
-
-
-def threshold(folder, corner, ports, text, kit, site, strap=strike.STRAP):
-    runs = iter(range(BISECTIONS + 2))
-
-    def probe(amount):
-        return detect(pathlib.Path(folder) / f"run{next(runs)}", corner, ports, text, kit, site, amount,
-                      strap=strap)
-
-    return bisect(probe, LOW_CHARGE, HIGH_CHARGE, BISECTIONS)
+def threshold(folder, corner, ports, text, kit, site, strap=STRAP):
+    return strike.threshold(folder, Copies(corner, text, kit, strap), CELL, ports, site, end=DETECT_END)
 
 
 # input capacitance and leakage of one cell
@@ -226,7 +181,7 @@ def input_lines(corner, netlist, kit, ports):
         f"vload supply 0 {corner.vdd:g}",
         "vvss vss 0 0",
         f"va a 0 PWL(0 0 {INPUT_START:.4e} 0 {INPUT_START + ramp:.4e} {corner.vdd:g})",
-        f"xcell {pins} n1 {strike.PROBED}",
+        f"xcell {pins} n1 {strike.probed_name(CELL)}",
         f"xload load x vss supply vss {strike.LOAD}",
         ".control",
         "op",
@@ -387,7 +342,7 @@ def plan(name, text, corners, work):
 def run_job(job, corners, ports, text, kit):
     kind, corner, site, let, folder = job
     if kind == "strike":
-        return strike.strike(folder, corners[corner], ports, text, kit, CELLS, site, strike.charge(let), strike.STEP)
+        return strike.strike(folder, Copies(corners[corner], text, kit), CELL, ports, site, strike.charge(let))
     if kind == "threshold":
         return threshold(folder, corners[corner], ports, text, kit, site)
     return input_run(folder, corners[corner], ports, text, kit)
@@ -603,7 +558,7 @@ def main(argv=None):
     command = ["python3", "-m", "bench.resizing"] + [shlex.quote(argument) for argument in
                                                         (argv if argv is not None else sys.argv[1:])]
     record = {"command": " ".join(command), "ngspice": ngspice, "source": source, "cells": CELLS,
-              "strap": strike.STRAP, "step": strike.STEP, "netlist": args.netlist, "adopted": adopted,
+              "strap": STRAP, "step": strike.STEP, "netlist": args.netlist, "adopted": adopted,
               "kit_reference": reference, "candidates": results}
     work.mkdir(parents=True, exist_ok=True)
     label = f"extracted_{names[0]}" if args.netlist else "schematic"
@@ -613,7 +568,7 @@ def main(argv=None):
     for name, entry in results.items():
         tables += ["", name, ""] + detail_table(entry, corners)
     (work / f"tables_{label}.rst").write_text("\n".join(tables) + "\n")
-    runs = len(names) * len(corners) * (len(strike.SITES) * (len(strike.LETS) + BISECTIONS + 2) + 1)
+    runs = len(names) * len(corners) * (len(strike.SITES) * (len(strike.LETS) + strike.BISECTIONS + 2) + 1)
     print(f"{len(names)} candidates, {len(corners)} corners, {CELLS} cells, at most {runs} ngspice runs, "
           f"{clock.monotonic() - began:.1f} s")
 

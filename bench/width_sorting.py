@@ -1,5 +1,4 @@
 import argparse
-import os
 import pathlib
 import sys
 import time as clock
@@ -11,7 +10,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PORTS = ("X", "A", "VDD", "VSS")
 COLUMNS = ("v(a)", "v(x)", "v(vdd)")
-SIGNOFF = ("CORNER", "PROCESS", "VDD", "TEMP", "HEADER", "NETLIST", "DIR")
 
 # input pulse, edges of a kit gate at the stated slew
 SLEW = 0.0966e-9
@@ -197,14 +195,6 @@ class Bench:
         return search(self.decide)
 
 
-def signoff_settings():
-    settings = {name: os.environ.get(f"SIGNOFF_{name}") for name in SIGNOFF}
-    missing = [f"SIGNOFF_{name}" for name, value in settings.items() if not value]
-    if missing:
-        raise ValueError(f"give --corner, or run under signoff ({', '.join(missing)} not set)")
-    return settings
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="threshold of a SET-width filter at one corner")
     parser.add_argument("cell")
@@ -227,7 +217,7 @@ def main(argv=None):
     else:
         if args.netlist or args.work:
             raise ValueError("--netlist and --work go with --corner, because signoff sets its own")
-        settings = signoff_settings()
+        settings = spice.signoff_settings("--corner")
         corner = spice.Corner(settings["CORNER"], settings["PROCESS"], settings["VDD"], settings["TEMP"])
         netlist, folder, header = settings["NETLIST"], settings["DIR"], settings["HEADER"]
 

@@ -3,12 +3,16 @@ import os
 import sys
 from pathlib import Path
 
-from char import libread, thresholds
+from char import libread, stretch, thresholds
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_dlygate4sd3_1")
 KIT_LATCH = "sg13g2_dllrq_1"
+
+# cells whose stretch figures the array response bench measures
+STRETCHED = ("psc_x1", "psc4_x1", "psc12_array")
+STRETCH = stretch.PATH
 
 # library cells set beside an array, so that a reader sees what sharing the output costs
 LIBRARY_BESIDE = {"psc4_x1": ("psc_x1",), "psc12_array": ("psc_x1", "psc4_x1")}
@@ -256,6 +260,9 @@ def datasheet(project, kit, name, slew, load):
     rows += [[pin, "input", ""] for pin in ours["capacitance"]]
     lines += list_table(["Pin", "Direction", "Function"], rows)
 
+    if name in STRETCHED:
+        lines += stretch_section(name, labels)
+
     if thresholds.is_filter(name):
         stated = thresholds.per_corner(name)
         missing = [corner for corner in CORNERS if corner not in stated]
@@ -331,6 +338,28 @@ def datasheet(project, kit, name, slew, load):
     lines += list_table(["Cell", "Arc"] + corners, rows)
 
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def stretch_section(name, labels):
+    conditions = stretch.conditions(STRETCH)
+    rows = []
+    for corner, label in zip(CORNERS, labels):
+        figures = stretch.stated(name, corner, STRETCH)
+        rows.append([label] + [significant(figures[f"{site}_width"] * 1e9) for site in ("inverter1", "inverter2")]
+                    + [significant(figures[f"{site}_threshold"] * 1e15) for site in ("inverter1", "inverter2")])
+    lines = section("Stretch")
+    lines += [f"A strike is a double-exponential current of 10 ps rise and 100 ps fall time constants into the "
+              f"first PSC of the cell. At Inverter 1 it leaves the NMOS1 drain (node n1), and at Inverter 2 it "
+              f"enters the PMOS2 drain (X). X drives one input of {conditions['load']} and "
+              f"{significant(conditions['route_ff'])} fF of routed wire, the mean of the four psc12_array outputs of "
+              f"the readout block. The width is the time X spends above half the supply, given at LET "
+              f"{conditions['let']:g} MeV cm2/mg ({significant(conditions['charge_fc'])} fC). "
+              f"The detection threshold is the least charge that gives a width, found by bisection to 0.75%. "
+              f"The figures come from the array response bench (doc/array_response.rst) and are kept in "
+              f"char/stretch.toml.", ""]
+    lines += list_table(["Corner", "Inverter 1 width (ns)", "Inverter 2 width (ns)", "Inverter 1 threshold (fC)",
+                         "Inverter 2 threshold (fC)"], rows)
+    return lines
 
 
 # latches

@@ -42,6 +42,19 @@ def load_corners(path):
     return {corner.name: corner for corner in corners}
 
 
+# what signoff sets for a bench command
+SIGNOFF = ("CORNER", "PROCESS", "VDD", "TEMP", "HEADER", "NETLIST", "DIR")
+
+
+def signoff_settings(option):
+    """the settings of a bench run under signoff, by name; option names what replaces them by hand"""
+    settings = {name: os.environ.get(f"SIGNOFF_{name}") for name in SIGNOFF}
+    missing = [f"SIGNOFF_{name}" for name, value in settings.items() if not value]
+    if missing:
+        raise ValueError(f"give {option}, or run under signoff ({', '.join(missing)} not set)")
+    return settings
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

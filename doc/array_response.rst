@@ -1,23 +1,48 @@
 Array response
 ==============
 
-The array response bench strikes one cell of a psc_x1 array and measures how
-long the array output stays high. The readout thresholds T1 to T6 are chosen
-from these widths.
+The array response bench strikes the first PSC of psc_x1 (one cell), psc4_x1
+(four) and psc12_array (twelve) and measures how long the array output stays
+high. It is signoff's bench ``array_response`` and prints the figures of the
+specification's three array rows, the project's rows on the readout thresholds,
+and the stretch figures that the datasheets state. The readout thresholds T1 to
+T3 are taken from the widths of psc12_array.
 
 Bench
 -----
 
-``bench/array_response.py`` reads the psc_x1 netlist that ``signoff extract``
-writes (``build/extracted/psc_x1.spice``) and places twelve cells in parallel.
-All A inputs are joined and held at 0 V, and all X outputs are joined into one
-output node. The output drives input A of the kit's sg13g2_or2_1, with B tied
-to VSS, because the array output enters the OR-tree there in the readout block.
-A stated capacitance of 4.8 fF to VSS stands for the strap of the array macro and
-its route to the OR-tree (about 11.3 µm and 40 µm, design review finding 37),
-until the extracted psc12_array and its routed net take its place.
-The struck cell is a copy of the extracted subcircuit with the Inverter 1 node
-n1 as a fifth port. The bench stops with an error if the netlist has no net n1.
+``bench/array_response.py`` runs on the netlists that ``signoff extract``
+writes. Under signoff, the bench names the three cells, and ``SIGNOFF_NETLIST``
+holds all of them. Run by hand with ``--corners``, it joins
+``build/extracted/CELL.spice`` of the three. The struck PSC is reached through
+a copy of each cell's extracted subcircuit with the Inverter 1 node n1 as a
+fifth port. n1 is labelled in the first PSC of psc4_x1 and psc12_array, and the
+bench stops with an error if a cell has no net n1.
+
+The cell's A is held at 0 V. X drives input A of the kit's sg13g2_or2_1, with B
+tied to VSS, as the array output enters the OR-tree in the readout block, and a
+capacitor to VSS for the routed net. ``block/route_load.py`` reads the total
+wire and coupling capacitance of the four psc12_array output nets from the SPEF
+of the routed readout block (``make route_load``) into ``bench/route_load.toml``.
+Every array of the sweep carries their mean. The strap that joins the PSCs of
+psc4_x1 and psc12_array is part of their extracted netlists, so the three
+arrays differ only in their own cells and wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitance (fF)
+   * - sense[0]
+     - 5.2497
+   * - sense[1]
+     - 4.5938
+   * - sense[2]
+     - 2.4037
+   * - sense[3]
+     - 3.9141
+   * - mean, the bench's load
+     - 4.0403
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -32,165 +57,707 @@ time constant, starting at 0.1 ns. Its charge is the peak parameter times
      - Current
    * - Inverter 1
      - NMOS1
-     - from n1 of the struck cell to VSS
+     - from n1 of the struck PSC to VSS
    * - Inverter 2
      - PMOS2
-     - from VDD into the output node
+     - from VDD into X
 
 The charge is the LET times 10.35 fC per µm of track per MeV cm²/mg in silicon,
-over a collection depth of 2 µm. The LETs are the bounds of the ranges of
-Table 2 of "Monitoring of Particle Flux and LET Variations with Pulse
-Stretching Inverters" (Section III).
+over a collection depth of 2 µm, so 20.7 fC per MeV cm²/mg. The LET bounds of
+the ranges of Table 2 of "Monitoring of Particle Flux and LET Variations with
+Pulse Stretching Inverters" (Section III) are 1, 5, 30 and 100 MeV cm²/mg. The
+sweep holds them and two or more LETs between each pair: 1, 3.5, 4.25, 5, 10,
+20, 30, 50, 70 and 100. The two below LET 5 lie above the highest Inverter 2
+detection threshold of any array at any corner (psc12_array at fast, 53.2 fC
+or LET 53.2LET), so that each step from one of them compares two widths.
 
-The width is the time the output spends above VDD/2, from its first rise
-through VDD/2 to the fall that follows, interpolated between time points. An
-output that never rises above VDD/2 is no hit. A run fails if the output starts
-above VDD/2, is still above it when the record ends, or rises above it a second
-time. It also fails if the charge through the source differs from the nominal
-charge by 1 % or more, or if the struck node (n1 for Inverter 1, the output for
-Inverter 2) moves further against the strike than with it.
+The width is the time X spends above VDD/2, from its first rise through VDD/2
+to the fall that follows, interpolated between time points. An output that never
+rises above VDD/2 is no hit. A run fails if X starts above VDD/2, is still above
+it when the record ends, or rises above it a second time. It also fails if the
+charge through the source differs from the nominal charge by 1 % or more, or if
+the struck node (n1 for Inverter 1, X for Inverter 2) moves further against the
+strike than with it.
 
 The PSP models give ngspice no truncation error, so the time step is fixed at
 2 ps. The transient runs to 2.1 ns, which is 20 fall time constants after the
-strike starts, and then on until the output is below 5 % of VDD. It then runs
-1 ns more, during which the output must stay below that level. A run that has
-not settled by 200 ns of simulated time fails. With ``--halve``, every case is
-repeated at 1 ps, and the bench fails if a width moves by 1 % or more, or if a
-hit appears or disappears.
+strike starts, and then on until X is below 5 % of VDD. It then runs 1 ns
+more, during which X must stay below that level. A run that has not settled by
+200 ns of simulated time fails. With ``--halve``, every strike is repeated at
+1 ps, and the bench fails if a width moves by 1 % or more, or if a hit appears
+or disappears.
 
-Each run has its own folder under ``build/bench/array_response/``, holding its
-deck, log and waveform, and ngspice runs with one thread. Two runs go at once
-by default (``--jobs``). The corners are those of ``signoff/psmon.limits.toml``.
+The detection threshold charge of a site is found by a bisection on a log scale
+between 1 fC and the charge of LET 100 (2070 fC), in 10 steps, which leaves a
+bracket of 0.75 %. The stated value is the least charge that gave a hit. Each
+step is a run that ends at the first crossing of VDD/2, or at 10 ns. A run
+without a crossing counts as a miss only if X has by then fallen 5 % of VDD
+below its peak, or never rose above a quarter of VDD. Otherwise the run fails.
+One psc_x1 near its threshold holds X for several nanoseconds, which is why the
+window is longer than the 3 ns of the resizing study.
 
-``tests/test_array_response.py`` checks the width measurement on synthetic
-waveforms and the injected charge against the hand figure of 103.5 fC at
-LET 5. It also compares one width with a second simulation at half the step,
-in which ngspice measures the width itself.
+Each run has its own folder, holding its deck, log and waveform, and ngspice
+runs with one thread. The bench runs as many at once as the machine has cores
+(``--jobs``).
+
+Figures
+-------
+
+A miss counts as zero width in every comparison, and an equal width is neither
+wider nor narrower. Two misses in a row are therefore a step that is not wider,
+and two arrays that both miss are a size that is not narrower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Count or value at one corner
+   * - ``steps_not_wider``
+     - steps from one swept charge to the next, over both sites and the three
+       arrays, whose width is not strictly greater
+   * - ``inverter1_not_wider``
+     - swept charges and arrays where the Inverter 1 width is not strictly
+       greater than the Inverter 2 width
+   * - ``sizes_not_narrower``
+     - swept charges and sites where psc4_x1 is not strictly narrower than
+       psc_x1, or psc12_array not strictly narrower than psc4_x1
+   * - ``tK_error_pct``
+     - error of the stated threshold TK against the boundary width of
+       psc12_array
+   * - ``tK_tolerance_pct``
+     - the boundary's tolerance: the smaller width step to a neighbouring LET
+       bound over the width, with a miss below counting as zero
+   * - ``tK_error_of_tolerance_pct``
+     - the error as a share of the tolerance, signed
+   * - ``stretch_error_pct``
+     - largest difference of a stretch figure of the three arrays from the
+       value that ``char/stretch.toml`` states
+
+The boundary figures are taken at the mean routed load and again with
+psc12_array under the lightest and the heaviest of the four nets, and the
+printed figures are those of the load whose error is the greatest share of its
+tolerance. A boundary without a width, or without a width at a neighbouring
+bound above it, gives no figure, so its row fails.
+
+The specification's rows ``array_width_grows_with_charge``,
+``array_inverter1_wider`` and ``array_width_falls_with_size`` bound the three
+counts at 0. The project's rows ``array_boundary_t1`` to ``array_boundary_t3``
+bound the share of the tolerance within ±100 %, so that the stated threshold
+still leaves both neighbouring ranges of its boundary, and
+``array_stretch_figures`` bounds the stretch figures within 1 % of the
+datasheets.
 
 Results
 -------
 
-The widths were made by ``python3 -m bench.array_response --halve --jobs 6``. It
-ran ngspice-45 on the extracted netlist of ``make extract`` for the resized psc_x1
-(doc/resizing.rst) with twelve cells at the three corners, in 48 runs (24 cases
-at 2 ps, then again at 1 ps).
+The figures below were made by ``make array_response``, which runs
+``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
+fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
+extracted cells of the current layouts. It took 216 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.052 %
+(psc4_x1, Inverter 2 at LET 1, at typical), and no hit appeared or disappeared.
+
+Widths in ns at typ_1p20V_25C:
 
 .. list-table::
    :header-rows: 1
 
    * - Site
-     - LET (MeV cm²/mg)
-     - Charge (fC)
-     - typ_1p20V_25C (ns)
-     - slow_1p08V_125C (ns)
-     - fast_1p32V_m40C (ns)
+     - Cells
+     - LET 1
+     - LET 3.5
+     - LET 4.25
+     - LET 5
+     - LET 10
+     - LET 20
+     - LET 30
+     - LET 50
+     - LET 70
+     - LET 100
    * - Inverter 1
      - 1
-     - 20.7
-     - 3.795
-     - 6.750
-     - 2.592
+     - 7.785
+     - 8.001
+     - 8.027
+     - 8.048
+     - 8.131
+     - 8.210
+     - 8.254
+     - 8.309
+     - 8.345
+     - 8.382
    * - Inverter 1
-     - 5
-     - 103.5
-     - 4.088
-     - 7.050
-     - 2.897
+     - 4
+     - 5.255
+     - 5.484
+     - 5.511
+     - 5.532
+     - 5.618
+     - 5.699
+     - 5.744
+     - 5.801
+     - 5.838
+     - 5.876
    * - Inverter 1
-     - 30
-     - 621
-     - 4.305
-     - 7.288
-     - 3.106
-   * - Inverter 1
-     - 100
-     - 2070
-     - 4.441
-     - 7.437
-     - 3.237
+     - 12
+     - 3.853
+     - 4.100
+     - 4.127
+     - 4.149
+     - 4.238
+     - 4.320
+     - 4.367
+     - 4.426
+     - 4.464
+     - 4.504
    * - Inverter 2
      - 1
-     - 20.7
-     - no hit
-     - no hit
-     - no hit
+     - 1.651
+     - 1.814
+     - 1.837
+     - 1.855
+     - 1.934
+     - 2.011
+     - 2.055
+     - 2.111
+     - 2.147
+     - 2.186
    * - Inverter 2
-     - 5
-     - 103.5
-     - 0.624
-     - 0.980
-     - 0.445
+     - 4
+     - 0.280
+     - 0.930
+     - 0.954
+     - 0.974
+     - 1.053
+     - 1.130
+     - 1.173
+     - 1.228
+     - 1.264
+     - 1.302
    * - Inverter 2
-     - 30
-     - 621
-     - 0.835
-     - 1.191
-     - 0.659
-   * - Inverter 2
-     - 100
-     - 2070
-     - 0.963
-     - 1.321
-     - 0.787
+     - 12
+     - no hit
+     - 0.481
+     - 0.631
+     - 0.676
+     - 0.765
+     - 0.845
+     - 0.890
+     - 0.946
+     - 0.982
+     - 1.019
 
-Every hit is full swing (doc/resizing.rst, Bench). An Inverter 1 strike of
-20.7 fC drives n1 below 0 V and the output above 90% of VDD at every corner. No
-Inverter 2 strike of 20.7 fC is a hit at any corner. The detection threshold
-charge of Inverter 2 is 38.6, 29.1 and 50.1 fC at typical, slow and fast.
+Widths in ns at slow_1p08V_125C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Site
+     - Cells
+     - LET 1
+     - LET 3.5
+     - LET 4.25
+     - LET 5
+     - LET 10
+     - LET 20
+     - LET 30
+     - LET 50
+     - LET 70
+     - LET 100
+   * - Inverter 1
+     - 1
+     - 13.778
+     - 14.004
+     - 14.032
+     - 14.054
+     - 14.146
+     - 14.231
+     - 14.279
+     - 14.339
+     - 14.378
+     - 14.418
+   * - Inverter 1
+     - 4
+     - 9.107
+     - 9.344
+     - 9.372
+     - 9.396
+     - 9.490
+     - 9.578
+     - 9.627
+     - 9.689
+     - 9.729
+     - 9.771
+   * - Inverter 1
+     - 12
+     - 6.864
+     - 7.114
+     - 7.143
+     - 7.168
+     - 7.265
+     - 7.356
+     - 7.407
+     - 7.471
+     - 7.513
+     - 7.557
+   * - Inverter 2
+     - 1
+     - 2.766
+     - 2.930
+     - 2.954
+     - 2.973
+     - 3.054
+     - 3.134
+     - 3.180
+     - 3.237
+     - 3.275
+     - 3.316
+   * - Inverter 2
+     - 4
+     - 0.679
+     - 1.459
+     - 1.483
+     - 1.503
+     - 1.583
+     - 1.661
+     - 1.706
+     - 1.761
+     - 1.797
+     - 1.836
+   * - Inverter 2
+     - 12
+     - no hit
+     - 0.992
+     - 1.053
+     - 1.076
+     - 1.165
+     - 1.246
+     - 1.292
+     - 1.347
+     - 1.384
+     - 1.422
+
+Widths in ns at fast_1p32V_m40C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Site
+     - Cells
+     - LET 1
+     - LET 3.5
+     - LET 4.25
+     - LET 5
+     - LET 10
+     - LET 20
+     - LET 30
+     - LET 50
+     - LET 70
+     - LET 100
+   * - Inverter 1
+     - 1
+     - 5.211
+     - 5.427
+     - 5.452
+     - 5.471
+     - 5.553
+     - 5.629
+     - 5.673
+     - 5.726
+     - 5.761
+     - 5.799
+   * - Inverter 1
+     - 4
+     - 3.648
+     - 3.885
+     - 3.910
+     - 3.931
+     - 4.014
+     - 4.092
+     - 4.136
+     - 4.191
+     - 4.226
+     - 4.265
+   * - Inverter 1
+     - 12
+     - 2.626
+     - 2.887
+     - 2.913
+     - 2.935
+     - 3.020
+     - 3.099
+     - 3.144
+     - 3.201
+     - 3.237
+     - 3.276
+   * - Inverter 2
+     - 1
+     - 1.103
+     - 1.295
+     - 1.317
+     - 1.336
+     - 1.412
+     - 1.488
+     - 1.531
+     - 1.585
+     - 1.621
+     - 1.659
+   * - Inverter 2
+     - 4
+     - no hit
+     - 0.678
+     - 0.702
+     - 0.721
+     - 0.801
+     - 0.876
+     - 0.920
+     - 0.974
+     - 1.009
+     - 1.047
+   * - Inverter 2
+     - 12
+     - no hit
+     - 0.253
+     - 0.358
+     - 0.454
+     - 0.569
+     - 0.650
+     - 0.695
+     - 0.750
+     - 0.785
+     - 0.823
+
+The counts of the three rows, from the same widths:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest change at 1 ps
-     - Case
+     - ``steps_not_wider``
+     - ``inverter1_not_wider``
+     - ``sizes_not_narrower``
    * - typ_1p20V_25C
-     - 0.029 %
-     - Inverter 2, 621 fC
+     - 0
+     - 0
+     - 0
    * - slow_1p08V_125C
-     - 0.022 %
-     - Inverter 2, 621 fC
+     - 0
+     - 0
+     - 0
    * - fast_1p32V_m40C
-     - 0.023 %
-     - Inverter 2, 2070 fC
+     - 0
+     - 0
+     - 1
+
+Every width grows with charge, and every Inverter 1 hit is wider than the
+Inverter 2 hit of the same charge and array. The width falls as the array grows
+everywhere but at one case: at fast, an Inverter 2 strike of LET 1 (20.7 fC) is
+no hit on psc4_x1 (detection threshold 21.3 fC) nor on psc12_array (53.2 fC),
+so the 12-cell output is not narrower than the 4-cell one. That case stands on
+``signoff/pending`` under the row ``array_width_falls_with_size``, beside the
+missing LET 1 Inverter 2 hit of the 12-cell array that the resizing study left
+(doc/resizing.rst).
 
 Comparison with the paper
 -------------------------
 
 Table 2 of "Monitoring of Particle Flux and LET Variations with Pulse
 Stretching Inverters" (Section III) gives width ranges for a 12-cell array at
-1.2 V and 27 °C. They are set here beside the typical corner for orientation
-only.
+1.2 V and 27 °C, and the paper finds that the width of either site grows by
+almost 550 ps from LET 1 to 100. The bench prints both beside its own figures
+for orientation only.
+
+The spread from LET 1 to 100, in ps. An array without an Inverter 2 hit at LET 1
+has no spread, and its growth from the lowest hit is given instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cells
+     - Inverter 1 spread (ps)
+     - Inverter 2 spread (ps)
+   * - typ_1p20V_25C
+     - 1
+     - 597
+     - 535
+   * - typ_1p20V_25C
+     - 4
+     - 622
+     - 1022
+   * - typ_1p20V_25C
+     - 12
+     - 651
+     - no hit at LET 1 (538 from LET 3.5)
+   * - slow_1p08V_125C
+     - 1
+     - 639
+     - 550
+   * - slow_1p08V_125C
+     - 4
+     - 664
+     - 1157
+   * - slow_1p08V_125C
+     - 12
+     - 693
+     - no hit at LET 1 (430 from LET 3.5)
+   * - fast_1p32V_m40C
+     - 1
+     - 588
+     - 556
+   * - fast_1p32V_m40C
+     - 4
+     - 616
+     - no hit at LET 1 (369 from LET 3.5)
+   * - fast_1p32V_m40C
+     - 12
+     - 650
+     - no hit at LET 1 (570 from LET 3.5)
+
+The ranges of Table 2 beside psc12_array at typical:
 
 .. list-table::
    :header-rows: 1
 
    * - LET (MeV cm²/mg)
      - Inverter 1, paper (ns)
-     - Inverter 1, typical (ns)
+     - Inverter 1, 12 cells at typical (ns)
      - Inverter 2, paper (ns)
-     - Inverter 2, typical (ns)
+     - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
      - 4.24 to 4.46
-     - 3.795 to 4.088
+     - 3.853 to 4.149
      - 0.24 to 0.94
-     - no hit to 0.624
+     - no hit to 0.676
    * - 5 to 30
      - 4.46 to 4.65
-     - 4.088 to 4.305
+     - 4.149 to 4.367
      - 0.94 to 1.17
-     - 0.624 to 0.835
+     - 0.676 to 0.890
    * - 30 to 100
      - 4.65 to 4.79
-     - 4.305 to 4.441
+     - 4.367 to 4.504
      - 1.17 to 1.30
-     - 0.835 to 0.963
+     - 0.890 to 1.019
 
-The paper finds that the width of either site grows by almost 550 ps from LET 1
-to 100. At typical, the growth from LET 1 to 100 is 646 ps for Inverter 1, and
-from LET 5 to 100 it is 339 ps for Inverter 2, which gives no hit at LET 1. The
-paper used Spectre with a bias-dependent current model, which weakens the
+The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
-here keeps driving, so the struck node passes the rail (n1 of an Inverter 1
-strike of 20.7 fC falls to −0.60 V at typical). The paper does not state the load
-on the array output, so the two sets of widths are not expected to agree.
+here keeps driving, so the struck node passes the rail. The paper does not state
+the load on the array output or the sizes of its devices, so the two sets of
+widths are not expected to agree.
+
+Thresholds
+----------
+
+The readout ladder places T2 and T3 at the Inverter 2 widths of psc12_array at
+LET 5 and 30, T5 and T6 at its Inverter 1 widths of LET 5 and 30, T1 at its
+Inverter 2 width of LET 1 where there is one, and T4 at the middle of the gap
+between the widest Inverter 2 hit and the narrowest Inverter 1 hit. A boundary
+is resolved by a filter whose row holds 10 % when its tolerance reaches 10 % at
+every corner.
+
+The boundary widths of psc12_array at the mean routed load, with their
+tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boundary
+     - typ_1p20V_25C (ns, tolerance)
+     - slow_1p08V_125C (ns, tolerance)
+     - fast_1p32V_m40C (ns, tolerance)
+   * - T1
+     - no width
+     - no width
+     - no width
+   * - T2
+     - 0.676, 31.8 %
+     - 1.076, 20.0 %
+     - 0.454, 53.1 %
+   * - T3
+     - 0.890, 14.5 %
+     - 1.292, 10.1 %
+     - 0.695, 18.5 %
+   * - T4
+     - 2.436, 58.2 %
+     - 4.143, 65.7 %
+     - 1.724, 52.3 %
+   * - T5
+     - 4.149, 5.3 %
+     - 7.168, 3.3 %
+     - 2.935, 7.1 %
+   * - T6
+     - 4.367, 3.1 %
+     - 7.407, 2.0 %
+     - 3.144, 4.2 %
+
+char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
+at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
+because their rungs are not built. T3 has 10.1 % at slow, and 9.9 % under the
+heaviest routed load, so a filter held to 10 % does not resolve it there. T5
+and T6 are not resolved at any corner.
+
+The four psc12_array outputs of the readout block carry different routed loads,
+so each has its own boundary widths. The bench judges the stated T2 and T3
+against psc12_array under the lightest, the mean and the heaviest net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Routed load
+     - T2 width (ns)
+     - stated T2 error
+     - T3 width (ns)
+     - stated T3 error
+   * - typ_1p20V_25C
+     - lightest
+     - 0.655
+     - +3.2 % (+10 % of 32.6 %)
+     - 0.868
+     - +2.5 % (+17 % of 14.8 %)
+   * - typ_1p20V_25C
+     - nominal
+     - 0.676
+     - +0.1 % (+0 % of 31.8 %)
+     - 0.890
+     - -0.0 % (-0 % of 14.5 %)
+   * - typ_1p20V_25C
+     - heaviest
+     - 0.691
+     - -2.1 % (-7 % of 31.3 %)
+     - 0.907
+     - -1.8 % (-13 % of 14.3 %)
+   * - slow_1p08V_125C
+     - lightest
+     - 1.038
+     - +3.7 % (+18 % of 20.6 %)
+     - 1.252
+     - +3.2 % (+31 % of 10.4 %)
+   * - slow_1p08V_125C
+     - nominal
+     - 1.076
+     - -0.0 % (-0 % of 20.0 %)
+     - 1.292
+     - +0.0 % (+0 % of 10.1 %)
+   * - slow_1p08V_125C
+     - heaviest
+     - 1.105
+     - -2.6 % (-13 % of 19.6 %)
+     - 1.321
+     - -2.2 % (-22 % of 9.9 %)
+   * - fast_1p32V_m40C
+     - lightest
+     - 0.456
+     - -0.5 % (-1 % of 49.1 %)
+     - 0.680
+     - +2.1 % (+11 % of 18.9 %)
+   * - fast_1p32V_m40C
+     - nominal
+     - 0.454
+     - +0.1 % (+0 % of 53.1 %)
+     - 0.695
+     - +0.1 % (+0 % of 18.5 %)
+   * - fast_1p32V_m40C
+     - heaviest
+     - 0.450
+     - +0.8 % (+1 % of 56.6 %)
+     - 0.705
+     - -1.4 % (-8 % of 18.3 %)
+
+The largest share is 31 % of the tolerance, for T3 under the lightest net at
+slow, so every stated threshold still leaves both neighbouring ranges on every
+array output. The errors are those of the stated thresholds against the widths
+of the run above. The sign-off bench prints the largest share of each boundary
+at each corner, and in the sign-off run of ``make`` it printed 9.8, 17.8 and
+1.5 % for T2 and 16.9, 30.9 and 11.3 % for T3 at typical, slow and fast, the
+same as this table. The stretch figures of that run lay within 0.006 % of
+``char/stretch.toml``.
+
+Stretch figures
+---------------
+
+The datasheets of psc_x1, psc4_x1 and psc12_array state the Inverter 1 and
+Inverter 2 widths at LET 30 and the detection threshold charge of each site, at
+each corner. ``python3 -m bench.array_response --corners ... --stretch
+char/stretch.toml`` writes them, with the load they were taken under, and the
+sign-off bench compares its own figures with that file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Inverter 1 width (ns)
+     - Inverter 2 width (ns)
+     - Inverter 1 threshold (fC)
+     - Inverter 2 threshold (fC)
+   * - psc_x1
+     - typ_1p20V_25C
+     - 8.254
+     - 2.055
+     - 8.56
+     - 7.05
+   * - psc_x1
+     - slow_1p08V_125C
+     - 14.279
+     - 3.180
+     - 7.21
+     - 5.68
+   * - psc_x1
+     - fast_1p32V_m40C
+     - 5.673
+     - 1.531
+     - 9.72
+     - 8.69
+   * - psc4_x1
+     - typ_1p20V_25C
+     - 5.744
+     - 1.173
+     - 10.09
+     - 16.75
+   * - psc4_x1
+     - slow_1p08V_125C
+     - 9.627
+     - 1.706
+     - 8.50
+     - 12.90
+   * - psc4_x1
+     - fast_1p32V_m40C
+     - 4.136
+     - 0.920
+     - 11.62
+     - 21.27
+   * - psc12_array
+     - typ_1p20V_25C
+     - 4.367
+     - 0.890
+     - 11.89
+     - 41.60
+   * - psc12_array
+     - slow_1p08V_125C
+     - 7.407
+     - 1.292
+     - 9.87
+     - 31.57
+   * - psc12_array
+     - fast_1p32V_m40C
+     - 3.144
+     - 0.695
+     - 13.90
+     - 53.21
+
+Symmetric restoring devices
+---------------------------
+
+``tests/faults/symmetric_restoring.patch`` gives PMOS1 and NMOS2 the sizes of
+NMOS1 and PMOS2 (0.75 and 1.2 µm wide, 0.13 µm long), in the generator and the
+schematics alike. The restoring devices then pull n1 and X back as fast as the
+sensitive ones pull them away, so no stretching is left. On its extracted cells
+no Inverter 1 strike is a hit on psc4_x1 or psc12_array at any charge or
+corner, and one psc_x1 gives Inverter 1 hits of 0.13 to 0.71 ns. The bench then
+counts 21, 20 and 21 charges and arrays where Inverter 1 is not wider, of 30, at
+typical, slow and fast (``python3 -m bench.array_response --corners ...
+--netlist ...`` on the patched copy's extracted cells). signoff's fault check
+requires that the row ``array_inverter1_wider`` fails under the patch.

@@ -23,9 +23,10 @@ of the array macro, by a pass that had only the requirements, the changed plan
 and the measured array response. It ran schematic decks of twelve psc_x1 in
 ngspice without layout parasitics.
 
-psc_x1, dly2_x1, setflt_m_x1 and srcap_x1 are built so far, through layout, LVS,
-extraction, LEF and Liberty, and a first readout block with them is placed and
-routed.
+psc_x1, psc4_x1, psc12_array, dly2_x1, setflt_m_x1 and srcap_x1 are built so
+far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
+with them is placed and routed. The array response study runs on the extracted
+arrays in sign-off.
 Most findings are therefore covered by a row of the pending list, named by its
 key.
 
@@ -98,9 +99,13 @@ key.
        planned CI total is 50 min on 2 cores.
      - The readout test takes the netlist by its path and passes on both the
        routed netlist and the Yosys netlist of the block step
-       (tests/test_block.py). The faults are not built
-       (``library:fault:swapped_filter_outputs``,
-       ``library:fault:symmetric_restoring``).
+       (tests/test_block.py). The symmetric fault
+       (tests/faults/symmetric_restoring.patch) names the row
+       ``array_inverter1_wider``, and the array response bench runs once a
+       corner in sign-off and once more under the fault. In the whole
+       ``signoff run`` on 8 cores the spec check took 179 s and the faults
+       check 105 s, and the run 4 min 46 s. The swap fault is not built
+       (``library:fault:swapped_filter_outputs``).
    * - 5
      - On a 12-cell array at typical, Inverter 2 hits are 0.82 ns at 100 fC
        and 1.66 ns at 1 pC, with none at 30 fC. A setflt_l fixed at 2.0 ns is
@@ -109,12 +114,12 @@ key.
      - The windows are set from the 12-cell response of extracted psc_x1
        before setflt_m_x1 is drawn, with T1 to T3 inside the Inverter 2 range
        and T4 in the gap between the channels.
-     - The array response of twelve extracted psc_x1
-       (doc/array_response.rst, ``python3 -m bench.array_response --halve``)
-       set T1 to T3 in char/thresholds.toml before setflt_m_x1 was drawn. At
-       typical T3 is 1.59 ns, below the top-charge Inverter 2 hit of
-       1.739 ns. The readout case of that hit waits for the ladder
-       (``library:test:readout_counts``).
+     - The array response of twelve extracted psc_x1 set T1 to T3 in
+       char/thresholds.toml before setflt_m_x1 was drawn. They are now set
+       from the extracted psc12_array with its routed load (``make
+       array_response``, doc/array_response.rst). At typical T3 is 0.890 ns,
+       below the top-charge Inverter 2 hit of 1.019 ns. The readout case of
+       that hit waits for the ladder (``library:test:readout_counts``).
    * - 6
      - A 4.5 ns hit keeps the delayed copy in rung 6 high until about 10 ns.
        With the latches cleared at 6.5 ns, a 0.69 ns hit at 7.0 ns sets latch 6
@@ -452,7 +457,8 @@ key.
        candidates, the adopted one meets all five parts on twelve extracted
        cells at three corners. No candidate, series stacks of NMOS2 up to
        four devices included, reaches LET 1 at Inverter 2. Its threshold
-       charge is 38.6, 29.1 and 50.1 fC at typical, slow and fast
+       charge is 38.6, 29.1 and 50.1 fC at typical, slow and fast, and 41.6,
+       31.6 and 53.2 fC on the extracted psc12_array with its routed load
        (``library:resizing:inverter2_let1``).
    * - 35
      - The chain of setflt_m_x1 moves 1.61 times at slow and 0.69 times at
@@ -464,13 +470,17 @@ key.
      - Filter stages are chosen to track the array across corners, and the
        error of each stated threshold against the array's boundary width at
        each corner is reported.
-     - The resized array moves 1.57 and 0.71 times, and the chain of
-       setflt_m_x1, on the same 0.15 µm NMOS as NMOS2, 1.61 and 0.68 times.
-       T2 and T3 are stated at the array's widths of each corner, so the row
+     - On the extracted psc12_array with its routed load the LET 5 width
+       moves 1.59 and 0.67 times, and the chain of setflt_m_x1 (L 0.46 µm),
+       on the same 0.15 µm NMOS as NMOS2, 1.62 and 0.68 times. T2 and T3 are
+       stated at the array's widths of each corner, so the row
        setflt_m_threshold is the error of the filter against the array:
-       +0.29, +2.76 and -4.32% at typical, slow and fast in the sign-off run. A
-       project row per boundary from the extracted psc12_array waits for the
-       array study (``library:study:array_response``).
+       +2.3, +4.0 and +3.4% at typical, slow and fast. The project rows
+       ``array_boundary_t1`` to ``array_boundary_t3`` judge each stated
+       threshold against the boundary width of psc12_array under the
+       lightest, mean and heaviest routed net at every corner, as a share of
+       the boundary's tolerance. T2 and T3 are within 31% of it (doc/array_response.rst,
+       Thresholds). T1 has no width (``psmon:spec:array_boundary_t1``).
    * - 36
      - The widths saturate, so the step from LET 30 to 100 is about
        0.1 ns × ln(100/30) = 0.12 ns whatever the sizes. T3 = 1.59 ns at +10%
@@ -480,10 +490,12 @@ key.
      - The study reports each width step and the tolerance each boundary
        needs. A boundary that 10% cannot resolve is stated as unresolved, and
        its ranges are not claimed.
-     - The resizing study's boundary table (doc/resizing.rst, Boundaries).
-       On the adopted cell, T2, T3 and T4 are resolved at every corner. T5
-       and T6 are not (2.0 to 7.2%), and T1 has no Inverter 2 width at LET 1
-       (``library:resizing:unresolved_boundaries``).
+     - The resizing study's boundary table (doc/resizing.rst, Boundaries),
+       and on psc12_array the array response bench, which prints each
+       boundary's tolerance at every corner. T2 and T4 are resolved at every
+       corner. T3 is not at slow (10.1%, and 9.9% under the heaviest routed
+       net), T5 and T6 are not (2.0 to 7.1%), and T1 has no Inverter 2 width
+       at LET 1 (``library:resizing:unresolved_boundaries``).
    * - 37
      - A strap of about 11.3 µm and 40 µm of route add about 4.8 fF. That
        lowers the fast LET 1 Inverter 2 peak from 0.348 to 0.314 V and widens
@@ -494,14 +506,16 @@ key.
        with its routed output load, again whenever psc_x1, psc4_x1,
        psc12_array or the route changes. A stated load stands in until
        psc12_array exists.
-     - The array response and resizing benches carry the stated 4.8 fF
-       (``STRAP`` of ``bench/array_response.py``), and the thresholds were
-       derived again with it for the resized psc_x1. psc12_array is now
-       drawn, and its extracted X net carries 9.27 fF of wire and coupling
-       against 3.71 fF in twelve separate psc_x1, so its strap alone is
-       about 5.6 fF, above the stated 4.8 fF of strap and route. The
-       thresholds are not yet derived from it
-       (``library:study:array_response``).
+     - The array response bench runs the extracted psc_x1, psc4_x1 and
+       psc12_array, whose straps are in their netlists, with the mean routed
+       load of the four psc12_array outputs of the readout block (4.04 fF of
+       2.40 to 5.25 fF), which ``block/route_load.py`` reads from the routed
+       block's SPEF into ``bench/route_load.toml``. A test compares that file
+       with the SPEF of every block build, the stretch figures must have been
+       taken within 0.05 fF of the same load, and the rows
+       ``array_boundary_t1`` to ``array_boundary_t3`` and
+       ``array_stretch_figures`` fail when the cells move the widths. T1 to
+       T3 are derived again from this run (doc/array_response.rst).
    * - 38
      - srcap_x1 needs about 9 CPU minutes and a 3 by 3 psc12_array table about
        22, so characterisation alone passes 15 minutes on 2 cores before seven

@@ -147,6 +147,36 @@ def test_psc_sheet_uses_its_own_grid(project, kit):
     assert table_rows(text, "Timing")[1][:4] == ["psc_x1", "A to X", "cell_fall", "1.386"]
 
 
+@pytest.fixture(scope="module")
+def committed():
+    return datasheet.read_project(ROOT / "lib")
+
+
+@pytest.mark.parametrize("cell", ["psc_x1", "psc4_x1", "psc12_array"])
+def test_psc_sheets_state_the_stretch_figures(committed, kit, cell):
+    from char import stretch
+    text = datasheet.datasheet(committed, kit, cell, SLEW, LOAD)
+    rows = table_rows(text, "Stretch")
+    assert [row[0] for row in rows] == ["typ (1.2 V, 25 C)", "slow (1.08 V, 125 C)", "fast (1.32 V, -40 C)"]
+    for row, corner in zip(rows, datasheet.CORNERS):
+        figures = stretch.stated(cell, corner)
+        assert row[1:] == [datasheet.significant(figures["inverter1_width"] * 1e9),
+                           datasheet.significant(figures["inverter2_width"] * 1e9),
+                           datasheet.significant(figures["inverter1_threshold"] * 1e15),
+                           datasheet.significant(figures["inverter2_threshold"] * 1e15)]
+        # the wider Inverter 1 hit in the first column, so swapped sites are seen
+        assert float(row[1]) > float(row[2])
+    assert "Stretch" not in datasheet.datasheet(committed, kit, "dly2_x1", SLEW, LOAD)
+
+
+def test_stretch_figures_of_a_missing_corner_are_refused(committed, kit, tmp_path, monkeypatch):
+    text = datasheet.STRETCH.read_text().replace("[psc4_x1.slow_1p08V_125C]", "[psc4_x1.nocorner]")
+    (tmp_path / "stretch.toml").write_text(text)
+    monkeypatch.setattr(datasheet, "STRETCH", tmp_path / "stretch.toml")
+    with pytest.raises(ValueError, match=r"no \[psc4_x1.slow_1p08V_125C\] table"):
+        datasheet.datasheet(committed, kit, "psc4_x1", SLEW, LOAD)
+
+
 # stated point
 
 @pytest.mark.parametrize("cell, slew, load, problem", [

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from bench import array_response as strike
 from bench import resizing
 from char import spice
 
@@ -56,7 +57,7 @@ def fake(threshold):
 @pytest.mark.parametrize("threshold", [20e-15, 1.0001e-15, 2069.9e-15])
 def test_bisection_brackets_the_threshold_in_its_count(threshold):
     detect, calls = fake(threshold)
-    low, high = resizing.bisect(detect, 1e-15, 2070e-15, 10)
+    low, high = strike.bisect(detect, 1e-15, 2070e-15, 10)
     assert low < threshold <= high
     assert high / low == pytest.approx(2070 ** (1 / 1024), rel=1e-9)
     assert len(calls) == 12
@@ -64,7 +65,7 @@ def test_bisection_brackets_the_threshold_in_its_count(threshold):
 
 def test_bisection_just_above_the_top_is_no_threshold():
     detect, calls = fake(2070.1e-15)
-    assert resizing.bisect(detect, 1e-15, 2070e-15, 10) is None
+    assert strike.bisect(detect, 1e-15, 2070e-15, 10) is None
     assert len(calls) == 1
 
 
@@ -72,14 +73,14 @@ def test_bisection_just_above_the_top_is_no_threshold():
 def test_a_hit_at_the_lower_bound_is_not_bracketed(threshold):
     detect, _ = fake(threshold)
     with pytest.raises(ValueError, match="not bracketed"):
-        resizing.bisect(detect, 1e-15, 2070e-15, 10)
+        strike.bisect(detect, 1e-15, 2070e-15, 10)
 
 
 @pytest.mark.parametrize("low, high, count", [(0.0, 1.0, 10), (2.0, 1.0, 10), (1.0, 2.0, 0)])
 def test_a_bisection_without_room_or_steps_fails(low, high, count):
     detect, _ = fake(1.5)
     with pytest.raises(ValueError, match="bisection"):
-        resizing.bisect(detect, low, high, count)
+        strike.bisect(detect, low, high, count)
 
 
 # detection runs
@@ -100,39 +101,39 @@ def bump(peak, fall):
 
 
 def test_a_crossing_is_a_hit():
-    assert resizing.decide(detection(bump(0.7, 0.5)), "inverter2", VDD) is True
+    assert strike.decide(detection(bump(0.7, 0.5)), "inverter2", VDD, resizing.DETECT_END) is True
 
 
 @pytest.mark.parametrize("fall, decided", [(0.05 * VDD + 1e-4, True), (0.05 * VDD - 1e-4, False)])
 def test_a_miss_near_the_level_must_have_fallen_from_its_peak(fall, decided):
     wave = detection(bump(0.55, fall))
     if decided:
-        assert resizing.decide(wave, "inverter2", VDD) is False
+        assert strike.decide(wave, "inverter2", VDD, resizing.DETECT_END) is False
     else:
         with pytest.raises(ValueError, match="cannot tell"):
-            resizing.decide(wave, "inverter2", VDD)
+            strike.decide(wave, "inverter2", VDD, resizing.DETECT_END)
 
 
 @pytest.mark.parametrize("peak, decided", [(0.25 * VDD - 1e-4, True), (0.25 * VDD + 1e-4, False)])
 def test_a_low_peak_is_a_miss_even_while_it_holds(peak, decided):
     wave = detection(bump(peak, 0.0))
     if decided:
-        assert resizing.decide(wave, "inverter2", VDD) is False
+        assert strike.decide(wave, "inverter2", VDD, resizing.DETECT_END) is False
     else:
         with pytest.raises(ValueError, match="cannot tell"):
-            resizing.decide(wave, "inverter2", VDD)
+            strike.decide(wave, "inverter2", VDD, resizing.DETECT_END)
 
 
 def test_a_run_that_ends_early_without_a_crossing_fails():
     wave = detection(bump(0.2, 0.1), end=resizing.DETECT_END * 0.99)
     with pytest.raises(ValueError, match="short of"):
-        resizing.decide(wave, "inverter2", VDD)
+        strike.decide(wave, "inverter2", VDD, resizing.DETECT_END)
 
 
 def test_a_strike_in_the_wrong_sense_fails():
     wave = detection(lambda moment: -0.2 * min(moment / 1e-9, 1.0))
     with pytest.raises(ValueError, match="wrong sense"):
-        resizing.decide(wave, "inverter2", VDD)
+        strike.decide(wave, "inverter2", VDD, resizing.DETECT_END)
 
 
 # figures from widths
@@ -396,7 +397,7 @@ def test_garbled_detection_output_fails(tmp_path, name, message):
     text = (CASES / name).read_text()
     with pytest.raises(ValueError, match=message):
         (tmp_path / "detect.txt").write_text(text)
-        resizing.decide(spice.read_columns(tmp_path / "detect.txt", ("v(out)", "v(n1hit)")), "inverter2", VDD)
+        strike.decide(spice.read_columns(tmp_path / "detect.txt", ("v(out)", "v(n1hit)")), "inverter2", VDD, resizing.DETECT_END)
 
 
 def test_missing_detection_output_fails(tmp_path):
@@ -459,16 +460,15 @@ def test_inverter2_threshold_matches_the_hand_charge(tmp_path):
     """Twelve X nodes, the OR input and the strap charged to VDD/2 against the bisection of the
     extracted cell at typical; a factor of two either way falls outside the band. On the
     resized cell the hand figure is 46.9 fC (5.91 fF a node) and the bisection 38.6 fC."""
-    from bench import array_response
     from char import libread
     kit = spice.kit_root()
     corner = spice.load_corners(ROOT / "signoff" / "psmon.limits.toml")["typ_1p20V_25C"]
     library = libread.read(kit / resizing.KIT_LIBERTY.format(corner=corner.name))
-    load = libread.pin_data(libread.cell(library, array_response.LOAD), "A")["capacitance"] * 1e-12
+    load = libread.pin_data(libread.cell(library, strike.LOAD), "A")["capacitance"] * 1e-12
     node = hand_node_capacitance(EXTRACTED, "X")
-    hand = (resizing.CELLS * node + load + array_response.STRAP) * corner.vdd / 2
+    hand = (resizing.CELLS * node + load + resizing.STRAP) * corner.vdd / 2
 
-    ports, text = array_response.probed_netlist(EXTRACTED)
+    ports, text = strike.probed_netlist(EXTRACTED)
     low, high = resizing.threshold(tmp_path, corner, ports, text, kit, "inverter2")
     assert 0.7 < high / hand < 1.4, (high * 1e15, hand * 1e15, node * 1e15)
 
@@ -492,11 +492,10 @@ def test_sensitive_areas_match_the_extraction():
 
 def test_input_capacitance_and_leakage_match_the_liberty_file(tmp_path):
     """the bench's one-cell run against the characteriser's figures of the same extracted cell"""
-    from bench import array_response
     from char import libread
     kit = spice.kit_root()
     corner = spice.load_corners(ROOT / "signoff" / "psmon.limits.toml")["typ_1p20V_25C"]
-    ports, text = array_response.probed_netlist(EXTRACTED)
+    ports, text = strike.probed_netlist(EXTRACTED)
     figures = resizing.input_run(tmp_path, corner, ports, text, kit)
 
     cell = libread.cell(libread.read(ROOT / "lib" / f"psmon_{corner.name}.lib"), "psc_x1")
@@ -504,3 +503,18 @@ def test_input_capacitance_and_leakage_match_the_liberty_file(tmp_path):
     low = libread.leakage(cell)["states"]["!A"] * 1e-12
     assert figures["capacitance"] == pytest.approx(rise, rel=0.02)
     assert figures["leakage"] == pytest.approx(low, rel=0.01)
+
+
+def test_twelve_copies_share_one_output_and_the_strap():
+    lines = resizing.array_lines(["X", "A", "VDD", "VSS"], resizing.CELLS, resizing.STRAP)
+    instances = [line.split() for line in lines if line.startswith("x")]
+    assert instances[0] == ["xhit", "out", "a", "vdd", "vss", "n1hit", "psc_x1_n1"]
+    assert [fields[1:] for fields in instances[1:resizing.CELLS]] == [["out", "a", "vdd", "vss", "psc_x1"]] * 11
+    assert instances[-1][-1] == "sg13g2_or2_1"
+    assert f"croute out vss {resizing.STRAP:.6e}" in lines
+
+
+@pytest.mark.parametrize("cells, strap, message", [(0, 4.8e-15, "at least one cell"), (12, -1e-15, "negative")])
+def test_an_empty_array_or_a_negative_strap_fails(cells, strap, message):
+    with pytest.raises(ValueError, match=message):
+        resizing.array_lines(["X", "A", "VDD", "VSS"], cells, strap)

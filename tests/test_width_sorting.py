@@ -268,7 +268,7 @@ def test_signoff_deck_takes_models_from_the_header_only(tmp_path):
 
 
 def test_bench_outside_signoff_needs_a_corner(monkeypatch):
-    for name in width_sorting.SIGNOFF:
+    for name in spice.SIGNOFF:
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     with pytest.raises(ValueError, match="give --corner"):
         width_sorting.main(["setflt_test", "--stated", str(STATED)])

@@ -10,7 +10,7 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | psc4_x1 | X = A, four PSCs with one A and one X | 48 | 87.09 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | psc12_array | X = A, macro of three psc4_x1 rows (24 by 12.18 um, LEF CLASS BLOCK) | | 292.32 | drawn, DRC, LVS and LEF clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
-| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.691 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 4.4% of the stated value at every corner |
+| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.676 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 4.0% of the stated value at every corner |
 | srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
 For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
@@ -19,11 +19,13 @@ psc_x1 is sized for SG13G2 by the resizing study of `doc/resizing.rst` (`bench/r
 
 The LEF views carry antenna data in the kit's form, so that the router's antenna repair sees the gates behind each pin. An input gives ANTENNAGATEAREA (model OXIDE1), the GatPoly over Activ that it reaches through Metal1 and contacts, and an output gives ANTENNADIFFAREA, the source and drain Activ that it reaches. psc_x1's A reaches 0.6975 um2 of gate (one 0.75 by 0.13 um finger and two 0.15 by 2 um gates) and its X 0.5085 um2 of drain. `layout/lef.py` computes both from the layout, and the same code reproduces every antenna figure of the kit's sg13g2_stdcell LEF from the kit's GDS.
 
-`make array_response` runs the array response study of `doc/array_response.rst` (48 ngspice runs, under a minute with six at once) and writes its table to `build/bench/array_response/`. `make resizing` runs the resizing study of `doc/resizing.rst`, 21 candidates on schematics and then the adopted one on its extracted netlist, in about 2,100 ngspice runs spread over every core, and writes its figures and tables to `build/bench/resizing/`. Neither is part of CI.
+`make array_response` runs the array response study of `doc/array_response.rst` on the extracted psc_x1, psc4_x1 and psc12_array at three corners, with every strike repeated at half the step (at most 624 ngspice runs, 216 s with eight at once), writes its tables to `build/bench/array_response/` and the stretch figures of the datasheets to `char/stretch.toml`. `make resizing` runs the resizing study of `doc/resizing.rst`, 21 candidates on schematics and then the adopted one on its extracted netlist, in about 2,100 ngspice runs spread over every core, and writes its figures and tables to `build/bench/resizing/`. Neither is part of CI.
+
+The array response study is also signoff's bench `array_response` (`python3 -m bench.array_response`). It strikes the first PSC of the extracted psc_x1, psc4_x1 and psc12_array with double-exponential currents at both sites, on a fixed list of ten charges from LET 1 to 100, with X loaded by one sg13g2_or2_1 input and the mean routed capacitance of the block's psc12_array outputs (`bench/route_load.toml`, written by `make route_load` from the block's SPEF). It prints the counts of the specification's three array rows, the error of each stated threshold against the boundary width of psc12_array under the lightest, mean and heaviest routed net, and the difference of its stretch figures from those the datasheets state. At every corner the width grows with charge and every Inverter 1 hit is wider than the Inverter 2 hit. The width falls as the array grows except at fast, where an Inverter 2 strike of LET 1 is no hit on psc4_x1 nor on psc12_array, so that row stands on `signoff/pending`. A patch that gives PMOS1 and NMOS2 the sizes of the sensitive devices (`tests/faults/symmetric_restoring.patch`) leaves twelve cells without an Inverter 1 hit, and the row `array_inverter1_wider` catches it.
 
 `layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
 
-setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the largest routed output net of the readout block (5.25 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml --only spec,drc,lvs,abutment,lef,liberty,logic,arcs,rebuilt` gave errors of +0.06% at typical, +1.3% at slow and +4.3% at fast. A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
+setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.04 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +2.3% at typical, +4.0% at slow and +3.4% at fast. The filter was sized to the width of the most loaded output (0.691 ns at typical), which lies at the top of the four outputs' spread (0.655 to 0.691 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
 
 srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6992, 1.1367 and 0.4742 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
 
@@ -63,13 +65,13 @@ The folders char/, bench/ and block/ are Python packages, and the benches import
 | rules/ | the rule table and row record, and their comparison with the kit |
 | layout/ | the row and device module, one generator per cell family, the LEF writer |
 | cells/ | schematics (CDL), written apart from the layouts |
-| char/ | the characteriser, its cell and index table, the stated filter thresholds, and the Verilog and datasheet writers |
-| bench/ | the array response bench, the resizing study and its candidates, the width-sorting bench and the latch boundary bench |
+| char/ | the characteriser, its cell and index table, the stated filter thresholds and stretch figures, and the Verilog and datasheet writers |
+| bench/ | the array response bench and the routed load it puts on the arrays, the resizing study and its candidates, the width-sorting bench and the latch boundary bench |
 | lib/ | Liberty files, one per corner, generated by `char/characterise.py` and committed |
 | lef/ | LEF views, generated by `layout/lef.py` and committed; `make views` refreshes them |
 | verilog/ | Verilog models with specify blocks, generated from the typical Liberty file |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| block/ | the readout block, its ORFS configuration with the macro placement and power grid scripts, the project-cell count check and the Icarus testbench |
+| block/ | the readout block, its ORFS configuration with the macro placement and power grid scripts, the project-cell count check, the reader of the arrays' routed load and the Icarus testbench |
 | doc/ | the design review table, the readout block description and the datasheets |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 
