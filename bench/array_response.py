@@ -422,7 +422,7 @@ def threshold(folder, setup, cell, ports, site, end=DETECT_END):
     return bisect(probe, LOW_CHARGE, HIGH_CHARGE, BISECTIONS)
 
 
-def corner_runs(pool, folder, setup, ports, step=STEP, thresholds=True, spread=None):
+def corner_runs(pool, folder, setup, ports, step=STEP, searches=True, spread=None):
     """futures of every strike of the sweep and every threshold search at one corner, and of the
     12-cell strikes at the LET bounds again under each routed load of spread"""
     futures = {}
@@ -440,7 +440,7 @@ def corner_runs(pool, folder, setup, ports, step=STEP, thresholds=True, spread=N
                 futures["strike", size, site, let] = pool.submit(
                     strike, pathlib.Path(folder) / f"cells{size}" / f"{site}_let{let:g}", setup, cell, ports[cell],
                     site, charge(let), step)
-            if thresholds:
+            if searches:
                 futures["threshold", size, site, None] = pool.submit(
                     threshold, pathlib.Path(folder) / f"cells{size}" / f"{site}_threshold", setup, cell,
                     ports[cell], site)
@@ -450,15 +450,15 @@ def corner_runs(pool, folder, setup, ports, step=STEP, thresholds=True, spread=N
 def collect(futures):
     """widths by size, site and LET, threshold brackets by size and site, and 12-cell widths by
     routed load, site and LET"""
-    widths, thresholds, spread = {}, {}, {}
+    widths, brackets, spread = {}, {}, {}
     for (kind, key, site, let), future in futures.items():
         if kind == "strike":
             widths.setdefault(key, {}).setdefault(site, {})[let] = future.result()["width"]
         elif kind == "spread":
             spread.setdefault(key, {}).setdefault(site, {})[let] = future.result()["width"]
         else:
-            thresholds.setdefault(key, {})[site] = future.result()
-    return widths, thresholds, spread
+            brackets.setdefault(key, {})[site] = future.result()
+    return widths, brackets, spread
 
 
 # figures
@@ -710,9 +710,9 @@ def stated_thresholds(path, corner):
     return {name: value * 1e-9 for name, value in table.items()}
 
 
-def run_corners(jobs, work, setups, ports, step=STEP, thresholds=True, spread=None):
+def run_corners(jobs, work, setups, ports, step=STEP, searches=True, spread=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: corner_runs(pool, pathlib.Path(work) / name, setup, ports, step, thresholds, spread)
+        futures = {name: corner_runs(pool, pathlib.Path(work) / name, setup, ports, step, searches, spread)
                    for name, setup in setups.items()}
         return {name: collect(by_run) for name, by_run in futures.items()}
 
@@ -777,15 +777,15 @@ def main(argv=None):
     setups = {name: Setup(corner, text, kit, route, header) for name, corner in selected.items()}
     runs = run_corners(args.jobs, work, setups, ports, spread=spread)
     results = {}
-    for name, (widths, thresholds, by_load) in runs.items():
-        figures = corner_figures(widths, thresholds, stated[name], stated_stretch[name], by_load)
-        results[name] = {"widths": widths, "thresholds": thresholds, "figures": figures,
+    for name, (widths, brackets, by_load) in runs.items():
+        figures = corner_figures(widths, brackets, stated[name], stated_stretch[name], by_load)
+        results[name] = {"widths": widths, "thresholds": brackets, "figures": figures,
                          "boundaries": boundaries(widths[max(ARRAYS)]),
                          "spread": {label: boundaries(by_site) for label, by_site in by_load.items()},
-                         "stretch": stretch_figures(widths, thresholds)}
+                         "stretch": stretch_figures(widths, brackets)}
 
     if args.halve:
-        finer = run_corners(args.jobs, work / "half_step", setups, ports, STEP / 2, thresholds=False)
+        finer = run_corners(args.jobs, work / "half_step", setups, ports, STEP / 2, searches=False)
         for name in selected:
             pairs = {(size, site, let): (results[name]["widths"][size][site][let], finer[name][0][size][site][let])
                      for size in ARRAYS for site in SITES for let in SWEEP}

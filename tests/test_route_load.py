@@ -6,7 +6,8 @@ import pytest
 from block import route_load
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "route_load" / "readout.spef"
+# .spef files are kept out of git, so the case carries another name
+CASE = ROOT / "tests" / "cases" / "route_load" / "readout_spef.txt"
 BUILT = ROOT / "build" / "block" / "readout.spef"
 
 
