@@ -80,7 +80,8 @@ def nets_through_vias(metals, vias, start):
     return joined
 
 
-def abstract(gds_path, cdl_path, cell_name, rules=None):
+def abstract(gds_path, cdl_path, cell_name, rules=None, block=False):
+    """the LEF view of a row cell, or with block of a macro that the level above reaches above Metal1 only"""
     rules = rules or Rules()
     layout = db.Layout()
     layout.read(str(gds_path))
@@ -134,8 +135,25 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
             raise ValueError(f"{cell_name}: input {net} reaches no gate")
         if directions[net] == "OUTPUT" and drain == 0:
             raise ValueError(f"{cell_name}: output {net} reaches no diffusion")
+
+    # A block offers its pins above Metal1 and obstructs Metal1 whole, as the kit's memory macros do,
+    # so that no route lands among the dense Metal1 of its rows.
+    if block:
+        for net, layers in pins.items():
+            layers.pop("Metal1", None)
+            if not layers:
+                raise ValueError(f"{cell_name}: pin {net} has no shape above Metal1")
+
+    # every cut of the cell is an obstruction, so that no router via lands on one and merges with it
     obstruction = {}
-    for name in levels:
+    for name, via in STACK:
+        if via in vias and not vias[via].is_empty():
+            obstruction[via] = rectangles(vias[via])
+        if name not in levels:
+            continue
+        if block and name == "Metal1":
+            obstruction[name] = [boundary]
+            continue
         claimed = db.Region()
         for connected in pins.values():
             claimed += connected.get(name, db.Region())
@@ -152,6 +170,7 @@ def abstract(gds_path, cdl_path, cell_name, rules=None):
         "directions": directions,
         "antennas": antennas,
         "obstruction": obstruction,
+        "block": block,
         "dbu": layout.dbu,
     }
 
@@ -161,9 +180,10 @@ def number(value, places=3):
     return "0" if text in ("-0", "") else text
 
 
-def write(view, site, source, block=False):
-    """a row cell on the site, or with block a macro of CLASS BLOCK whose supplies the level above reaches"""
+def write(view, site, source):
+    """a row cell on the site, or for a block view a macro of CLASS BLOCK whose supplies the level above reaches"""
     dbu = view["dbu"]
+    block = view["block"]
     left, bottom = view["origin"]
 
     def rect(box):
@@ -180,10 +200,11 @@ def write(view, site, source, block=False):
     for net, layers in view["pins"].items():
         lines += [f"  PIN {net}", f"    DIRECTION {view['directions'][net]} ;", f"    USE {USES.get(net, 'SIGNAL')} ;"]
         areas = view["antennas"].get(net, {})
+        lowest = next(iter(layers))
         if areas.get("diffusion"):
-            lines.append(f"    ANTENNADIFFAREA {number(areas['diffusion'], 4)} LAYER Metal1 ;")
+            lines.append(f"    ANTENNADIFFAREA {number(areas['diffusion'], 4)} LAYER {lowest} ;")
         if areas.get("gate"):
-            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(areas['gate'], 4)} LAYER Metal1 ;"]
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(areas['gate'], 4)} LAYER {lowest} ;"]
         if net in USES and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
@@ -210,10 +231,10 @@ def main(argv=None):
     parser.add_argument("--block", action="store_true", help="a macro of CLASS BLOCK, placed off the rows")
     options = parser.parse_args(argv)
     rules = Rules()
-    view = abstract(options.gds, options.cdl, options.cell, rules)
+    view = abstract(options.gds, options.cdl, options.cell, rules, options.block)
     source = f"{options.cell}.gds"
     pathlib.Path(options.output).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(options.output).write_text(write(view, rules.row["site"], source, options.block))
+    pathlib.Path(options.output).write_text(write(view, rules.row["site"], source))
 
 
 if __name__ == "__main__":

@@ -36,8 +36,8 @@ def drawn(tmp_path_factory):
     return paths
 
 
-def view_of(path, name):
-    return lef.abstract(path, ROOT / "cells" / f"{name}.cdl", name)
+def view_of(path, name, block=False):
+    return lef.abstract(path, ROOT / "cells" / f"{name}.cdl", name, block=block)
 
 
 def labels(path, name, rules):
@@ -134,7 +134,7 @@ def test_psc12_boundary_holds_every_shape(drawn, rules):
 # LEF of a macro
 
 def test_block_lef_has_no_site_and_no_abutment(drawn, rules):
-    text = lef.write(view_of(drawn["psc12_array"], "psc12_array"), rules.row["site"], "psc12_array.gds", block=True)
+    text = lef.write(view_of(drawn["psc12_array"], "psc12_array", block=True), rules.row["site"], "psc12_array.gds")
     assert "  CLASS BLOCK ;" in text
     assert "SITE" not in text and "ABUTMENT" not in text
     assert re.search(r"PIN VDD\n.*?LAYER Metal4 ;", text, re.S)

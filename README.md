@@ -23,7 +23,7 @@ The LEF views carry antenna data in the kit's form, so that the router's antenna
 
 The array response study is also signoff's bench `array_response` (`python3 -m bench.array_response`). It strikes the first PSC of the extracted psc_x1, psc4_x1 and psc12_array with double-exponential currents at both sites, on a fixed list of ten charges from LET 1 to 100, with X loaded by one sg13g2_or2_1 input and the mean routed capacitance of the block's psc12_array outputs (`bench/route_load.toml`, written by `make route_load` from the block's SPEF). It prints the counts of the specification's three array rows, the error of each stated threshold against the boundary width of psc12_array under the lightest, mean and heaviest routed net, and the difference of its stretch figures from those the datasheets state. At every corner the width grows with charge and every Inverter 1 hit is wider than the Inverter 2 hit. The width falls as the array grows except at fast, where an Inverter 2 strike of LET 1 is no hit on psc4_x1 nor on psc12_array, so that row stands on `signoff/pending`. A patch that gives PMOS1 and NMOS2 the sizes of the sensitive devices (`tests/faults/symmetric_restoring.patch`) leaves twelve cells without an Inverter 1 hit, and the row `array_inverter1_wider` catches it.
 
-`layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
+`layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. The LEF of every cell with vias gives each Via1, Via2 and Via3 cut as an obstruction on its own layer, because a router via that lands on a cut it cannot see merges with it into one oversized cut (V1.a). `layout/lefcuts.py` finds every cut of a cell's GDS under a pin or obstruction of the same layer in its LEF, and `tests/test_lef_cuts.py` runs it on the committed LEF of psc4_x1 and psc12_array. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. As in the kit's memory macros, the macro offers its pins above Metal1 only (A and X on their Metal2 straps, VDD and VSS on Metal2 to Metal4) and obstructs Metal1 over its whole area, so that no route lands among the dense Metal1 of its rows, and its antenna figures name Metal2. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
 
 setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.04 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +2.3% at typical, +4.0% at slow and +3.4% at fast. The filter was sized to the width of the most loaded output (0.691 ns at typical), which lies at the top of the four outputs' spread (0.655 to 0.691 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
 
@@ -63,7 +63,7 @@ The folders char/, bench/ and block/ are Python packages, and the benches import
 | folder | holds |
 |---|---|
 | rules/ | the rule table and row record, and their comparison with the kit |
-| layout/ | the row and device module, one generator per cell family, the LEF writer |
+| layout/ | the row and device module, one generator per cell family, the LEF writer and its check of cuts against the LEF |
 | cells/ | schematics (CDL), written apart from the layouts |
 | char/ | the characteriser, its cell and index table, the stated filter thresholds and stretch figures, and the Verilog and datasheet writers |
 | bench/ | the array response bench and the routed load it puts on the arrays, the resizing study and its candidates, the width-sorting bench and the latch boundary bench |
