@@ -34,15 +34,15 @@ arrays differ only in their own cells and wiring.
    * - Net
      - Capacitance (fF)
    * - sense[0]
-     - 5.2497
+     - 5.8760
    * - sense[1]
-     - 4.5938
+     - 5.1937
    * - sense[2]
-     - 2.4037
+     - 2.4524
    * - sense[3]
-     - 3.9141
+     - 5.4238
    * - mean, the bench's load
-     - 4.0403
+     - 4.7365
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -68,8 +68,8 @@ the ranges of Table 2 of "Monitoring of Particle Flux and LET Variations with
 Pulse Stretching Inverters" (Section III) are 1, 5, 30 and 100 MeV cm²/mg. The
 sweep holds them and two or more LETs between each pair: 1, 3.5, 4.25, 5, 10,
 20, 30, 50, 70 and 100. The two below LET 5 lie above the highest Inverter 2
-detection threshold of any array at any corner (psc12_array at fast, 53.2 fC
-or LET 53.2LET), so that each step from one of them compares two widths.
+detection threshold of any array at any corner (psc12_array at fast, 54.0 fC,
+or LET 2.61), so that each step from one of them compares two widths.
 
 The width is the time X spends above VDD/2, from its first rise through VDD/2
 to the fall that follows, interpolated between time points. An output that never
@@ -154,8 +154,8 @@ Results
 The figures below were made by ``make array_response``, which runs
 ``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
 fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
-extracted cells of the current layouts. It took 216 s with eight runs at once,
-for 624 runs at most. Halving the step moved no width by more than 0.052 %
+extracted cells of the current layouts. It took 259 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.054 %
 (psc4_x1, Inverter 2 at LET 1, at typical), and no hit appeared or disappeared.
 
 Widths in ns at typ_1p20V_25C:
@@ -177,76 +177,76 @@ Widths in ns at typ_1p20V_25C:
      - LET 100
    * - Inverter 1
      - 1
-     - 7.785
-     - 8.001
-     - 8.027
-     - 8.048
-     - 8.131
-     - 8.210
-     - 8.254
-     - 8.309
-     - 8.345
-     - 8.382
+     - 7.908
+     - 8.125
+     - 8.151
+     - 8.172
+     - 8.255
+     - 8.334
+     - 8.378
+     - 8.433
+     - 8.469
+     - 8.507
    * - Inverter 1
      - 4
-     - 5.255
-     - 5.484
-     - 5.511
-     - 5.532
-     - 5.618
-     - 5.699
-     - 5.744
-     - 5.801
-     - 5.838
-     - 5.876
+     - 5.274
+     - 5.504
+     - 5.531
+     - 5.552
+     - 5.638
+     - 5.719
+     - 5.765
+     - 5.821
+     - 5.858
+     - 5.897
    * - Inverter 1
      - 12
-     - 3.853
-     - 4.100
-     - 4.127
-     - 4.149
-     - 4.238
-     - 4.320
-     - 4.367
-     - 4.426
-     - 4.464
-     - 4.504
+     - 3.859
+     - 4.106
+     - 4.133
+     - 4.155
+     - 4.244
+     - 4.326
+     - 4.373
+     - 4.432
+     - 4.470
+     - 4.510
    * - Inverter 2
      - 1
-     - 1.651
-     - 1.814
-     - 1.837
-     - 1.855
-     - 1.934
-     - 2.011
-     - 2.055
-     - 2.111
-     - 2.147
-     - 2.186
+     - 1.764
+     - 1.937
+     - 1.960
+     - 1.979
+     - 2.058
+     - 2.135
+     - 2.180
+     - 2.236
+     - 2.272
+     - 2.311
    * - Inverter 2
      - 4
-     - 0.280
-     - 0.930
-     - 0.954
-     - 0.974
-     - 1.053
-     - 1.130
-     - 1.173
-     - 1.228
-     - 1.264
-     - 1.302
+     - 0.265
+     - 0.958
+     - 0.982
+     - 1.002
+     - 1.082
+     - 1.159
+     - 1.202
+     - 1.257
+     - 1.293
+     - 1.331
    * - Inverter 2
      - 12
      - no hit
-     - 0.481
-     - 0.631
-     - 0.676
-     - 0.765
-     - 0.845
-     - 0.890
-     - 0.946
-     - 0.982
-     - 1.019
+     - 0.477
+     - 0.630
+     - 0.684
+     - 0.774
+     - 0.855
+     - 0.900
+     - 0.955
+     - 0.991
+     - 1.029
 
 Widths in ns at slow_1p08V_125C:
 
@@ -267,76 +267,76 @@ Widths in ns at slow_1p08V_125C:
      - LET 100
    * - Inverter 1
      - 1
-     - 13.778
-     - 14.004
-     - 14.032
-     - 14.054
-     - 14.146
-     - 14.231
-     - 14.279
-     - 14.339
-     - 14.378
-     - 14.418
+     - 14.007
+     - 14.233
+     - 14.261
+     - 14.284
+     - 14.375
+     - 14.461
+     - 14.509
+     - 14.568
+     - 14.607
+     - 14.648
    * - Inverter 1
      - 4
-     - 9.107
-     - 9.344
-     - 9.372
-     - 9.396
-     - 9.490
-     - 9.578
-     - 9.627
-     - 9.689
-     - 9.729
-     - 9.771
+     - 9.144
+     - 9.381
+     - 9.410
+     - 9.433
+     - 9.527
+     - 9.615
+     - 9.665
+     - 9.726
+     - 9.767
+     - 9.808
    * - Inverter 1
      - 12
-     - 6.864
-     - 7.114
-     - 7.143
-     - 7.168
-     - 7.265
-     - 7.356
-     - 7.407
-     - 7.471
-     - 7.513
-     - 7.557
+     - 6.874
+     - 7.124
+     - 7.154
+     - 7.178
+     - 7.276
+     - 7.366
+     - 7.418
+     - 7.482
+     - 7.524
+     - 7.568
    * - Inverter 2
      - 1
-     - 2.766
-     - 2.930
-     - 2.954
-     - 2.973
-     - 3.054
-     - 3.134
-     - 3.180
-     - 3.237
-     - 3.275
-     - 3.316
+     - 2.991
+     - 3.158
+     - 3.182
+     - 3.202
+     - 3.283
+     - 3.364
+     - 3.410
+     - 3.468
+     - 3.506
+     - 3.547
    * - Inverter 2
      - 4
-     - 0.679
-     - 1.459
-     - 1.483
-     - 1.503
-     - 1.583
-     - 1.661
-     - 1.706
-     - 1.761
-     - 1.797
-     - 1.836
+     - 0.658
+     - 1.511
+     - 1.535
+     - 1.555
+     - 1.636
+     - 1.714
+     - 1.758
+     - 1.814
+     - 1.851
+     - 1.889
    * - Inverter 2
      - 12
      - no hit
-     - 0.992
-     - 1.053
-     - 1.076
-     - 1.165
-     - 1.246
-     - 1.292
-     - 1.347
-     - 1.384
-     - 1.422
+     - 0.994
+     - 1.069
+     - 1.093
+     - 1.182
+     - 1.263
+     - 1.308
+     - 1.365
+     - 1.401
+     - 1.439
 
 Widths in ns at fast_1p32V_m40C:
 
@@ -357,76 +357,76 @@ Widths in ns at fast_1p32V_m40C:
      - LET 100
    * - Inverter 1
      - 1
-     - 5.211
-     - 5.427
-     - 5.452
-     - 5.471
-     - 5.553
-     - 5.629
-     - 5.673
-     - 5.726
-     - 5.761
-     - 5.799
+     - 5.280
+     - 5.498
+     - 5.523
+     - 5.543
+     - 5.624
+     - 5.700
+     - 5.744
+     - 5.798
+     - 5.833
+     - 5.870
    * - Inverter 1
      - 4
-     - 3.648
-     - 3.885
-     - 3.910
-     - 3.931
-     - 4.014
-     - 4.092
-     - 4.136
-     - 4.191
-     - 4.226
-     - 4.265
+     - 3.660
+     - 3.897
+     - 3.922
+     - 3.943
+     - 4.027
+     - 4.104
+     - 4.149
+     - 4.204
+     - 4.239
+     - 4.278
    * - Inverter 1
      - 12
-     - 2.626
-     - 2.887
-     - 2.913
-     - 2.935
-     - 3.020
-     - 3.099
-     - 3.144
-     - 3.201
-     - 3.237
-     - 3.276
+     - 2.629
+     - 2.891
+     - 2.917
+     - 2.938
+     - 3.023
+     - 3.103
+     - 3.148
+     - 3.204
+     - 3.241
+     - 3.280
    * - Inverter 2
      - 1
-     - 1.103
-     - 1.295
-     - 1.317
-     - 1.336
-     - 1.412
-     - 1.488
-     - 1.531
-     - 1.585
-     - 1.621
-     - 1.659
+     - 1.082
+     - 1.370
+     - 1.393
+     - 1.411
+     - 1.489
+     - 1.564
+     - 1.607
+     - 1.662
+     - 1.697
+     - 1.735
    * - Inverter 2
      - 4
      - no hit
-     - 0.678
-     - 0.702
-     - 0.721
-     - 0.801
-     - 0.876
-     - 0.920
-     - 0.974
-     - 1.009
-     - 1.047
+     - 0.695
+     - 0.719
+     - 0.739
+     - 0.819
+     - 0.895
+     - 0.938
+     - 0.992
+     - 1.027
+     - 1.065
    * - Inverter 2
      - 12
      - no hit
-     - 0.253
-     - 0.358
-     - 0.454
-     - 0.569
-     - 0.650
-     - 0.695
-     - 0.750
-     - 0.785
-     - 0.823
+     - 0.250
+     - 0.355
+     - 0.452
+     - 0.575
+     - 0.656
+     - 0.701
+     - 0.756
+     - 0.792
+     - 0.829
 
 The counts of the three rows, from the same widths:
 
@@ -453,7 +453,7 @@ The counts of the three rows, from the same widths:
 Every width grows with charge, and every Inverter 1 hit is wider than the
 Inverter 2 hit of the same charge and array. The width falls as the array grows
 everywhere but at one case: at fast, an Inverter 2 strike of LET 1 (20.7 fC) is
-no hit on psc4_x1 (detection threshold 21.3 fC) nor on psc12_array (53.2 fC),
+no hit on psc4_x1 (detection threshold 21.7 fC) nor on psc12_array (54.0 fC),
 so the 12-cell output is not narrower than the 4-cell one. That case stands on
 ``signoff/pending`` under the row ``array_width_falls_with_size``, beside the
 missing LET 1 Inverter 2 hit of the 12-cell array that the resizing study left
@@ -480,40 +480,40 @@ has no spread, and its growth from the lowest hit is given instead.
      - Inverter 2 spread (ps)
    * - typ_1p20V_25C
      - 1
-     - 597
-     - 535
+     - 598
+     - 547
    * - typ_1p20V_25C
      - 4
-     - 622
-     - 1022
+     - 623
+     - 1066
    * - typ_1p20V_25C
      - 12
      - 651
-     - no hit at LET 1 (538 from LET 3.5)
+     - no hit at LET 1 (552 from LET 3.5)
    * - slow_1p08V_125C
      - 1
-     - 639
-     - 550
+     - 640
+     - 557
    * - slow_1p08V_125C
      - 4
-     - 664
-     - 1157
+     - 665
+     - 1231
    * - slow_1p08V_125C
      - 12
-     - 693
-     - no hit at LET 1 (430 from LET 3.5)
+     - 694
+     - no hit at LET 1 (446 from LET 3.5)
    * - fast_1p32V_m40C
      - 1
-     - 588
-     - 556
+     - 589
+     - 653
    * - fast_1p32V_m40C
      - 4
-     - 616
-     - no hit at LET 1 (369 from LET 3.5)
+     - 617
+     - no hit at LET 1 (370 from LET 3.5)
    * - fast_1p32V_m40C
      - 12
-     - 650
-     - no hit at LET 1 (570 from LET 3.5)
+     - 651
+     - no hit at LET 1 (579 from LET 3.5)
 
 The ranges of Table 2 beside psc12_array at typical:
 
@@ -526,20 +526,14 @@ The ranges of Table 2 beside psc12_array at typical:
      - Inverter 2, paper (ns)
      - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
-     - 4.24 to 4.46
-     - 3.853 to 4.149
-     - 0.24 to 0.94
-     - no hit to 0.676
+     - 3.859 to 4.155
+     - no hit to 0.684
    * - 5 to 30
-     - 4.46 to 4.65
-     - 4.149 to 4.367
-     - 0.94 to 1.17
-     - 0.676 to 0.890
+     - 4.155 to 4.373
+     - 0.684 to 0.900
    * - 30 to 100
-     - 4.65 to 4.79
-     - 4.367 to 4.504
-     - 1.17 to 1.30
-     - 0.890 to 1.019
+     - 4.373 to 4.510
+     - 0.900 to 1.029
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
@@ -572,30 +566,31 @@ tolerance:
      - no width
      - no width
    * - T2
-     - 0.676, 31.8 %
-     - 1.076, 20.0 %
-     - 0.454, 53.1 %
+     - 0.684, 31.5 %
+     - 1.093, 19.7 %
+     - 0.452, 55.1 %
    * - T3
-     - 0.890, 14.5 %
-     - 1.292, 10.1 %
-     - 0.695, 18.5 %
+     - 0.900, 14.3 %
+     - 1.308, 10.0 %
+     - 0.701, 18.4 %
    * - T4
-     - 2.436, 58.2 %
-     - 4.143, 65.7 %
-     - 1.724, 52.3 %
+     - 2.444, 57.9 %
+     - 4.157, 65.4 %
+     - 1.729, 52.0 %
    * - T5
-     - 4.149, 5.3 %
-     - 7.168, 3.3 %
-     - 2.935, 7.1 %
+     - 4.155, 5.2 %
+     - 7.178, 3.3 %
+     - 2.938, 7.1 %
    * - T6
-     - 4.367, 3.1 %
-     - 7.407, 2.0 %
-     - 3.144, 4.2 %
+     - 4.373, 3.1 %
+     - 7.418, 2.0 %
+     - 3.148, 4.2 %
 
 char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
 at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
-because their rungs are not built. T3 has 10.1 % at slow, and 9.9 % under the
-heaviest routed load, so a filter held to 10 % does not resolve it there. T5
+because their rungs are not built. T3 has 10.0 % at slow (9.9994 % before
+rounding), and 9.8 % under the heaviest routed load, so a filter held to 10 %
+does not resolve it there. T5
 and T6 are not resolved at any corner.
 
 The four psc12_array outputs of the readout block carry different routed loads,
@@ -613,66 +608,66 @@ against psc12_array under the lightest, the mean and the heaviest net:
      - stated T3 error
    * - typ_1p20V_25C
      - lightest
-     - 0.655
-     - +3.2 % (+10 % of 32.6 %)
-     - 0.868
-     - +2.5 % (+17 % of 14.8 %)
+     - 0.656
+     - +4.3 % (+13 % of 32.5 %)
+     - 0.869
+     - +3.6 % (+24 % of 14.8 %)
    * - typ_1p20V_25C
      - nominal
-     - 0.676
-     - +0.1 % (+0 % of 31.8 %)
-     - 0.890
-     - -0.0 % (-0 % of 14.5 %)
+     - 0.684
+     - -0.0 % (-0 % of 31.5 %)
+     - 0.900
+     - +0.0 % (+0 % of 14.3 %)
    * - typ_1p20V_25C
      - heaviest
-     - 0.691
-     - -2.1 % (-7 % of 31.3 %)
-     - 0.907
-     - -1.8 % (-13 % of 14.3 %)
+     - 0.698
+     - -2.1 % (-7 % of 31.0 %)
+     - 0.915
+     - -1.6 % (-12 % of 14.1 %)
    * - slow_1p08V_125C
      - lightest
-     - 1.038
-     - +3.7 % (+18 % of 20.6 %)
-     - 1.252
-     - +3.2 % (+31 % of 10.4 %)
+     - 1.039
+     - +5.2 % (+25 % of 20.6 %)
+     - 1.253
+     - +4.4 % (+42 % of 10.4 %)
    * - slow_1p08V_125C
      - nominal
-     - 1.076
-     - -0.0 % (-0 % of 20.0 %)
-     - 1.292
-     - +0.0 % (+0 % of 10.1 %)
+     - 1.093
+     - +0.0 % (+0 % of 19.7 %)
+     - 1.308
+     - -0.0 % (-0 % of 10.0 %)
    * - slow_1p08V_125C
      - heaviest
-     - 1.105
-     - -2.6 % (-13 % of 19.6 %)
-     - 1.321
-     - -2.2 % (-22 % of 9.9 %)
+     - 1.120
+     - -2.4 % (-12 % of 19.4 %)
+     - 1.336
+     - -2.1 % (-22 % of 9.8 %)
    * - fast_1p32V_m40C
      - lightest
      - 0.456
-     - -0.5 % (-1 % of 49.1 %)
-     - 0.680
-     - +2.1 % (+11 % of 18.9 %)
+     - -0.9 % (-2 % of 49.2 %)
+     - 0.681
+     - +2.9 % (+16 % of 18.9 %)
    * - fast_1p32V_m40C
      - nominal
-     - 0.454
-     - +0.1 % (+0 % of 53.1 %)
-     - 0.695
-     - +0.1 % (+0 % of 18.5 %)
+     - 0.452
+     - +0.1 % (+0 % of 55.1 %)
+     - 0.701
+     - +0.1 % (+0 % of 18.4 %)
    * - fast_1p32V_m40C
      - heaviest
-     - 0.450
-     - +0.8 % (+1 % of 56.6 %)
-     - 0.705
-     - -1.4 % (-8 % of 18.3 %)
+     - 0.448
+     - +0.8 % (+1 % of 58.4 %)
+     - 0.710
+     - -1.3 % (-7 % of 18.1 %)
 
-The largest share is 31 % of the tolerance, for T3 under the lightest net at
+The largest share is 42 % of the tolerance, for T3 under the lightest net at
 slow, so every stated threshold still leaves both neighbouring ranges on every
 array output. The errors are those of the stated thresholds against the widths
 of the run above. The sign-off bench prints the largest share of each boundary
-at each corner, and in the sign-off run of ``make`` it printed 9.8, 17.8 and
-1.5 % for T2 and 16.9, 30.9 and 11.3 % for T3 at typical, slow and fast, the
-same as this table. The stretch figures of that run lay within 0.006 % of
+at each corner, and in the sign-off run of ``make`` it printed 13.3, 25.2 and
+-1.9 % for T2 and 24.1, 42.3 and 15.6 % for T3 at typical, slow and fast, the
+same as this table. The stretch figures of that run lay within 0.005 % of
 ``char/stretch.toml``.
 
 Stretch figures
@@ -695,58 +690,58 @@ sign-off bench compares its own figures with that file.
      - Inverter 2 threshold (fC)
    * - psc_x1
      - typ_1p20V_25C
-     - 8.254
-     - 2.055
-     - 8.56
-     - 7.05
+     - 8.378
+     - 2.180
+     - 8.63
+     - 7.54
    * - psc_x1
      - slow_1p08V_125C
-     - 14.279
-     - 3.180
-     - 7.21
-     - 5.68
+     - 14.509
+     - 3.410
+     - 7.27
+     - 6.08
    * - psc_x1
      - fast_1p32V_m40C
-     - 5.673
-     - 1.531
-     - 9.72
-     - 8.69
-   * - psc4_x1
-     - typ_1p20V_25C
      - 5.744
-     - 1.173
+     - 1.607
+     - 9.72
+     - 9.23
+   * - psc4_x1
+     - typ_1p20V_25C
+     - 5.765
+     - 1.202
      - 10.09
-     - 16.75
+     - 17.26
    * - psc4_x1
      - slow_1p08V_125C
-     - 9.627
-     - 1.706
+     - 9.665
+     - 1.758
      - 8.50
-     - 12.90
+     - 13.29
    * - psc4_x1
      - fast_1p32V_m40C
-     - 4.136
-     - 0.920
+     - 4.149
+     - 0.938
      - 11.62
-     - 21.27
+     - 21.75
    * - psc12_array
      - typ_1p20V_25C
-     - 4.367
-     - 0.890
+     - 4.373
+     - 0.900
      - 11.89
-     - 41.60
+     - 41.91
    * - psc12_array
      - slow_1p08V_125C
-     - 7.407
-     - 1.292
+     - 7.418
+     - 1.308
      - 9.87
-     - 31.57
+     - 32.05
    * - psc12_array
      - fast_1p32V_m40C
-     - 3.144
-     - 0.695
+     - 3.148
+     - 0.701
      - 13.90
-     - 53.21
+     - 54.01
 
 Symmetric restoring devices
 ---------------------------

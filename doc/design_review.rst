@@ -21,7 +21,8 @@ Icarus. Findings 30 to 33 came from the design of srcap_x1. Findings 34 to
 38 came from a review of the changed plan, which put the resizing of psc_x1 ahead
 of the array macro, by a pass that had only the requirements, the changed plan
 and the measured array response. It ran schematic decks of twelve psc_x1 in
-ngspice without layout parasitics.
+ngspice without layout parasitics. Finding 39 came from a readout block that
+was routed again after a change to its netlist.
 
 psc_x1, psc4_x1, psc12_array, dly2_x1, setflt_m_x1 and srcap_x1 are built so
 far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
@@ -117,8 +118,8 @@ key.
      - The array response of twelve extracted psc_x1 set T1 to T3 in
        char/thresholds.toml before setflt_m_x1 was drawn. They are now set
        from the extracted psc12_array with its routed load (``make
-       array_response``, doc/array_response.rst). At typical T3 is 0.890 ns,
-       below the top-charge Inverter 2 hit of 1.019 ns. The readout case of
+       array_response``, doc/array_response.rst). At typical T3 is 0.900 ns,
+       below the top-charge Inverter 2 hit of 1.029 ns. The readout case of
        that hit waits for the ladder (``library:test:readout_counts``).
    * - 6
      - A 4.5 ns hit keeps the delayed copy in rung 6 high until about 10 ns.
@@ -457,8 +458,8 @@ key.
        candidates, the adopted one meets all five parts on twelve extracted
        cells at three corners. No candidate, series stacks of NMOS2 up to
        four devices included, reaches LET 1 at Inverter 2. Its threshold
-       charge is 38.6, 29.1 and 50.1 fC at typical, slow and fast, and 41.6,
-       31.6 and 53.2 fC on the extracted psc12_array with its routed load
+       charge is 38.6, 29.1 and 50.1 fC at typical, slow and fast, and 41.9,
+       32.0 and 54.0 fC on the extracted psc12_array with its routed load
        (``library:resizing:inverter2_let1``).
    * - 35
      - The chain of setflt_m_x1 moves 1.61 times at slow and 0.69 times at
@@ -471,15 +472,15 @@ key.
        error of each stated threshold against the array's boundary width at
        each corner is reported.
      - On the extracted psc12_array with its routed load the LET 5 width
-       moves 1.59 and 0.67 times, and the chain of setflt_m_x1 (L 0.46 µm),
+       moves 1.60 and 0.66 times, and the chain of setflt_m_x1 (L 0.46 µm),
        on the same 0.15 µm NMOS as NMOS2, 1.62 and 0.68 times. T2 and T3 are
        stated at the array's widths of each corner, so the row
        setflt_m_threshold is the error of the filter against the array:
-       +2.3, +4.0 and +3.4% at typical, slow and fast. The project rows
+       +1.1, +2.4 and +3.9% at typical, slow and fast. The project rows
        ``array_boundary_t1`` to ``array_boundary_t3`` judge each stated
        threshold against the boundary width of psc12_array under the
        lightest, mean and heaviest routed net at every corner, as a share of
-       the boundary's tolerance. T2 and T3 are within 31% of it (doc/array_response.rst,
+       the boundary's tolerance. T2 and T3 are within 43% of it (doc/array_response.rst,
        Thresholds). T1 has no width (``psmon:spec:array_boundary_t1``).
    * - 36
      - The widths saturate, so the step from LET 30 to 100 is about
@@ -493,8 +494,8 @@ key.
      - The resizing study's boundary table (doc/resizing.rst, Boundaries),
        and on psc12_array the array response bench, which prints each
        boundary's tolerance at every corner. T2 and T4 are resolved at every
-       corner. T3 is not at slow (10.1%, and 9.9% under the heaviest routed
-       net), T5 and T6 are not (2.0 to 7.1%), and T1 has no Inverter 2 width
+       corner. T3 is not at slow (10.0%, 9.9994% before rounding, and 9.8% under
+       the heaviest routed net), T5 and T6 are not (2.0 to 7.1%), and T1 has no Inverter 2 width
        at LET 1 (``library:resizing:unresolved_boundaries``).
    * - 37
      - A strap of about 11.3 µm and 40 µm of route add about 4.8 fF. That
@@ -508,14 +509,17 @@ key.
        psc12_array exists.
      - The array response bench runs the extracted psc_x1, psc4_x1 and
        psc12_array, whose straps are in their netlists, with the mean routed
-       load of the four psc12_array outputs of the readout block (4.04 fF of
-       2.40 to 5.25 fF), which ``block/route_load.py`` reads from the routed
+       load of the four psc12_array outputs of the readout block (4.74 fF of
+       2.45 to 5.88 fF), which ``block/route_load.py`` reads from the routed
        block's SPEF into ``bench/route_load.toml``. A test compares that file
        with the SPEF of every block build, the stretch figures must have been
        taken within 0.05 fF of the same load, and the rows
        ``array_boundary_t1`` to ``array_boundary_t3`` and
        ``array_stretch_figures`` fail when the cells move the widths. T1 to
-       T3 are derived again from this run (doc/array_response.rst).
+       T3 are derived again from this run (doc/array_response.rst). The LEF
+       change of finding 39 routed the block anew and moved the mean from
+       4.04 to 4.74 fF, and the array response, the stretch figures and T1
+       to T3 were derived again from it.
    * - 38
      - srcap_x1 needs about 9 CPU minutes and a 3 by 3 psc12_array table about
        22, so characterisation alone passes 15 minutes on 2 cores before seven
@@ -529,6 +533,34 @@ key.
        far, ``make -j8 lib`` took 158 s against 184 s for the former one job
        a corner on the same cells, and the step is set by the slowest
        job, srcap_x1 at 124 s.
+   * - 39
+     - With the commit strobe taken from hit through one sg13g2_inv_1 in place
+       of dly2_x1 (tests/cases/readout/inverter_strobe.patch), the re-routed
+       readout block failed routed DRC with V1.a at (43.68, 83.04) in macro
+       sense2. The router's Via1 there spanned y 82.945 to 83.135 and the
+       macro's own Via1 on the A pin of the fourth PSC of its top row spanned
+       82.940 to 83.130, so the two merged into one 0.19 by 0.195 µm cut. The
+       LEF of psc4_x1 and psc12_array held no cut, so the router could not
+       see it.
+     - high
+     - The LEF writer gives every Via1, Via2 and Via3 cut of a cell as an
+       obstruction on its own layer. psc12_array offers its pins above Metal1
+       only (A and X on their Metal2 straps, VDD and VSS on Metal2 to Metal4)
+       and obstructs Metal1 over its whole area, as the kit's memory macros
+       do, so no route lands among the Metal1 of its rows. The block of main
+       routes anew under the new LEF, and the mean routed load of its arrays
+       moved from 4.04 to 4.74 fF, so T1 to T3 and the stretch figures were
+       derived again (finding 37).
+     - tests/test_lef_cuts.py finds every cut of the drawn psc4_x1 and
+       psc12_array under a pin or obstruction of its own layer in the
+       committed LEF. It fails on copies with one cut left out, a cut moved
+       by one grid step, and a missing or garbled LEF. With the new LEF, the
+       case of this row passes signoff's routed DRC and LVS with the router
+       on one thread and on eight, and so does the block of main. The case
+       with the former LEF also routed clean on this machine with one, two,
+       four and eight router threads, so the V1.a itself was not seen again
+       here. In those routes the router did land Via1 on the Metal1 of the
+       X and A pins inside macro sense3.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

@@ -114,18 +114,18 @@ T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
 set from the array response of the extracted psc12_array at the charges that
 bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
-drives one input of sg13g2_or2_1 and 4.04 fF, the mean routed capacitance of the
-four psc12_array output nets of the readout block (2.40 to 5.25 fF). The widths
+drives one input of sg13g2_or2_1 and 4.74 fF, the mean routed capacitance of the
+four psc12_array output nets of the readout block (2.45 to 5.88 fF). The widths
 below are those of the run of ``make array_response`` in "Array response"
-(section Results). At typical, Inverter 2 hits are 0.676 ns at LET 5 and
-0.890 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.853 to 4.504 ns
+(section Results). At typical, Inverter 2 hits are 0.684 ns at LET 5 and
+0.900 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.859 to 4.510 ns
 from LET 1 up. trim moves T4 to T6 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.593 times the typical one at slow and 0.671 times at fast, and the
+width is 1.597 times the typical one at slow and 0.660 times at fast, and the
 chain of setflt_m_x1 gives 1.619 and 0.679 times (its thresholds under Latch
 boundaries). The width-sorting row of each filter therefore compares the filter
 with the array's own width at every corner.
@@ -138,32 +138,32 @@ with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.338
-     - 0.676
-     - 0.890
+     - 0.342
+     - 0.684
+     - 0.900
    * - slow_1p08V_125C
-     - 0.538
-     - 1.076
-     - 1.292
+     - 0.546
+     - 1.093
+     - 1.308
    * - fast_1p32V_m40C
-     - 0.227
-     - 0.454
-     - 0.695
+     - 0.226
+     - 0.452
+     - 0.701
 
 The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
 and the figures here come from the widths of the same array response run. A
 threshold that is off by 10% still leaves both neighbouring ranges at T2, whose
-tolerance is at least 20.0%. T3 has a tolerance of 14.5% at typical and 18.5% at
-fast, but only 10.1% at slow, where the LET 100 width (1.422 ns) lies 0.130 ns
-above it, and 9.9% under the heaviest routed net, so a 10% filter does not
-resolve T3 at slow. The Inverter 1 width grows by only 0.13 to 0.31 ns between
-neighbouring LETs, 2.0 to 10.5% of the width, so T5 and T6 are not resolved by a
-10% filter, and channel 1 sorts its hits into one range until they get trim or a
-tighter limit. The narrowest Inverter 1 hit is 3.2 to 4.8 times the widest
-Inverter 2 hit, so T4 separates the channels with room to spare. The project's
-rows ``array_boundary_t1`` to ``array_boundary_t3`` compare each stated
-threshold with the boundary width of psc12_array under the lightest, the mean
-and the heaviest routed net at every corner ("Array response", section
+tolerance is at least 19.4%. T3 has a tolerance of 14.3% at typical and 18.4% at
+fast, but only 10.0% at slow (9.9994% before rounding), where the LET 100 width
+(1.439 ns) lies 0.131 ns above it, and 9.8% under the heaviest routed net, so a
+10% filter does not resolve T3 at slow. The Inverter 1 width grows by only 0.13
+to 0.31 ns between neighbouring LETs, 2.0 to 10.5% of the width, so T5 and T6
+are not resolved by a 10% filter, and channel 1 sorts its hits into one range
+until they get trim or a tighter limit. The narrowest Inverter 1 hit is 3.2 to
+4.8 times the widest Inverter 2 hit, so T4 separates the channels with room to
+spare. The project's rows ``array_boundary_t1`` to ``array_boundary_t3`` compare
+each stated threshold with the boundary width of psc12_array under the lightest,
+the mean and the heaviest routed net at every corner ("Array response", section
 Thresholds).
 
 The stated thresholds are kept in the hand-written file char/thresholds.toml.
@@ -245,7 +245,7 @@ boundary, because the Icarus latch model sets on any pulse at S.
 
 The block is dead from the falling edge of an accepted event until armed rises
 again, which takes twice the busy line plus the clear and the arming gates. With
-T6 inside the typical Inverter 1 range of 3.853 to 4.504 ns, about 4.4 ns, rung 6
+T6 inside the typical Inverter 1 range of 3.859 to 4.510 ns, about 4.4 ns, rung 6
 is about 7.1 ns long at slow if its delay line scales as the filter chain does
 (1.62), the busy line is longer still, and the dead time is about 14 ns or more
 at slow. Hits during the accepted event
@@ -490,12 +490,12 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
 where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
-boundary lies 23, 61 and 20 ps above T2 at typical, slow and fast. The filter's
-own threshold accounts for 15, 44 and 16 ps of this (it switches 2.3%, 4.0% and
-3.4% late), and srcap_x1 for the rest. The filter was sized to the T2 of the
-most loaded psc12_array output (0.691 ns at typical), and T2 is stated at the
-mean routed load, so the filter sits inside the spread of the four outputs'
-boundaries (0.655 to 0.691 ns at typical).
+boundary lies 15, 44 and 22 ps above T2 at typical, slow and fast. The filter's
+own threshold accounts for 7, 27 and 18 ps of this (it switches 1.1%, 2.4% and
+3.9% late), and srcap_x1 for the rest. The filter was sized to 0.691 ns, the T2
+of the most loaded psc12_array output of an earlier route, and T2 is stated at
+the mean routed load, so the filter sits inside the spread of the four outputs'
+boundaries (0.656 to 0.698 ns at typical).
 
 .. list-table::
    :header-rows: 1
@@ -506,17 +506,17 @@ boundaries (0.655 to 0.691 ns at typical).
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.676
+     - 0.684
      - 0.6914
      - 0.6992
      - 0.699
    * - slow_1p08V_125C
-     - 1.076
+     - 1.093
      - 1.1195
      - 1.1367
      - 1.137
    * - fast_1p32V_m40C
-     - 0.454
+     - 0.452
      - 0.4695
      - 0.4742
      - 0.474

@@ -10,7 +10,7 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | psc4_x1 | X = A, four PSCs with one A and one X | 48 | 87.09 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | psc12_array | X = A, macro of three psc4_x1 rows (24 by 12.18 um, LEF CLASS BLOCK) | | 292.32 | drawn, DRC, LVS and LEF clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
-| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.676 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 4.0% of the stated value at every corner |
+| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.684 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 3.9% of the stated value at every corner |
 | srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
 For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
@@ -25,7 +25,7 @@ The array response study is also signoff's bench `array_response` (`python3 -m b
 
 `layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. The LEF of every cell with vias gives each Via1, Via2 and Via3 cut as an obstruction on its own layer, because a router via that lands on a cut it cannot see merges with it into one oversized cut (V1.a). `layout/lefcuts.py` finds every cut of a cell's GDS under a pin or obstruction of the same layer in its LEF, and `tests/test_lef_cuts.py` runs it on the committed LEF of psc4_x1 and psc12_array. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. As in the kit's memory macros, the macro offers its pins above Metal1 only (A and X on their Metal2 straps, VDD and VSS on Metal2 to Metal4) and obstructs Metal1 over its whole area, so that no route lands among the dense Metal1 of its rows, and its antenna figures name Metal2. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
 
-setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.04 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +2.3% at typical, +4.0% at slow and +3.4% at fast. The filter was sized to the width of the most loaded output (0.691 ns at typical), which lies at the top of the four outputs' spread (0.655 to 0.691 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
+setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.74 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +1.1% at typical, +2.4% at slow and +3.9% at fast. The filter was sized to 0.691 ns at typical, the width of the most loaded output of an earlier route, which lies inside the four outputs' spread on today's route (0.656 to 0.698 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
 
 srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6992, 1.1367 and 0.4742 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
 
