@@ -80,14 +80,19 @@ def nets_through_vias(metals, vias, start):
     return joined
 
 
-def abstract(gds_path, cdl_path, cell_name, rules=None, block=False):
-    """the LEF view of a row cell, or with block of a macro that the level above reaches above Metal1 only"""
-    rules = rules or Rules()
+def read_cell(gds_path, cell_name):
     layout = db.Layout()
     layout.read(str(gds_path))
     cell = layout.cell(cell_name)
     if cell is None:
         raise ValueError(f"{gds_path}: no cell {cell_name}")
+    return layout, cell
+
+
+def abstract(gds_path, cdl_path, cell_name, rules=None, block=False):
+    """the LEF view of a row cell, or with block of a macro that the level above reaches above Metal1 only"""
+    rules = rules or Rules()
+    layout, cell = read_cell(gds_path, cell_name)
 
     def layer(name):
         return layout.layer(*rules.layers[name])

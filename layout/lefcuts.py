@@ -3,6 +3,7 @@ import sys
 
 import klayout.db as db
 
+from lef import read_cell
 from rowcell import Rules
 
 import compare  # noqa: E402  (rowcell puts rules/ on the path)
@@ -57,11 +58,7 @@ def lef_shapes(path, cell_name, layer, dbu):
 def uncovered_cuts(gds_path, lef_path, cell_name, rules=None):
     """every cut of the layout that no pin or obstruction of the same layer in the LEF covers, in um"""
     rules = rules or Rules()
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ValueError(f"{gds_path}: no cell {cell_name}")
+    layout, cell = read_cell(gds_path, cell_name)
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers["prBoundary.boundary"]))).bbox()
     if boundary.empty():
         raise ValueError(f"{cell_name}: no prBoundary")
@@ -82,9 +79,7 @@ def uncovered_cuts(gds_path, lef_path, cell_name, rules=None):
 
 def count_cuts(gds_path, cell_name, rules=None):
     rules = rules or Rules()
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    cell = layout.cell(cell_name)
+    layout, cell = read_cell(gds_path, cell_name)
     return {via: db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers[f"{via}.drawing"]))).count()
             for via in CUT_LAYERS}
 
