@@ -33,13 +33,16 @@ def layer_rects(path, statements, layer):
     return rects
 
 
-def lef_shapes(path, cell_name, layer, dbu):
-    """pin and obstruction shapes of one layer of the macro, as a region in database units from its origin"""
+def read_macro(path, cell_name):
     library = compare.read_lef(path)
     macros = [block for block in library.children("MACRO") if block.name == cell_name]
     if len(macros) != 1:
         raise compare.CompareError(f"LEF {path}: {len(macros)} macros named {cell_name}")
-    macro = macros[0]
+    return macros[0]
+
+
+def lef_shapes(path, macro, layer, dbu):
+    """pin and obstruction shapes of one layer of the macro, as a region in database units from its origin"""
     rects = []
     for pin in macro.children("PIN"):
         ports = pin.children("PORT")
@@ -58,6 +61,7 @@ def lef_shapes(path, cell_name, layer, dbu):
 def uncovered_cuts(gds_path, lef_path, cell_name, rules=None):
     """every cut of the layout that no pin or obstruction of the same layer in the LEF covers, in um"""
     rules = rules or Rules()
+    macro = read_macro(lef_path, cell_name)
     layout, cell = read_cell(gds_path, cell_name)
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers["prBoundary.boundary"]))).bbox()
     if boundary.empty():
@@ -68,7 +72,7 @@ def uncovered_cuts(gds_path, lef_path, cell_name, rules=None):
         cuts = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers[f"{via}.drawing"]))).transformed(shift)
         if cuts.is_empty():
             continue
-        covered = lef_shapes(lef_path, cell_name, via, layout.dbu)
+        covered = lef_shapes(lef_path, macro, via, layout.dbu)
         for polygon in cuts.each():
             if not (db.Region(polygon) - covered).is_empty():
                 box = polygon.bbox()

@@ -128,9 +128,18 @@ def test_a_cut_under_metal_only_is_found(drawn, rules, tmp_path):
 
 # a missing or garbled LEF fails
 
-def test_a_missing_lef_fails(drawn, rules, tmp_path):
+@pytest.mark.parametrize("name", ["psc4_x1", "psc_x1"])
+def test_a_missing_lef_fails(drawn, rules, tmp_path, name):
     with pytest.raises(compare.CompareError, match="cannot read"):
-        lefcuts.uncovered_cuts(drawn["psc4_x1"], tmp_path / "absent.lef", "psc4_x1", rules)
+        lefcuts.uncovered_cuts(drawn[name], tmp_path / "absent.lef", name, rules)
+
+
+def test_a_garbled_lef_of_a_cell_without_cuts_fails(drawn, rules, tmp_path):
+    copy = tmp_path / "psc_x1.lef"
+    text = committed("psc_x1").read_text()
+    copy.write_text(text[:text.index("  OBS")])
+    with pytest.raises(compare.CompareError, match="no END"):
+        lefcuts.uncovered_cuts(drawn["psc_x1"], copy, "psc_x1", rules)
 
 
 @pytest.mark.parametrize("edit, message", [
