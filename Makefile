@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/psmon.toml
 
-CELLS := psc_x1 psc4_x1 psc12_array dly2_x1 setflt_m_x1 srcap_x1
+CELLS := psc_x1 psc4_x1 psc12_array dly1_x1 dly2_x1 dly4_x1 setflt_m_x1 srcap_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 ADOPTED := nmos1_0u75
@@ -48,8 +48,8 @@ build/gds/psc4_x1.gds: layout/psc4.py layout/psc_x1.py layout/dly.py $(SHARED) |
 build/gds/psc12_array.gds: layout/psc12.py layout/psc4.py layout/psc_x1.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) psc12.py ../$@
 
-build/gds/dly2_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
-	cd layout && $(PYTHON) dly.py ../$@ dly2_x1
+build/gds/dly%_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
+	cd layout && $(PYTHON) dly.py ../$@ dly$*_x1
 
 build/gds/setflt_m_x1.gds: layout/setflt.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) setflt.py ../$@ setflt_m_x1

@@ -6,6 +6,7 @@ module readout (
     input        rst_n,
     output       ref1,
     output       ref4,
+    output       refd,
     output       hit,
     output       wide,
     output [7:0] count
@@ -21,6 +22,8 @@ module readout (
   wire       ref_in_buffered;
   wire       ref1_unbuffered;
   wire       ref4_unbuffered;
+  wire       ref_delay1;
+  wire       refd_unbuffered;
   wire       hit_wide;
   wire       wide_latched;
   wire       reset_n;
@@ -48,6 +51,11 @@ module readout (
   sg13g2_buf_1 port_ref1 (.A(ref1_unbuffered), .X(ref1));
   psc4_x1 ref_psc4 (.A(ref_in_buffered), .X(ref4_unbuffered));
   sg13g2_buf_1 port_ref4 (.A(ref4_unbuffered), .X(ref4));
+
+  // reference delay line, for the long-L delay on the die
+  dly1_x1 ref_dly1 (.A(ref_in_buffered), .X(ref_delay1));
+  dly4_x1 ref_dly4 (.A(ref_delay1), .X(refd_unbuffered));
+  sg13g2_buf_1 port_refd (.A(refd_unbuffered), .X(refd));
   sg13g2_buf_1 port_rst_n (.A(rst_n), .X(reset_n));
 
   // commit strobe: the falling edge of hit, delayed

@@ -4,14 +4,15 @@ module readout_tb;
   reg test_pulse = 1'b0;
   reg ref_in = 1'b0;
   reg rst_n = 1'b0;
-  wire ref1, ref4, hit, wide;
+  wire ref1, ref4, refd, hit, wide;
   wire [7:0] count;
 
   readout dut (.test_pulse(test_pulse), .ref_in(ref_in), .rst_n(rst_n),
-               .ref1(ref1), .ref4(ref4), .hit(hit), .wide(wide), .count(count));
+               .ref1(ref1), .ref4(ref4), .refd(refd), .hit(hit), .wide(wide), .count(count));
 
   real tolerance, boundary;
-  real hit_rise, ref1_rise, ref1_fall, ref4_rise, ref4_fall, ref_in_fall, expected_width;
+  real hit_rise, ref1_rise, ref1_fall, ref4_rise, ref4_fall, refd_rise, refd_fall, ref_in_rise, ref_in_fall;
+  real expected_width;
   integer hits = 0;
   integer expected_hits = 0;
   integer expected_count = 0;
@@ -47,6 +48,9 @@ module readout_tb;
   always @(negedge ref1) ref1_fall = $realtime;
   always @(posedge ref4) ref4_rise = $realtime;
   always @(negedge ref4) ref4_fall = $realtime;
+  always @(posedge refd) refd_rise = $realtime;
+  always @(negedge refd) refd_fall = $realtime;
+  always @(posedge ref_in) ref_in_rise = $realtime;
   always @(negedge ref_in) ref_in_fall = $realtime;
 
   initial begin
@@ -66,7 +70,8 @@ module readout_tb;
     #100 rst_n = 1'b1;
     #20 watching = 1'b1;
     check(count === 8'd0, "count is not zero after reset");
-    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0 && wide === 1'b0, "outputs are not low after reset");
+    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0 && refd === 1'b0 && wide === 1'b0,
+          "outputs are not low after reset");
 
     while (!$feof(file)) begin
       line = 0;
@@ -139,9 +144,12 @@ module readout_tb;
         check(ref4 === 1'b0, "ref4 did not return low");
         check(ref4_fall - ref4_rise > width + tolerance && ref4_fall > ref_in_fall,
               "ref4 is not stretched beyond the ref_in pulse");
+        check(refd === 1'b0, "refd did not return low");
+        check(refd_rise > ref_in_rise && refd_fall - refd_rise > width - tolerance
+              && refd_fall - refd_rise < width + tolerance, "refd is not the ref_in pulse delayed");
         check(hit === 1'b0 && hits == expected_hits, "ref_in reached hit");
-        $display("ref %0.3f ns: ref1 high for %0.3f ns, ref4 high for %0.3f ns", width, ref1_fall - ref1_rise,
-                 ref4_fall - ref4_rise);
+        $display("ref %0.3f ns: ref1 high for %0.3f ns, ref4 high for %0.3f ns, refd high for %0.3f ns after %0.3f ns",
+                 width, ref1_fall - ref1_rise, ref4_fall - ref4_rise, refd_fall - refd_rise, refd_rise - ref_in_rise);
       end else begin
         $display("RESULT ERROR line %0d: unknown case '%0s'", line_number, keyword);
         $finish;

@@ -8,6 +8,9 @@ from char import libread, stretch, thresholds
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_dlygate4sd3_1")
+DELAY_CELLS = ("dly1_x1", "dly2_x1", "dly4_x1")
+# the kit's delay gates beside a delay cell, shortest first
+KIT_DELAYS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1")
 KIT_LATCH = "sg13g2_dllrq_1"
 
 # cells whose stretch figures the array response bench measures
@@ -26,7 +29,9 @@ DESCRIPTIONS = {
     "psc12_array": "Macro of three psc4_x1 rows, twelve pulse stretching cells with one A and one "
                    "X, X = A. A is tied low in use. VDD and VSS are reached on Metal4 by the "
                    "block's power grid.",
+    "dly1_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.25 ns at typical.",
     "dly2_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.5 ns at typical.",
+    "dly4_x1": "Long-L delay buffer, X = A, with a nominal delay of 1.0 ns at typical.",
     "setflt_m_x1": "SET-width filter, X = A AND A delayed through two long-L stages. A positive "
                    "pulse on A narrower than the threshold is removed, and a wider one passes, "
                    "shortened by about the threshold. A falling A ends the output pulse within "
@@ -179,10 +184,14 @@ def same_shape(per_corner, libraries, name):
                 raise library.error(f"{name} timing_sense of {key[0]} to {key[1]} differs between corners")
 
 
+def kit_beside(name):
+    return KIT_DELAYS if name in DELAY_CELLS else KIT_CELLS
+
+
 def collect(project, kit, name, slew, load):
     table = {}
     beside = tuple((cell_name, project) for cell_name in LIBRARY_BESIDE.get(name, ()))
-    for cell_name, libraries in ((name, project),) + beside + tuple((kit_cell, kit) for kit_cell in KIT_CELLS):
+    for cell_name, libraries in ((name, project),) + beside + tuple((kit_cell, kit) for kit_cell in kit_beside(name)):
         per_corner = {corner: figures(libraries[corner], cell_name, slew, load) for corner in CORNERS}
         same_shape(per_corner, libraries, cell_name)
         table[cell_name] = per_corner
@@ -242,10 +251,11 @@ def datasheet(project, kit, name, slew, load):
     cell_names = list(table)
     ours = table[name][typical]
 
-    beside = f"The kit cells {' and '.join(KIT_CELLS)} are given"
+    kit_cells = " and ".join(kit_beside(name))
+    beside = f"The kit cells {kit_cells} are given"
     if name in LIBRARY_BESIDE:
         beside = (f"The library's {' and '.join(LIBRARY_BESIDE[name])}, from the same files, and the kit "
-                  f"cells {' and '.join(KIT_CELLS)} are given")
+                  f"cells {kit_cells} are given")
     lines = heading(name, comment, beside)
     lines += [
         f"Delay, output slew and internal energy are taken at an input slew of {slew:g} ns "
@@ -281,13 +291,16 @@ def datasheet(project, kit, name, slew, load):
     lines += section("Area")
     rows = []
     for cell_name in cell_names:
-        figure = table[cell_name][typical]
-        for key, values in figure["arcs"].items():
-            rows.append([cell_name, significant(figure["area"]), arc_label(key),
-                         significant(values["cell_rise"] / figure["area"]),
-                         significant(values["cell_fall"] / figure["area"])])
-    lines += ["Delay per area is given at typ, in ns/um2.", ""]
-    lines += list_table(["Cell", "Area", "Arc", "cell_rise per area", "cell_fall per area"], rows)
+        area = table[cell_name][typical]["area"]
+        for key in table[cell_name][typical]["arcs"]:
+            row = [cell_name, significant(area), arc_label(key)]
+            for corner in CORNERS:
+                values = table[cell_name][corner]["arcs"][key]
+                row += [significant(values["cell_rise"] / area), significant(values["cell_fall"] / area)]
+            rows.append(row)
+    lines += ["Delay per area is the cell_rise or cell_fall of the arc over the cell's area, in ns/um2.", ""]
+    header = ["Cell", "Area", "Arc"] + [f"{corner} {edge}" for corner in corners for edge in ("rise", "fall")]
+    lines += list_table(header, rows)
 
     lines += section("Pin capacitance")
     rows = []

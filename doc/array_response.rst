@@ -34,15 +34,15 @@ arrays differ only in their own cells and wiring.
    * - Net
      - Capacitance (fF)
    * - sense[0]
-     - 5.8760
+     - 5.4121
    * - sense[1]
-     - 5.1937
+     - 4.8311
    * - sense[2]
-     - 2.4524
+     - 2.4535
    * - sense[3]
-     - 5.4238
+     - 5.1532
    * - mean, the bench's load
-     - 4.7365
+     - 4.4625
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -68,8 +68,8 @@ the ranges of Table 2 of "Monitoring of Particle Flux and LET Variations with
 Pulse Stretching Inverters" (Section III) are 1, 5, 30 and 100 MeV cm²/mg. The
 sweep holds them and two or more LETs between each pair: 1, 3.5, 4.25, 5, 10,
 20, 30, 50, 70 and 100. The two below LET 5 lie above the highest Inverter 2
-detection threshold of any array at any corner (psc12_array at fast, 54.0 fC,
-or LET 2.61), so that each step from one of them compares two widths.
+detection threshold of any array at any corner (psc12_array at fast, 53.6 fC,
+or LET 2.59), so that each step from one of them compares two widths.
 
 The width is the time X spends above VDD/2, from its first rise through VDD/2
 to the fall that follows, interpolated between time points. An output that never
@@ -154,8 +154,8 @@ Results
 The figures below were made by ``make array_response``, which runs
 ``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
 fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
-extracted cells of the current layouts. It took 259 s with eight runs at once,
-for 624 runs at most. Halving the step moved no width by more than 0.054 %
+extracted cells of the current layouts. It took 268 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.047 %
 (psc4_x1, Inverter 2 at LET 1, at typical), and no hit appeared or disappeared.
 
 Widths in ns at typ_1p20V_25C:
@@ -177,76 +177,76 @@ Widths in ns at typ_1p20V_25C:
      - LET 100
    * - Inverter 1
      - 1
-     - 7.908
-     - 8.125
-     - 8.151
-     - 8.172
-     - 8.255
-     - 8.334
-     - 8.378
-     - 8.433
-     - 8.469
-     - 8.507
+     - 7.860
+     - 8.076
+     - 8.102
+     - 8.123
+     - 8.207
+     - 8.285
+     - 8.330
+     - 8.385
+     - 8.420
+     - 8.458
    * - Inverter 1
      - 4
-     - 5.274
-     - 5.504
-     - 5.531
-     - 5.552
-     - 5.638
-     - 5.719
-     - 5.765
-     - 5.821
-     - 5.858
-     - 5.897
+     - 5.266
+     - 5.497
+     - 5.523
+     - 5.544
+     - 5.630
+     - 5.711
+     - 5.757
+     - 5.813
+     - 5.850
+     - 5.889
    * - Inverter 1
      - 12
-     - 3.859
-     - 4.106
-     - 4.133
-     - 4.155
-     - 4.244
-     - 4.326
-     - 4.373
-     - 4.432
-     - 4.470
-     - 4.510
+     - 3.857
+     - 4.104
+     - 4.131
+     - 4.153
+     - 4.241
+     - 4.324
+     - 4.371
+     - 4.429
+     - 4.467
+     - 4.508
    * - Inverter 2
      - 1
-     - 1.764
-     - 1.937
-     - 1.960
-     - 1.979
-     - 2.058
-     - 2.135
-     - 2.180
-     - 2.236
-     - 2.272
-     - 2.311
+     - 1.721
+     - 1.888
+     - 1.911
+     - 1.930
+     - 2.009
+     - 2.086
+     - 2.130
+     - 2.186
+     - 2.223
+     - 2.262
    * - Inverter 2
      - 4
-     - 0.265
-     - 0.958
-     - 0.982
-     - 1.002
-     - 1.082
-     - 1.159
-     - 1.202
-     - 1.257
-     - 1.293
-     - 1.331
+     - 0.271
+     - 0.947
+     - 0.971
+     - 0.991
+     - 1.071
+     - 1.147
+     - 1.191
+     - 1.246
+     - 1.281
+     - 1.320
    * - Inverter 2
      - 12
      - no hit
-     - 0.477
+     - 0.479
      - 0.630
-     - 0.684
-     - 0.774
-     - 0.855
-     - 0.900
-     - 0.955
-     - 0.991
-     - 1.029
+     - 0.681
+     - 0.771
+     - 0.851
+     - 0.896
+     - 0.951
+     - 0.987
+     - 1.025
 
 Widths in ns at slow_1p08V_125C:
 
@@ -267,76 +267,76 @@ Widths in ns at slow_1p08V_125C:
      - LET 100
    * - Inverter 1
      - 1
-     - 14.007
-     - 14.233
-     - 14.261
-     - 14.284
-     - 14.375
-     - 14.461
-     - 14.509
-     - 14.568
-     - 14.607
-     - 14.648
+     - 13.918
+     - 14.144
+     - 14.172
+     - 14.194
+     - 14.285
+     - 14.371
+     - 14.419
+     - 14.479
+     - 14.518
+     - 14.558
    * - Inverter 1
      - 4
-     - 9.144
-     - 9.381
-     - 9.410
-     - 9.433
-     - 9.527
-     - 9.615
-     - 9.665
-     - 9.726
-     - 9.767
-     - 9.808
+     - 9.129
+     - 9.366
+     - 9.395
+     - 9.418
+     - 9.512
+     - 9.601
+     - 9.650
+     - 9.712
+     - 9.752
+     - 9.794
    * - Inverter 1
      - 12
-     - 6.874
-     - 7.124
-     - 7.154
-     - 7.178
-     - 7.276
-     - 7.366
-     - 7.418
-     - 7.482
-     - 7.524
-     - 7.568
+     - 6.870
+     - 7.120
+     - 7.150
+     - 7.174
+     - 7.271
+     - 7.362
+     - 7.414
+     - 7.477
+     - 7.519
+     - 7.563
    * - Inverter 2
      - 1
-     - 2.991
-     - 3.158
-     - 3.182
-     - 3.202
-     - 3.283
-     - 3.364
-     - 3.410
-     - 3.468
-     - 3.506
-     - 3.547
+     - 2.902
+     - 3.068
+     - 3.092
+     - 3.111
+     - 3.193
+     - 3.273
+     - 3.319
+     - 3.377
+     - 3.415
+     - 3.456
    * - Inverter 2
      - 4
-     - 0.658
-     - 1.511
-     - 1.535
-     - 1.555
-     - 1.636
-     - 1.714
-     - 1.758
-     - 1.814
-     - 1.851
-     - 1.889
+     - 0.666
+     - 1.490
+     - 1.514
+     - 1.534
+     - 1.615
+     - 1.693
+     - 1.738
+     - 1.793
+     - 1.830
+     - 1.868
    * - Inverter 2
      - 12
      - no hit
-     - 0.994
-     - 1.069
-     - 1.093
-     - 1.182
-     - 1.263
-     - 1.308
-     - 1.365
-     - 1.401
-     - 1.439
+     - 0.993
+     - 1.063
+     - 1.086
+     - 1.175
+     - 1.256
+     - 1.302
+     - 1.358
+     - 1.394
+     - 1.433
 
 Widths in ns at fast_1p32V_m40C:
 
@@ -357,76 +357,76 @@ Widths in ns at fast_1p32V_m40C:
      - LET 100
    * - Inverter 1
      - 1
-     - 5.280
-     - 5.498
-     - 5.523
-     - 5.543
-     - 5.624
-     - 5.700
-     - 5.744
-     - 5.798
-     - 5.833
-     - 5.870
+     - 5.253
+     - 5.470
+     - 5.495
+     - 5.515
+     - 5.596
+     - 5.672
+     - 5.716
+     - 5.770
+     - 5.805
+     - 5.842
    * - Inverter 1
      - 4
-     - 3.660
-     - 3.897
-     - 3.922
-     - 3.943
-     - 4.027
-     - 4.104
-     - 4.149
-     - 4.204
-     - 4.239
-     - 4.278
+     - 3.656
+     - 3.892
+     - 3.917
+     - 3.939
+     - 4.022
+     - 4.099
+     - 4.144
+     - 4.199
+     - 4.234
+     - 4.272
    * - Inverter 1
      - 12
-     - 2.629
-     - 2.891
-     - 2.917
-     - 2.938
-     - 3.023
-     - 3.103
-     - 3.148
-     - 3.204
-     - 3.241
-     - 3.280
+     - 2.628
+     - 2.890
+     - 2.915
+     - 2.937
+     - 3.022
+     - 3.101
+     - 3.147
+     - 3.203
+     - 3.239
+     - 3.278
    * - Inverter 2
      - 1
-     - 1.082
-     - 1.370
-     - 1.393
-     - 1.411
-     - 1.489
-     - 1.564
-     - 1.607
-     - 1.662
-     - 1.697
-     - 1.735
+     - 1.094
+     - 1.340
+     - 1.363
+     - 1.381
+     - 1.458
+     - 1.534
+     - 1.577
+     - 1.632
+     - 1.667
+     - 1.705
    * - Inverter 2
      - 4
      - no hit
-     - 0.695
-     - 0.719
-     - 0.739
-     - 0.819
-     - 0.895
-     - 0.938
-     - 0.992
-     - 1.027
-     - 1.065
+     - 0.688
+     - 0.712
+     - 0.732
+     - 0.811
+     - 0.887
+     - 0.931
+     - 0.985
+     - 1.020
+     - 1.058
    * - Inverter 2
      - 12
      - no hit
-     - 0.250
-     - 0.355
+     - 0.251
+     - 0.356
      - 0.452
-     - 0.575
-     - 0.656
-     - 0.701
-     - 0.756
-     - 0.792
-     - 0.829
+     - 0.573
+     - 0.653
+     - 0.698
+     - 0.753
+     - 0.789
+     - 0.827
 
 The counts of the three rows, from the same widths:
 
@@ -453,7 +453,7 @@ The counts of the three rows, from the same widths:
 Every width grows with charge, and every Inverter 1 hit is wider than the
 Inverter 2 hit of the same charge and array. The width falls as the array grows
 everywhere but at one case: at fast, an Inverter 2 strike of LET 1 (20.7 fC) is
-no hit on psc4_x1 (detection threshold 21.7 fC) nor on psc12_array (54.0 fC),
+no hit on psc4_x1 (detection threshold 21.6 fC) nor on psc12_array (53.6 fC),
 so the 12-cell output is not narrower than the 4-cell one. That case stands on
 ``signoff/pending`` under the row ``array_width_falls_with_size``, beside the
 missing LET 1 Inverter 2 hit of the 12-cell array that the resizing study left
@@ -481,31 +481,31 @@ has no spread, and its growth from the lowest hit is given instead.
    * - typ_1p20V_25C
      - 1
      - 598
-     - 547
+     - 541
    * - typ_1p20V_25C
      - 4
-     - 623
-     - 1066
+     - 622
+     - 1048
    * - typ_1p20V_25C
      - 12
      - 651
-     - no hit at LET 1 (552 from LET 3.5)
+     - no hit at LET 1 (546 from LET 3.5)
    * - slow_1p08V_125C
      - 1
      - 640
-     - 557
+     - 554
    * - slow_1p08V_125C
      - 4
-     - 665
-     - 1231
+     - 664
+     - 1202
    * - slow_1p08V_125C
      - 12
-     - 694
-     - no hit at LET 1 (446 from LET 3.5)
+     - 693
+     - no hit at LET 1 (439 from LET 3.5)
    * - fast_1p32V_m40C
      - 1
      - 589
-     - 653
+     - 611
    * - fast_1p32V_m40C
      - 4
      - 617
@@ -513,7 +513,7 @@ has no spread, and its growth from the lowest hit is given instead.
    * - fast_1p32V_m40C
      - 12
      - 651
-     - no hit at LET 1 (579 from LET 3.5)
+     - no hit at LET 1 (576 from LET 3.5)
 
 The ranges of Table 2 beside psc12_array at typical:
 
@@ -526,14 +526,20 @@ The ranges of Table 2 beside psc12_array at typical:
      - Inverter 2, paper (ns)
      - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
-     - 3.859 to 4.155
-     - no hit to 0.684
+     - 4.24 to 4.46
+     - 3.857 to 4.153
+     - 0.24 to 0.94
+     - no hit to 0.681
    * - 5 to 30
-     - 4.155 to 4.373
-     - 0.684 to 0.900
+     - 4.46 to 4.65
+     - 4.153 to 4.371
+     - 0.94 to 1.17
+     - 0.681 to 0.896
    * - 30 to 100
-     - 4.373 to 4.510
-     - 0.900 to 1.029
+     - 4.65 to 4.79
+     - 4.371 to 4.508
+     - 1.17 to 1.30
+     - 0.896 to 1.025
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
@@ -566,30 +572,30 @@ tolerance:
      - no width
      - no width
    * - T2
-     - 0.684, 31.5 %
-     - 1.093, 19.7 %
-     - 0.452, 55.1 %
+     - 0.681, 31.6 %
+     - 1.086, 19.8 %
+     - 0.452, 54.3 %
    * - T3
-     - 0.900, 14.3 %
-     - 1.308, 10.0 %
-     - 0.701, 18.4 %
+     - 0.896, 14.4 %
+     - 1.302, 10.0 %
+     - 0.698, 18.4 %
    * - T4
-     - 2.444, 57.9 %
-     - 4.157, 65.4 %
-     - 1.729, 52.0 %
+     - 2.441, 58.0 %
+     - 4.151, 65.5 %
+     - 1.727, 52.1 %
    * - T5
-     - 4.155, 5.2 %
-     - 7.178, 3.3 %
-     - 2.938, 7.1 %
+     - 4.153, 5.3 %
+     - 7.174, 3.3 %
+     - 2.937, 7.1 %
    * - T6
-     - 4.373, 3.1 %
-     - 7.418, 2.0 %
-     - 3.148, 4.2 %
+     - 4.371, 3.1 %
+     - 7.414, 2.0 %
+     - 3.147, 4.2 %
 
 char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
 at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
-because their rungs are not built. T3 has 10.0 % at slow (9.9994 % before
-rounding), and 9.8 % under the heaviest routed load, so a filter held to 10 %
+because their rungs are not built. T3 has 10.0 % at slow (10.045 % before
+rounding), and 9.9 % under the heaviest routed load, so a filter held to 10 %
 does not resolve it there. T5
 and T6 are not resolved at any corner.
 
@@ -609,66 +615,66 @@ against psc12_array under the lightest, the mean and the heaviest net:
    * - typ_1p20V_25C
      - lightest
      - 0.656
-     - +4.3 % (+13 % of 32.5 %)
+     - +3.9 % (+12 % of 32.5 %)
      - 0.869
-     - +3.6 % (+24 % of 14.8 %)
+     - +3.1 % (+21 % of 14.8 %)
    * - typ_1p20V_25C
      - nominal
-     - 0.684
-     - -0.0 % (-0 % of 31.5 %)
-     - 0.900
-     - +0.0 % (+0 % of 14.3 %)
+     - 0.681
+     - +0.0 % (+0 % of 31.6 %)
+     - 0.896
+     - +0.0 % (+0 % of 14.4 %)
    * - typ_1p20V_25C
      - heaviest
-     - 0.698
-     - -2.1 % (-7 % of 31.0 %)
-     - 0.915
-     - -1.6 % (-12 % of 14.1 %)
+     - 0.693
+     - -1.7 % (-5 % of 31.2 %)
+     - 0.909
+     - -1.4 % (-10 % of 14.2 %)
    * - slow_1p08V_125C
      - lightest
      - 1.039
-     - +5.2 % (+25 % of 20.6 %)
+     - +4.5 % (+22 % of 20.6 %)
      - 1.253
-     - +4.4 % (+42 % of 10.4 %)
+     - +3.9 % (+38 % of 10.4 %)
    * - slow_1p08V_125C
      - nominal
-     - 1.093
-     - +0.0 % (+0 % of 19.7 %)
-     - 1.308
-     - -0.0 % (-0 % of 10.0 %)
+     - 1.086
+     - -0.0 % (-0 % of 19.8 %)
+     - 1.302
+     - +0.0 % (+0 % of 10.0 %)
    * - slow_1p08V_125C
      - heaviest
-     - 1.120
-     - -2.4 % (-12 % of 19.4 %)
-     - 1.336
-     - -2.1 % (-22 % of 9.8 %)
+     - 1.109
+     - -2.0 % (-10 % of 19.5 %)
+     - 1.325
+     - -1.7 % (-18 % of 9.9 %)
    * - fast_1p32V_m40C
      - lightest
      - 0.456
      - -0.9 % (-2 % of 49.2 %)
      - 0.681
-     - +2.9 % (+16 % of 18.9 %)
+     - +2.5 % (+13 % of 18.9 %)
    * - fast_1p32V_m40C
      - nominal
      - 0.452
-     - +0.1 % (+0 % of 55.1 %)
-     - 0.701
-     - +0.1 % (+0 % of 18.4 %)
+     - -0.1 % (-0 % of 54.3 %)
+     - 0.698
+     - -0.0 % (-0 % of 18.4 %)
    * - fast_1p32V_m40C
      - heaviest
-     - 0.448
-     - +0.8 % (+1 % of 58.4 %)
-     - 0.710
-     - -1.3 % (-7 % of 18.1 %)
+     - 0.450
+     - +0.5 % (+1 % of 57.1 %)
+     - 0.706
+     - -1.2 % (-7 % of 18.2 %)
 
-The largest share is 42 % of the tolerance, for T3 under the lightest net at
+The largest share is 38 % of the tolerance, for T3 under the lightest net at
 slow, so every stated threshold still leaves both neighbouring ranges on every
 array output. The errors are those of the stated thresholds against the widths
 of the run above. The sign-off bench prints the largest share of each boundary
-at each corner, and in the sign-off run of ``make`` it printed 13.3, 25.2 and
--1.9 % for T2 and 24.1, 42.3 and 15.6 % for T3 at typical, slow and fast, the
-same as this table. The stretch figures of that run lay within 0.005 % of
-``char/stretch.toml``.
+at each corner, and in the run of ``signoff run signoff/psmon.toml --only spec``
+on the current layouts it printed 11.9, 21.9 and -1.9 % for T2 and 21.0, 37.7
+and 13.3 % for T3 at typical, slow and fast, the same as this table. The stretch
+figures of that run lay within 0.007 % of ``char/stretch.toml``.
 
 Stretch figures
 ---------------
@@ -690,58 +696,58 @@ sign-off bench compares its own figures with that file.
      - Inverter 2 threshold (fC)
    * - psc_x1
      - typ_1p20V_25C
-     - 8.378
-     - 2.180
-     - 8.63
-     - 7.54
+     - 8.329
+     - 2.131
+     - 8.56
+     - 7.38
    * - psc_x1
      - slow_1p08V_125C
-     - 14.509
-     - 3.410
-     - 7.27
-     - 6.08
+     - 14.419
+     - 3.319
+     - 7.21
+     - 5.90
    * - psc_x1
      - fast_1p32V_m40C
-     - 5.744
-     - 1.607
+     - 5.716
+     - 1.577
      - 9.72
-     - 9.23
+     - 9.02
    * - psc4_x1
      - typ_1p20V_25C
-     - 5.765
-     - 1.202
+     - 5.757
+     - 1.191
      - 10.09
-     - 17.26
+     - 17.00
    * - psc4_x1
      - slow_1p08V_125C
-     - 9.665
-     - 1.758
+     - 9.650
+     - 1.738
      - 8.50
-     - 13.29
+     - 13.20
    * - psc4_x1
      - fast_1p32V_m40C
-     - 4.149
-     - 0.938
+     - 4.144
+     - 0.931
      - 11.62
-     - 21.75
+     - 21.59
    * - psc12_array
      - typ_1p20V_25C
-     - 4.373
-     - 0.900
+     - 4.371
+     - 0.896
      - 11.89
      - 41.91
    * - psc12_array
      - slow_1p08V_125C
-     - 7.418
-     - 1.308
+     - 7.413
+     - 1.302
      - 9.87
-     - 32.05
+     - 31.81
    * - psc12_array
      - fast_1p32V_m40C
-     - 3.148
-     - 0.701
+     - 3.147
+     - 0.698
      - 13.90
-     - 54.01
+     - 53.61
 
 Symmetric restoring devices
 ---------------------------

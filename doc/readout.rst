@@ -34,10 +34,14 @@ Ports
      - Electrical test input, joined into the OR-tree. Held low in operation.
    * - ref_in
      - in
-     - Drives A of one psc_x1 and one psc4_x1 reference structure.
+     - Drives A of one psc_x1 and one psc4_x1 reference structure and the
+       reference delay line.
    * - ref1, ref4
      - out
      - Outputs of the psc_x1 and psc4_x1 reference structures.
+   * - refd
+     - out
+     - Output of the reference delay line, one dly1_x1 and one dly4_x1.
    * - rst_n
      - in
      - Asynchronous reset, active low. Sets busy and clears the counters
@@ -56,7 +60,9 @@ Ports
      - OR-tree output, ahead of the ladder gate.
 
 The block also has VDD and VSS. The reference structures are outside the
-OR-tree.
+OR-tree. The reference delay line lets a tester measure the delay of the long-L
+cells on the die, from the ref_in edge to the refd edge, which is what the trim
+of rungs 4 to 6 follows.
 
 Operation
 ---------
@@ -114,18 +120,18 @@ T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
 set from the array response of the extracted psc12_array at the charges that
 bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
-drives one input of sg13g2_or2_1 and 4.74 fF, the mean routed capacitance of the
-four psc12_array output nets of the readout block (2.45 to 5.88 fF). The widths
+drives one input of sg13g2_or2_1 and 4.46 fF, the mean routed capacitance of the
+four psc12_array output nets of the readout block (2.45 to 5.41 fF). The widths
 below are those of the run of ``make array_response`` in "Array response"
-(section Results). At typical, Inverter 2 hits are 0.684 ns at LET 5 and
-0.900 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.859 to 4.510 ns
+(section Results). At typical, Inverter 2 hits are 0.681 ns at LET 5 and
+0.896 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.857 to 4.508 ns
 from LET 1 up. trim moves T4 to T6 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.597 times the typical one at slow and 0.660 times at fast, and the
+width is 1.596 times the typical one at slow and 0.665 times at fast, and the
 chain of setflt_m_x1 gives 1.619 and 0.679 times (its thresholds under Latch
 boundaries). The width-sorting row of each filter therefore compares the filter
 with the array's own width at every corner.
@@ -138,24 +144,24 @@ with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.342
-     - 0.684
-     - 0.900
+     - 0.340
+     - 0.681
+     - 0.896
    * - slow_1p08V_125C
-     - 0.546
-     - 1.093
-     - 1.308
+     - 0.543
+     - 1.086
+     - 1.302
    * - fast_1p32V_m40C
      - 0.226
      - 0.452
-     - 0.701
+     - 0.698
 
 The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
 and the figures here come from the widths of the same array response run. A
 threshold that is off by 10% still leaves both neighbouring ranges at T2, whose
-tolerance is at least 19.4%. T3 has a tolerance of 14.3% at typical and 18.4% at
-fast, but only 10.0% at slow (9.9994% before rounding), where the LET 100 width
-(1.439 ns) lies 0.131 ns above it, and 9.8% under the heaviest routed net, so a
+tolerance is at least 19.5%. T3 has a tolerance of 14.4% at typical and 18.4% at
+fast, but only 10.0% at slow (10.045% before rounding), where the LET 100 width
+(1.433 ns) lies 0.131 ns above it, and 9.9% under the heaviest routed net, so a
 10% filter does not resolve T3 at slow. The Inverter 1 width grows by only 0.13
 to 0.31 ns between neighbouring LETs, 2.0 to 10.5% of the width, so T5 and T6
 are not resolved by a 10% filter, and channel 1 sorts its hits into one range
@@ -322,7 +328,8 @@ sg13g2_dfrbp_1 on every falling edge, so every hit is counted and count is that
 counter. One rung of the ladder is built: hit enters a setflt_m_x1, whose
 output sets a srcap_x1, so the output wide rises after the first hit wider
 than the rung's boundary and stays high until rst_n. The buffered ref_in drives
-one psc_x1, whose output is ref1, and one psc4_x1, whose output is ref4. sel
+one psc_x1, whose output is ref1, one psc4_x1, whose output is ref4, and the
+reference delay line of one dly1_x1 and one dly4_x1, whose output is refd. sel
 and trim are not yet ports.
 
 .. list-table::
@@ -341,9 +348,15 @@ and trim are not yet ports.
    * - psc_x1
      - 1
      - the ref1 reference
+   * - dly1_x1
+     - 1
+     - the reference delay line, first stage
    * - dly2_x1
      - 1
      - commit delay
+   * - dly4_x1
+     - 1
+     - the reference delay line, second stage
    * - setflt_m_x1
      - 1
      - the filter of the T2 rung
@@ -363,11 +376,11 @@ and trim are not yet ports.
      - 8
      - counter
    * - sg13g2_buf_1
-     - 5
-     - port buffers of ref_in, ref1, ref4, rst_n and wide
+     - 6
+     - port buffers of ref_in, ref1, ref4, refd, rst_n and wide
 
 The flow cannot buffer a port whose net reaches a kept instance, so the
-buffers of ref_in, ref1, ref4, rst_n and wide are drawn in the netlist and
+buffers of ref_in, ref1, ref4, refd, rst_n and wide are drawn in the netlist and
 kept as well. The flow's own port buffering adds sg13g2_buf_1 on the other
 ports. The nets driven by psc_x1, psc4_x1 and psc12_array are kept too. Their
 slow restoring edge is the stretch, and repair_design would otherwise buffer
@@ -384,9 +397,10 @@ block/config.mk is the ORFS configuration (platform ihp-sg13g2, die 150 by
 of about 100 µm). block/dont_touch.tcl joins the supplies of the project
 instances and then keeps them, because the flow's later global connections
 skip kept instances. In the routed block of ``make block`` on the current
-sources, the netlist holds 41 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
-1 dly2_x1, 1 setflt_m_x1, 1 srcap_x1 and 32 kit cells) with 1946 µm² of cell
-area in a 99.4 by 98.3 µm core, without fill and decap cells.
+sources, the netlist holds 44 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
+1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 33 kit cells)
+with 1988 µm² of cell area in a 99.4 by 98.3 µm core, without fill and decap
+cells.
 
 Macro placement and power grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -456,9 +470,10 @@ the routed one in CI. It feeds test_pulse pulses from
 tests/cases/readout/pulses.txt with the committed models of typical and checks
 that every hit is as wide as its test pulse, that hit and count follow the
 pulses exactly, through a full wrap of the counter and a reset, that wide rises
-only after a pulse wider than T2, and that ref1 and ref4 are stretched beyond
-their ref_in pulse. No case there is narrower than 0.75 ns, because the commit delay removes
-a hit about as narrow as its own 0.56 ns. The cases of
+only after a pulse wider than T2, that ref1 and ref4 are stretched beyond
+their ref_in pulse, and that refd is the ref_in pulse delayed. No case there is
+narrower than 0.75 ns, because the commit delay removes a hit about as narrow as
+its own 0.49 ns. The cases of
 tests/cases/readout/boundaries.txt then run once at each corner, with models
 that char/verilog.py writes from that corner's Liberty file, and send pulses of
 0.9, 1.1 and 2 times the rung's range boundary of that corner. The kit's models
@@ -490,12 +505,12 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
 where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
-boundary lies 15, 44 and 22 ps above T2 at typical, slow and fast. The filter's
-own threshold accounts for 7, 27 and 18 ps of this (it switches 1.1%, 2.4% and
+boundary lies 18, 51 and 22 ps above T2 at typical, slow and fast. The filter's
+own threshold accounts for 10, 34 and 18 ps of this (it switches 1.5%, 3.1% and
 3.9% late), and srcap_x1 for the rest. The filter was sized to 0.691 ns, the T2
 of the most loaded psc12_array output of an earlier route, and T2 is stated at
 the mean routed load, so the filter sits inside the spread of the four outputs'
-boundaries (0.656 to 0.698 ns at typical).
+boundaries (0.656 to 0.693 ns at typical).
 
 .. list-table::
    :header-rows: 1
@@ -506,12 +521,12 @@ boundaries (0.656 to 0.698 ns at typical).
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.684
+     - 0.681
      - 0.6914
      - 0.6992
      - 0.699
    * - slow_1p08V_125C
-     - 1.093
+     - 1.086
      - 1.1195
      - 1.1367
      - 1.137

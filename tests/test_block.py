@@ -15,7 +15,8 @@ ROUTED = ROOT / "build" / "block" / "readout.v"
 SYNTHESISED = ROOT / "build" / "block" / "readout_synth.v"
 PDN_STAGE = ROOT / "build" / "orfs" / "results" / "ihp-sg13g2" / "readout" / "base" / "2_3_floorplan_tapcell.odb"
 
-PLANNED = {"psc_x1": 1, "psc4_x1": 1, "psc12_array": 4, "dly2_x1": 1, "setflt_m_x1": 1, "srcap_x1": 1}
+PLANNED = {"psc_x1": 1, "psc4_x1": 1, "psc12_array": 4, "dly1_x1": 1, "dly2_x1": 1, "dly4_x1": 1,
+           "setflt_m_x1": 1, "srcap_x1": 1}
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 
@@ -235,6 +236,17 @@ def test_reference_stretch_matches_the_psc_model(tmp_path, output_port, cell):
     passed, _, output = simulate.simulate(ROUTED, tmp_path)
     width = float(re.search(rf"ref 2\.000 ns: .*\b{output_port} high for ([\d.]+) ns", output).group(1))
     assert width == pytest.approx(2.0 + fall - rise, abs=0.002)
+
+
+def test_reference_delay_line_matches_the_dly_models(tmp_path):
+    # hand figure: the kit's models carry no delay here, so refd rises the two rise delays after
+    # ref_in and stays high for the pulse plus the two fall delays less the two rise delays
+    rises, falls = zip(psc_delays("dly1_x1"), psc_delays("dly4_x1"))
+    passed, _, output = simulate.simulate(ROUTED, tmp_path)
+    width, delay = map(float, re.search(r"ref 2\.000 ns: .*\brefd high for ([\d.]+) ns after ([\d.]+) ns",
+                                        output).groups())
+    assert delay == pytest.approx(sum(rises), abs=0.002)
+    assert width == pytest.approx(2.0 + sum(falls) - sum(rises), abs=0.002)
 
 
 # listed miss: the rung's boundary at typical is 0.699 ns, so a case 10% below it is narrower

@@ -96,21 +96,47 @@ def test_kit_figures_against_the_printed_values(dly2_sheet):
     # 0.463611 and 0.480173 are printed at row 0.0966 ns, column 0.0234 pF
     assert ["sg13g2_dlygate4sd3_1", "A to X", "cell_rise", "0.4636"] == timing[8][:4]
     assert ["sg13g2_dlygate4sd3_1", "A to X", "cell_fall", "0.4802"] == timing[9][:4]
-    assert ["sg13g2_inv_1", "A to Y", "cell_rise", "0.1274"] == timing[4][:4]
+    # 0.216143, 0.326765 and 0.146507 at the same point of the three corners
+    assert ["sg13g2_dlygate4sd1_1", "A to X", "cell_rise", "0.2161", "0.3268", "0.1465"] == timing[4]
 
     # rise_power 0.0211057 plus fall_power 0.0208127 pJ
     energy = table_rows(dly2_sheet, "Internal energy")
     assert energy[2][:3] == ["sg13g2_dlygate4sd3_1", "A to X", "41.92"]
 
-    # 0.463611 ns over 16.3296 um2
+    # 0.463611, 0.708591 and 0.32346 ns rise, 0.480173, 0.73794 and 0.335524 ns fall, over 16.3296 um2
     area = table_rows(dly2_sheet, "Area")
-    assert area[2] == ["sg13g2_dlygate4sd3_1", "16.33", "A to X", "0.02839", "0.02941"]
+    assert area[2] == ["sg13g2_dlygate4sd3_1", "16.33", "A to X", "0.02839", "0.02941", "0.04339", "0.04519",
+                       "0.01981", "0.02055"]
+    # 0.216143 ns over 14.5152 um2
+    assert area[1][:4] == ["sg13g2_dlygate4sd1_1", "14.52", "A to X", "0.01489"]
 
     capacitance = table_rows(dly2_sheet, "Pin capacitance")
-    assert capacitance[1][:4] == ["sg13g2_inv_1", "A", "2.919", "2.816"]
+    assert capacitance[1][:4] == ["sg13g2_dlygate4sd1_1", "A", "1.472", "1.501"]
 
+    # the kit gives the mean of its states, 186.799 pW at typ
     leakage = table_rows(dly2_sheet, "Leakage")
-    assert leakage[5][:3] == ["sg13g2_inv_1", "cell", "63.00"]
+    assert leakage[5][:3] == ["sg13g2_dlygate4sd1_1", "cell", "186.8"]
+    assert leakage[3:5] == [["sg13g2_dlygate4sd1_1", "``!A&!X``", "196.8", "1032", "341.0"],
+                            ["sg13g2_dlygate4sd1_1", "``A&X``", "176.8", "797.6", "308.7"]]
+
+
+def test_other_cells_keep_the_inverter_beside_them(project, kit):
+    text = datasheet.datasheet(project, kit, "psc_x1", SLEW, LOAD)
+    timing = table_rows(text, "Timing")
+    assert ["sg13g2_inv_1", "A to Y", "cell_rise", "0.1274"] == timing[4][:4]
+    assert table_rows(text, "Pin capacitance")[1][:4] == ["sg13g2_inv_1", "A", "2.919", "2.816"]
+    assert table_rows(text, "Leakage")[5][:3] == ["sg13g2_inv_1", "cell", "63.00"]
+    assert "sg13g2_dlygate4sd1_1" not in text
+    inverting = [line for line in text.splitlines() if " inverts from " in line]
+    assert inverting == ["sg13g2_inv_1 inverts from A to Y, so its cell_rise is the delay of the Y "
+                         "rise that follows a falling A."]
+
+
+@pytest.mark.parametrize("cell", ["dly1_x1", "dly4_x1"])
+def test_every_delay_cell_sits_beside_the_kit_delay_gates(committed, kit, cell):
+    text = datasheet.datasheet(committed, kit, cell, SLEW, LOAD)
+    assert [row[0] for row in table_rows(text, "Area")] == [cell, "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1"]
+    assert "The kit cells sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd3_1 are given beside it" in text
 
 
 def test_cell_figures_per_corner(dly2_sheet):
@@ -135,9 +161,7 @@ def test_text_around_the_tables(dly2_sheet):
     assert ('"characterised by char/characterise.py, ngspice-45, on the netlists of signoff extract"'
             in dly2_sheet)
     assert "input slew of 0.0966 ns and an output load of 0.0234 pF" in dly2_sheet
-    inverting = [line for line in lines if " inverts from " in line]
-    assert inverting == ["sg13g2_inv_1 inverts from A to Y, so its cell_rise is the delay of the Y "
-                         "rise that follows a falling A."]
+    assert not [line for line in lines if " inverts from " in line]
     assert os.environ["PDK_ROOT"] not in dly2_sheet
 
 

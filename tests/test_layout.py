@@ -98,8 +98,9 @@ def test_track_cover(low, high, expected):
     assert dly.covers_track(low, high, 0.48) is expected
 
 
-def test_dly2_pins_cover_tracks(tmp_path, rules):
-    cell = dly.build("dly2_x1")
+@pytest.mark.parametrize("name", sorted(dly.VARIANTS))
+def test_dly_pins_cover_tracks(tmp_path, rules, name):
+    cell = dly.build(name)
     for net in ("A", "X"):
         box = cell.pins[net][0]
         assert dly.covers_track(box[0], box[2], rules.row["metal2_pitch"]), net
@@ -308,9 +309,10 @@ def test_psc_antenna_matches_the_hand_figures(psc_gds, rules):
     assert view["antennas"]["X"] == {"gate": 0, "diffusion": pytest.approx(drain, abs=1e-4)}
 
 
-def test_dly2_antenna_matches_the_schematic(tmp_path):
-    path = dly.build("dly2_x1").write(tmp_path / "dly2_x1.gds")
-    view = lef.abstract(path, ROOT / "cells" / "dly2_x1.cdl", "dly2_x1")
+@pytest.mark.parametrize("name", sorted(dly.VARIANTS))
+def test_dly_antenna_matches_the_schematic(tmp_path, name):
+    path = dly.build(name).write(tmp_path / f"{name}.gds")
+    view = lef.abstract(path, ROOT / "cells" / f"{name}.cdl", name)
     assert view["antennas"]["A"]["gate"] == pytest.approx((0.2 + 0.3) * 0.13, abs=1e-4)
     assert view["antennas"]["X"]["diffusion"] > 0
     assert view["antennas"]["X"]["gate"] == 0

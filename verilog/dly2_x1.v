@@ -8,7 +8,7 @@ module dly2_x1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.559, 0.545);
+    (A => X) = (0.494, 0.476);
   endspecify
 endmodule
 `endcelldefine

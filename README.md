@@ -9,11 +9,13 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | psc_x1 | X = A, stretches hits; A is held low in use | 12 | 21.77 | resized for SG13G2, drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | psc4_x1 | X = A, four PSCs with one A and one X | 48 | 87.09 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | psc12_array | X = A, macro of three psc4_x1 rows (24 by 12.18 um, LEF CLASS BLOCK) | | 292.32 | drawn, DRC, LVS and LEF clean, characterised at three corners |
+| dly1_x1 | X = A, long-L delay, nominal 0.25 ns at typical | 8 | 14.52 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
-| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.684 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 3.9% of the stated value at every corner |
+| dly4_x1 | X = A, long-L delay, nominal 1.0 ns at typical | 11 | 19.96 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
+| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.681 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 3.9% of the stated value at every corner |
 | srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
-For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (dly1_x1, dly4_x1, setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
 
 psc_x1 is sized for SG13G2 by the resizing study of `doc/resizing.rst` (`bench/resizing.py`, 21 candidates on twelve cells sharing one output, at three corners). NMOS1 is one 0.75 um finger, PMOS1 two 0.15 by 2 um devices in series, PMOS2 one 1.2 um finger and NMOS2 0.15 by 4 um. On twelve extracted cells an Inverter 1 strike of LET 1 is a full-swing hit at every corner, and the narrowest Inverter 1 hit is at least 3.3 times the widest Inverter 2 hit. An Inverter 2 strike of LET 1 is no hit at any corner, which stands on `signoff/pending`. `layout/psc_x1.py` draws any size of the study's family and sets the width from the devices. The N devices share one Activ run and so do the P devices, and PMOS1 and NMOS2 are drawn as gates along x across a 0.15 um channel. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
@@ -25,23 +27,47 @@ The array response study is also signoff's bench `array_response` (`python3 -m b
 
 `layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. The LEF of every cell with vias gives each Via1, Via2 and Via3 cut as an obstruction on its own layer, because a router via that lands on a cut it cannot see merges with it into one oversized cut (V1.a). `layout/lefcuts.py` finds every cut of a cell's GDS under a pin or obstruction of the same layer in its LEF, and `tests/test_lef_cuts.py` runs it on the committed LEF of psc4_x1 and psc12_array. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. As in the kit's memory macros, the macro offers its pins above Metal1 only (A and X on their Metal2 straps, VDD and VSS on Metal2 to Metal4) and obstructs Metal1 over its whole area, so that no route lands among the dense Metal1 of its rows, and its antenna figures name Metal2. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
 
-setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.74 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The sign-off run of `make` gave errors of +1.1% at typical, +2.4% at slow and +3.9% at fast. The filter was sized to 0.691 ns at typical, the width of the most loaded output of an earlier route, which lies inside the four outputs' spread on today's route (0.656 to 0.698 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
+setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.46 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml --only spec` on the current layouts gave errors of +1.5% at typical, +3.1% at slow and +3.9% at fast. The filter was sized to 0.691 ns at typical, the width of the most loaded output of an earlier route, which lies inside the four outputs' spread on today's route (0.656 to 0.693 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
 
 srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6992, 1.1367 and 0.4742 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
 
 ## Characterisation
 
-`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, with one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each cell at each corner is a make job of its own (`python3 -m char.characterise cell CORNER CELL`), which writes `build/char/CORNER/CELL/result.json` once it has finished, and `make -j` spreads these jobs over the cores. `python3 -m char.characterise merge` then writes the Liberty file of a corner from the results of the cells in CELLS, in that order, and fails on a result that is missing, unreadable or made for another cell or corner. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). dly2_x1 uses the kit's 7 by 7 index. psc_x1 and psc4_x1 use a 4 by 4 index up to 1.263 ns and 23.4 fF, because their A is tied low or driven by one port buffer and their X drives one OR input. psc12_array uses one slew (0.0966 ns) and two loads (4 and 23.4 fF), because its A is tied low by a tie cell and its X drives one OR input beside the macro. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each combinational cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
+`char/characterise.py` runs ngspice on the netlist that `signoff extract` writes, with one thread a run, and writes `lib/psmon_CORNER.lib` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each cell at each corner is a make job of its own (`python3 -m char.characterise cell CORNER CELL`), which writes `build/char/CORNER/CELL/result.json` once it has finished, and `make -j` spreads these jobs over the cores. `python3 -m char.characterise merge` then writes the Liberty file of a corner from the results of the cells in CELLS, in that order, and fails on a result that is missing, unreadable or made for another cell or corner. The Liberty files follow the kit's conventions (ns, pF, pW, 50% delay, 20 to 80% slew, the input driven by a straight ramp). The delay cells use the kit's 7 by 7 index. psc_x1 and psc4_x1 use a 4 by 4 index up to 1.263 ns and 23.4 fF, because their A is tied low or driven by one port buffer and their X drives one OR input. psc12_array uses one slew (0.0966 ns) and two loads (4 and 23.4 fF), because its A is tied low by a tie cell and its X drives one OR input beside the macro. setflt_m_x1 uses the same 4 by 4 index, because its X drives the set input of one capture latch beside it. Each combinational cell at each corner takes two ngspice runs. The first, coarse one finds the fastest node transition of every edge, and the second takes its time step from that, because the PSP models give ngspice no truncation error to shorten the step by. Each transient stops once the output has settled, and the measuring run goes on until every inner node has also stayed within 5% of its final value, because a filter's delay chain keeps switching for up to a nanosecond after its output has fallen. Its internal energy is integrated over that whole window. cell_leakage_power is the leakiest state, and a state's leakage counts the power of the input sources as well as VDD.
 
 srcap_x1 is characterised by `char/latch.py` on a 4 by 4 index up to 1.263 ns and 64.8 fF, because Q drives a decode gate or a port buffer. Each run starts with RESET_B low and brings the latch into its state with events before the measured edge. Its Liberty latch group takes S as both enable and data_in, with clear !RESET_B, because Yosys refuses a latch without enable and data_in and because reset must win in the function itself. The delay tables are the preset arc from S, the clear arc from RESET_B (the slower of S low and S high) and the preset arc from RESET_B, which a release of RESET_B while S is high makes. The minimum pulse widths of S and RESET_B and the recovery and removal of RESET_B against a falling S are found by a bisection to 1 ps over all points at once, on a 3 by 3 index up to 0.3294 ns. A point works when Q ends within 10% of its rail and, where Q must stand, never strays by 40% of the supply, and the stated value is 3% or 2 ps beyond the least working time. Leakage of each of the five states comes from an operating point with a nodeset on the storage nodes, because a transient leaves the floating node of the NMOS stack charging for microseconds.
 
-`char/verilog.py` writes the Verilog models in `verilog/` from the typical Liberty file. Their specify delays are the table entries at 0.0966 ns input slew and 23.4 fF load, the point that the datasheets in `doc/datasheets/` also state. The model of a filter removes pulses narrower than its stated threshold through an inertial copy of A. The model of srcap_x1 carries $width for S and RESET_B and $recrem for RESET_B against a falling S, because only $recrem takes the negative removal limit. Icarus reads and ignores these checks. The datasheets set sg13g2_inv_1 and sg13g2_dlygate4sd3_1 beside each cell, and sg13g2_dllrq_1 beside srcap_x1.
+`char/verilog.py` writes the Verilog models in `verilog/` from the typical Liberty file. Their specify delays are the table entries at 0.0966 ns input slew and 23.4 fF load, the point that the datasheets in `doc/datasheets/` also state. The model of a filter removes pulses narrower than its stated threshold through an inertial copy of A. The model of srcap_x1 carries $width for S and RESET_B and $recrem for RESET_B against a falling S, because only $recrem takes the negative removal limit. Icarus reads and ignores these checks. The datasheets set sg13g2_inv_1 and sg13g2_dlygate4sd3_1 beside each cell, sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd3_1 beside each delay cell, and sg13g2_dllrq_1 beside srcap_x1.
 
-At that point and typical, dly2_x1 delays a rise by 0.559 ns and a fall by 0.545 ns, against 0.464 and 0.480 ns for sg13g2_dlygate4sd3_1 on the same area. The figures are those of the committed Liberty files, made by `make lib`.
+## Delay cells
+
+dly1_x1, dly2_x1 and dly4_x1 are four inverters in one row cell, drawn by `layout/dly.py`: a small input inverter, a narrow long-L inverter, a stage whose long-L PMOS gate is the load of the narrow one, and an output inverter that drives like sg13g2_buf_1. The three differ only in the lengths and widths of the two middle stages. The third stage pulls down through a 0.30 by 0.13 um NMOS, and its gate poly is 0.13 um long over that NMOS and long over the PMOS, with the step between the two Activ regions. The reason is leakage. In SG13G2 an off NMOS leaks more the longer it is, up to about 1 um (2.9 nA/um at L 0.44 um against 0.18 nA/um at 0.13 um, at slow), while an off PMOS leaks less. The first dly2_x1 had a 0.8 by 0.44 um NMOS in its third stage, and with A low at slow that one device drew 2316 of the cell's 2931 pW (`python3 -m bench.dly_leakage dly2_x1 slow_1p08V_125C` on the extracted cell of commit 5593558). With the short NMOS, dly2_x1 leaks 693 pW with A low, and 471 pW of that is the output PMOS, which stands off across the whole supply while X is low. `bench/dly_leakage.py` splits the leakage of a state by transistor, each device alone with its terminals held at the cell's operating point, and its sum is compared with the Liberty state in `tests/test_dly_leakage.py`.
+
+Delay per area at the stated point, in ps/um2 (cell_rise and cell_fall over the area), from the committed Liberty files and the kit's files of the same corners:
+
+| cell | area (um2) | typ | slow | fast |
+|---|---|---|---|---|
+| dly1_x1 | 14.52 | 17.80, 17.58 | 27.33, 27.36 | 12.02, 12.03 |
+| dly2_x1 | 16.33 | 30.22, 29.15 | 46.31, 47.01 | 20.96, 19.73 |
+| dly4_x1 | 19.96 | 50.00, 49.70 | 76.62, 82.67 | 34.95, 33.20 |
+| sg13g2_dlygate4sd1_1 | 14.52 | 14.89, 15.80 | 22.51, 23.69 | 10.09, 10.95 |
+| sg13g2_dlygate4sd3_1 | 16.33 | 28.39, 29.41 | 43.39, 45.19 | 19.81, 20.55 |
+
+Leakage in pW by state. The kit's cell_leakage_power is the mean of its states and the project's the leakiest state, so the states are compared:
+
+| cell | typ, A low | typ, A high | slow, A low | slow, A high | fast, A low | fast, A high |
+|---|---|---|---|---|---|---|
+| dly1_x1 | 136.9 | 103.6 | 734.8 | 697.1 | 275.2 | 156.6 |
+| dly2_x1 | 217.8 | 127.9 | 692.8 | 821.3 | 597.2 | 199.7 |
+| dly4_x1 | 356.5 | 163.3 | 712.7 | 829.5 | 1085 | 273.7 |
+| sg13g2_dlygate4sd1_1 | 196.8 | 176.8 | 1032 | 797.6 | 341.0 | 308.7 |
+| sg13g2_dlygate4sd3_1 | 409.8 | 389.9 | 1929 | 1694 | 971.4 | 939.2 |
+
+At the same area, dly1_x1 gives 10 to 21% more delay than sg13g2_dlygate4sd1_1, and dly2_x1 from 4% less (the fall at fast) to 7% more than sg13g2_dlygate4sd3_1. dly4_x1 has no kit counterpart and gives 1.6 to 1.8 times the delay per area of sg13g2_dlygate4sd3_1. At slow, each state of dly1_x1 leaks less than the same state of sg13g2_dlygate4sd1_1, and each state of dly2_x1 and dly4_x1 less than half as much as sg13g2_dlygate4sd3_1. The one state where a delay cell leaks more than the kit gate is dly4_x1 with A low at fast (1085 against 971 pW), and 632 pW of it is gate current of the 0.15 by 1.05 um NMOS of the second stage, which is on (`python3 -m bench.dly_leakage dly4_x1 fast_1p32V_m40C`).
 
 ## Readout block
 
-`block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, form hit with test_pulse through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. The buffered ref_in drives a psc_x1 reference, whose output is ref1, and a psc4_x1 reference, whose output is ref4. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 41 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly2_x1, 1 setflt_m_x1, 1 srcap_x1 and 32 kit cells) with 1946 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
+`block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, form hit with test_pulse through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. The buffered ref_in drives a psc_x1 reference, whose output is ref1, a psc4_x1 reference, whose output is ref4, and a reference delay line of one dly1_x1 and one dly4_x1, whose output is refd, so that the long-L delay can be measured on the die. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 44 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 33 kit cells) with 1988 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
 
 To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step. psc12_array is a macro, and ORFS cuts the rows around it, so its Metal4 supplies reach the grid only through a macro grid in your PDN script, and the macro must lie under platform stripes of both supplies, as `block/macro_place.tcl` and `block/pdn.tcl` show.
 
