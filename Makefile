@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/psmon.toml
+# the routed block of the hold run, which one [routed] table cannot hold beside the block
+HOLD_CONFIG := signoff/hold.toml
 
 CELLS := psc_x1 psc4_x1 psc12_array dly1_x1 dly2_x1 dly4_x1 setflt_m_x1 srcap_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
@@ -28,7 +30,7 @@ BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_to
 	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block route_load array_response resizing latch_boundary signoff test clean
+.PHONY: all cells extract lib models views block route_load array_response resizing latch_boundary hold signoff test clean
 
 all: signoff
 
@@ -129,6 +131,41 @@ resizing: build/extracted/psc_x1.spice | $(REQUIREMENTS)
 latch_boundary: build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice | $(REQUIREMENTS)
 	$(PYTHON) -m bench.latch_boundary setflt_m_x1
 
+# the readout block again with hold repair limited to the dly cells, its timing before repair and
+# after routing at every corner, and the check of both
+HOLD := build/hold/readout.odb
+HOLD_REPORT := build/hold/timing.txt
+HOLD_SOURCES := $(filter-out block/readout.sdc,$(BLOCK_SOURCES)) block/hold/config.mk block/hold/readout.sdc
+HOLD_RESULTS := build/orfs_hold/results/ihp-sg13g2/readout/base
+HOLD_LOGS := build/orfs_hold/logs/ihp-sg13g2/readout/base
+
+hold: $(HOLD_REPORT)
+
+$(HOLD): $(HOLD_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.lib)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder"; exit 1; }
+	rm -rf build/orfs_hold build/hold
+	mkdir -p build/hold
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/hold/config.mk WORK_HOME=$(CURDIR)/build/orfs_hold \
+		PSMON_ROOT=$(CURDIR) > build/hold/orfs.log 2>&1 || { tail -40 build/hold/orfs.log; exit 1; }
+	grep "^Total  " build/hold/orfs.log | tail -1
+	cp $(HOLD_LOGS)/4_1_cts.log $(HOLD_LOGS)/5_1_grt.log build/hold/
+	cp $(HOLD_RESULTS)/4_1_pre_repair_hold_setup.odb build/hold/pre_repair.odb
+	cp $(HOLD_RESULTS)/4_1_pre_repair_hold_setup.sdc build/hold/pre_repair.sdc
+	cp $(HOLD_RESULTS)/6_final.v build/hold/readout.v
+	cp $(HOLD_RESULTS)/6_final.gds build/hold/readout.gds
+	cp $(HOLD_RESULTS)/6_final.spef build/hold/readout.spef
+	cp $(HOLD_RESULTS)/6_final.odb $@
+
+$(HOLD_REPORT): $(HOLD) block/hold/timing.tcl block/hold/readout.sdc block/hold_check.py block/cell_counts.py \
+		$(CORNERS:%=lib/psmon_%.lib) | $(REQUIREMENTS)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder"; exit 1; }
+	HOLD_DIR=build/hold HOLD_STAGE=pre_repair PSMON_ROOT=$(CURDIR) openroad -no_init -exit block/hold/timing.tcl \
+		> build/hold/pre_repair_timing.log 2>&1 || { tail -20 build/hold/pre_repair_timing.log; exit 1; }
+	HOLD_DIR=build/hold HOLD_STAGE=routed PSMON_ROOT=$(CURDIR) sta -no_init -exit block/hold/timing.tcl \
+		> build/hold/routed_timing.log 2>&1 || { tail -20 build/hold/routed_timing.log; exit 1; }
+	$(PYTHON) -m block.hold_check --report $@.partial
+	mv $@.partial $@
+
 # copy rebuilt views over the committed ones, after a change that moves them
 views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 	cp -p $(LEF) lef/
@@ -136,10 +173,11 @@ views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 	cp -p $(VERILOG) verilog/
 	mkdir -p doc/datasheets && cp -p $(DATASHEETS) doc/datasheets/
 
-signoff: cells lib models block
+signoff: cells lib models block hold
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(HOLD_CONFIG)
 
-test: extract block $(CORNER_MODELS) $(REQUIREMENTS)
+test: extract block hold $(CORNER_MODELS) $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -24,8 +24,8 @@ and the measured array response. It ran schematic decks of twelve psc_x1 in
 ngspice without layout parasitics. Finding 39 came from a readout block that
 was routed again after a change to its netlist.
 
-psc_x1, psc4_x1, psc12_array, dly2_x1, setflt_m_x1 and srcap_x1 are built so
-far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
+psc_x1, psc4_x1, psc12_array, dly1_x1, dly2_x1, dly4_x1, setflt_m_x1 and
+srcap_x1 are built so far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
 with them is placed and routed. The array response study runs on the extracted
 arrays in sign-off.
 Most findings are therefore covered by a row of the pending list, named by its
@@ -480,7 +480,7 @@ key.
        ``array_boundary_t1`` to ``array_boundary_t3`` judge each stated
        threshold against the boundary width of psc12_array under the
        lightest, mean and heaviest routed net at every corner, as a share of
-       the boundary's tolerance. T2 and T3 are within 43% of it (doc/array_response.rst,
+       the boundary's tolerance. T2 and T3 are within 38% of it (doc/array_response.rst,
        Thresholds). T1 has no width (``psmon:spec:array_boundary_t1``).
    * - 36
      - The widths saturate, so the step from LET 30 to 100 is about
@@ -494,7 +494,7 @@ key.
      - The resizing study's boundary table (doc/resizing.rst, Boundaries),
        and on psc12_array the array response bench, which prints each
        boundary's tolerance at every corner. T2 and T4 are resolved at every
-       corner. T3 is not at slow (10.0%, 9.9994% before rounding, and 9.8% under
+       corner. T3 is not at slow (10.0%, 10.045% before rounding, and 9.9% under
        the heaviest routed net), T5 and T6 are not (2.0 to 7.1%), and T1 has no Inverter 2 width
        at LET 1 (``library:resizing:unresolved_boundaries``).
    * - 37
@@ -509,8 +509,8 @@ key.
        psc12_array exists.
      - The array response bench runs the extracted psc_x1, psc4_x1 and
        psc12_array, whose straps are in their netlists, with the mean routed
-       load of the four psc12_array outputs of the readout block (4.74 fF of
-       2.45 to 5.88 fF), which ``block/route_load.py`` reads from the routed
+       load of the four psc12_array outputs of the readout block (4.46 fF of
+       2.45 to 5.41 fF), which ``block/route_load.py`` reads from the routed
        block's SPEF into ``bench/route_load.toml``. A test compares that file
        with the SPEF of every block build, the stretch figures must have been
        taken within 0.05 fF of the same load, and the rows
@@ -518,8 +518,9 @@ key.
        ``array_stretch_figures`` fail when the cells move the widths. T1 to
        T3 are derived again from this run (doc/array_response.rst). The LEF
        change of finding 39 routed the block anew and moved the mean from
-       4.04 to 4.74 fF, and the array response, the stretch figures and T1
-       to T3 were derived again from it.
+       4.04 to 4.74 fF, and the reference delay line of finding 40 moved it
+       to 4.46 fF. Each time the array response, the stretch figures and T1
+       to T3 were derived again from the new route.
    * - 38
      - srcap_x1 needs about 9 CPU minutes and a 3 by 3 psc12_array table about
        22, so characterisation alone passes 15 minutes on 2 cores before seven

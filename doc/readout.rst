@@ -273,7 +273,9 @@ resizer would use them for port buffering, repair and hold fixing. Every project
 cell is therefore listed in DONT_USE_CELLS, the ports are buffered with
 sg13g2_buf_1 (BUFFER_PORTS_ARGS), and the placed instances are dont_touch so
 that remove_buffers keeps them. Hold fixing with the dly cells is shown in a
-separate run that allows only those cells, by name.
+separate run that allows only those cells, by name (``make hold``, described in
+the README under Hold fixing with the delay cells). Its routed GDS is the
+[routed] entry of a second sign-off configuration, signoff/hold.toml.
 
 The routed block is the [routed] entry of the sign-off configuration. Its GDS
 must pass the kit's DRC and LVS.
@@ -585,8 +587,6 @@ Status
      - The ladder, latches, decode, busy line, sel, trim and count select.
    * - ``library:test:readout_counts``
      - The six range counts of the Icarus test.
-   * - ``library:block:hold_run``
-     - The separate hold-fixing run with the dly cells.
    * - ``library:readout:rearm``
      - Re-arm through the busy line, the single arming bit, rst_n setting
        busy, pulses far below T1.

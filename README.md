@@ -27,7 +27,7 @@ The array response study is also signoff's bench `array_response` (`python3 -m b
 
 `layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 12-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, so pins A and X are the Metal1 pins of every PSC together with their strap. The LEF of every cell with vias gives each Via1, Via2 and Via3 cut as an obstruction on its own layer, because a router via that lands on a cut it cannot see merges with it into one oversized cut (V1.a). `layout/lefcuts.py` finds every cut of a cell's GDS under a pin or obstruction of the same layer in its LEF, and `tests/test_lef_cuts.py` runs it on the committed LEF of psc4_x1 and psc12_array. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. As in the kit's memory macros, the macro offers its pins above Metal1 only (A and X on their Metal2 straps, VDD and VSS on Metal2 to Metal4) and obstructs Metal1 over its whole area, so that no route lands among the dense Metal1 of its rows, and its antenna figures name Metal2. In the extracted psc12_array the X net carries 9.27 fF of wire and coupling capacitance, against 3.71 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.6 fF.
 
-setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.46 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml --only spec` on the current layouts gave errors of +1.5% at typical, +3.1% at slow and +3.9% at fast. The filter was sized to 0.691 ns at typical, the width of the most loaded output of an earlier route, which lies inside the four outputs' spread on today's route (0.656 to 0.693 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the run of `signoff run signoff/psmon.toml --only faults`, and the same row catches it.
+setflt_m_x1 is two stages of two long-L inverters (L 0.46 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (4.46 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml --only spec` on the current layouts gave errors of +1.5% at typical, +3.1% at slow and +3.9% at fast. The filter was sized to 0.691 ns at typical, the width of the most loaded output of an earlier route, which lies inside the four outputs' spread on today's route (0.656 to 0.693 ns). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -46% in the sign-off run of the current layouts, and the same row catches it.
 
 srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6992, 1.1367 and 0.4742 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
 
@@ -71,12 +71,30 @@ At the same area, dly1_x1 gives 10 to 21% more delay than sg13g2_dlygate4sd1_1, 
 
 To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step. psc12_array is a macro, and ORFS cuts the rows around it, so its Metal4 supplies reach the grid only through a macro grid in your PDN script, and the macro must lie under platform stripes of both supplies, as `block/macro_place.tcl` and `block/pdn.tcl` show.
 
+## Hold fixing with the delay cells
+
+`make hold` places and routes the same `block/readout.v` a second time, from `block/hold/config.mk` and `block/hold/readout.sdc` into `build/orfs_hold`, and copies the routed views, the CTS and global-route logs and the placed design as hold repair found it to `build/hold/`. In this run hold repair can use only dly1_x1, dly2_x1 and dly4_x1. The resizer repairs hold with the buffer of most delay per area among those not marked dont_use, so DONT_USE_CELLS holds every kit buffer and delay gate (sg13g2_buf_1 to sg13g2_buf_16 and sg13g2_dlygate4sd1_1 to sg13g2_dlygate4sd3_1) and every project cell but the dly cells. The port buffers stay sg13g2_buf_1, because buffer_ports takes the cell it is given. CTS is given sg13g2_buf_4 and sg13g2_buf_8 and the strobe net alone, because it otherwise takes dly1_x1 for clock buffers, and with clocks on the ripple stages it recurses through the toggle loops until it crashes (OpenROAD issue 9993). Every clock net has one sink, so CTS builds no tree either way. repair_design and setup repair could buffer only with dly cells in this run, and they insert none. The flow times and repairs at the three corners (CORNERS = typ slow fast).
+
+The hold SDC puts a divided clock on the CLK pin of each ripple stage, so that each toggle loop from Q_N to D is checked, and carries 0.2 ns of hold uncertainty for on-chip variation that the corners leave out. A toggle loop's hold path is one clock-to-output, about 0.11 ns at fast, so the placed block violates hold. `block/hold/timing.tcl` times the placed design with placement parasitics, and the routed netlist with the routed SPEF, at each corner with the kit's and the project's Liberty files. The routed SPEF is the flow's one OpenRCX extraction and stands for every corner. `python3 -m block.hold_check` writes `build/hold/timing.txt` and fails unless the placed design violates hold at a corner that the flow repaired, at least one hold buffer was inserted, every hold instance is a dly cell, the logs count as many hold buffers as the routed netlist has dly instances beyond the RTL, and no routed endpoint has negative hold slack at any corner (`tests/test_hold.py`). On the current sources, repair after CTS inserted 8 dly4_x1, one in each toggle loop, and the repair after global routing found no violation. dly1_x1 and dly2_x1 were allowed, but the resizer takes one cell a run, the one of most delay per area.
+
+| stage | corner | worst hold slack (ns) | hold violations | worst setup slack (ns) |
+|---|---|---|---|---|
+| placed, before repair | typ_1p20V_25C | -0.010 | 1 | 9.709 |
+| placed, before repair | slow_1p08V_125C | 0.101 | 0 | 9.534 |
+| placed, before repair | fast_1p32V_m40C | -0.074 | 8 | 9.816 |
+| routed | typ_1p20V_25C | 0.884 | 0 | 8.820 |
+| routed | slow_1p08V_125C | 1.553 | 0 | 8.022 |
+| routed | fast_1p32V_m40C | 0.510 | 0 | 9.195 |
+
+`signoff run signoff/hold.toml` checks the routed GDS of this run with the kit's DRC and LVS, because the [routed] table of `signoff/psmon.toml` holds the block. Its library is the three dly cells, the block's other project cells are [[cell]] entries, because routed LVS needs every project cell that the block places, and its corners repeat those of the locked limits, which only `signoff/psmon.toml` includes.
+
 ## Build
 
 The tools come from the machine: KLayout, Magic, Netgen, ngspice, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the library needs. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
 
 ```
-make          # every cell and its views, characterisation, the routed block, then signoff run signoff/psmon.toml
+make          # every cell and its views, characterisation, the routed block and the hold run, then signoff run
+              # of signoff/psmon.toml and signoff/hold.toml
 make test     # the project's own tests
 ```
 
@@ -96,8 +114,8 @@ The folders char/, bench/ and block/ are Python packages, and the benches import
 | lib/ | Liberty files, one per corner, generated by `char/characterise.py` and committed |
 | lef/ | LEF views, generated by `layout/lef.py` and committed; `make views` refreshes them |
 | verilog/ | Verilog models with specify blocks, generated from the typical Liberty file |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| block/ | the readout block, its ORFS configuration with the macro placement and power grid scripts, the project-cell count check, the reader of the arrays' routed load and the Icarus testbench |
+| signoff/ | the sign-off configurations of the library and of the hold run, the locked limits and the pending list |
+| block/ | the readout block, its ORFS configuration with the macro placement and power grid scripts, the project-cell count check, the reader of the arrays' routed load, the Icarus testbench, and the hold run's configuration, SDC, timing script and check |
 | doc/ | the design review table, the readout block description and the datasheets |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 
