@@ -159,11 +159,7 @@ $(HOLD): $(HOLD_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.lib
 $(HOLD_REPORT): $(HOLD) block/hold/timing.tcl block/hold/readout.sdc block/hold_check.py block/cell_counts.py \
 		$(CORNERS:%=lib/psmon_%.lib) | $(REQUIREMENTS)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder"; exit 1; }
-	HOLD_DIR=build/hold HOLD_STAGE=pre_repair PSMON_ROOT=$(CURDIR) openroad -no_init -exit block/hold/timing.tcl \
-		> build/hold/pre_repair_timing.log 2>&1 || { tail -20 build/hold/pre_repair_timing.log; exit 1; }
-	HOLD_DIR=build/hold HOLD_STAGE=routed PSMON_ROOT=$(CURDIR) sta -no_init -exit block/hold/timing.tcl \
-		> build/hold/routed_timing.log 2>&1 || { tail -20 build/hold/routed_timing.log; exit 1; }
-	$(PYTHON) -m block.hold_check --report $@.partial
+	$(PYTHON) -m block.hold_check --measure pre_repair routed --report $@.partial
 	mv $@.partial $@
 
 # copy rebuilt views over the committed ones, after a change that moves them

@@ -1,7 +1,9 @@
 import argparse
 import math
+import os
 import pathlib
 import re
+import subprocess
 import sys
 
 from block import cell_counts
@@ -15,6 +17,9 @@ CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 HOLD_CELLS = ("dly1_x1", "dly2_x1", "dly4_x1")
 STAGES = ("pre_repair", "routed")
 CHECKS = ("hold", "setup")
+TIMING = ROOT / "block" / "hold" / "timing.tcl"
+# the placed design is read from the flow's database, which only openroad reads
+TOOLS = {"pre_repair": "openroad", "routed": "sta"}
 CTS_LOG = "4_1_cts.log"
 LOGS = (CTS_LOG, "5_1_grt.log")
 
@@ -55,6 +60,34 @@ def read_slacks(path):
             if not slacks[corner][check]:
                 raise HoldError(f"{path}: no {check} endpoint at {corner}")
     return slacks
+
+
+def measure(run, stage, corners=CORNERS):
+    """Endpoint slacks of one stage, one OpenSTA session a corner, joined into STAGE_slacks.txt."""
+    run = pathlib.Path(run)
+    if stage not in TOOLS:
+        raise HoldError(f"unknown stage {stage}")
+    target = run / f"{stage}_slacks.txt"
+    target.unlink(missing_ok=True)
+    lines = ["# worst slack in ns of every endpoint, one session of block/hold/timing.tcl a corner"]
+    for corner in corners:
+        part = run / f"{stage}_slacks_{corner}.txt"
+        part.unlink(missing_ok=True)
+        environment = dict(os.environ, HOLD_DIR=str(run), HOLD_STAGE=stage, HOLD_CORNER=corner,
+                           HOLD_SLACKS=str(part), PSMON_ROOT=str(ROOT))
+        result = subprocess.run([TOOLS[stage], "-no_init", "-exit", str(TIMING)], capture_output=True, text=True,
+                                env=environment)
+        (run / f"{stage}_timing_{corner}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not part.is_file():
+            raise HoldError(f"{TOOLS[stage]} timed {stage} at {corner} with exit {result.returncode}: "
+                            f"{(result.stdout + result.stderr).strip()[-300:]}")
+        found = [line for line in part.read_text().splitlines() if line.strip()]
+        if any(line.split()[0] != corner for line in found if len(line.split()) == 4):
+            raise HoldError(f"{part}: lines of another corner")
+        lines += found
+        part.unlink()
+    target.write_text("\n".join(lines) + "\n")
+    return target
 
 
 def summary(slacks):
@@ -170,8 +203,11 @@ def main(argv=None):
     parser.add_argument("--run", default=str(RUN), help="folder that make hold fills")
     parser.add_argument("--rtl", default=str(RTL))
     parser.add_argument("--report", help="also write the lines to this file")
+    parser.add_argument("--measure", nargs="+", choices=list(TOOLS), help="time these stages first")
     options = parser.parse_args(argv)
     try:
+        for stage in options.measure or []:
+            measure(options.run, stage)
         lines, passed = judge(options.run, options.rtl)
     except (OSError, HoldError, cell_counts.NetlistError) as error:
         print(f"hold check: {error}", file=sys.stderr)

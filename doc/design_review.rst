@@ -22,7 +22,14 @@ Icarus. Findings 30 to 33 came from the design of srcap_x1. Findings 34 to
 of the array macro, by a pass that had only the requirements, the changed plan
 and the measured array response. It ran schematic decks of twelve psc_x1 in
 ngspice without layout parasitics. Finding 39 came from a readout block that
-was routed again after a change to its netlist.
+was routed again after a change to its netlist. Findings 40 to 44 came from a
+review of the changed plan for the delay cells (one topology with a short NMOS
+in the third stage), the reference delay line and the hold-fixing run, by a
+pass that had only the requirements and the changed plan. It ran schematic
+decks of the three delay cells in ngspice with 0.5 fF on each node, and a
+reduced design of its own (two ripple counters, a 10 ns strobe and the
+reference line) through ORFS and OpenSTA with a stand-in Liberty of the delay
+cells.
 
 psc_x1, psc4_x1, psc12_array, dly1_x1, dly2_x1, dly4_x1, setflt_m_x1 and
 srcap_x1 are built so far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
@@ -518,8 +525,8 @@ key.
        ``array_stretch_figures`` fail when the cells move the widths. T1 to
        T3 are derived again from this run (doc/array_response.rst). The LEF
        change of finding 39 routed the block anew and moved the mean from
-       4.04 to 4.74 fF, and the reference delay line of finding 40 moved it
-       to 4.46 fF. Each time the array response, the stretch figures and T1
+       4.04 to 4.74 fF, and the reference delay line that places dly1_x1 and
+       dly4_x1 in the block moved it to 4.46 fF. Each time the array response, the stretch figures and T1
        to T3 were derived again from the new route.
    * - 38
      - srcap_x1 needs about 9 CPU minutes and a 3 by 3 psc12_array table about
@@ -562,6 +569,65 @@ key.
        four and eight router threads, so the V1.a itself was not seen again
        here. In those routes the router did land Via1 on the Metal1 of the
        X and A pins inside macro sense3.
+   * - 40
+     - A clock on the Q_N of an sg13g2_dfrbp_1 whose net also feeds that
+       flop's own D, as in a ripple counter, made CTS crash (segfault, exit
+       139). A generated clock whose source is the flop's own CLK pin hung
+       OpenSTA (no result after 60 s, and 14 min of CPU in the floorplan
+       step).
+     - high
+     - The hold run's SDC puts the divided clocks on the CLK pins and names
+       each one's master, and CTS is rooted at the strobe net alone
+       (``-clk_nets hit_delayed``). Every clock net has one sink, so CTS
+       builds no tree either way.
+     - ``make hold`` in CI, which runs the flow to the routed block, and
+       ``tests/test_hold.py``.
+   * - 41
+     - With every kit buffer dont_use, CTS took dly1_x1 for 73 clock
+       buffers and repair added one more dly1_x1 on a high-fanout net. A
+       test that only asks whether every hold buffer is a dly cell passes
+       both ways.
+     - medium
+     - CTS is given sg13g2_buf_4 and sg13g2_buf_8 (``-buf_list``). In the
+       block, repair_design and setup repair insert no buffer. The dont_use
+       stays for the whole run, because lifting it around hold repair alone
+       would mean a repair script of the project's own in place of the
+       flow's.
+     - ``block/hold_check.py`` requires the routed netlist to hold exactly
+       as many dly cells beyond the RTL as the logs count hold buffers, so a
+       dly cell placed by CTS or any other repair fails it
+       (``tests/test_hold.py``, a log count one off either way).
+   * - 42
+     - One OpenSTA session of three corners gave a ripple clock of the
+       pass's design 8.74 ns of latency at fast against 3.80 ns with fast
+       alone, and a reset removal slack of -4.55 ns against +0.40 ns.
+     - medium
+     - The hold run is timed in one OpenSTA session a corner, before repair
+       and after routing. rst_n has no input delay in the hold SDC, because
+       it has no timing relation to the strobe, so its removal checks stay
+       unconstrained.
+     - ``block/hold_check.py --measure``. On the block the three-corner
+       session and the three single-corner sessions differed by at most
+       3 ps of hold slack, with no change of sign
+       (``tests/test_hold.py``, the routed timing against the built slacks).
+   * - 43
+     - Hold repair takes one cell, the buffer of most delay per area at the
+       timed corners, so all of its buffers are dly4_x1 (21 of 21 in the
+       pass's design, 8 of 8 in the block), and hold fixing with dly1_x1 and
+       dly2_x1 is never shown.
+     - low
+     - None in the flow. The README states it under Hold fixing with the
+       delay cells.
+     - The report of ``make hold`` names the cells of the hold instances.
+   * - 44
+     - With the flow's timing-driven placement and no dont_touch,
+       remove_buffers took out the port buffer, dly1_x1 and dly4_x1 of the
+       reference delay line.
+     - low
+     - The hold run includes ``block/config.mk``, so ``block/dont_touch.tcl``
+       keeps every project instance and port buffer there too.
+     - The check's count of dly cells beyond the RTL, and the Icarus test on
+       the routed hold netlist, whose ref case checks refd.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at
@@ -569,3 +635,18 @@ height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at
 path delay and honours conditional paths, and 6.04e-7 follows from its inputs.
 Finding 15, from the first layout of psc_x1, shows that the NMOS part of the
 first of these does not hold as stated.
+
+The pass of findings 40 to 44 judged these sound, on its own schematic runs:
+the delays of the three delay cells at 0.0966 ns and 23.4 fF are within 5% of
+the extracted cells' Liberty figures at every corner, their output slew at
+2.5074 ns and 0.3 pF matches sg13g2_buf_1, with the short NMOS of the third stage
+each state at slow leaks less than the same state of sg13g2_dlygate4sd3_1, and
+dly1_x1 less than sg13g2_dlygate4sd1_1,
+repair at fast leaves hold met at typical and slow with over 8 ns of setup
+slack at slow, and the reference delay line touches neither the counting
+paths nor the Icarus test. It also found that dly4_x1 at slow removes a high
+pulse of 1.0 ns or less and a low pulse of 1.1 ns or less, where
+sg13g2_dlygate4sd3_1 loses only 0.03 ns of any pulse above 0.6 ns. The
+datasheets do not state these widths. In the block, the commit delay's loss of
+hits narrower than itself stands on the pending list
+(``library:readout:narrow_hits``).

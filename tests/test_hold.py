@@ -92,10 +92,11 @@ def test_hold_repair_may_take_only_the_dly_cells(tmp_path):
 # timing of the routed netlist
 
 def timing(folder, stage):
-    environment = dict(os.environ, HOLD_DIR=str(folder), HOLD_STAGE=stage, PSMON_ROOT=str(ROOT))
-    tool = "openroad" if stage == "pre_repair" else "sta"
-    return subprocess.run([tool, "-no_init", "-exit", str(ROOT / "block" / "hold" / "timing.tcl")],
-                          capture_output=True, text=True, env=environment)
+    """the stage's slack file, or the error that stopped it"""
+    try:
+        return hold_check.measure(folder, stage)
+    except hold_check.HoldError as error:
+        return error
 
 
 @pytest.fixture
@@ -107,9 +108,15 @@ def routed(tmp_path):
 
 
 def test_routed_timing_gives_the_built_slacks(routed):
-    run = timing(routed, "routed")
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert (routed / "routed_slacks.txt").read_text() == (RUN / "routed_slacks.txt").read_text()
+    result = timing(routed, "routed")
+    assert not isinstance(result, Exception), result
+    assert result.read_text() == (RUN / "routed_slacks.txt").read_text()
+    corners = {line.split()[0] for line in result.read_text().splitlines() if not line.startswith("#")}
+    assert corners == set(hold_check.CORNERS)
+
+
+def test_unknown_stage_is_refused(routed):
+    assert isinstance(timing(routed, "placed"), hold_check.HoldError)
 
 
 def drop_net(text):
@@ -125,15 +132,13 @@ def test_routed_timing_of_a_missing_or_damaged_spef_fails(routed, damage):
         spef.write_text(damage(spef.read_text()))
     else:
         spef.unlink()
-    run = timing(routed, "routed")
-    assert run.returncode != 0
+    assert isinstance(timing(routed, "routed"), hold_check.HoldError)
     assert not (routed / "routed_slacks.txt").exists()
 
 
 def test_pre_repair_timing_without_its_database_fails(tmp_path):
     shutil.copy(RUN / "pre_repair.sdc", tmp_path / "pre_repair.sdc")
-    run = timing(tmp_path, "pre_repair")
-    assert run.returncode != 0
+    assert isinstance(timing(tmp_path, "pre_repair"), hold_check.HoldError)
     assert not (tmp_path / "pre_repair_slacks.txt").exists()
 
 

@@ -2,7 +2,10 @@ set root $::env(PSMON_ROOT)
 set kit $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set folder $::env(HOLD_DIR)
 set stage $::env(HOLD_STAGE)
-set corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+# one corner a session, because a session of several corners gave generated clocks the latency of
+# another corner
+set corners [list $::env(HOLD_CORNER)]
+set slacks $::env(HOLD_SLACKS)
 
 define_corners {*}$corners
 foreach corner $corners {
@@ -31,8 +34,7 @@ if {$stage == "pre_repair"} {
   error "unknown stage $stage"
 }
 
-set out [open $folder/${stage}_slacks.txt w]
-puts $out "# worst slack in ns of every endpoint at each corner, from block/hold/timing.tcl"
+set out [open $slacks w]
 foreach corner $corners {
   foreach {check delay} {hold min setup max} {
     set path_ends [find_timing_paths -path_delay $delay -corner $corner -group_path_count 100000 \

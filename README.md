@@ -75,7 +75,7 @@ To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADD
 
 `make hold` places and routes the same `block/readout.v` a second time, from `block/hold/config.mk` and `block/hold/readout.sdc` into `build/orfs_hold`, and copies the routed views, the CTS and global-route logs and the placed design as hold repair found it to `build/hold/`. In this run hold repair can use only dly1_x1, dly2_x1 and dly4_x1. The resizer repairs hold with the buffer of most delay per area among those not marked dont_use, so DONT_USE_CELLS holds every kit buffer and delay gate (sg13g2_buf_1 to sg13g2_buf_16 and sg13g2_dlygate4sd1_1 to sg13g2_dlygate4sd3_1) and every project cell but the dly cells. The port buffers stay sg13g2_buf_1, because buffer_ports takes the cell it is given. CTS is given sg13g2_buf_4 and sg13g2_buf_8 and the strobe net alone, because it otherwise takes dly1_x1 for clock buffers, and with clocks on the ripple stages it recurses through the toggle loops until it crashes (OpenROAD issue 9993). Every clock net has one sink, so CTS builds no tree either way. repair_design and setup repair could buffer only with dly cells in this run, and they insert none. The flow times and repairs at the three corners (CORNERS = typ slow fast).
 
-The hold SDC puts a divided clock on the CLK pin of each ripple stage, so that each toggle loop from Q_N to D is checked, and carries 0.2 ns of hold uncertainty for on-chip variation that the corners leave out. A toggle loop's hold path is one clock-to-output, about 0.11 ns at fast, so the placed block violates hold. `block/hold/timing.tcl` times the placed design with placement parasitics, and the routed netlist with the routed SPEF, at each corner with the kit's and the project's Liberty files. The routed SPEF is the flow's one OpenRCX extraction and stands for every corner. `python3 -m block.hold_check` writes `build/hold/timing.txt` and fails unless the placed design violates hold at a corner that the flow repaired, at least one hold buffer was inserted, every hold instance is a dly cell, the logs count as many hold buffers as the routed netlist has dly instances beyond the RTL, and no routed endpoint has negative hold slack at any corner (`tests/test_hold.py`). On the current sources, repair after CTS inserted 8 dly4_x1, one in each toggle loop, and the repair after global routing found no violation. dly1_x1 and dly2_x1 were allowed, but the resizer takes one cell a run, the one of most delay per area.
+The hold SDC puts a divided clock on the CLK pin of each ripple stage, so that each toggle loop from Q_N to D is checked, and carries 0.2 ns of hold uncertainty for on-chip variation that the corners leave out. A toggle loop's hold path is one clock-to-output, about 0.11 ns at fast, so the placed block violates hold. `block/hold/timing.tcl` times the placed design with placement parasitics, and the routed netlist with the routed SPEF, with the kit's and the project's Liberty files, in one OpenSTA session a corner, because a session of three corners gave the ripple stages' generated clocks the latency of another corner (design review finding 42). The routed SPEF is the flow's one OpenRCX extraction and stands for every corner. `python3 -m block.hold_check` writes `build/hold/timing.txt` and fails unless the placed design violates hold at a corner that the flow repaired, at least one hold buffer was inserted, every hold instance is a dly cell, the logs count as many hold buffers as the routed netlist has dly instances beyond the RTL, and no routed endpoint has negative hold slack at any corner (`tests/test_hold.py`). On the current sources, repair after CTS inserted 8 dly4_x1, one in each toggle loop, and the repair after global routing found no violation. dly1_x1 and dly2_x1 were allowed, but the resizer takes one cell a run, the one of most delay per area.
 
 | stage | corner | worst hold slack (ns) | hold violations | worst setup slack (ns) |
 |---|---|---|---|---|
@@ -83,8 +83,8 @@ The hold SDC puts a divided clock on the CLK pin of each ripple stage, so that e
 | placed, before repair | slow_1p08V_125C | 0.101 | 0 | 9.534 |
 | placed, before repair | fast_1p32V_m40C | -0.074 | 8 | 9.816 |
 | routed | typ_1p20V_25C | 0.884 | 0 | 8.820 |
-| routed | slow_1p08V_125C | 1.553 | 0 | 8.022 |
-| routed | fast_1p32V_m40C | 0.510 | 0 | 9.195 |
+| routed | slow_1p08V_125C | 1.552 | 0 | 8.026 |
+| routed | fast_1p32V_m40C | 0.511 | 0 | 9.194 |
 
 `signoff run signoff/hold.toml` checks the routed GDS of this run with the kit's DRC and LVS, because the [routed] table of `signoff/psmon.toml` holds the block. Its library is the three dly cells, the block's other project cells are [[cell]] entries, because routed LVS needs every project cell that the block places, and its corners repeat those of the locked limits, which only `signoff/psmon.toml` includes.
 
