@@ -30,7 +30,7 @@ BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_to
 	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block route_load array_response resizing latch_boundary hold signoff test clean
+.PHONY: all cells extract lib models views block route_load array_response resizing latch_boundary dly_pulse hold signoff test clean
 
 all: signoff
 
@@ -94,7 +94,7 @@ build/verilog/%/models.stamp: lib/psmon_%.lib $(MODEL_WRITER) | $(REQUIREMENTS)
 	touch $@
 
 build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml \
-		char/stretch.py char/stretch.toml | $(REQUIREMENTS)
+		char/stretch.py char/stretch.toml char/pulses.py char/pulses.toml | $(REQUIREMENTS)
 	$(PYTHON) -m char.datasheet --lib-dir build/lib --out-dir build/datasheets $*
 
 # the routed readout block, from the committed LEF and Liberty and the drawn GDS
@@ -126,6 +126,10 @@ array_response: build/extracted/psc_x1.spice build/extracted/psc4_x1.spice build
 resizing: build/extracted/psc_x1.spice | $(REQUIREMENTS)
 	$(PYTHON) -m bench.resizing
 	$(PYTHON) -m bench.resizing --only $(ADOPTED) --netlist $<
+
+# the narrowest pulse that each delay cell passes, behind char/pulses.toml, not part of CI
+dly_pulse: $(filter build/extracted/dly%,$(NETLISTS)) | $(REQUIREMENTS)
+	$(PYTHON) -m bench.dly_pulse --out char/pulses.toml
 
 # the range boundary of the setflt_m_x1 rung at its capture latch, behind char/thresholds.toml
 latch_boundary: build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice | $(REQUIREMENTS)

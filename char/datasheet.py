@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from char import libread, stretch, thresholds
+from char import libread, pulses, stretch, thresholds
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CORNER_NAMES = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
@@ -16,6 +16,7 @@ KIT_LATCH = "sg13g2_dllrq_1"
 # cells whose stretch figures the array response bench measures
 STRETCHED = ("psc_x1", "psc4_x1", "psc12_array")
 STRETCH = stretch.PATH
+PULSES = pulses.PATH
 
 # library cells set beside an array, so that a reader sees what sharing the output costs
 LIBRARY_BESIDE = {"psc4_x1": ("psc_x1",), "psc12_array": ("psc_x1", "psc4_x1")}
@@ -288,6 +289,9 @@ def datasheet(project, kit, name, slew, load):
         lines += list_table(["Corner", "Stated threshold (ns)"],
                             [[label, significant(stated[corner])] for corner, label in zip(CORNERS, labels)])
 
+    if name in DELAY_CELLS:
+        lines += pulse_section(name, labels)
+
     lines += section("Area")
     rows = []
     for cell_name in cell_names:
@@ -351,6 +355,21 @@ def datasheet(project, kit, name, slew, load):
     lines += list_table(["Cell", "Arc"] + corners, rows)
 
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def pulse_section(name, labels):
+    rows = []
+    for corner, label in zip(CORNERS, labels):
+        figures = pulses.stated(name, corner, PULSES)
+        rows.append([label] + [significant(figures[sense] * 1e9) for sense in pulses.KEYS])
+    lines = section("Narrowest pulse")
+    lines += [f"The table gives the narrowest pulse on A, measured at half the supply with edges of "
+              f"{pulses.SLEW * 1e9:g} ns slew, that gives a pulse at X crossing half the supply, with X loaded by "
+              f"{pulses.LOAD * 1e15:g} fF. "
+              "A narrower pulse is removed. A high pulse starts from A low, and a low pulse from A high. The figures "
+              "come from bench/dly_pulse.py on the extracted cell and are kept in char/pulses.toml.", ""]
+    lines += list_table(["Corner", "High pulse (ns)", "Low pulse (ns)"], rows)
+    return lines
 
 
 def stretch_section(name, labels):

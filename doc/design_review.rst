@@ -647,6 +647,9 @@ slack at slow, and the reference delay line touches neither the counting
 paths nor the Icarus test. It also found that dly4_x1 at slow removes a high
 pulse of 1.0 ns or less and a low pulse of 1.1 ns or less, where
 sg13g2_dlygate4sd3_1 loses only 0.03 ns of any pulse above 0.6 ns. The
-datasheets do not state these widths. In the block, the commit delay's loss of
-hits narrower than itself stands on the pending list
-(``library:readout:narrow_hits``).
+datasheets now state the narrowest high and low pulse of each delay cell at
+each corner, from ``make dly_pulse`` (``bench/dly_pulse.py``) on the extracted
+cells, where dly4_x1 at slow passes 1.015 ns high and 1.037 ns low, and
+``tests/test_dly_pulse.py`` runs a pulse 10 ps either side of the stated width
+as a second simulation. In the block, the commit delay's loss of hits narrower
+than itself stands on the pending list (``library:readout:narrow_hits``).

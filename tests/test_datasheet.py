@@ -193,6 +193,26 @@ def test_psc_sheets_state_the_stretch_figures(committed, kit, cell):
     assert "Stretch" not in datasheet.datasheet(committed, kit, "dly2_x1", SLEW, LOAD)
 
 
+def test_delay_sheets_state_the_narrowest_pulses(committed, kit):
+    from char import pulses
+    for cell in datasheet.DELAY_CELLS:
+        rows = table_rows(datasheet.datasheet(committed, kit, cell, SLEW, LOAD), "Narrowest pulse")
+        for row, corner in zip(rows, datasheet.CORNERS):
+            figures = pulses.stated(cell, corner)
+            assert row[1:] == [datasheet.significant(figures["high"] * 1e9),
+                               datasheet.significant(figures["low"] * 1e9)]
+    assert "Narrowest pulse" not in datasheet.datasheet(committed, kit, "setflt_m_x1", SLEW, LOAD)
+
+
+def test_narrowest_pulse_of_a_missing_corner_is_refused(committed, kit, tmp_path, monkeypatch):
+    from char import pulses
+    text = datasheet.PULSES.read_text().replace("[dly4_x1.fast_1p32V_m40C]", "[dly4_x1.nocorner]")
+    (tmp_path / "pulses.toml").write_text(text)
+    monkeypatch.setattr(datasheet, "PULSES", tmp_path / "pulses.toml")
+    with pytest.raises(pulses.PulseError, match="dly4_x1.fast_1p32V_m40C"):
+        datasheet.datasheet(committed, kit, "dly4_x1", SLEW, LOAD)
+
+
 def test_stretch_figures_of_a_missing_corner_are_refused(committed, kit, tmp_path, monkeypatch):
     text = datasheet.STRETCH.read_text().replace("[psc4_x1.slow_1p08V_125C]", "[psc4_x1.nocorner]")
     (tmp_path / "stretch.toml").write_text(text)

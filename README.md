@@ -65,6 +65,8 @@ Leakage in pW by state. The kit's cell_leakage_power is the mean of its states a
 
 At the same area, dly1_x1 gives 10 to 21% more delay than sg13g2_dlygate4sd1_1, and dly2_x1 from 4% less (the fall at fast) to 7% more than sg13g2_dlygate4sd3_1. dly4_x1 has no kit counterpart and gives 1.6 to 1.8 times the delay per area of sg13g2_dlygate4sd3_1. At slow, each state of dly1_x1 leaks less than the same state of sg13g2_dlygate4sd1_1, and each state of dly2_x1 and dly4_x1 less than half as much as sg13g2_dlygate4sd3_1. The one state where a delay cell leaks more than the kit gate is dly4_x1 with A low at fast (1085 against 971 pW), and 632 pW of it is gate current of the 0.15 by 1.05 um NMOS of the second stage, which is on (`python3 -m bench.dly_leakage dly4_x1 fast_1p32V_m40C`).
 
+A delay cell removes a pulse that is narrow against its own delay, as every long-L line does. `make dly_pulse` runs `bench/dly_pulse.py`, which finds by bisection the narrowest high and low pulse on A (edges of 0.0186 ns slew, the sharpest of the kit's index) that still gives a pulse at X crossing half the supply with 23.4 fF on X, on the extracted cells at each corner, and writes `char/pulses.toml`, which the datasheets state. It took 156 s for the three cells at three corners, one run at a time. At slow, dly1_x1 passes 0.174 ns high and 0.202 ns low, dly2_x1 0.432 and 0.434 ns, and dly4_x1 1.015 and 1.037 ns, which is 0.44 to 0.66 times the cell's delay at the stated point. It is not part of CI.
+
 ## Readout block
 
 `block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, form hit with test_pulse through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. The buffered ref_in drives a psc_x1 reference, whose output is ref1, a psc4_x1 reference, whose output is ref4, and a reference delay line of one dly1_x1 and one dly4_x1, whose output is refd, so that the long-L delay can be measured on the die. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 44 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 33 kit cells) with 1988 um2 of cell area in a 99.4 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
