@@ -52,7 +52,9 @@ def judge(data, vdd, width, high, stop):
     return not all(resting(value) for value in output)
 
 
-class Bench:
+class Bench(width_sorting.Bench):
+    """a pulse of either sense into the cell; the bracket and bisection runs are the width-sorting bench's"""
+
     def __init__(self, cell, corner, netlist, folder, kit, high):
         self.cell, self.corner, self.kit, self.high = cell, corner, kit, high
         self.folder = pathlib.Path(folder)
@@ -87,22 +89,12 @@ class Bench:
         lines.append(".endc")
         return lines
 
-    def decide(self, widths):
-        name = "bracket" if self.runs == 0 else f"step{self.runs:02d}"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        for stale in self.folder.glob(f"{name}_*.txt"):
-            stale.unlink()
-        spice.run(self.folder, name, self.deck(name, widths), self.kit)
-        self.runs += 1
-        found = []
-        for index, width in enumerate(widths):
-            path = self.folder / f"{name}_{index:02d}.txt"
-            try:
-                found.append(judge(spice.read_columns(path, COLUMNS), self.corner.vdd, width * 1e-12, self.high,
-                                   stop_time(width * 1e-12)))
-            except ValueError as error:
-                raise ValueError(f"{path}: {error}") from None
-        return found
+    def judged(self, path, width):
+        try:
+            return judge(spice.read_columns(path, COLUMNS), self.corner.vdd, width * 1e-12, self.high,
+                         stop_time(width * 1e-12))
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
 
     def narrowest(self):
         return width_sorting.search(self.decide, WIDTHS)
