@@ -30,7 +30,8 @@ BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_to
 	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
-.PHONY: all cells extract lib models views block route_load array_response resizing latch_boundary dly_pulse hold signoff test clean
+.PHONY: all cells extract lib models views block route_load array_response resizing resizing_arrays charge_budget \
+	latch_boundary dly_pulse hold signoff test clean
 
 all: signoff
 
@@ -126,6 +127,21 @@ array_response: build/extracted/psc_x1.spice build/extracted/psc4_x1.spice build
 resizing: build/extracted/psc_x1.spice | $(REQUIREMENTS)
 	$(PYTHON) -m bench.resizing
 	$(PYTHON) -m bench.resizing --only $(ADOPTED) --netlist $<
+
+# the Inverter 2 candidates on their own extracted psc4_x1 and psc12_array under the routed load, judged
+# against the cell they were drawn to replace, not part of CI
+ARRAY_CANDIDATES := nmos1_0u75 pmos2_1u2f2 pmos2_1u0f2 pmos2_0u8f2 nmos2_4u5 nmos2_5u nmos2_2u5x2 strap_metal3 \
+	pmos2_1u2f2_nmos2_4u5 pmos2_1u0f2_nmos2_4u5 pmos2_0u8f2_nmos2_4u5 pmos2_0u8f2_nmos2_5u
+ARRAY_CANDIDATES_TODAY := nmos1_0u75
+resizing_arrays: | $(REQUIREMENTS)
+	$(PYTHON) -m bench.candidate_arrays $(ARRAY_CANDIDATES)
+	$(PYTHON) -m bench.resizing --today $(ARRAY_CANDIDATES_TODAY) \
+		--arrays $(foreach name,$(ARRAY_CANDIDATES),$(name)=build/bench/resizing/arrays/$(name))
+
+# the charge budget of the Inverter 2 detection threshold of the three arrays, not part of CI
+charge_budget: build/extracted/psc_x1.spice build/extracted/psc4_x1.spice build/extracted/psc12_array.spice \
+		| $(REQUIREMENTS)
+	$(PYTHON) -m bench.charge_budget --corners $(CORNERS)
 
 # the narrowest pulse that each delay cell passes, behind char/pulses.toml, not part of CI
 dly_pulse: $(filter build/extracted/dly%,$(NETLISTS)) | $(REQUIREMENTS)

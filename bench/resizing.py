@@ -34,8 +34,14 @@ FULL_LOW = 0.1
 # (design review finding 37)
 STRAP = 4.8e-15
 
+# layers that the X strap of psc4_x1 and psc12_array may take
+STRAP_LAYERS = ("Metal2", "Metal3")
+
 # a detection run of this study ends at the first crossing of VDD/2, or here
 DETECT_END = 3e-9
+
+# the array that must see an Inverter 2 strike of LET 1 in the study on extracted arrays
+SMALL = strike.ARRAYS[4]
 
 # adoption rule
 GAP = 1.25
@@ -82,11 +88,16 @@ def load_candidates(path=CANDIDATES):
             raise ValueError(f"{path}: a candidate has no name")
         if name in candidates:
             raise ValueError(f"{path}: candidate {name} is given twice")
-        if set(entry) != {"name", *GROUPS}:
-            raise ValueError(f"{path}: candidate {name} must give exactly {', '.join(GROUPS)}")
+        if set(entry) - {"strap"} != {"name", *GROUPS}:
+            raise ValueError(f"{path}: candidate {name} must give exactly {', '.join(GROUPS)}, and may give strap")
         for group in GROUPS:
             check_group(name, group, entry[group])
         candidates[name] = {group: dict(entry[group]) for group in GROUPS}
+        if "strap" in entry:
+            if entry["strap"] not in STRAP_LAYERS:
+                raise ValueError(f"{path}: candidate {name} has its strap on {entry['strap']!r}, not on one of "
+                                 f"{', '.join(STRAP_LAYERS)}")
+            candidates[name]["strap"] = entry["strap"]
     return candidates
 
 
@@ -291,7 +302,8 @@ def parts(figures, sites):
         all(entry["swings"]["inverter2"][let] == "full" for entry in corners for let in strike.LETS[1:]),
         all(entry["gap"] is not None and entry["gap"] >= GAP for entry in corners),
         sites is not None and sites <= MAX_SITES,
-    ]
+    ] + ([all(entry["small_let1"]["width"] is not None for entry in corners)]
+         if all("small_let1" in entry for entry in corners) else [])
 
 
 def worst_threshold(figures, site):
@@ -361,6 +373,46 @@ def evaluate(name, netlist, corners, kit, work, pool):
     return figures
 
 
+def arrays_text(folder):
+    """the three extracted cells of one candidate, joined, with their ports and n1 copies"""
+    folder = pathlib.Path(folder)
+    paths = [folder / f"{cell}.spice" for cell in strike.ARRAYS.values()]
+    netlist = folder / "cells.spice"
+    netlist.write_text(strike.joined_netlists(paths))
+    return strike.probed_netlist(netlist, tuple(strike.ARRAYS.values()))
+
+
+def arrays_job(job, corners, ports, text, kit, route):
+    kind, corner, site, let, folder = job
+    setup = strike.Setup(corners[corner], text, kit, route)
+    big = strike.ARRAYS[CELLS]
+    if kind == "strike":
+        return strike.strike(folder, setup, big, ports[big], site, strike.charge(let))
+    if kind == "threshold":
+        return strike.threshold(folder, setup, big, ports[big], site)
+    if kind == "small":
+        return strike.strike(folder, setup, SMALL, ports[SMALL], "inverter2", strike.charge(strike.LETS[0]))
+    return input_run(folder, corners[corner], ports[CELL], text, kit)
+
+
+def evaluate_arrays(name, folder, corners, kit, work, pool, route):
+    """the figures of evaluate() on the extracted psc12_array under the routed load, and the
+    Inverter 2 strike of LET 1 on the extracted psc4_x1"""
+    ports, text = arrays_text(folder)
+    jobs = plan(name, text, corners, work)
+    jobs += [("small", corner, None, None, pathlib.Path(work) / name / corner / "small_let1") for corner in corners]
+    futures = {job[:4]: pool.submit(arrays_job, job, corners, ports, text, kit, route) for job in jobs}
+    results = {key: future.result() for key, future in futures.items()}
+    figures = {}
+    for corner in corners:
+        strikes = {site: {let: results["strike", corner, site, let] for let in strike.LETS} for site in strike.SITES}
+        thresholds = {site: results["threshold", corner, site, None] for site in strike.SITES}
+        figures[corner] = corner_figures(strikes, thresholds, results["input", corner, None, None],
+                                         corners[corner].vdd)
+        figures[corner]["small_let1"] = results["small", corner, None, None]
+    return figures
+
+
 def kit_reference(kit, corners):
     """area, input capacitance and leakage with A low of the kit's inverter, from its Liberty files"""
     reference = {}
@@ -410,6 +462,9 @@ def report_lines(name, sizes, layout, figures, corners, met, typical):
             if corner != typical and value["width"] is not None and base:
                 ratio = f", {value['width'] / base:.3f} of typical"
             lines.append(f"{name} {corner} {label} at {width}, tolerance {tolerance}{ratio}")
+        if "small_let1" in entry:
+            lines.append(f"{name} {corner} {SMALL} inverter2: LET 1 "
+                         f"{width_text(entry['small_let1'], 'inverter2', vdd)}")
         gap = "undefined" if entry["gap"] is None else f"{entry['gap']:.3f}"
         lines.append(f"{name} {corner} narrowest Inverter 1 over widest Inverter 2: {gap}; "
                      f"input {entry['inputs']['capacitance'] * 1e15:.3f} fF, "
@@ -499,6 +554,10 @@ def main(argv=None):
     parser.add_argument("--only", nargs="+", help="candidates to run, default every one")
     parser.add_argument("--netlist", help="an extracted psc_x1 to judge in place of the schematic of the one "
                                           "candidate that --only names")
+    parser.add_argument("--arrays", nargs="+", metavar="NAME=FOLDER",
+                        help="judge each named candidate on the extracted psc_x1, psc4_x1 and psc12_array in its "
+                             "folder (python3 -m bench.candidate_arrays), under the routed load")
+    parser.add_argument("--route", default=str(strike.ROUTE))
     parser.add_argument("--today", default="paper", help="the candidate that holds today's sizes")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
     parser.add_argument("--corners", nargs="+", help="default every corner of the limits file")
@@ -507,7 +566,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     candidates = load_candidates(args.candidates)
-    names = args.only or list(candidates)
+    folders = {}
+    for pair in args.arrays or []:
+        name, _, folder = pair.partition("=")
+        if not name or not folder:
+            raise ValueError(f"--arrays takes NAME=FOLDER, not {pair!r}")
+        folders[name] = pathlib.Path(folder)
+    if folders and (args.only or args.netlist):
+        raise ValueError("--arrays names its own candidates, without --only or --netlist")
+    names = list(folders) or args.only or list(candidates)
     for name in names:
         if name not in candidates:
             raise ValueError(f"no candidate {name} in {args.candidates}")
@@ -530,15 +597,19 @@ def main(argv=None):
 
     began = clock.monotonic()
     work = pathlib.Path(args.work)
-    source = "extracted" if args.netlist else "schematic"
+    source = "arrays" if folders else "extracted" if args.netlist else "schematic"
+    route = strike.route_load(args.route)["nominal"] if folders else None
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for name in names:
-            netlist = pathlib.Path(args.netlist) if args.netlist else work / name / "schematic.spice"
-            if not args.netlist:
-                netlist.parent.mkdir(parents=True, exist_ok=True)
-                netlist.write_text(schematic(candidates[name]))
-            figures = evaluate(name, netlist, corners, kit, work / source, pool)
+            if folders:
+                figures = evaluate_arrays(name, folders[name], corners, kit, work / source, pool, route)
+            else:
+                netlist = pathlib.Path(args.netlist) if args.netlist else work / name / "schematic.spice"
+                if not args.netlist:
+                    netlist.parent.mkdir(parents=True, exist_ok=True)
+                    netlist.write_text(schematic(candidates[name]))
+                figures = evaluate(name, netlist, corners, kit, work / source, pool)
             layout = drawn(candidates[name])
             met = parts(figures, layout["sites"])
             results[name] = {"sizes": candidates[name], "layout": layout, "figures": figures, "parts": met,
@@ -558,10 +629,11 @@ def main(argv=None):
     command = ["python3", "-m", "bench.resizing"] + [shlex.quote(argument) for argument in
                                                         (argv if argv is not None else sys.argv[1:])]
     record = {"command": " ".join(command), "ngspice": ngspice, "source": source, "cells": CELLS,
-              "strap": STRAP, "step": strike.STEP, "netlist": args.netlist, "adopted": adopted,
+              "strap": None if folders else STRAP, "route": route, "step": strike.STEP, "netlist": args.netlist,
+              "arrays": {name: str(folder.resolve()) for name, folder in folders.items()}, "adopted": adopted,
               "kit_reference": reference, "candidates": results}
     work.mkdir(parents=True, exist_ok=True)
-    label = f"extracted_{names[0]}" if args.netlist else "schematic"
+    label = "arrays" if folders else f"extracted_{names[0]}" if args.netlist else "schematic"
     (work / f"results_{label}.json").write_text(json.dumps(jsonable(record), indent=1) + "\n")
     site_area = layout_site_area()
     tables = summary_table(results, reference, typical, site_area)

@@ -543,9 +543,11 @@ The ranges of Table 2 beside psc12_array at typical:
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
-here keeps driving, so the struck node passes the rail. The paper does not state
-the load on the array output or the sizes of its devices, so the two sets of
-widths are not expected to agree.
+here keeps driving, so the struck node passes the rail. The paper gives the sizes
+of its devices in its Table 1, and the adopted cell has smaller sensitive devices
+and longer restoring ones ("Resizing of psc_x1", section Sizes). The paper does
+not state the load on its array output. The two sets of widths are therefore not
+expected to agree.
 
 Thresholds
 ----------

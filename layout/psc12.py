@@ -3,6 +3,7 @@ import sys
 import klayout.db as db
 
 import psc4
+from psc_x1 import SIZES
 from rowcell import DBU, nm
 
 NAME = "psc12_array"
@@ -93,8 +94,8 @@ def via_stack(macro, x, y):
         macro.box(pad, round(x - pad_x, 3), round(y - pad_y, 3), round(x + pad_x, 3), round(y + pad_y, 3))
 
 
-def build(name=NAME):
-    row = psc4.build()
+def build(name=NAME, sizes=SIZES, x_layer="Metal2"):
+    row = psc4.build(sizes, x_layer=x_layer)
     rules = row.rules
     macro = Macro(name, rules)
     width = round(row.width + 2 * MARGIN_X, 3)
@@ -106,15 +107,16 @@ def build(name=NAME):
     a_strap = row.straps["A"]
     x_strap = row.straps["X"]
 
-    # A and X: one vertical Metal2 strap each over the rows' own straps, at the first A and last X via
-    half = rules["M2.a"] / 2
-    for net, strap, x in (("A", a_strap, row.vias["A"][0]), ("X", x_strap, row.vias["X"][-1])):
+    # A and X: one vertical strap each, on the layer of the rows' own straps, at the first A and last X via
+    for net, strap, x, layer in (("A", a_strap, row.vias["A"][0], "Metal2"),
+                                 ("X", x_strap, row.vias["X"][-1], x_layer)):
+        half = rules[psc4.STRAP_RULES[layer][0]] / 2
         low = min(row_y(placement, strap[1]) for placement in placements)
         high = max(row_y(placement, strap[3]) for placement in placements)
         centre = round(MARGIN_X + x, 3)
-        box = macro.box("Metal2.drawing", centre - half, low, centre + half, high)
-        macro.box("Metal2.pin", *box)
-        macro.label("Metal2.text", net, centre, round((low + high) / 2, 3))
+        box = macro.box(f"{layer}.drawing", centre - half, low, centre + half, high)
+        macro.box(f"{layer}.pin", *box)
+        macro.label(f"{layer}.text", net, centre, round((low + high) / 2, 3))
 
     # supplies: each Metal4 stripe takes a via stack on every rail of its own net
     rails = {}

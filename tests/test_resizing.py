@@ -220,6 +220,54 @@ def test_an_inverter2_miss_at_let1_is_allowed():
     assert resizing.parts(figures, 17)[2] is True
 
 
+def with_small(entry, width):
+    entry["small_let1"] = result(width)
+    return entry
+
+
+def test_the_small_array_part_follows_the_other_five_on_extracted_arrays():
+    figures = {"typ": with_small(corner(*GOOD), 0.05e-9), "fast": with_small(corner(*GOOD), 0.03e-9)}
+    assert resizing.parts(figures, 17) == [True] * 6
+
+
+@pytest.mark.parametrize("order", [("typ", "fast"), ("fast", "typ")])
+def test_a_small_array_miss_at_one_corner_fails_the_sixth_part_in_either_order(order):
+    values = {"typ": with_small(corner(*GOOD), 0.3e-9), "fast": with_small(corner(*GOOD), None)}
+    assert resizing.parts({name: values[name] for name in order}, 17) == [True] * 5 + [False]
+
+
+def test_the_sixth_part_ranks_ahead_of_resolved_boundaries():
+    today = ((True,) * 5 + (False,), 3, -50e-15, -12)
+    candidate = ((True,) * 6, 2, -60e-15, -13)
+    assert resizing.adopt({"today": today, "candidate": candidate}, "today") == "candidate"
+
+
+@pytest.mark.parametrize("strap, passes", [("Metal3", True), ("Metal2", True), ("Metal4", False), (3, False)])
+def test_a_strap_layer_must_be_one_the_generators_draw(tmp_path, strap, passes):
+    path = tmp_path / "candidates.toml"
+    strap_text = f'"{strap}"' if isinstance(strap, str) else str(strap)
+    path.write_text('[[candidate]]\nname = "x"\nnmos1 = {width = 0.75, fingers = 1}\n'
+                    'pmos1 = {width = 0.15, length = 2.0, stack = 2}\npmos2 = {width = 1.0, fingers = 2}\n'
+                    f'nmos2 = {{width = 0.15, length = 4.5, stack = 1}}\nstrap = {strap_text}\n')
+    if passes:
+        assert resizing.load_candidates(path)["x"]["strap"] == strap
+    else:
+        with pytest.raises(ValueError, match="strap on"):
+            resizing.load_candidates(path)
+
+
+def test_a_candidates_cdl_for_the_extracted_arrays_is_the_cells_cdl():
+    from bench import candidate_arrays
+
+    cdl = devices((ROOT / "cells" / "psc_x1.cdl").read_text())
+    matches = [name for name, sizes in resizing.load_candidates().items()
+               if "strap" not in sizes and devices(candidate_arrays.schematic("psc_x1", name, sizes, 1)) == cdl]
+    assert len(matches) == 1, matches
+    four = devices((ROOT / "cells" / "psc4_x1.cdl").read_text())
+    sizes = resizing.load_candidates()[matches[0]]
+    assert devices(candidate_arrays.schematic("psc4_x1", matches[0], sizes, 4)) == four
+
+
 @pytest.mark.parametrize("order", [("typ", "slow"), ("slow", "typ")])
 def test_worst_threshold_is_the_highest_corner_in_either_order(order):
     values = {"typ": corner(*GOOD, threshold=30e-15), "slow": corner(*GOOD, threshold=40e-15)}
@@ -357,7 +405,7 @@ def devices(text):
 def test_the_schematic_of_one_candidate_is_the_cells_cdl():
     cdl = devices((ROOT / "cells" / "psc_x1.cdl").read_text())
     matches = [name for name, sizes in resizing.load_candidates().items()
-               if devices(resizing.schematic(sizes)) == cdl]
+               if "strap" not in sizes and devices(resizing.schematic(sizes)) == cdl]
     assert len(matches) == 1, matches
 
 
