@@ -27,7 +27,7 @@ CORNER_MODELS := $(CORNERS:%=build/verilog/%/models.stamp)
 
 BLOCK := build/block/readout.odb
 BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl \
-	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
+	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl block/make_tracks.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 
 .PHONY: all cells extract lib models views block route_load array_response resizing resizing_arrays charge_budget \

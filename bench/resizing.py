@@ -360,10 +360,8 @@ def run_job(job, corners, ports, text, kit):
     return input_run(folder, corners[corner], ports, text, kit)
 
 
-def evaluate(name, netlist, corners, kit, work, pool):
-    ports, text = strike.probed_netlist(netlist)
-    futures = {job[:4]: pool.submit(run_job, job, corners, ports, text, kit) for job in plan(name, text, corners, work)}
-    results = {key: future.result() for key, future in futures.items()}
+def gathered(results, corners):
+    """the figures of every corner from the results of its runs"""
     figures = {}
     for corner in corners:
         strikes = {site: {let: results["strike", corner, site, let] for let in strike.LETS} for site in strike.SITES}
@@ -371,6 +369,12 @@ def evaluate(name, netlist, corners, kit, work, pool):
         figures[corner] = corner_figures(strikes, thresholds, results["input", corner, None, None],
                                          corners[corner].vdd)
     return figures
+
+
+def evaluate(name, netlist, corners, kit, work, pool):
+    ports, text = strike.probed_netlist(netlist)
+    futures = {job[:4]: pool.submit(run_job, job, corners, ports, text, kit) for job in plan(name, text, corners, work)}
+    return gathered({key: future.result() for key, future in futures.items()}, corners)
 
 
 def arrays_text(folder):
@@ -403,12 +407,8 @@ def evaluate_arrays(name, folder, corners, kit, work, pool, route):
     jobs += [("small", corner, None, None, pathlib.Path(work) / name / corner / "small_let1") for corner in corners]
     futures = {job[:4]: pool.submit(arrays_job, job, corners, ports, text, kit, route) for job in jobs}
     results = {key: future.result() for key, future in futures.items()}
-    figures = {}
+    figures = gathered(results, corners)
     for corner in corners:
-        strikes = {site: {let: results["strike", corner, site, let] for let in strike.LETS} for site in strike.SITES}
-        thresholds = {site: results["threshold", corner, site, None] for site in strike.SITES}
-        figures[corner] = corner_figures(strikes, thresholds, results["input", corner, None, None],
-                                         corners[corner].vdd)
         figures[corner]["small_let1"] = results["small", corner, None, None]
     return figures
 
@@ -530,6 +530,9 @@ def detail_table(entry, corners):
             f"{figures[name]['boundaries'][label]['width'] * 1e9:.3f}, "
             + ("undefined" if figures[name]["boundaries"][label]["tolerance"] is None else
                f"{figures[name]['boundaries'][label]['tolerance'] * 100:.1f} %") for name in names])
+    if all("small_let1" in figures[name] for name in names):
+        rows.append([f"{SMALL} Inverter 2, LET 1 (ns)"] + [width_text(figures[name]["small_let1"], "inverter2",
+                                                                     corners[name].vdd) for name in names])
     rows.append(["Narrowest Inverter 1 over widest Inverter 2"] + [
         "undefined" if figures[name]["gap"] is None else f"{figures[name]['gap']:.2f}" for name in names])
     rows.append(["A capacitance, rising (fF)"] + [f"{figures[name]['inputs']['capacitance'] * 1e15:.2f}"

@@ -24,10 +24,12 @@ export MACRO_PLACEMENT_TCL = $(PSMON_ROOT)/block/macro_place.tcl
 export MACRO_PLACE_HALO = 2.4 2.4
 export TAPCELL_TCL = $(PSMON_ROOT)/block/tapcell.tcl
 export PDN_TCL = $(PSMON_ROOT)/block/pdn.tcl
+export MAKE_TRACKS = $(PSMON_ROOT)/block/make_tracks.tcl
 
-# the platform's power ring needs a core of about 100 um
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 25 25 125 125
+# the platform's power ring needs a core of about 100 um; the core reaches x 128 so that the macro
+# under the TopMetal1 stripe at x 114.64 fits with its Metal4 supplies clear of that stripe
+export DIE_AREA = 0 0 153 150
+export CORE_AREA = 25 25 128 125
 export PLACE_DENSITY = 0.35
 
 # timing-driven placement crashed in repair_design on this block (signal 11 after 6.5 min)

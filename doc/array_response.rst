@@ -34,15 +34,15 @@ arrays differ only in their own cells and wiring.
    * - Net
      - Capacitance (fF)
    * - sense[0]
-     - 5.4121
+     - 5.1506
    * - sense[1]
-     - 4.8311
+     - 5.5353
    * - sense[2]
-     - 2.4535
+     - 2.3543
    * - sense[3]
-     - 5.1532
+     - 8.1669
    * - mean, the bench's load
-     - 4.4625
+     - 5.3018
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -68,8 +68,8 @@ the ranges of Table 2 of "Monitoring of Particle Flux and LET Variations with
 Pulse Stretching Inverters" (Section III) are 1, 5, 30 and 100 MeV cm²/mg. The
 sweep holds them and two or more LETs between each pair: 1, 3.5, 4.25, 5, 10,
 20, 30, 50, 70 and 100. The two below LET 5 lie above the highest Inverter 2
-detection threshold of any array at any corner (psc12_array at fast, 53.6 fC,
-or LET 2.59), so that each step from one of them compares two widths.
+detection threshold of any array at any corner (psc12_array at fast, 51.3 fC,
+or LET 2.48), so that each step from one of them compares two widths.
 
 The width is the time X spends above VDD/2, from its first rise through VDD/2
 to the fall that follows, interpolated between time points. An output that never
@@ -154,8 +154,8 @@ Results
 The figures below were made by ``make array_response``, which runs
 ``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
 fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
-extracted cells of the current layouts. It took 268 s with eight runs at once,
-for 624 runs at most. Halving the step moved no width by more than 0.047 %
+extracted cells of the current layouts. It took 195 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.045 %
 (psc4_x1, Inverter 2 at LET 1, at typical), and no hit appeared or disappeared.
 
 Widths in ns at typ_1p20V_25C:
@@ -177,76 +177,76 @@ Widths in ns at typ_1p20V_25C:
      - LET 100
    * - Inverter 1
      - 1
-     - 7.860
-     - 8.076
-     - 8.102
-     - 8.123
-     - 8.207
-     - 8.285
-     - 8.330
-     - 8.385
-     - 8.420
-     - 8.458
+     - 8.365
+     - 8.593
+     - 8.619
+     - 8.640
+     - 8.724
+     - 8.803
+     - 8.848
+     - 8.903
+     - 8.939
+     - 8.977
    * - Inverter 1
      - 4
-     - 5.266
-     - 5.497
-     - 5.523
-     - 5.544
-     - 5.630
-     - 5.711
-     - 5.757
-     - 5.813
-     - 5.850
+     - 5.325
+     - 5.569
+     - 5.596
+     - 5.618
+     - 5.705
+     - 5.786
+     - 5.832
      - 5.889
+     - 5.925
+     - 5.965
    * - Inverter 1
      - 12
-     - 3.857
-     - 4.104
-     - 4.131
-     - 4.153
-     - 4.241
-     - 4.324
-     - 4.371
-     - 4.429
-     - 4.467
-     - 4.508
+     - 3.781
+     - 4.044
+     - 4.072
+     - 4.094
+     - 4.184
+     - 4.267
+     - 4.315
+     - 4.373
+     - 4.412
+     - 4.453
    * - Inverter 2
      - 1
-     - 1.721
-     - 1.888
-     - 1.911
-     - 1.930
-     - 2.009
-     - 2.086
-     - 2.130
-     - 2.186
-     - 2.223
-     - 2.262
+     - 1.978
+     - 2.161
+     - 2.184
+     - 2.203
+     - 2.283
+     - 2.361
+     - 2.405
+     - 2.462
+     - 2.499
+     - 2.538
    * - Inverter 2
      - 4
-     - 0.271
-     - 0.947
-     - 0.971
-     - 0.991
-     - 1.071
-     - 1.147
-     - 1.191
+     - 0.300
+     - 1.002
+     - 1.026
+     - 1.046
+     - 1.125
+     - 1.202
      - 1.246
-     - 1.281
-     - 1.320
+     - 1.301
+     - 1.336
+     - 1.374
    * - Inverter 2
      - 12
      - no hit
-     - 0.479
-     - 0.630
-     - 0.681
-     - 0.771
-     - 0.851
-     - 0.896
-     - 0.951
-     - 0.987
-     - 1.025
+     - 0.536
+     - 0.664
+     - 0.689
+     - 0.778
+     - 0.858
+     - 0.903
+     - 0.958
+     - 0.994
+     - 1.031
 
 Widths in ns at slow_1p08V_125C:
 
@@ -267,76 +267,76 @@ Widths in ns at slow_1p08V_125C:
      - LET 100
    * - Inverter 1
      - 1
-     - 13.918
-     - 14.144
-     - 14.172
-     - 14.194
-     - 14.285
-     - 14.371
-     - 14.419
-     - 14.479
-     - 14.518
-     - 14.558
+     - 14.824
+     - 15.058
+     - 15.087
+     - 15.109
+     - 15.201
+     - 15.287
+     - 15.335
+     - 15.395
+     - 15.434
+     - 15.475
    * - Inverter 1
      - 4
-     - 9.129
-     - 9.366
-     - 9.395
-     - 9.418
+     - 9.236
+     - 9.483
      - 9.512
-     - 9.601
-     - 9.650
-     - 9.712
-     - 9.752
-     - 9.794
+     - 9.536
+     - 9.631
+     - 9.720
+     - 9.770
+     - 9.831
+     - 9.872
+     - 9.914
    * - Inverter 1
      - 12
-     - 6.870
-     - 7.120
-     - 7.150
+     - 6.759
+     - 7.021
+     - 7.052
+     - 7.076
      - 7.174
-     - 7.271
-     - 7.362
-     - 7.414
-     - 7.477
-     - 7.519
-     - 7.563
+     - 7.266
+     - 7.318
+     - 7.382
+     - 7.425
+     - 7.469
    * - Inverter 2
      - 1
-     - 2.902
-     - 3.068
-     - 3.092
-     - 3.111
-     - 3.193
-     - 3.273
-     - 3.319
-     - 3.377
-     - 3.415
-     - 3.456
+     - 3.378
+     - 3.548
+     - 3.572
+     - 3.592
+     - 3.675
+     - 3.756
+     - 3.802
+     - 3.861
+     - 3.899
+     - 3.940
    * - Inverter 2
      - 4
-     - 0.666
-     - 1.490
-     - 1.514
-     - 1.534
-     - 1.615
-     - 1.693
-     - 1.738
-     - 1.793
-     - 1.830
-     - 1.868
+     - 0.732
+     - 1.569
+     - 1.593
+     - 1.613
+     - 1.694
+     - 1.772
+     - 1.816
+     - 1.872
+     - 1.908
+     - 1.947
    * - Inverter 2
      - 12
      - no hit
-     - 0.993
-     - 1.063
-     - 1.086
-     - 1.175
-     - 1.256
-     - 1.302
-     - 1.358
-     - 1.394
-     - 1.433
+     - 1.025
+     - 1.056
+     - 1.079
+     - 1.167
+     - 1.248
+     - 1.293
+     - 1.349
+     - 1.385
+     - 1.424
 
 Widths in ns at fast_1p32V_m40C:
 
@@ -357,76 +357,76 @@ Widths in ns at fast_1p32V_m40C:
      - LET 100
    * - Inverter 1
      - 1
-     - 5.253
-     - 5.470
-     - 5.495
-     - 5.515
-     - 5.596
-     - 5.672
-     - 5.716
-     - 5.770
-     - 5.805
-     - 5.842
+     - 5.572
+     - 5.807
+     - 5.833
+     - 5.852
+     - 5.934
+     - 6.011
+     - 6.054
+     - 6.108
+     - 6.144
+     - 6.181
    * - Inverter 1
      - 4
-     - 3.656
-     - 3.892
-     - 3.917
-     - 3.939
-     - 4.022
-     - 4.099
-     - 4.144
-     - 4.199
-     - 4.234
-     - 4.272
+     - 3.706
+     - 3.964
+     - 3.990
+     - 4.012
+     - 4.095
+     - 4.174
+     - 4.218
+     - 4.274
+     - 4.309
+     - 4.348
    * - Inverter 1
      - 12
-     - 2.628
-     - 2.890
-     - 2.915
-     - 2.937
-     - 3.022
-     - 3.101
-     - 3.147
-     - 3.203
-     - 3.239
-     - 3.278
+     - 2.584
+     - 2.873
+     - 2.900
+     - 2.922
+     - 3.008
+     - 3.088
+     - 3.133
+     - 3.190
+     - 3.227
+     - 3.266
    * - Inverter 2
      - 1
-     - 1.094
-     - 1.340
-     - 1.363
-     - 1.381
-     - 1.458
-     - 1.534
-     - 1.577
-     - 1.632
-     - 1.667
-     - 1.705
+     - 1.183
+     - 1.516
+     - 1.539
+     - 1.557
+     - 1.635
+     - 1.711
+     - 1.755
+     - 1.809
+     - 1.845
+     - 1.883
    * - Inverter 2
      - 4
      - no hit
-     - 0.688
-     - 0.712
-     - 0.732
-     - 0.811
-     - 0.887
-     - 0.931
-     - 0.985
-     - 1.020
-     - 1.058
+     - 0.729
+     - 0.754
+     - 0.773
+     - 0.853
+     - 0.929
+     - 0.972
+     - 1.026
+     - 1.062
+     - 1.099
    * - Inverter 2
      - 12
      - no hit
-     - 0.251
-     - 0.356
-     - 0.452
-     - 0.573
-     - 0.653
-     - 0.698
-     - 0.753
-     - 0.789
-     - 0.827
+     - 0.288
+     - 0.401
+     - 0.492
+     - 0.585
+     - 0.665
+     - 0.710
+     - 0.765
+     - 0.800
+     - 0.838
 
 The counts of the three rows, from the same widths:
 
@@ -453,11 +453,13 @@ The counts of the three rows, from the same widths:
 Every width grows with charge, and every Inverter 1 hit is wider than the
 Inverter 2 hit of the same charge and array. The width falls as the array grows
 everywhere but at one case: at fast, an Inverter 2 strike of LET 1 (20.7 fC) is
-no hit on psc4_x1 (detection threshold 21.6 fC) nor on psc12_array (53.6 fC),
-so the 12-cell output is not narrower than the 4-cell one. That case stands on
-``signoff/pending`` under the row ``array_width_falls_with_size``, beside the
-missing LET 1 Inverter 2 hit of the 12-cell array that the resizing study left
-(doc/resizing.rst).
+no hit on psc4_x1 (detection threshold 21.1 fC) nor on psc12_array (51.3 fC), so
+the 12-cell output is not narrower than the 4-cell one. The resized psc4_x1
+detects LET 1 at fast under a routed load up to about 4.7 fF, and the outputs of
+this route carry 5.30 fF on average ("Resizing of psc_x1", section Charge budget
+of Inverter 2). The case stands on ``signoff/pending`` under the row
+``array_width_falls_with_size``. psc12_array gives no Inverter 2 hit at LET 1 at
+any corner (39.8, 30.4 and 51.3 fC), which stands under ``array_boundary_t1``.
 
 Comparison with the paper
 -------------------------
@@ -480,40 +482,40 @@ has no spread, and its growth from the lowest hit is given instead.
      - Inverter 2 spread (ps)
    * - typ_1p20V_25C
      - 1
-     - 598
-     - 541
+     - 612
+     - 559
    * - typ_1p20V_25C
      - 4
-     - 622
-     - 1048
+     - 639
+     - 1074
    * - typ_1p20V_25C
      - 12
-     - 651
-     - no hit at LET 1 (546 from LET 3.5)
+     - 672
+     - no hit at LET 1 (495 from LET 3.5)
    * - slow_1p08V_125C
      - 1
-     - 640
-     - 554
+     - 650
+     - 562
    * - slow_1p08V_125C
      - 4
-     - 664
-     - 1202
+     - 678
+     - 1215
    * - slow_1p08V_125C
      - 12
-     - 693
-     - no hit at LET 1 (439 from LET 3.5)
+     - 710
+     - no hit at LET 1 (399 from LET 3.5)
    * - fast_1p32V_m40C
      - 1
-     - 589
-     - 611
+     - 609
+     - 700
    * - fast_1p32V_m40C
      - 4
-     - 617
+     - 641
      - no hit at LET 1 (370 from LET 3.5)
    * - fast_1p32V_m40C
      - 12
-     - 651
-     - no hit at LET 1 (576 from LET 3.5)
+     - 683
+     - no hit at LET 1 (550 from LET 3.5)
 
 The ranges of Table 2 beside psc12_array at typical:
 
@@ -527,19 +529,19 @@ The ranges of Table 2 beside psc12_array at typical:
      - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
      - 4.24 to 4.46
-     - 3.857 to 4.153
+     - 3.781 to 4.094
      - 0.24 to 0.94
-     - no hit to 0.681
+     - no hit to 0.689
    * - 5 to 30
      - 4.46 to 4.65
-     - 4.153 to 4.371
+     - 4.094 to 4.315
      - 0.94 to 1.17
-     - 0.681 to 0.896
+     - 0.689 to 0.903
    * - 30 to 100
      - 4.65 to 4.79
-     - 4.371 to 4.508
+     - 4.315 to 4.453
      - 1.17 to 1.30
-     - 0.896 to 1.025
+     - 0.903 to 1.031
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
@@ -574,32 +576,31 @@ tolerance:
      - no width
      - no width
    * - T2
-     - 0.681, 31.6 %
-     - 1.086, 19.8 %
-     - 0.452, 54.3 %
+     - 0.689, 31.0 %
+     - 1.079, 19.8 %
+     - 0.492, 44.4 %
    * - T3
-     - 0.896, 14.4 %
-     - 1.302, 10.0 %
-     - 0.698, 18.4 %
+     - 0.903, 14.2 %
+     - 1.293, 10.1 %
+     - 0.710, 18.1 %
    * - T4
-     - 2.441, 58.0 %
-     - 4.151, 65.5 %
-     - 1.727, 52.1 %
+     - 2.406, 57.1 %
+     - 4.091, 65.2 %
+     - 1.711, 51.0 %
    * - T5
-     - 4.153, 5.3 %
-     - 7.174, 3.3 %
-     - 2.937, 7.1 %
+     - 4.094, 5.4 %
+     - 7.076, 3.4 %
+     - 2.922, 7.2 %
    * - T6
-     - 4.371, 3.1 %
-     - 7.414, 2.0 %
-     - 3.147, 4.2 %
+     - 4.315, 3.2 %
+     - 7.318, 2.1 %
+     - 3.133, 4.2 %
 
 char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
 at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
-because their rungs are not built. T3 has 10.0 % at slow (10.045 % before
-rounding), and 9.9 % under the heaviest routed load, so a filter held to 10 %
-does not resolve it there. T5
-and T6 are not resolved at any corner.
+because their rungs are not built. T3 has 10.1 % at slow, and 9.5 % under the
+heaviest routed load, so a filter held to 10 % does not resolve it on that
+output. T5 and T6 are not resolved at any corner.
 
 The four psc12_array outputs of the readout block carry different routed loads,
 so each has its own boundary widths. The bench judges the stated T2 and T3
@@ -616,67 +617,67 @@ against psc12_array under the lightest, the mean and the heaviest net:
      - stated T3 error
    * - typ_1p20V_25C
      - lightest
-     - 0.656
-     - +3.9 % (+12 % of 32.5 %)
-     - 0.869
-     - +3.1 % (+21 % of 14.8 %)
+     - 0.647
+     - +6.4 % (+20 % of 32.7 %)
+     - 0.859
+     - +5.2 % (+34 % of 14.9 %)
    * - typ_1p20V_25C
      - nominal
-     - 0.681
-     - +0.0 % (+0 % of 31.6 %)
-     - 0.896
-     - +0.0 % (+0 % of 14.4 %)
+     - 0.689
+     - +0.0 % (+0 % of 31.0 %)
+     - 0.903
+     - +0.0 % (+0 % of 14.2 %)
    * - typ_1p20V_25C
      - heaviest
-     - 0.693
-     - -1.7 % (-5 % of 31.2 %)
-     - 0.909
-     - -1.4 % (-10 % of 14.2 %)
+     - 0.729
+     - -5.5 % (-19 % of 29.7 %)
+     - 0.945
+     - -4.5 % (-33 % of 13.7 %)
    * - slow_1p08V_125C
      - lightest
-     - 1.039
-     - +4.5 % (+22 % of 20.6 %)
-     - 1.253
-     - +3.9 % (+38 % of 10.4 %)
+     - 1.002
+     - +7.7 % (+36 % of 21.1 %)
+     - 1.213
+     - +6.6 % (+61 % of 10.7 %)
    * - slow_1p08V_125C
      - nominal
-     - 1.086
+     - 1.079
      - -0.0 % (-0 % of 19.8 %)
-     - 1.302
-     - +0.0 % (+0 % of 10.0 %)
+     - 1.293
+     - -0.0 % (-0 % of 10.1 %)
    * - slow_1p08V_125C
      - heaviest
-     - 1.109
-     - -2.0 % (-10 % of 19.5 %)
-     - 1.325
-     - -1.7 % (-18 % of 9.9 %)
+     - 1.154
+     - -6.5 % (-35 % of 18.8 %)
+     - 1.371
+     - -5.7 % (-60 % of 9.5 %)
    * - fast_1p32V_m40C
      - lightest
-     - 0.456
-     - -0.9 % (-2 % of 49.2 %)
+     - 0.468
+     - +5.2 % (+11 % of 45.7 %)
      - 0.681
-     - +2.5 % (+13 % of 18.9 %)
+     - +4.2 % (+23 % of 18.7 %)
    * - fast_1p32V_m40C
      - nominal
-     - 0.452
-     - -0.1 % (-0 % of 54.3 %)
-     - 0.698
-     - -0.0 % (-0 % of 18.4 %)
+     - 0.492
+     - +0.1 % (+0 % of 44.4 %)
+     - 0.710
+     - +0.1 % (+0 % of 18.1 %)
    * - fast_1p32V_m40C
      - heaviest
-     - 0.450
-     - +0.5 % (+1 % of 57.1 %)
-     - 0.706
-     - -1.2 % (-7 % of 18.2 %)
+     - 0.496
+     - -0.8 % (-2 % of 48.5 %)
+     - 0.737
+     - -3.6 % (-21 % of 17.5 %)
 
-The largest share is 38 % of the tolerance, for T3 under the lightest net at
+The largest share is 61 % of the tolerance, for T3 under the lightest net at
 slow, so every stated threshold still leaves both neighbouring ranges on every
 array output. The errors are those of the stated thresholds against the widths
 of the run above. The sign-off bench prints the largest share of each boundary
-at each corner, and in the run of ``signoff run signoff/psmon.toml --only spec``
-on the current layouts it printed 11.9, 21.9 and -1.9 % for T2 and 21.0, 37.7
-and 13.3 % for T3 at typical, slow and fast, the same as this table. The stretch
-figures of that run lay within 0.007 % of ``char/stretch.toml``.
+at each corner, and in the run of ``signoff run signoff/psmon.toml`` on the
+current layouts it printed 19.7, 36.4 and 11.4 % for T2 and 34.5, 61.4 and
+22.5 % for T3 at typical, slow and fast, the same as this table. The stretch
+figures of that run lay within 0.004 % of ``char/stretch.toml``.
 
 Stretch figures
 ---------------
@@ -698,64 +699,64 @@ sign-off bench compares its own figures with that file.
      - Inverter 2 threshold (fC)
    * - psc_x1
      - typ_1p20V_25C
-     - 8.329
-     - 2.131
-     - 8.56
-     - 7.38
+     - 8.848
+     - 2.405
+     - 9.43
+     - 7.66
    * - psc_x1
      - slow_1p08V_125C
-     - 14.419
-     - 3.319
-     - 7.21
-     - 5.90
+     - 15.335
+     - 3.802
+     - 8.01
+     - 6.21
    * - psc_x1
      - fast_1p32V_m40C
-     - 5.716
-     - 1.577
-     - 9.72
-     - 9.02
+     - 6.054
+     - 1.754
+     - 10.71
+     - 9.36
    * - psc4_x1
      - typ_1p20V_25C
-     - 5.757
-     - 1.191
-     - 10.09
-     - 17.00
+     - 5.832
+     - 1.246
+     - 11.12
+     - 16.75
    * - psc4_x1
      - slow_1p08V_125C
-     - 9.650
-     - 1.738
-     - 8.50
-     - 13.20
+     - 9.770
+     - 1.817
+     - 9.29
+     - 13.00
    * - psc4_x1
      - fast_1p32V_m40C
-     - 4.144
-     - 0.931
-     - 11.62
-     - 21.59
+     - 4.218
+     - 0.973
+     - 12.71
+     - 21.11
    * - psc12_array
      - typ_1p20V_25C
-     - 4.371
-     - 0.896
-     - 11.89
-     - 41.91
+     - 4.315
+     - 0.903
+     - 13.00
+     - 39.78
    * - psc12_array
      - slow_1p08V_125C
-     - 7.413
-     - 1.302
-     - 9.87
-     - 31.81
+     - 7.318
+     - 1.293
+     - 10.71
+     - 30.42
    * - psc12_array
      - fast_1p32V_m40C
-     - 3.147
-     - 0.698
-     - 13.90
-     - 53.61
+     - 3.133
+     - 0.710
+     - 15.20
+     - 51.26
 
 Symmetric restoring devices
 ---------------------------
 
 ``tests/faults/symmetric_restoring.patch`` gives PMOS1 and NMOS2 the sizes of
-NMOS1 and PMOS2 (0.75 and 1.2 µm wide, 0.13 µm long), in the generator and the
+NMOS1 and PMOS2 (0.75 and 1.0 µm wide, 0.13 µm long), in the generator and the
 schematics alike. The restoring devices then pull n1 and X back as fast as the
 sensitive ones pull them away, so no stretching is left. On its extracted cells
 no Inverter 1 strike is a hit on psc4_x1 or psc12_array at any charge or

@@ -29,7 +29,10 @@ pass that had only the requirements and the changed plan. It ran schematic
 decks of the three delay cells in ngspice with 0.5 fF on each node, and a
 reduced design of its own (two ripple counters, a 10 ns strobe and the
 reference line) through ORFS and OpenSTA with a stand-in Liberty of the delay
-cells.
+cells. Finding 45 came from the array response of the resized arrays in
+sign-off, and was worked through with a charge budget of the array output and a
+second round of the resizing study on extracted arrays. Findings 46 and 47
+came from routing the readout block with the resized arrays.
 
 psc_x1, psc4_x1, psc12_array, dly1_x1, dly2_x1, dly4_x1, setflt_m_x1 and
 srcap_x1 are built so far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
@@ -628,6 +631,57 @@ key.
        keeps every project instance and port buffer there too.
      - The check's count of dly cells beyond the RTL, and the Icarus test on
        the routed hold netlist, whose ref case checks refd.
+   * - 45
+     - At fast_1p32V_m40C an Inverter 2 strike of LET 1 (20.7 fC) was no hit
+       on psc4_x1 (detection threshold 21.6 fC) nor on psc12_array
+       (53.6 fC), so the row array_width_falls_with_size counted the 12-cell
+       output as not narrower than the 4-cell one. psc12_array missed LET 1
+       at Inverter 2 at every corner (41.9, 31.8 and 53.6 fC).
+     - medium
+     - A charge budget of X splits each threshold into the charge that each
+       part of X holds at VDD/2 and the charge that NMOS2 removes. On psc4_x1
+       at fast the NMOS2 channel, its conduction and the strike after the
+       peak took 13.2 of 21.6 fC. The second round of the resizing study,
+       on extracted arrays, adopted a PMOS2 of two 0.5 µm fingers on one
+       drain and a 0.15 by 4.5 µm NMOS2, whose psc4_x1 detected LET 1 at every
+       corner under the routed load of the study (20.49 fC at fast under
+       4.46 fF). The final route of the block carries 5.30 fF on average, and
+       psc4_x1 then needs 21.11 fC at fast, so the row stays open there.
+       Twelve cells cannot reach LET 1: the routed net, the OR input, the
+       straps and the wiring leave at most 0.86 to 1.02 fC for each PSC,
+       against 1.78 to 3.29 fC that its PMOS2 and NMOS2 take.
+     - The array response bench in sign-off, ``make resizing_arrays`` and
+       ``make charge_budget``, whose sum came within 2.2 to 4.8 % of the
+       bisected threshold at every array and corner, with
+       tests/test_charge_budget.py. Open rows:
+       ``psmon:spec:array_width_falls_with_size`` at fast,
+       ``library:resizing:inverter2_let1`` and
+       ``psmon:spec:array_boundary_t1``.
+   * - 46
+     - With the wider psc12_array of the resized cell (25.92 µm), sense3 no
+       longer fits between the TopMetal1 stripe at x 114.64 µm and the core
+       edge at 124.8 µm. Mirrored at x 98.88 µm to stay inside, it failed
+       routed DRC on TM1.b at (116.44, 77.86) µm, between the stripe and the
+       TopMetal1 pad of the stack on its VDD supply.
+     - high
+     - The core reaches x 128 µm, and sense3 stays in R0 at x 100.8 µm, where
+       its supplies lie as before.
+     - signoff's routed DRC and LVS on the block of main.
+   * - 47
+     - With the platform's make_tracks.tcl, whose Metal2 tracks lie 0.42 µm
+       apart against the tech LEF's 0.48 µm and the 0.48 µm sites, the router
+       found no pin access pattern for psc4_x1 in R0 at (37.92, 41.58) µm of
+       the readout block, nor at (44.16, 41.58) µm, and the block did not
+       route (DRT-0087, DRT-0085). In MX at the same place, or in R0 at
+       (42.24, 41.58) or (37.92, 49.14) µm, it had one.
+     - high
+     - block/make_tracks.tcl lays every layer's tracks at the tech LEF's
+       pitches, so every row and site meets the tracks alike. The README
+       tells a user of the library to do the same.
+     - ``make block`` of main. OpenROAD's pin_access on the placed block with
+       ref_psc4 moved to each place above, with either set of tracks, was run
+       by hand and is not in CI. The case with the platform's tracks stays on
+       the pending list (``library:cell:psc4_x1_platform_tracks``).
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

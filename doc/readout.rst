@@ -120,19 +120,19 @@ T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
 set from the array response of the extracted psc12_array at the charges that
 bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
-drives one input of sg13g2_or2_1 and 4.46 fF, the mean routed capacitance of the
-four psc12_array output nets of the readout block (2.45 to 5.41 fF). The widths
+drives one input of sg13g2_or2_1 and 5.30 fF, the mean routed capacitance of the
+four psc12_array output nets of the readout block (2.35 to 8.17 fF). The widths
 below are those of the run of ``make array_response`` in "Array response"
-(section Results). At typical, Inverter 2 hits are 0.681 ns at LET 5 and
-0.896 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.857 to 4.508 ns
+(section Results). At typical, Inverter 2 hits are 0.689 ns at LET 5 and
+0.903 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.781 to 4.453 ns
 from LET 1 up. trim moves T4 to T6 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.596 times the typical one at slow and 0.665 times at fast, and the
-chain of setflt_m_x1 gives 1.619 and 0.679 times (its thresholds under Latch
+width is 1.567 times the typical one at slow and 0.714 times at fast, and the
+chain of setflt_m_x1 gives 1.617 and 0.678 times (its thresholds under Latch
 boundaries). The width-sorting row of each filter therefore compares the filter
 with the array's own width at every corner.
 
@@ -144,17 +144,17 @@ with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.340
-     - 0.681
-     - 0.896
+     - 0.344
+     - 0.689
+     - 0.903
    * - slow_1p08V_125C
-     - 0.543
-     - 1.086
-     - 1.302
+     - 0.540
+     - 1.079
+     - 1.293
    * - fast_1p32V_m40C
-     - 0.226
-     - 0.452
-     - 0.698
+     - 0.246
+     - 0.492
+     - 0.710
 
 The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
 and the figures here come from the widths of the same array response run. A
@@ -401,7 +401,7 @@ instances and then keeps them, because the flow's later global connections
 skip kept instances. In the routed block of ``make block`` on the current
 sources, the netlist holds 44 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 33 kit cells)
-with 1988 µm² of cell area in a 99.4 by 98.3 µm core, without fill and decap
+with 2090 µm² of cell area in a 102.2 by 98.3 µm core, without fill and decap
 cells.
 
 Macro placement and power grid
@@ -410,12 +410,15 @@ Macro placement and power grid
 The platform's grid has Metal1 rails on the rows and TopMetal1 (vertical) and
 TopMetal2 (horizontal) stripes of 2.2 µm, VSS at 13.6 µm from the core origin
 (25.44, 26.46) and then VDD and VSS in turn every 37.8 µm. Stripes of the two
-supplies therefore lie further apart than a macro is wide (24 µm), and a macro
+supplies therefore lie further apart than a macro is wide (25.92 µm), and a macro
 grid reaches only the stripes over its own macro. block/macro_place.tcl
 (MACRO_PLACEMENT_TCL) places each macro over one of the four points in the core
 where a TopMetal1 stripe crosses a TopMetal2 stripe of the other supply. Every
 macro is placed in R0, with the TopMetal2 stripe 4.94 to 7.14 µm above its
-lower edge.
+lower edge. The core reaches x 128 µm, because sense3 ends at 126.72 µm. Placed
+further left to end inside a core of 125 µm, sense3 would bring the TopMetal1
+pads of its VDD stacks within the TopMetal1 spacing of the stripe, in R0 and
+mirrored alike (a mirrored sense3 at x 98.88 µm failed routed DRC on TM1.b).
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +443,15 @@ lower edge.
      - 100.8, 71.82
      - VSS, x 114.64
      - VDD, y 77.86
+
+block/make_tracks.tcl (MAKE_TRACKS) lays the routing tracks at the pitches of
+the kit's tech LEF, 0.48 µm for the vertical layers and 0.42 µm for the
+horizontal ones. The platform's make_tracks.tcl swaps the two, so its Metal2
+tracks drift against the 0.48 µm sites, and a cell's pins meet a track only at
+some placements. With the platform's tracks the router found no pin access
+pattern for psc4_x1 in R0 at (37.92, 41.58) and (44.16, 41.58) µm of this block
+(DRT-0087, then DRT-0085), while with the tech LEF's pitches every placement of
+psc4_x1 tried in R0 and MX had one.
 
 block/tapcell.tcl (TAPCELL_TCL) cuts the rows with a halo of 2.4 µm
 (MACRO_PLACE_HALO) around each macro. block/pdn.tcl (PDN_TCL) sources the
@@ -490,11 +502,11 @@ and ends one fall delay after A. The delayed fall keeps Icarus from cancelling
 a rise that the specify path has already scheduled, which made the earlier
 buffer model remove every pulse narrower than its rise delay (1.008 ns at
 typical). The model's threshold is the greater of the stated threshold and the
-rise delay less the fall delay. For the setflt_m_x1 of L 0.46 µm the rise delay
+rise delay less the fall delay. For the setflt_m_x1 of L 0.455 µm the rise delay
 less the fall delay in the corner models that ``make test`` writes from the
-committed Liberty files is 0.653, 1.089 and 0.425 ns at typical, slow and fast,
-so the model's threshold is the stated one at typical and fast and 1.089 ns at
-slow, 1.2% above the stated 1.076 ns. The latch model is set by a pulse
+committed Liberty files is 0.645, 1.074 and 0.419 ns at typical, slow and fast,
+below the stated thresholds, so the model's threshold is the stated one at every
+corner. The latch model is set by a pulse
 of any width on S.
 
 Latch boundaries
@@ -507,12 +519,17 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
 where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
-boundary lies 18, 51 and 22 ps above T2 at typical, slow and fast. The filter's
-own threshold accounts for 10, 34 and 18 ps of this (it switches 1.5%, 3.1% and
-3.9% late), and srcap_x1 for the rest. The filter was sized to 0.691 ns, the T2
-of the most loaded psc12_array output of an earlier route, and T2 is stated at
-the mean routed load, so the filter sits inside the spread of the four outputs'
-boundaries (0.656 to 0.693 ns at typical).
+boundary lies 1 and 42 ps above T2 at typical and slow and 24 ps below it at
+fast. The filter's own threshold accounts for -5, 26 and -29 ps of this (it
+switches 0.8% early, 2.5% late and 5.8% early), and srcap_x1 for the rest. The
+filter's chain was shortened from L 0.46 to 0.455 µm for the resized psc_x1,
+against the T2 of the block's first route with the wider macros, where it left a
+largest error of 5.0%. The block was then routed twice more, once for the new
+filter and once for the wider core and the tech LEF's tracks, and T2 moved by up
+to 3% each time. Against the final T2, L 0.46 µm would leave 4.6% at most, but a
+change of the filter's layout routes the block anew and moves T2 again, so the
+filter stays at 0.455 µm. T2 is stated at the mean routed load, and the filter
+sits inside the spread of the four outputs' T2 (0.647 to 0.729 ns at typical).
 
 .. list-table::
    :header-rows: 1
@@ -523,24 +540,24 @@ boundaries (0.656 to 0.693 ns at typical).
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.681
-     - 0.6914
-     - 0.6992
-     - 0.699
+     - 0.689
+     - 0.6836
+     - 0.6898
+     - 0.690
    * - slow_1p08V_125C
-     - 1.086
-     - 1.1195
-     - 1.1367
-     - 1.137
+     - 1.079
+     - 1.1055
+     - 1.1211
+     - 1.121
    * - fast_1p32V_m40C
-     - 0.452
-     - 0.4695
-     - 0.4742
-     - 0.474
+     - 0.492
+     - 0.4633
+     - 0.4680
+     - 0.468
 
 The filter thresholds are those of the width-sorting bench in the run of
-``signoff run signoff/psmon.toml --only spec,drc,lvs,abutment,lef,liberty,logic,arcs,rebuilt``
-on the setflt_m_x1 of L 0.46 µm, and the boundaries those of one run of
+``signoff run signoff/psmon.toml`` on the setflt_m_x1 of L 0.455 µm, and the
+boundaries those of one run of
 ``make latch_boundary`` on the same layouts. The Icarus cases at 0.9 and 1.1
 times the stated boundary keep the 10% guard band, and the model threshold lies
 inside it at every corner.

@@ -2,16 +2,27 @@ Resizing of psc_x1
 ==================
 
 psc_x1 is sized for SG13G2 by the project's own ngspice runs on twelve cells that
-share one output, as the array macro will use them. The adopted cell has a single
-0.75 µm NMOS1 finger, a 1.2 µm PMOS2, a PMOS1 of two 0.15/2 µm devices in series
-and a 0.15/4 µm NMOS2. It is 12 sites wide (21.77 µm²), against 25 sites
-(45.36 µm²) with the sizes of the pulse-stretching paper.
+share one output, as the array macro uses them. The adopted cell has a single
+0.75 µm NMOS1 finger, a 1.0 µm PMOS2 in two fingers that share the X drain, a
+PMOS1 of two 0.15/2 µm devices in series and a 0.15/4.5 µm NMOS2. It is 13 sites
+wide (23.59 µm²), against 25 sites (45.36 µm²) with the sizes of the
+pulse-stretching paper.
 
-On twelve extracted cells, an Inverter 1 strike of LET 1 is now a full-swing hit
-of 3.8 ns at typical, 6.8 ns at slow and 2.6 ns at fast, and the narrowest
-Inverter 1 hit is 3.3 to 5.1 times the widest Inverter 2 hit. An Inverter 2
-strike of LET 1 is still no hit at any corner. The detection threshold charge of
-Inverter 2 is 29 to 50 fC, against 20.7 fC at LET 1.
+On the extracted psc12_array under its routed load, an Inverter 1 strike of LET 1
+is a full-swing hit of 3.8 ns at typical, 6.7 ns at slow and 2.6 ns at fast, and
+the narrowest Inverter 1 hit is 3.1 to 4.8 times the widest Inverter 2 hit. In
+the study's run an Inverter 2 strike of LET 1 is a hit on psc4_x1 at every
+corner and on psc12_array at none. Under the heavier routed load of the final
+block, psc4_x1 misses it at fast by 2 %. The detection threshold charge of
+Inverter 2 on twelve cells is 30 to 51 fC, against 20.7 fC at LET 1, and the
+charge budget of the output node shows which parts of the cell and its load set
+it.
+
+The study ran in two rounds. The first judged 21 candidates on schematics of
+twelve cells and the best three again on extracted cells, and adopted
+nmos1_0u75. The second judged changes to nmos1_0u75 on their own extracted
+psc4_x1 and psc12_array, with a sixth part for an Inverter 2 hit at LET 1 on
+psc4_x1, and adopted pmos2_1u0f2_nmos2_4u5.
 
 Sizes
 -----
@@ -33,11 +44,11 @@ Sizes
      - W 0.15, L 1
    * - PMOS2
      - Inverter 2, sensitive
-     - W 1.2, L 0.13, one finger
+     - W 1.0, L 0.13, two fingers on one drain
      - W 6, L 0.13
    * - NMOS2
      - Inverter 2, restoring
-     - W 0.15, L 4
+     - W 0.15, L 4.5
      - W 0.15, L 6
 
 The paper's sizes are those of Table 1 of "Monitoring of Particle Flux and LET
@@ -100,6 +111,10 @@ A candidate is judged on these parts, in this order:
 4. the narrowest Inverter 1 hit is at least 1.25 times the widest Inverter 2 hit
    at each corner;
 5. the cell is at most 25 sites.
+
+The second round adds a sixth part ahead of the tie-break:
+
+6. an Inverter 2 strike of LET 1 is a hit on psc4_x1 at every corner.
 
 Candidates are ranked by the parts they meet, the first part first. The rule
 leaves ties open, and many candidates meet every part. Ties are broken by the
@@ -523,16 +538,704 @@ present generator draws for its sizes, where the committed cell had 25.
      - 2.92
      - 43.5
 
-nmos1_0u75 keeps its rank after extraction and is adopted. It differs from base
+nmos1_0u75 keeps its rank after extraction and was adopted in the first round. It differs from base
 only by one NMOS1 finger in place of two, which takes the sensitive drain area of
 Inverter 1 from 0.285 to 0.255 µm² (one edge column in place of one shared
 column). It meets part 2 at fast with 6 mV to spare on the output (1.194 V
 against 1.188 V) and 0.64 V on n1, and at slow with 33 mV on the output.
 
+Charge budget of Inverter 2
+---------------------------
+
+An Inverter 2 strike has to lift X to VDD/2 against everything on X.
+``bench/charge_budget.py`` splits the detection threshold charge of each array
+into the charge that each part of X holds at VDD/2 and the charge that the NMOS2
+devices remove, and compares their sum with the threshold that the array
+response bench bisects. It runs on the extracted psc_x1, psc4_x1 and
+psc12_array, each driving one sg13g2_or2_1 input and the mean routed load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Source
+   * - PMOS2 drains
+     - X of the extracted array ramped to VDD/2 through a probe on every PMOS2
+       channel end, with A low and n1 free, in 10 ps and in 20 ps; twice the
+       first charge less the second removes the NMOS2 conduction, which grows
+       with the ramp time
+   * - NMOS2 drains
+     - the same ramps, through a probe on every NMOS2 channel end
+   * - wiring inside the PSCs
+     - the extracted capacitors on X of psc_x1, times the cells, times VDD/2
+   * - Metal2 straps
+     - the extracted capacitors on X of the array less those of its cells,
+       times VDD/2
+   * - routed net
+     - the mean of the four psc12_array output nets in the SPEF of the routed
+       block (bench/route_load.toml), times VDD/2
+   * - OR input
+     - the same ramps, through a probe on input A of sg13g2_or2_1
+   * - NMOS2 conduction to the peak
+     - the strike at the bisected threshold: the DC current of one NMOS2, on a
+       grid of X and n1, taken along X and n1 of that run from the strike to the
+       peak of X, times the cells
+   * - strike after the peak
+     - the charge that the strike delivers after the peak of X, which NMOS2
+       also removes
+
+During the strike, X couples into every n1 through the NMOS2 channel and the
+PMOS2 overlap, and n1 rises 0.16 to 0.20 V above VDD, because PMOS1 is too weak
+to hold it. Both parts are therefore taken with n1 free. In a trial on
+nmos1_0u75 at fast with the gates held at VDD, one PMOS2 and one NMOS2 took
+0.53 and 1.78 fC up to VDD/2, against 0.36 and 0.95 fC per cell with n1 free,
+and at the peak of X the strike current exceeded the current of the twelve
+NMOS2 at a gate of VDD by 26 %. The bench fails when the sum misses the
+bisected threshold by more than 10 %.
+
+The budget of the adopted cell (``make charge_budget`` on the extracted cells of
+this commit, with the routed load of 5.30 fF):
+
+psc_x1, charge in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - PMOS2 drains
+     - 0.22
+     - 0.21
+     - 0.23
+   * - NMOS2 drains
+     - 0.94
+     - 0.84
+     - 1.06
+   * - wiring inside the PSCs
+     - 0.15
+     - 0.14
+     - 0.17
+   * - Metal2 straps
+     - 0.00
+     - 0.00
+     - 0.00
+   * - routed net
+     - 3.18
+     - 2.86
+     - 3.50
+   * - OR input
+     - 1.14
+     - 0.97
+     - 1.33
+   * - NMOS2 conduction to the peak
+     - 1.04
+     - 0.62
+     - 1.52
+   * - strike after the peak
+     - 0.66
+     - 0.34
+     - 1.10
+   * - Sum
+     - 7.34
+     - 5.98
+     - 8.91
+   * - Bisected threshold
+     - 7.66
+     - 6.21
+     - 9.36
+   * - Sum over threshold
+     - 0.959
+     - 0.962
+     - 0.952
+   * - Threshold without the largest part
+     - 4.48 (routed net)
+     - 3.35 (routed net)
+     - 5.87 (routed net)
+
+psc4_x1, charge in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - PMOS2 drains
+     - 0.87
+     - 0.84
+     - 0.91
+   * - NMOS2 drains
+     - 3.72
+     - 3.29
+     - 4.19
+   * - wiring inside the PSCs
+     - 0.60
+     - 0.54
+     - 0.66
+   * - Metal2 straps
+     - 1.08
+     - 0.97
+     - 1.18
+   * - routed net
+     - 3.18
+     - 2.86
+     - 3.50
+   * - OR input
+     - 1.14
+     - 0.97
+     - 1.33
+   * - NMOS2 conduction to the peak
+     - 3.19
+     - 1.95
+     - 4.59
+   * - strike after the peak
+     - 2.49
+     - 1.26
+     - 4.11
+   * - Sum
+     - 16.27
+     - 12.69
+     - 20.47
+   * - Bisected threshold
+     - 16.75
+     - 13.00
+     - 21.11
+   * - Sum over threshold
+     - 0.972
+     - 0.976
+     - 0.970
+   * - Threshold without the largest part
+     - 13.04 (NMOS2 drains)
+     - 9.71 (NMOS2 drains)
+     - 16.51 (NMOS2 conduction to the peak)
+
+psc12_array, charge in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - PMOS2 drains
+     - 2.62
+     - 2.52
+     - 2.72
+   * - NMOS2 drains
+     - 11.14
+     - 9.86
+     - 12.56
+   * - wiring inside the PSCs
+     - 1.81
+     - 1.63
+     - 1.99
+   * - Metal2 straps
+     - 3.26
+     - 2.94
+     - 3.59
+   * - routed net
+     - 3.18
+     - 2.86
+     - 3.50
+   * - OR input
+     - 1.14
+     - 0.97
+     - 1.33
+   * - NMOS2 conduction to the peak
+     - 8.46
+     - 5.25
+     - 12.06
+   * - strike after the peak
+     - 7.29
+     - 3.70
+     - 12.18
+   * - Sum
+     - 38.91
+     - 29.74
+     - 49.92
+   * - Bisected threshold
+     - 39.78
+     - 30.42
+     - 51.26
+   * - Sum over threshold
+     - 0.978
+     - 0.978
+     - 0.974
+   * - Threshold without the largest part
+     - 28.64 (NMOS2 drains)
+     - 20.55 (NMOS2 drains)
+     - 38.71 (NMOS2 drains)
+
+The sum comes within 2.2 to 4.8 % of the bisected threshold at every corner. The
+remainder is the charge that X couples into n1 and the rest of the cell, which
+no part counts.
+
+The capacitance of psc12_array by part, as the charge at VDD/2 over VDD/2, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - PMOS2 drains
+     - 4.37
+     - 4.67
+     - 4.12
+   * - NMOS2 drains
+     - 18.57
+     - 18.26
+     - 19.02
+   * - wiring inside the PSCs
+     - 3.02
+     - 3.02
+     - 3.02
+   * - Metal2 straps
+     - 5.44
+     - 5.44
+     - 5.44
+   * - routed net
+     - 5.30
+     - 5.30
+     - 5.30
+   * - OR input
+     - 1.90
+     - 1.80
+     - 2.01
+
+The NMOS2 channel is the largest part of twelve cells. Its 0.15 by 4.5 µm gate is
+on, so half its channel hangs on X, and it takes 1.52 to 1.59 fF per cell against
+0.34 to 0.39 fF for the two PMOS2 fingers. The conduction of NMOS2 and the strike
+that arrives after the peak add 9 to 24 fC more, because the peak comes only
+when the falling strike current meets the NMOS2 current.
+
+On psc4_x1 at fast, the part of the rule that the first round's cell missed,
+the second round moved the budget as below (``make charge_budget`` at commit
+fa511e1, routed load 4.46 fF, and at this commit, 5.30 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - nmos1_0u75 (fC)
+     - pmos2_1u0f2_nmos2_4u5 (fC)
+   * - PMOS2 drains
+     - 1.44
+     - 0.91
+   * - NMOS2 drains
+     - 3.79
+     - 4.19
+   * - wiring inside the PSCs
+     - 0.82
+     - 0.66
+   * - Metal2 straps
+     - 1.17
+     - 1.18
+   * - routed net
+     - 2.95
+     - 3.50
+   * - OR input
+     - 1.33
+     - 1.33
+   * - NMOS2 conduction to the peak
+     - 4.90
+     - 4.59
+   * - strike after the peak
+     - 4.55
+     - 4.11
+   * - Bisected threshold
+     - 21.59
+     - 21.11
+
+In the study's run, under the routed load of that time (4.46 fF), the adopted
+psc4_x1 detected LET 1 at fast with a threshold of 20.49 fC, and under 3.79 fF of
+an intermediate route with 20.03 fC. The block of this commit routes its array
+outputs with a mean of 5.30 fF, and psc4_x1 then needs 21.11 fC at fast, 2 %
+more than LET 1. Each fF of route adds about 0.7 fC at fast, so psc4_x1 detects
+LET 1 at every corner only while the mean routed load stays under about 4.7 fF.
+The row array_width_falls_with_size therefore stays on the pending list at fast.
+
+The threshold of psc12_array with one part removed and the rest unchanged, in
+fC, against 20.7 fC for LET 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part removed
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - PMOS2 drains
+     - 37.16
+     - 27.90
+     - 48.54
+   * - NMOS2 drains
+     - 28.64
+     - 20.55
+     - 38.71
+   * - wiring inside the PSCs
+     - 37.97
+     - 28.79
+     - 49.27
+   * - Metal2 straps
+     - 36.52
+     - 27.48
+     - 47.67
+   * - routed net
+     - 36.60
+     - 27.55
+     - 47.76
+   * - OR input
+     - 38.64
+     - 29.44
+     - 49.93
+   * - NMOS2 conduction to the peak
+     - 31.32
+     - 25.16
+     - 39.21
+   * - strike after the peak
+     - 32.50
+     - 26.72
+     - 39.09
+
+No part but the NMOS2 channel, removed alone, brings twelve cells to LET 1 at
+any corner, and the NMOS2 channel does so only at slow (20.55 fC). The
+channel cannot go, because NMOS2 is the device that restores X, and its length
+trades channel capacitance against conduction: in the first round a 2 µm NMOS2
+raised the worst-corner threshold of twelve cells from 47 to 57 fC, and in the
+second round 4.5 and 5 µm lowered it by less than 1 %. The routed net, the OR
+input, the straps and the wiring inside the PSCs are set by the block and the
+array, and come to 9.4, 8.4 and 10.4 fC at typical, slow and fast. For a
+12-cell hit at LET 1, each PSC's share of the PMOS2 drains, the NMOS2 channel, the
+NMOS2 conduction and the strike after the peak would then have to stay under
+0.94, 1.02 and 0.86 fC, against 2.46, 1.78 and 3.29 fC on the adopted cell.
+That is 1.7 to 3.8 times less than today, which no size of the two rounds
+comes near, so LET 1 at Inverter 2 on twelve cells stays on the pending list with
+these figures.
+
+Second round on extracted arrays
+--------------------------------
+
+The second round starts from nmos1_0u75 and changes the devices that the charge
+budget names (Charge budget of Inverter 2): PMOS2 narrower or in two
+fingers that share one X drain column, NMOS2 longer or as a series stack, and the
+X strap of psc4_x1 and psc12_array on Metal3 in place of Metal2.
+``bench/candidate_arrays.py`` draws each candidate's psc_x1, psc4_x1 and
+psc12_array with the project's generators, writes their schematics into a copy of
+the project and extracts them with ``signoff extract``. ``bench/resizing.py
+--arrays`` then judges parts 1 to 5 on the extracted psc12_array and part 6 on
+the extracted psc4_x1, each driving one sg13g2_or2_1 input and the mean routed
+load of the block at the time of the run (4.46 fF), with the strike, width and
+threshold of the array response bench (doc/array_response.rst). The input
+capacitance and leakage are those of the candidate's own extracted psc_x1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - NMOS1 W (fingers)
+     - PMOS1 W/L × stack
+     - PMOS2 W (fingers)
+     - NMOS2 W/L × stack
+     - Sites
+     - Area (µm²)
+     - Parts met
+     - Resolved
+     - Inverter 1 Q (fC)
+     - Inverter 2 Q (fC)
+     - A (fF)
+     - Leakage (pW)
+   * - nmos1_0u75
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (1)
+     - 0.15/4 × 1
+     - 12
+     - 21.77
+     - 111110
+     - T2, T3, T4
+     - 13.9
+     - 53.6
+     - 7.17
+     - 772.8
+   * - pmos2_1u2f2
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (2)
+     - 0.15/4 × 1
+     - 13
+     - 23.59
+     - 111110
+     - T2, T3, T4
+     - 14.0
+     - 51.6
+     - 7.17
+     - 781.0
+   * - pmos2_1u0f2
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1 (2)
+     - 0.15/4 × 1
+     - 13
+     - 23.59
+     - 101111
+     - T2, T3, T4
+     - 14.2
+     - 50.9
+     - 7.17
+     - 771.3
+   * - pmos2_0u8f2
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 0.8 (2)
+     - 0.15/4 × 1
+     - 13
+     - 23.59
+     - 101111
+     - T2, T3, T4
+     - 14.5
+     - 50.1
+     - 7.18
+     - 760.2
+   * - nmos2_4u5
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (1)
+     - 0.15/4.5 × 1
+     - 13
+     - 23.59
+     - 111110
+     - T2, T4
+     - 14.9
+     - 53.2
+     - 7.17
+     - 853.8
+   * - nmos2_5u
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (1)
+     - 0.15/5 × 1
+     - 14
+     - 25.40
+     - 111110
+     - T2, T4
+     - 15.8
+     - 53.2
+     - 7.17
+     - 934.8
+   * - nmos2_2u5x2
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (1)
+     - 0.15/2.5 × 2
+     - 14
+     - 25.40
+     - 111110
+     - T2, T4
+     - 15.1
+     - 54.0
+     - 7.17
+     - 934.0
+   * - strap_metal3
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (1)
+     - 0.15/4 × 1
+     - 12
+     - 21.77
+     - 111110
+     - T2, T3, T4
+     - 13.9
+     - 53.6
+     - 7.17
+     - 772.8
+   * - pmos2_1u2f2_nmos2_4u5
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1.2 (2)
+     - 0.15/4.5 × 1
+     - 13
+     - 23.59
+     - 111111
+     - T2, T3, T4
+     - 14.9
+     - 51.3
+     - 7.17
+     - 862.1
+   * - pmos2_1u0f2_nmos2_4u5
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 1 (2)
+     - 0.15/4.5 × 1
+     - 13
+     - 23.59
+     - 111111
+     - T2, T3, T4
+     - 15.1
+     - 50.5
+     - 7.17
+     - 852.3
+   * - pmos2_0u8f2_nmos2_4u5
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 0.8 (2)
+     - 0.15/4.5 × 1
+     - 13
+     - 23.59
+     - 101111
+     - T2, T3, T4
+     - 15.5
+     - 49.8
+     - 7.18
+     - 841.2
+   * - pmos2_0u8f2_nmos2_5u
+     - 0.75 (1)
+     - 0.15/2 × 2
+     - 0.8 (2)
+     - 0.15/5 × 1
+     - 14
+     - 25.40
+     - 101111
+     - T2, T4
+     - 16.5
+     - 50.1
+     - 7.18
+     - 922.2
+   * - sg13g2_inv_1
+     - kit cell
+     - kit cell
+     - kit cell
+     - kit cell
+     - 3
+     - 5.44
+     -
+     -
+     -
+     -
+     - 2.92
+     - 43.5
+
+Two PMOS2 fingers on one drain take the drain area on X from 0.408 to 0.19 µm²
+and lower the psc4_x1 threshold at fast by 3 %, from 21.6 to 20.9 fC, which is
+not yet LET 1. A narrower PMOS2 lowers it further but loses part 2 at fast, where
+one PMOS2 must hold the shared output above 90 % of VDD against eleven NMOS2. A
+longer NMOS2 conducts less during the strike, but its channel adds as much
+capacitance on X, and alone it loses T3 at slow. The Metal3 strap lowers the
+capacitance on X by only 3 % (0.08 fF in psc4_x1, 0.29 fF in psc12_array),
+because the coupling to A that it saves returns as coupling to the supplies
+under the Metal4 stripes.
+
+Two candidates meet all six parts and resolve T2, T3 and T4: PMOS2 of 1.2 or
+1.0 µm in two fingers with a 4.5 µm NMOS2. The lower Inverter 2 threshold at its
+worst corner breaks the tie, and pmos2_1u0f2_nmos2_4u5 is adopted. Its margins
+are small. At fast the LET 1 Inverter 1 hit peaks at 1.189 V against the
+1.188 V of part 2, and the LET 1 Inverter 2 strike on psc4_x1 is a partial hit
+of 0.058 ns, with a threshold of 20.49 fC against 20.7 fC. The cell is one site
+wider than nmos1_0u75. T3 has a tolerance of 10.2 % at slow, against 10.0 %.
+
+
 Adopted cell
 ------------
 
-The figures of the adopted cell on twelve extracted cells:
+The figures of pmos2_1u0f2_nmos2_4u5 on the extracted psc12_array under the
+routed load of the second round's run (4.46 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - Inverter 1 threshold (fC)
+     - 13.00
+     - 10.71
+     - 15.09
+   * - Inverter 1, LET 1 (ns)
+     - 3.774 full
+     - 6.745 full
+     - 2.579 full
+   * - Inverter 1, LET 5 (ns)
+     - 4.087 full
+     - 7.061 full
+     - 2.917 full
+   * - Inverter 1, LET 30 (ns)
+     - 4.307 full
+     - 7.303 full
+     - 3.128 full
+   * - Inverter 1, LET 100 (ns)
+     - 4.445 full
+     - 7.454 full
+     - 3.261 full
+   * - Inverter 2 threshold (fC)
+     - 39.19
+     - 29.74
+     - 50.50
+   * - Inverter 2, LET 1 (ns)
+     - no hit
+     - no hit
+     - no hit
+   * - Inverter 2, LET 5 (ns)
+     - 0.677 full
+     - 1.057 full
+     - 0.485 full
+   * - Inverter 2, LET 30 (ns)
+     - 0.890 full
+     - 1.271 full
+     - 0.702 full
+   * - Inverter 2, LET 100 (ns)
+     - 1.018 full
+     - 1.401 full
+     - 0.830 full
+   * - T1 width (ns), tolerance
+     - undefined
+     - undefined
+     - undefined
+   * - T2 width (ns), tolerance
+     - 0.677, 31.5 %
+     - 1.057, 20.2 %
+     - 0.485, 44.6 %
+   * - T3 width (ns), tolerance
+     - 0.890, 14.4 %
+     - 1.271, 10.2 %
+     - 0.702, 18.3 %
+   * - T4 width (ns), tolerance
+     - 2.396, 57.5 %
+     - 4.073, 65.6 %
+     - 1.704, 51.3 %
+   * - T5 width (ns), tolerance
+     - 4.087, 5.4 %
+     - 7.061, 3.4 %
+     - 2.917, 7.2 %
+   * - T6 width (ns), tolerance
+     - 4.307, 3.2 %
+     - 7.303, 2.1 %
+     - 3.128, 4.2 %
+   * - psc4_x1 Inverter 2, LET 1 (ns)
+     - 0.318 partial
+     - 0.760 full
+     - 0.058 partial
+   * - Narrowest Inverter 1 over widest Inverter 2
+     - 3.71
+     - 4.82
+     - 3.11
+   * - A capacitance, rising (fF)
+     - 7.17
+     - 6.60
+     - 7.91
+   * - Leakage, A low (pW)
+     - 852.3
+     - 738.0
+     - 2858.8
+
+The first round's cell, nmos1_0u75, on twelve extracted psc_x1 with a stated
+strap of 4.8 fF:
 
 .. list-table::
    :header-rows: 1
@@ -618,7 +1321,7 @@ The figures of the adopted cell on twelve extracted cells:
      - 812.9
      - 2554.3
 
-Today's cell on twelve extracted cells, for comparison:
+The cell with the paper's sizes on twelve extracted cells, for comparison:
 
 .. list-table::
    :header-rows: 1
@@ -717,33 +1420,33 @@ Beside sg13g2_inv_1, from the kit's Liberty files:
      - psc_x1 leakage (pW)
      - sg13g2_inv_1 leakage (pW)
    * - typ_1p20V_25C
-     - 21.77
+     - 23.59
      - 5.44
      - 7.17
      - 2.92
-     - 772.8
+     - 852.3
      - 43.5
    * - slow_1p08V_125C
-     - 21.77
+     - 23.59
      - 5.44
      - 6.60
      - 2.76
-     - 812.9
+     - 738.0
      - 135.3
    * - fast_1p32V_m40C
-     - 21.77
+     - 23.59
      - 5.44
      - 7.91
      - 3.10
-     - 2554.3
+     - 2858.8
      - 79.0
 
-At typical the adopted cell has 4.0 times the area of sg13g2_inv_1, 2.5 times its
-input capacitance and 17.7 times its leakage with A low. The sg13g2_inv_1 row of
+At typical the adopted cell has 4.3 times the area of sg13g2_inv_1, 2.5 times its
+input capacitance and 19.6 times its leakage with A low. The sg13g2_inv_1 row of
 the candidate table gives the same comparison for every candidate.
 
-The Liberty files of psc_x1 give an A capacitance of 6.99 fF on a rising edge at
-typical, and the leakage with A low is the cell_leakage_power, 772.8 pW
+The Liberty files of psc_x1 give an A capacitance of 7.01 fF on a rising edge at
+typical, and the leakage with A low is the cell_leakage_power, 852.3 pW
 (doc/datasheets/psc_x1.rst).
 
 Boundaries
@@ -752,7 +1455,7 @@ Boundaries
 The width steps from LET 30 to LET 100 are set by the 100 ps tail of the strike,
 so they are about 0.13 ns at every site and corner whatever the sizes. On the
 adopted cell, T2, T3 and T4 are resolved by a 10% filter at every corner. T3 is
-the closest, with a tolerance of 10.9% at slow. These boundaries are not resolved
+the closest, with a tolerance of 10.2% at slow. These boundaries are not resolved
 and are not claimed:
 
 .. list-table::
@@ -766,12 +1469,12 @@ and are not claimed:
        placed at half of T2.
      - undefined
    * - T5
-     - The Inverter 1 width grows 0.29 to 0.31 ns from LET 1 to 5 and 0.21 to
+     - The Inverter 1 width grows 0.31 to 0.34 ns from LET 1 to 5 and 0.21 to
        0.24 ns from LET 5 to 30, on 2.9 to 7.1 ns.
-     - 5.3 / 3.4 / 7.2 %
+     - 5.4 / 3.4 / 7.2 %
    * - T6
      - The Inverter 1 width grows 0.13 to 0.15 ns from LET 30 to 100.
-     - 3.2 / 2.0 / 4.2 %
+     - 3.2 / 2.1 / 4.2 %
 
 Channel 1 therefore sorts Inverter 1 hits into one range until the rungs of T5
 and T6 get trim or a tighter limit. Both stand on the pending list.
@@ -779,10 +1482,11 @@ and T6 get trim or a tighter limit. Both stand on the pending list.
 Corners
 -------
 
-The boundary widths move from typical to slow and fast as below. The long-L
-chain of setflt_m_x1 is built on the same narrow 0.15 µm NMOS as NMOS2, and its
-threshold moves 1.61 and 0.68 times, so its stated values follow the array
-(doc/readout.rst, Thresholds).
+The boundary widths of the adopted cell in the second round's run move from
+typical to slow and fast as below. The long-L chain of setflt_m_x1 is built on
+the same narrow 0.15 µm NMOS as NMOS2, and its threshold moves 1.62 and 0.68
+times against 1.56 and 0.72 for T2, so its error against the array spreads by
+about 9 % over the corners (doc/readout.rst, Thresholds).
 
 .. list-table::
    :header-rows: 1
@@ -792,29 +1496,29 @@ threshold moves 1.61 and 0.68 times, so its stated values follow the array
      - Slow over typical
      - Fast over typical
    * - T2
-     - 0.624
-     - 1.571
-     - 0.714
+     - 0.677
+     - 1.561
+     - 0.717
    * - T3
-     - 0.835
+     - 0.890
      - 1.427
-     - 0.789
+     - 0.788
    * - T4
-     - 2.379
-     - 1.696
-     - 0.710
+     - 2.396
+     - 1.700
+     - 0.711
    * - T5
-     - 4.088
-     - 1.725
-     - 0.709
+     - 4.087
+     - 1.728
+     - 0.714
    * - T6
-     - 4.305
-     - 1.693
-     - 0.721
+     - 4.307
+     - 1.696
+     - 0.726
    * - setflt_m_x1 threshold
-     - 0.626
-     - 1.609
-     - 0.680
+     - 0.684
+     - 1.617
+     - 0.678
 
 Commands
 --------
@@ -834,9 +1538,18 @@ Commands
        candidate in a copy of the project
    * - paper, extracted
      - the same, on the netlist of ``make extract`` at commit 1040279
+   * - Second round, extracted arrays
+     - ``make resizing_arrays``, which runs ``python3 -m bench.candidate_arrays``
+       and ``python3 -m bench.resizing --today nmos1_0u75 --arrays ...``, at
+       commit fa511e1 with bench/route_load.toml of that commit
+   * - Charge budget
+     - ``make charge_budget``, which runs ``python3 -m bench.charge_budget
+       --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C``
    * - sg13g2_inv_1
      - printed by every run above, from the kit's Liberty files
 
 The runs used ngspice-45 with a fixed 2 ps step. Each writes its figures to
 ``build/bench/resizing/results_*.json`` and its tables to
-``build/bench/resizing/tables_*.rst``.
+``build/bench/resizing/tables_*.rst``, and the charge budget to
+``build/bench/charge_budget/``. The second round took 795 s on eight
+cores for twelve candidates.

@@ -11,8 +11,8 @@ NAME = "psc_x1"
 # um; total width and fingers of the sensitive devices, width, length and series count of the restoring stacks
 SIZES = {"nmos1": {"width": 0.75, "fingers": 1},
          "pmos1": {"width": 0.15, "length": 2.0, "stack": 2},
-         "pmos2": {"width": 1.2, "fingers": 1},
-         "nmos2": {"width": 0.15, "length": 4.0, "stack": 1}}
+         "pmos2": {"width": 1.0, "fingers": 2},
+         "nmos2": {"width": 0.15, "length": 4.5, "stack": 1}}
 
 # gate length of NMOS1 and PMOS2
 LENGTH = 0.13

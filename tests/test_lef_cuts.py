@@ -185,7 +185,9 @@ def test_block_antenna_names_the_pin_layer(drawn, rules):
     view = lef.abstract(drawn["psc12_array"], ROOT / "cells" / "psc12_array.cdl", "psc12_array", rules, block=True)
     text = lef.write(view, rules.row["site"], "psc12_array.gds")
     assert "ANTENNAGATEAREA 8.37 LAYER Metal2 ;" in text
-    assert "ANTENNADIFFAREA 6.102 LAYER Metal2 ;" in text
+
+    # X: twelve PMOS2 drain columns of 0.19 um2, shared by two fingers, and twelve NMOS2 drains of 0.1005 um2
+    assert "ANTENNADIFFAREA 3.486 LAYER Metal2 ;" in text
 
 
 def test_a_block_pin_only_on_metal1_is_refused(drawn, rules):

@@ -8,7 +8,7 @@ module psc12_array (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.112, 6.735);
+    (A => X) = (0.121, 6.944);
   endspecify
 endmodule
 `endcelldefine

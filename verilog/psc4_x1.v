@@ -8,7 +8,7 @@ module psc4_x1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.124, 7.484);
+    (A => X) = (0.134, 7.813);
   endspecify
 endmodule
 `endcelldefine

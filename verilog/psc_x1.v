@@ -8,7 +8,7 @@ module psc_x1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.169, 10.009);
+    (A => X) = (0.188, 10.656);
   endspecify
 endmodule
 `endcelldefine
