@@ -10,6 +10,8 @@
 place_macro -macro_name sense0 -location {65.28 34.02} -orientation R0 -exact
 place_macro -macro_name sense1 -location {65.28 109.62} -orientation R0 -exact
 
-# VSS TopMetal1 at x 39.04 and 114.64, VDD TopMetal2 at y 77.86
+# VSS TopMetal1 at x 39.04 and 114.64, VDD TopMetal2 at y 77.86; the macro at x 114.64 is mirrored,
+# which puts its X pin on its left side, towards sense2 and the OR gate that joins the two, and keeps
+# the TopMetal1 pads of the stacks on its VDD supplies 3.68 um or more from that stripe's centre
 place_macro -macro_name sense2 -location {25.44 71.82} -orientation R0 -exact
-place_macro -macro_name sense3 -location {100.8 71.82} -orientation R0 -exact
+place_macro -macro_name sense3 -location {100.32 71.82} -orientation MY -exact

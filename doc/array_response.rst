@@ -34,15 +34,15 @@ arrays differ only in their own cells and wiring.
    * - Net
      - Capacitance (fF)
    * - sense[0]
-     - 5.1506
+     - 3.2936
    * - sense[1]
-     - 5.5353
+     - 5.2100
    * - sense[2]
-     - 2.3543
+     - 1.3094
    * - sense[3]
-     - 8.1669
+     - 2.8380
    * - mean, the bench's load
-     - 5.3018
+     - 3.1627
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -68,8 +68,8 @@ the ranges of Table 2 of "Monitoring of Particle Flux and LET Variations with
 Pulse Stretching Inverters" (Section III) are 1, 5, 30 and 100 MeV cm²/mg. The
 sweep holds them and two or more LETs between each pair: 1, 3.5, 4.25, 5, 10,
 20, 30, 50, 70 and 100. The two below LET 5 lie above the highest Inverter 2
-detection threshold of any array at any corner (psc12_array at fast, 51.3 fC,
-or LET 2.48), so that each step from one of them compares two widths.
+detection threshold of any array at any corner (psc12_array at fast, 49.4 fC,
+or LET 2.39), so that each step from one of them compares two widths.
 
 The width is the time X spends above VDD/2, from its first rise through VDD/2
 to the fall that follows, interpolated between time points. An output that never
@@ -154,9 +154,9 @@ Results
 The figures below were made by ``make array_response``, which runs
 ``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
 fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
-extracted cells of the current layouts. It took 195 s with eight runs at once,
-for 624 runs at most. Halving the step moved no width by more than 0.045 %
-(psc4_x1, Inverter 2 at LET 1, at typical), and no hit appeared or disappeared.
+extracted cells of the current layouts. It took 261 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.179 %
+(psc4_x1, Inverter 2 at LET 1, at fast), and no hit appeared or disappeared.
 
 Widths in ns at typ_1p20V_25C:
 
@@ -177,76 +177,76 @@ Widths in ns at typ_1p20V_25C:
      - LET 100
    * - Inverter 1
      - 1
-     - 8.365
-     - 8.593
-     - 8.619
-     - 8.640
-     - 8.724
-     - 8.803
-     - 8.848
-     - 8.903
-     - 8.939
-     - 8.977
+     - 7.932
+     - 8.158
+     - 8.184
+     - 8.205
+     - 8.289
+     - 8.367
+     - 8.412
+     - 8.467
+     - 8.503
+     - 8.541
    * - Inverter 1
      - 4
-     - 5.325
-     - 5.569
-     - 5.596
-     - 5.618
-     - 5.705
-     - 5.786
-     - 5.832
-     - 5.889
-     - 5.925
-     - 5.965
+     - 5.257
+     - 5.499
+     - 5.526
+     - 5.547
+     - 5.634
+     - 5.715
+     - 5.761
+     - 5.818
+     - 5.854
+     - 5.893
    * - Inverter 1
      - 12
-     - 3.781
-     - 4.044
-     - 4.072
-     - 4.094
-     - 4.184
-     - 4.267
-     - 4.315
-     - 4.373
-     - 4.412
-     - 4.453
+     - 3.762
+     - 4.024
+     - 4.052
+     - 4.075
+     - 4.164
+     - 4.247
+     - 4.294
+     - 4.353
+     - 4.391
+     - 4.432
    * - Inverter 2
      - 1
+     - 1.581
+     - 1.739
+     - 1.761
+     - 1.780
+     - 1.858
+     - 1.934
      - 1.978
-     - 2.161
-     - 2.184
-     - 2.203
-     - 2.283
-     - 2.361
-     - 2.405
-     - 2.462
-     - 2.499
-     - 2.538
+     - 2.034
+     - 2.070
+     - 2.109
    * - Inverter 2
      - 4
-     - 0.300
-     - 1.002
-     - 1.026
-     - 1.046
-     - 1.125
-     - 1.202
-     - 1.246
-     - 1.301
-     - 1.336
-     - 1.374
+     - 0.348
+     - 0.906
+     - 0.929
+     - 0.949
+     - 1.028
+     - 1.104
+     - 1.147
+     - 1.201
+     - 1.237
+     - 1.274
    * - Inverter 2
      - 12
      - no hit
-     - 0.536
-     - 0.664
-     - 0.689
-     - 0.778
-     - 0.858
-     - 0.903
-     - 0.958
-     - 0.994
-     - 1.031
+     - 0.547
+     - 0.635
+     - 0.659
+     - 0.747
+     - 0.826
+     - 0.871
+     - 0.926
+     - 0.962
+     - 0.999
 
 Widths in ns at slow_1p08V_125C:
 
@@ -267,76 +267,76 @@ Widths in ns at slow_1p08V_125C:
      - LET 100
    * - Inverter 1
      - 1
-     - 14.824
-     - 15.058
-     - 15.087
-     - 15.109
-     - 15.201
-     - 15.287
-     - 15.335
-     - 15.395
-     - 15.434
-     - 15.475
+     - 14.020
+     - 14.252
+     - 14.280
+     - 14.303
+     - 14.394
+     - 14.480
+     - 14.529
+     - 14.588
+     - 14.627
+     - 14.667
    * - Inverter 1
      - 4
-     - 9.236
-     - 9.483
-     - 9.512
-     - 9.536
-     - 9.631
-     - 9.720
-     - 9.770
-     - 9.831
-     - 9.872
-     - 9.914
+     - 9.107
+     - 9.352
+     - 9.381
+     - 9.405
+     - 9.499
+     - 9.588
+     - 9.638
+     - 9.700
+     - 9.740
+     - 9.782
    * - Inverter 1
      - 12
-     - 6.759
-     - 7.021
-     - 7.052
-     - 7.076
-     - 7.174
-     - 7.266
-     - 7.318
-     - 7.382
-     - 7.425
-     - 7.469
+     - 6.724
+     - 6.984
+     - 7.014
+     - 7.039
+     - 7.137
+     - 7.228
+     - 7.280
+     - 7.344
+     - 7.387
+     - 7.431
    * - Inverter 2
      - 1
-     - 3.378
-     - 3.548
-     - 3.572
-     - 3.592
-     - 3.675
-     - 3.756
-     - 3.802
-     - 3.861
-     - 3.899
-     - 3.940
+     - 2.605
+     - 2.765
+     - 2.788
+     - 2.807
+     - 2.888
+     - 2.966
+     - 3.012
+     - 3.069
+     - 3.107
+     - 3.147
    * - Inverter 2
      - 4
-     - 0.732
-     - 1.569
-     - 1.593
-     - 1.613
-     - 1.694
-     - 1.772
-     - 1.816
-     - 1.872
-     - 1.908
-     - 1.947
+     - 0.800
+     - 1.392
+     - 1.415
+     - 1.435
+     - 1.515
+     - 1.591
+     - 1.636
+     - 1.691
+     - 1.727
+     - 1.765
    * - Inverter 2
      - 12
      - no hit
-     - 1.025
-     - 1.056
-     - 1.079
-     - 1.167
-     - 1.248
-     - 1.293
-     - 1.349
-     - 1.385
-     - 1.424
+     - 0.972
+     - 1.001
+     - 1.023
+     - 1.110
+     - 1.190
+     - 1.235
+     - 1.291
+     - 1.327
+     - 1.365
 
 Widths in ns at fast_1p32V_m40C:
 
@@ -357,76 +357,76 @@ Widths in ns at fast_1p32V_m40C:
      - LET 100
    * - Inverter 1
      - 1
-     - 5.572
-     - 5.807
-     - 5.833
-     - 5.852
-     - 5.934
-     - 6.011
-     - 6.054
-     - 6.108
-     - 6.144
-     - 6.181
+     - 5.327
+     - 5.556
+     - 5.582
+     - 5.602
+     - 5.684
+     - 5.760
+     - 5.804
+     - 5.858
+     - 5.893
+     - 5.930
    * - Inverter 1
      - 4
-     - 3.706
-     - 3.964
-     - 3.990
-     - 4.012
-     - 4.095
-     - 4.174
-     - 4.218
-     - 4.274
-     - 4.309
-     - 4.348
+     - 3.664
+     - 3.919
+     - 3.945
+     - 3.966
+     - 4.050
+     - 4.128
+     - 4.173
+     - 4.228
+     - 4.264
+     - 4.302
    * - Inverter 1
      - 12
-     - 2.584
-     - 2.873
-     - 2.900
-     - 2.922
-     - 3.008
-     - 3.088
-     - 3.133
-     - 3.190
-     - 3.227
-     - 3.266
+     - 2.573
+     - 2.860
+     - 2.887
+     - 2.909
+     - 2.995
+     - 3.075
+     - 3.120
+     - 3.177
+     - 3.214
+     - 3.253
    * - Inverter 2
      - 1
-     - 1.183
-     - 1.516
-     - 1.539
-     - 1.557
-     - 1.635
-     - 1.711
-     - 1.755
-     - 1.809
-     - 1.845
-     - 1.883
+     - 1.100
+     - 1.257
+     - 1.280
+     - 1.298
+     - 1.374
+     - 1.449
+     - 1.492
+     - 1.547
+     - 1.582
+     - 1.620
    * - Inverter 2
      - 4
-     - no hit
-     - 0.729
-     - 0.754
-     - 0.773
-     - 0.853
-     - 0.929
-     - 0.972
-     - 1.026
-     - 1.062
-     - 1.099
+     - 0.120
+     - 0.670
+     - 0.694
+     - 0.713
+     - 0.792
+     - 0.867
+     - 0.911
+     - 0.965
+     - 1.000
+     - 1.037
    * - Inverter 2
      - 12
      - no hit
-     - 0.288
-     - 0.401
-     - 0.492
-     - 0.585
-     - 0.665
-     - 0.710
-     - 0.765
-     - 0.800
-     - 0.838
+     - 0.298
+     - 0.408
+     - 0.474
+     - 0.565
+     - 0.644
+     - 0.689
+     - 0.744
+     - 0.780
+     - 0.817
 
 The counts of the three rows, from the same widths:
 
@@ -448,18 +448,16 @@ The counts of the three rows, from the same widths:
    * - fast_1p32V_m40C
      - 0
      - 0
-     - 1
+     - 0
 
-Every width grows with charge, and every Inverter 1 hit is wider than the
-Inverter 2 hit of the same charge and array. The width falls as the array grows
-everywhere but at one case: at fast, an Inverter 2 strike of LET 1 (20.7 fC) is
-no hit on psc4_x1 (detection threshold 21.1 fC) nor on psc12_array (51.3 fC), so
-the 12-cell output is not narrower than the 4-cell one. The resized psc4_x1
-detects LET 1 at fast under a routed load up to about 4.7 fF, and the outputs of
-this route carry 5.30 fF on average ("Resizing of psc_x1", section Charge budget
-of Inverter 2). The case stands on ``signoff/pending`` under the row
-``array_width_falls_with_size``. psc12_array gives no Inverter 2 hit at LET 1 at
-any corner (39.8, 30.4 and 51.3 fC), which stands under ``array_boundary_t1``.
+Every width grows with charge, every Inverter 1 hit is wider than the Inverter
+2 hit of the same charge and array, and the width falls as the array grows at
+every charge, site and corner. An Inverter 2 strike of LET 1 (20.7 fC) is a hit
+on psc4_x1 at every corner, of 0.120 ns at fast, where its detection threshold
+is 19.4 fC. The resized psc4_x1 keeps it under a mean routed load up to about
+4.7 fF ("Resizing of psc_x1", section Charge budget of Inverter 2). psc12_array
+gives no Inverter 2 hit at LET 1 at any corner (38.3, 29.1 and 49.4 fC), which
+stands on ``signoff/pending`` under the row ``array_boundary_t1``.
 
 Comparison with the paper
 -------------------------
@@ -482,40 +480,40 @@ has no spread, and its growth from the lowest hit is given instead.
      - Inverter 2 spread (ps)
    * - typ_1p20V_25C
      - 1
-     - 612
-     - 559
+     - 608
+     - 528
    * - typ_1p20V_25C
      - 4
-     - 639
-     - 1074
+     - 636
+     - 926
    * - typ_1p20V_25C
      - 12
-     - 672
-     - no hit at LET 1 (495 from LET 3.5)
+     - 670
+     - no hit at LET 1 (452 from LET 3.5)
    * - slow_1p08V_125C
      - 1
-     - 650
-     - 562
+     - 647
+     - 543
    * - slow_1p08V_125C
      - 4
-     - 678
-     - 1215
+     - 675
+     - 965
    * - slow_1p08V_125C
      - 12
-     - 710
-     - no hit at LET 1 (399 from LET 3.5)
+     - 707
+     - no hit at LET 1 (393 from LET 3.5)
    * - fast_1p32V_m40C
      - 1
-     - 609
-     - 700
+     - 603
+     - 520
    * - fast_1p32V_m40C
      - 4
-     - 641
-     - no hit at LET 1 (370 from LET 3.5)
+     - 638
+     - 917
    * - fast_1p32V_m40C
      - 12
-     - 683
-     - no hit at LET 1 (550 from LET 3.5)
+     - 680
+     - no hit at LET 1 (519 from LET 3.5)
 
 The ranges of Table 2 beside psc12_array at typical:
 
@@ -529,19 +527,19 @@ The ranges of Table 2 beside psc12_array at typical:
      - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
      - 4.24 to 4.46
-     - 3.781 to 4.094
+     - 3.762 to 4.075
      - 0.24 to 0.94
-     - no hit to 0.689
+     - no hit to 0.659
    * - 5 to 30
      - 4.46 to 4.65
-     - 4.094 to 4.315
+     - 4.075 to 4.294
      - 0.94 to 1.17
-     - 0.689 to 0.903
+     - 0.659 to 0.871
    * - 30 to 100
      - 4.65 to 4.79
-     - 4.315 to 4.453
+     - 4.294 to 4.432
      - 1.17 to 1.30
-     - 0.903 to 1.031
+     - 0.871 to 0.999
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
@@ -576,31 +574,31 @@ tolerance:
      - no width
      - no width
    * - T2
-     - 0.689, 31.0 %
-     - 1.079, 19.8 %
-     - 0.492, 44.4 %
+     - 0.659, 32.2 %
+     - 1.023, 20.7 %
+     - 0.474, 45.2 %
    * - T3
-     - 0.903, 14.2 %
-     - 1.293, 10.1 %
-     - 0.710, 18.1 %
+     - 0.871, 14.7 %
+     - 1.235, 10.5 %
+     - 0.689, 18.5 %
    * - T4
-     - 2.406, 57.1 %
-     - 4.091, 65.2 %
-     - 1.711, 51.0 %
+     - 2.381, 58.0 %
+     - 4.044, 66.3 %
+     - 1.695, 51.8 %
    * - T5
-     - 4.094, 5.4 %
-     - 7.076, 3.4 %
-     - 2.922, 7.2 %
+     - 4.075, 5.4 %
+     - 7.039, 3.4 %
+     - 2.909, 7.3 %
    * - T6
-     - 4.315, 3.2 %
-     - 7.318, 2.1 %
-     - 3.133, 4.2 %
+     - 4.294, 3.2 %
+     - 7.280, 2.1 %
+     - 3.120, 4.2 %
 
 char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
 at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
-because their rungs are not built. T3 has 10.1 % at slow, and 9.5 % under the
-heaviest routed load, so a filter held to 10 % does not resolve it on that
-output. T5 and T6 are not resolved at any corner.
+because their rungs are not built. T3 has 10.5 % at slow, and 10.1 % under
+the heaviest routed load, so a filter held to 10 % resolves it on every output,
+with little to spare. T5 and T6 are not resolved at any corner.
 
 The four psc12_array outputs of the readout block carry different routed loads,
 so each has its own boundary widths. The bench judges the stated T2 and T3
@@ -617,66 +615,66 @@ against psc12_array under the lightest, the mean and the heaviest net:
      - stated T3 error
    * - typ_1p20V_25C
      - lightest
-     - 0.647
-     - +6.4 % (+20 % of 32.7 %)
-     - 0.859
-     - +5.2 % (+34 % of 14.9 %)
+     - 0.633
+     - +4.2 % (+13 % of 33.3 %)
+     - 0.843
+     - +3.3 % (+22 % of 15.2 %)
    * - typ_1p20V_25C
      - nominal
+     - 0.659
+     - +0.0 % (+0 % of 32.2 %)
+     - 0.871
+     - +0.0 % (+0 % of 14.7 %)
+   * - typ_1p20V_25C
+     - heaviest
+     - 0.687
+     - -4.1 % (-13 % of 31.1 %)
+     - 0.901
+     - -3.4 % (-24 % of 14.3 %)
+   * - slow_1p08V_125C
+     - lightest
+     - 0.975
+     - +4.9 % (+23 % of 21.6 %)
+     - 1.185
+     - +4.2 % (+38 % of 10.9 %)
+   * - slow_1p08V_125C
+     - nominal
+     - 1.023
+     - -0.0 % (-0 % of 20.7 %)
+     - 1.235
+     - -0.0 % (-0 % of 10.5 %)
+   * - slow_1p08V_125C
+     - heaviest
+     - 1.077
+     - -5.0 % (-25 % of 19.9 %)
+     - 1.291
+     - -4.3 % (-43 % of 10.1 %)
+   * - fast_1p32V_m40C
+     - lightest
+     - 0.458
+     - +3.4 % (+7 % of 46.4 %)
+     - 0.671
+     - +2.7 % (+14 % of 19.0 %)
+   * - fast_1p32V_m40C
+     - nominal
+     - 0.474
+     - -0.1 % (-0 % of 45.2 %)
      - 0.689
-     - +0.0 % (+0 % of 31.0 %)
-     - 0.903
-     - +0.0 % (+0 % of 14.2 %)
-   * - typ_1p20V_25C
-     - heaviest
-     - 0.729
-     - -5.5 % (-19 % of 29.7 %)
-     - 0.945
-     - -4.5 % (-33 % of 13.7 %)
-   * - slow_1p08V_125C
-     - lightest
-     - 1.002
-     - +7.7 % (+36 % of 21.1 %)
-     - 1.213
-     - +6.6 % (+61 % of 10.7 %)
-   * - slow_1p08V_125C
-     - nominal
-     - 1.079
-     - -0.0 % (-0 % of 19.8 %)
-     - 1.293
-     - -0.0 % (-0 % of 10.1 %)
-   * - slow_1p08V_125C
-     - heaviest
-     - 1.154
-     - -6.5 % (-35 % of 18.8 %)
-     - 1.371
-     - -5.7 % (-60 % of 9.5 %)
-   * - fast_1p32V_m40C
-     - lightest
-     - 0.468
-     - +5.2 % (+11 % of 45.7 %)
-     - 0.681
-     - +4.2 % (+23 % of 18.7 %)
-   * - fast_1p32V_m40C
-     - nominal
-     - 0.492
-     - +0.1 % (+0 % of 44.4 %)
-     - 0.710
-     - +0.1 % (+0 % of 18.1 %)
+     - +0.0 % (+0 % of 18.5 %)
    * - fast_1p32V_m40C
      - heaviest
-     - 0.496
-     - -0.8 % (-2 % of 48.5 %)
-     - 0.737
-     - -3.6 % (-21 % of 17.5 %)
+     - 0.491
+     - -3.4 % (-8 % of 44.4 %)
+     - 0.709
+     - -2.8 % (-15 % of 18.1 %)
 
-The largest share is 61 % of the tolerance, for T3 under the lightest net at
+The largest share is 43 % of the tolerance, for T3 under the heaviest net at
 slow, so every stated threshold still leaves both neighbouring ranges on every
 array output. The errors are those of the stated thresholds against the widths
 of the run above. The sign-off bench prints the largest share of each boundary
 at each corner, and in the run of ``signoff run signoff/psmon.toml`` on the
-current layouts it printed 19.7, 36.4 and 11.4 % for T2 and 34.5, 61.4 and
-22.5 % for T3 at typical, slow and fast, the same as this table. The stretch
+current layouts it printed -13.3, -25.1 and -7.8 % for T2 and -23.5, -42.6 and
+-15.3 % for T3 at typical, slow and fast, the same as this table. The stretch
 figures of that run lay within 0.004 % of ``char/stretch.toml``.
 
 Stretch figures
@@ -699,58 +697,58 @@ sign-off bench compares its own figures with that file.
      - Inverter 2 threshold (fC)
    * - psc_x1
      - typ_1p20V_25C
-     - 8.848
-     - 2.405
-     - 9.43
-     - 7.66
-   * - psc_x1
-     - slow_1p08V_125C
-     - 15.335
-     - 3.802
-     - 8.01
-     - 6.21
-   * - psc_x1
-     - fast_1p32V_m40C
-     - 6.054
-     - 1.754
-     - 10.71
-     - 9.36
-   * - psc4_x1
-     - typ_1p20V_25C
-     - 5.832
-     - 1.246
-     - 11.12
-     - 16.75
-   * - psc4_x1
-     - slow_1p08V_125C
-     - 9.770
-     - 1.817
+     - 8.412
+     - 1.978
      - 9.29
-     - 13.00
+     - 6.26
+   * - psc_x1
+     - slow_1p08V_125C
+     - 14.528
+     - 3.012
+     - 7.83
+     - 5.01
+   * - psc_x1
+     - fast_1p32V_m40C
+     - 5.804
+     - 1.492
+     - 10.55
+     - 7.77
+   * - psc4_x1
+     - typ_1p20V_25C
+     - 5.761
+     - 1.147
+     - 11.03
+     - 15.32
+   * - psc4_x1
+     - slow_1p08V_125C
+     - 9.638
+     - 1.636
+     - 9.23
+     - 11.71
    * - psc4_x1
      - fast_1p32V_m40C
-     - 4.218
-     - 0.973
-     - 12.71
-     - 21.11
+     - 4.173
+     - 0.910
+     - 12.62
+     - 19.45
    * - psc12_array
      - typ_1p20V_25C
-     - 4.315
-     - 0.903
-     - 13.00
-     - 39.78
+     - 4.294
+     - 0.871
+     - 12.90
+     - 38.33
    * - psc12_array
      - slow_1p08V_125C
-     - 7.318
-     - 1.293
+     - 7.280
+     - 1.235
      - 10.71
-     - 30.42
+     - 29.09
    * - psc12_array
      - fast_1p32V_m40C
-     - 3.133
-     - 0.710
-     - 15.20
-     - 51.26
+     - 3.120
+     - 0.689
+     - 15.09
+     - 49.39
 
 Symmetric restoring devices
 ---------------------------

@@ -503,10 +503,11 @@ key.
        its ranges are not claimed.
      - The resizing study's boundary table (doc/resizing.rst, Boundaries),
        and on psc12_array the array response bench, which prints each
-       boundary's tolerance at every corner. T2 and T4 are resolved at every
-       corner. T3 is not at slow (10.0%, 10.045% before rounding, and 9.9% under
-       the heaviest routed net), T5 and T6 are not (2.0 to 7.1%), and T1 has no Inverter 2 width
-       at LET 1 (``library:resizing:unresolved_boundaries``).
+       boundary's tolerance at every corner. T2, T3 and T4 are resolved at
+       every corner on every array output, T3 with 10.5% at slow and 10.1%
+       under the heaviest routed net. T5 and T6 are not (2.1 to 7.3%), and T1
+       has no Inverter 2 width at LET 1
+       (``library:resizing:unresolved_boundaries``).
    * - 37
      - A strap of about 11.3 µm and 40 µm of route add about 4.8 fF. That
        lowers the fast LET 1 Inverter 2 peak from 0.348 to 0.314 V and widens
@@ -645,16 +646,17 @@ key.
        on extracted arrays, adopted a PMOS2 of two 0.5 µm fingers on one
        drain and a 0.15 by 4.5 µm NMOS2, whose psc4_x1 detected LET 1 at every
        corner under the routed load of the study (20.49 fC at fast under
-       4.46 fF). The final route of the block carries 5.30 fF on average, and
-       psc4_x1 then needs 21.11 fC at fast, so the row stays open there.
-       Twelve cells cannot reach LET 1: the routed net, the OR input, the
-       straps and the wiring leave at most 0.86 to 1.02 fC for each PSC,
-       against 1.78 to 3.29 fC that its PMOS2 and NMOS2 take.
-     - The array response bench in sign-off, ``make resizing_arrays`` and
-       ``make charge_budget``, whose sum came within 2.2 to 4.8 % of the
-       bisected threshold at every array and corner, with
-       tests/test_charge_budget.py. Open rows:
-       ``psmon:spec:array_width_falls_with_size`` at fast,
+       4.46 fF). Each fF of route adds about 0.7 fC at fast, and a route
+       with 5.30 fF lost the hit again (21.11 fC), so sense3 was mirrored to
+       shorten its output (finding 46). The block's outputs now carry
+       3.16 fF on average, and psc4_x1 needs 19.45 fC at fast. Twelve cells
+       cannot reach LET 1: the routed net, the OR input, the straps and the
+       wiring leave at most 0.98 to 1.12 fC for each PSC, against 1.77 to
+       3.26 fC that its PMOS2 and NMOS2 take.
+     - The array response bench in sign-off (array_width_falls_with_size at
+       every corner), ``make resizing_arrays`` and ``make charge_budget``,
+       whose sum came within 2.2 to 5.2 % of the bisected threshold at every
+       array and corner, with tests/test_charge_budget.py. Open rows:
        ``library:resizing:inverter2_let1`` and
        ``psmon:spec:array_boundary_t1``.
    * - 46
@@ -664,8 +666,11 @@ key.
        routed DRC on TM1.b at (116.44, 77.86) µm, between the stripe and the
        TopMetal1 pad of the stack on its VDD supply.
      - high
-     - The core reaches x 128 µm, and sense3 stays in R0 at x 100.8 µm, where
-       its supplies lie as before.
+     - The core reaches x 128 µm, and sense3 is mirrored at x 100.32 µm, where
+       the pads of its VDD stacks lie 3.68 µm or more from the stripe's
+       centre. Mirrored, its X pin faces sense2 and their OR gate, and the
+       mean routed load of the four outputs fell from 5.30 fF (sense3 in R0
+       at x 100.8 µm) to 3.16 fF.
      - signoff's routed DRC and LVS on the block of main.
    * - 47
      - With the platform's make_tracks.tcl, whose Metal2 tracks lie 0.42 µm

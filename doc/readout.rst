@@ -120,18 +120,18 @@ T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
 set from the array response of the extracted psc12_array at the charges that
 bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
-drives one input of sg13g2_or2_1 and 5.30 fF, the mean routed capacitance of the
-four psc12_array output nets of the readout block (2.35 to 8.17 fF). The widths
+drives one input of sg13g2_or2_1 and 3.16 fF, the mean routed capacitance of the
+four psc12_array output nets of the readout block (1.31 to 5.21 fF). The widths
 below are those of the run of ``make array_response`` in "Array response"
-(section Results). At typical, Inverter 2 hits are 0.689 ns at LET 5 and
-0.903 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.781 to 4.453 ns
+(section Results). At typical, Inverter 2 hits are 0.659 ns at LET 5 and
+0.871 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.762 to 4.432 ns
 from LET 1 up. trim moves T4 to T6 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.567 times the typical one at slow and 0.714 times at fast, and the
+width is 1.553 times the typical one at slow and 0.720 times at fast, and the
 chain of setflt_m_x1 gives 1.617 and 0.678 times (its thresholds under Latch
 boundaries). The width-sorting row of each filter therefore compares the filter
 with the array's own width at every corner.
@@ -144,30 +144,29 @@ with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.344
-     - 0.689
-     - 0.903
+     - 0.329
+     - 0.659
+     - 0.871
    * - slow_1p08V_125C
-     - 0.540
-     - 1.079
-     - 1.293
+     - 0.512
+     - 1.023
+     - 1.235
    * - fast_1p32V_m40C
-     - 0.246
-     - 0.492
-     - 0.710
+     - 0.237
+     - 0.474
+     - 0.689
 
 The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
 and the figures here come from the widths of the same array response run. A
 threshold that is off by 10% still leaves both neighbouring ranges at T2, whose
-tolerance is at least 19.5%. T3 has a tolerance of 14.4% at typical and 18.4% at
-fast, but only 10.0% at slow (10.045% before rounding), where the LET 100 width
-(1.433 ns) lies 0.131 ns above it, and 9.9% under the heaviest routed net, so a
-10% filter does not resolve T3 at slow. The Inverter 1 width grows by only 0.13
-to 0.31 ns between neighbouring LETs, 2.0 to 10.5% of the width, so T5 and T6
-are not resolved by a 10% filter, and channel 1 sorts its hits into one range
-until they get trim or a tighter limit. The narrowest Inverter 1 hit is 3.2 to
-4.8 times the widest Inverter 2 hit, so T4 separates the channels with room to
-spare. The project's rows ``array_boundary_t1`` to ``array_boundary_t3`` compare
+tolerance is at least 20.7%. T3 has a tolerance of 14.7% at typical and 18.5% at
+fast, but only 10.5% at slow, where the LET 100 width (1.365 ns) lies 0.130 ns
+above it, and 10.1% under the heaviest routed net, so a 10% filter resolves T3
+with little to spare. The Inverter 1 width grows by only 0.13 to 0.34 ns between
+neighbouring LETs, 2.0 to 11.6% of the width, so T5 and T6 are not resolved by a
+10% filter, and channel 1 sorts its hits into one range until they get trim or a
+tighter limit. The narrowest Inverter 1 hit is 3.1 to 4.9 times the widest
+Inverter 2 hit, so T4 separates the channels with room to spare. The project's rows ``array_boundary_t1`` to ``array_boundary_t3`` compare
 each stated threshold with the boundary width of psc12_array under the lightest,
 the mean and the heaviest routed net at every corner ("Array response", section
 Thresholds).
@@ -413,12 +412,16 @@ TopMetal2 (horizontal) stripes of 2.2 µm, VSS at 13.6 µm from the core origin
 supplies therefore lie further apart than a macro is wide (25.92 µm), and a macro
 grid reaches only the stripes over its own macro. block/macro_place.tcl
 (MACRO_PLACEMENT_TCL) places each macro over one of the four points in the core
-where a TopMetal1 stripe crosses a TopMetal2 stripe of the other supply. Every
-macro is placed in R0, with the TopMetal2 stripe 4.94 to 7.14 µm above its
-lower edge. The core reaches x 128 µm, because sense3 ends at 126.72 µm. Placed
-further left to end inside a core of 125 µm, sense3 would bring the TopMetal1
-pads of its VDD stacks within the TopMetal1 spacing of the stripe, in R0 and
-mirrored alike (a mirrored sense3 at x 98.88 µm failed routed DRC on TM1.b).
+where a TopMetal1 stripe crosses a TopMetal2 stripe of the other supply, with
+the TopMetal2 stripe 4.94 to 7.14 µm above its lower edge. sense3 is mirrored
+(MY), so that its X pin lies on its left side, towards sense2 and the OR gate
+that joins the two. The core reaches x 128 µm, because a sense3 that ends inside
+a core of 125 µm brings the TopMetal1 pads of its VDD stacks within the
+TopMetal1 spacing of the stripe, in R0 and mirrored alike (a mirrored sense3 at
+x 98.88 µm failed routed DRC on TM1.b). The pads must lie 3.68 µm or more from
+the stripe's centre. In R0 at x 100.8 µm sense3 routed clean too, but its
+output net then ran to the far side of the macro, and the four outputs carried
+5.30 fF on average, against 3.16 fF with sense3 mirrored.
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +442,8 @@ mirrored alike (a mirrored sense3 at x 98.88 µm failed routed DRC on TM1.b).
      - 25.44, 71.82
      - VSS, x 39.04
      - VDD, y 77.86
-   * - sense3
-     - 100.8, 71.82
+   * - sense3 (MY)
+     - 100.32, 71.82
      - VSS, x 114.64
      - VDD, y 77.86
 
@@ -505,8 +508,8 @@ typical). The model's threshold is the greater of the stated threshold and the
 rise delay less the fall delay. For the setflt_m_x1 of L 0.455 µm the rise delay
 less the fall delay in the corner models that ``make test`` writes from the
 committed Liberty files is 0.645, 1.074 and 0.419 ns at typical, slow and fast,
-below the stated thresholds, so the model's threshold is the stated one at every
-corner. The latch model is set by a pulse
+so the model's threshold is the stated one at typical and fast and 1.074 ns at
+slow, 5.0% above the stated 1.023 ns. The latch model is set by a pulse
 of any width on S.
 
 Latch boundaries
@@ -519,17 +522,21 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
 where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
-boundary lies 1 and 42 ps above T2 at typical and slow and 24 ps below it at
-fast. The filter's own threshold accounts for -5, 26 and -29 ps of this (it
-switches 0.8% early, 2.5% late and 5.8% early), and srcap_x1 for the rest. The
+boundary lies 31 and 98 ps above T2 at typical and slow and 6 ps below it at
+fast. The filter's own threshold accounts for 25, 82 and -11 ps of this (it
+switches 3.7% and 8.1% late and 2.3% early), and srcap_x1 for the rest. The
 filter's chain was shortened from L 0.46 to 0.455 µm for the resized psc_x1,
 against the T2 of the block's first route with the wider macros, where it left a
-largest error of 5.0%. The block was then routed twice more, once for the new
-filter and once for the wider core and the tech LEF's tracks, and T2 moved by up
-to 3% each time. Against the final T2, L 0.46 µm would leave 4.6% at most, but a
-change of the filter's layout routes the block anew and moves T2 again, so the
-filter stays at 0.455 µm. T2 is stated at the mean routed load, and the filter
-sits inside the spread of the four outputs' T2 (0.647 to 0.729 ns at typical).
+largest error of 5.0%. The block was then routed three times more, for the new
+filter, for the wider core and the tech LEF's tracks, and for the mirrored
+sense3, and T2 moved by up to 4.4% each time. The chain's corner ratios (1.617
+and 0.678) differ from the array's (1.553 and 0.720), so the errors spread over
+about 10% whatever the length. Extrapolated from the thresholds measured at L
+0.46, 0.455 and 0.45 µm, a chain of about 0.44 µm would centre them near ±4.6%
+against the final T2. A change of the filter's layout routes the block
+anew and moves T2 again, so the filter stays at 0.455 µm. T2 is stated at the
+mean routed load, and the filter sits inside the spread of the four outputs' T2
+(0.633 to 0.688 ns at typical).
 
 .. list-table::
    :header-rows: 1
@@ -540,17 +547,17 @@ sits inside the spread of the four outputs' T2 (0.647 to 0.729 ns at typical).
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.689
+     - 0.659
      - 0.6836
      - 0.6898
      - 0.690
    * - slow_1p08V_125C
-     - 1.079
+     - 1.023
      - 1.1055
      - 1.1211
      - 1.121
    * - fast_1p32V_m40C
-     - 0.492
+     - 0.474
      - 0.4633
      - 0.4680
      - 0.468

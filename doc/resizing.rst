@@ -10,11 +10,10 @@ pulse-stretching paper.
 
 On the extracted psc12_array under its routed load, an Inverter 1 strike of LET 1
 is a full-swing hit of 3.8 ns at typical, 6.7 ns at slow and 2.6 ns at fast, and
-the narrowest Inverter 1 hit is 3.1 to 4.8 times the widest Inverter 2 hit. In
-the study's run an Inverter 2 strike of LET 1 is a hit on psc4_x1 at every
-corner and on psc12_array at none. Under the heavier routed load of the final
-block, psc4_x1 misses it at fast by 2 %. The detection threshold charge of
-Inverter 2 on twelve cells is 30 to 51 fC, against 20.7 fC at LET 1, and the
+the narrowest Inverter 1 hit is 3.1 to 4.8 times the widest Inverter 2 hit. An
+Inverter 2 strike of LET 1 is a hit on psc4_x1 at every corner and on
+psc12_array at none. The detection threshold charge of Inverter 2 on twelve
+cells is 29 to 49 fC, against 20.7 fC at LET 1, and the
 charge budget of the output node shows which parts of the cell and its load set
 it.
 
@@ -595,7 +594,7 @@ NMOS2 at a gate of VDD by 26 %. The bench fails when the sum misses the
 bisected threshold by more than 10 %.
 
 The budget of the adopted cell (``make charge_budget`` on the extracted cells of
-this commit, with the routed load of 5.30 fF):
+this commit, with the routed load of 3.16 fF):
 
 psc_x1, charge in fC:
 
@@ -623,37 +622,37 @@ psc_x1, charge in fC:
      - 0.00
      - 0.00
    * - routed net
-     - 3.18
-     - 2.86
-     - 3.50
+     - 1.90
+     - 1.71
+     - 2.09
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 1.04
-     - 0.62
-     - 1.52
+     - 0.95
+     - 0.57
+     - 1.37
    * - strike after the peak
-     - 0.66
+     - 0.67
      - 0.34
-     - 1.10
+     - 1.12
    * - Sum
-     - 7.34
-     - 5.98
-     - 8.91
+     - 5.97
+     - 4.77
+     - 7.37
    * - Bisected threshold
-     - 7.66
-     - 6.21
-     - 9.36
+     - 6.26
+     - 5.01
+     - 7.77
    * - Sum over threshold
-     - 0.959
-     - 0.962
-     - 0.952
+     - 0.953
+     - 0.954
+     - 0.948
    * - Threshold without the largest part
-     - 4.48 (routed net)
-     - 3.35 (routed net)
-     - 5.87 (routed net)
+     - 4.36 (routed net)
+     - 3.30 (routed net)
+     - 5.68 (routed net)
 
 psc4_x1, charge in fC:
 
@@ -681,37 +680,37 @@ psc4_x1, charge in fC:
      - 0.97
      - 1.18
    * - routed net
-     - 3.18
-     - 2.86
-     - 3.50
+     - 1.90
+     - 1.71
+     - 2.09
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 3.19
-     - 1.95
-     - 4.59
+     - 3.04
+     - 1.86
+     - 4.33
    * - strike after the peak
      - 2.49
-     - 1.26
-     - 4.11
+     - 1.25
+     - 4.14
    * - Sum
-     - 16.27
-     - 12.69
-     - 20.47
+     - 14.84
+     - 11.43
+     - 18.83
    * - Bisected threshold
-     - 16.75
-     - 13.00
-     - 21.11
+     - 15.32
+     - 11.71
+     - 19.45
    * - Sum over threshold
-     - 0.972
+     - 0.969
      - 0.976
-     - 0.970
+     - 0.968
    * - Threshold without the largest part
-     - 13.04 (NMOS2 drains)
-     - 9.71 (NMOS2 drains)
-     - 16.51 (NMOS2 conduction to the peak)
+     - 11.60 (NMOS2 drains)
+     - 8.42 (NMOS2 drains)
+     - 15.11 (NMOS2 conduction to the peak)
 
 psc12_array, charge in fC:
 
@@ -739,39 +738,39 @@ psc12_array, charge in fC:
      - 2.94
      - 3.59
    * - routed net
-     - 3.18
-     - 2.86
-     - 3.50
+     - 1.90
+     - 1.71
+     - 2.09
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 8.46
-     - 5.25
-     - 12.06
+     - 8.26
+     - 5.14
+     - 11.67
    * - strike after the peak
-     - 7.29
-     - 3.70
-     - 12.18
+     - 7.31
+     - 3.68
+     - 12.21
    * - Sum
-     - 38.91
-     - 29.74
-     - 49.92
+     - 37.44
+     - 28.46
+     - 48.16
    * - Bisected threshold
-     - 39.78
-     - 30.42
-     - 51.26
+     - 38.33
+     - 29.09
+     - 49.39
    * - Sum over threshold
+     - 0.977
      - 0.978
-     - 0.978
-     - 0.974
+     - 0.975
    * - Threshold without the largest part
-     - 28.64 (NMOS2 drains)
-     - 20.55 (NMOS2 drains)
-     - 38.71 (NMOS2 drains)
+     - 27.19 (NMOS2 drains)
+     - 19.22 (NMOS2 drains)
+     - 36.83 (NMOS2 drains)
 
-The sum comes within 2.2 to 4.8 % of the bisected threshold at every corner. The
+The sum comes within 2.2 to 5.2 % of the bisected threshold at every corner. The
 remainder is the charge that X couples into n1 and the rest of the cell, which
 no part counts.
 
@@ -801,9 +800,9 @@ The capacitance of psc12_array by part, as the charge at VDD/2 over VDD/2, in fF
      - 5.44
      - 5.44
    * - routed net
-     - 5.30
-     - 5.30
-     - 5.30
+     - 3.16
+     - 3.16
+     - 3.16
    * - OR input
      - 1.90
      - 1.80
@@ -817,7 +816,7 @@ when the falling strike current meets the NMOS2 current.
 
 On psc4_x1 at fast, the part of the rule that the first round's cell missed,
 the second round moved the budget as below (``make charge_budget`` at commit
-fa511e1, routed load 4.46 fF, and at this commit, 5.30 fF):
+fa511e1, routed load 4.46 fF, and at this commit, 3.16 fF):
 
 .. list-table::
    :header-rows: 1
@@ -839,27 +838,29 @@ fa511e1, routed load 4.46 fF, and at this commit, 5.30 fF):
      - 1.18
    * - routed net
      - 2.95
-     - 3.50
+     - 2.09
    * - OR input
      - 1.33
      - 1.33
    * - NMOS2 conduction to the peak
      - 4.90
-     - 4.59
+     - 4.33
    * - strike after the peak
      - 4.55
-     - 4.11
+     - 4.14
    * - Bisected threshold
      - 21.59
-     - 21.11
+     - 19.45
 
-In the study's run, under the routed load of that time (4.46 fF), the adopted
-psc4_x1 detected LET 1 at fast with a threshold of 20.49 fC, and under 3.79 fF of
-an intermediate route with 20.03 fC. The block of this commit routes its array
-outputs with a mean of 5.30 fF, and psc4_x1 then needs 21.11 fC at fast, 2 %
-more than LET 1. Each fF of route adds about 0.7 fC at fast, so psc4_x1 detects
-LET 1 at every corner only while the mean routed load stays under about 4.7 fF.
-The row array_width_falls_with_size therefore stays on the pending list at fast.
+The routed net is the one part that the block sets alone. In the study's run,
+under the routed load of that time (4.46 fF), the adopted psc4_x1 detected LET 1
+at fast with a threshold of 20.49 fC. A route of the block with sense3 in R0
+carried 5.30 fF on average, and psc4_x1 then needed 21.11 fC at fast, 2 % more
+than LET 1, so each fF of route adds about 0.7 fC there. The block of this commit
+mirrors sense3 so that its output faces its OR gate (doc/readout.rst, Macro
+placement and power grid), which brings the mean to 3.16 fF and the threshold at
+fast to 19.45 fC, 6 % below LET 1. psc4_x1 detects LET 1 at every corner while
+the mean routed load stays under about 4.7 fF.
 
 The threshold of psc12_array with one part removed and the rest unchanged, in
 fC, against 20.7 fC for LET 1:
@@ -872,50 +873,50 @@ fC, against 20.7 fC for LET 1:
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - PMOS2 drains
-     - 37.16
-     - 27.90
-     - 48.54
+     - 35.71
+     - 26.57
+     - 46.67
    * - NMOS2 drains
-     - 28.64
-     - 20.55
-     - 38.71
+     - 27.19
+     - 19.22
+     - 36.83
    * - wiring inside the PSCs
-     - 37.97
-     - 28.79
-     - 49.27
-   * - Metal2 straps
      - 36.52
-     - 27.48
-     - 47.67
+     - 27.46
+     - 47.40
+   * - Metal2 straps
+     - 35.06
+     - 26.15
+     - 45.80
    * - routed net
-     - 36.60
-     - 27.55
-     - 47.76
+     - 36.43
+     - 27.38
+     - 47.30
    * - OR input
-     - 38.64
-     - 29.44
-     - 49.93
+     - 37.19
+     - 28.11
+     - 48.06
    * - NMOS2 conduction to the peak
-     - 31.32
-     - 25.16
-     - 39.21
+     - 30.07
+     - 23.94
+     - 37.71
    * - strike after the peak
-     - 32.50
-     - 26.72
-     - 39.09
+     - 31.02
+     - 25.41
+     - 37.18
 
 No part but the NMOS2 channel, removed alone, brings twelve cells to LET 1 at
-any corner, and the NMOS2 channel does so only at slow (20.55 fC). The
+any corner, and the NMOS2 channel does so only at slow (19.22 fC). The
 channel cannot go, because NMOS2 is the device that restores X, and its length
 trades channel capacitance against conduction: in the first round a 2 µm NMOS2
 raised the worst-corner threshold of twelve cells from 47 to 57 fC, and in the
 second round 4.5 and 5 µm lowered it by less than 1 %. The routed net, the OR
 input, the straps and the wiring inside the PSCs are set by the block and the
-array, and come to 9.4, 8.4 and 10.4 fC at typical, slow and fast. For a
+array, and come to 8.1, 7.2 and 9.0 fC at typical, slow and fast. For a
 12-cell hit at LET 1, each PSC's share of the PMOS2 drains, the NMOS2 channel, the
 NMOS2 conduction and the strike after the peak would then have to stay under
-0.94, 1.02 and 0.86 fC, against 2.46, 1.78 and 3.29 fC on the adopted cell.
-That is 1.7 to 3.8 times less than today, which no size of the two rounds
+1.05, 1.12 and 0.98 fC, against 2.44, 1.77 and 3.26 fC on the adopted cell.
+That is 1.6 to 3.3 times less than today, which no size of the two rounds
 comes near, so LET 1 at Inverter 2 on twelve cells stays on the pending list with
 these figures.
 
