@@ -23,11 +23,7 @@ WIDTHS = (40, 60, 100, 150, 200, 300, 400, 500, 600, 800, 1000, 1200, 1500, 2000
 
 
 def pulse_times(width):
-    """pwl corners of a pulse whose width at half the supply is width (s)"""
-    ramp = measure.ramp_time(SLEW)
-    if width <= ramp:
-        raise ValueError(f"a {width * 1e12:g} ps pulse is no wider than its {ramp * 1e12:g} ps edge")
-    return START, START + ramp, START + width, START + width + ramp
+    return width_sorting.pulse_times(width, SLEW, START)
 
 
 def stop_time(width):
@@ -77,15 +73,7 @@ class Bench(width_sorting.Bench):
             "set wr_vecnames",
             "set numdgt=10",
         ]
-        for index, width in enumerate(widths):
-            first, second, third, fourth = pulse_times(width * 1e-12)
-            lines += [
-                f"alter @va[pwl] = [ 0 {rest:g} {first:.9e} {rest:g} {second:.9e} {peak:g} "
-                f"{third:.9e} {peak:g} {fourth:.9e} {rest:g} ]",
-                f"tran {width_sorting.STEP:.4e} {stop_time(width * 1e-12):.9e} 0 {width_sorting.STEP:.4e}",
-                f"wrdata {name}_{index:02d}.txt {' '.join(COLUMNS)}",
-                "destroy all",
-            ]
+        lines += width_sorting.pulse_runs(name, widths, pulse_times, stop_time, rest, peak, COLUMNS)
         lines.append(".endc")
         return lines
 

@@ -18,10 +18,7 @@ TAIL = 1.5e-9
 
 
 def pulse_times(width):
-    ramp = measure.ramp_time(width_sorting.SLEW)
-    if width <= ramp:
-        raise ValueError(f"a {width * 1e12:g} ps pulse is no wider than its {ramp * 1e12:g} ps edge")
-    return START, START + ramp, START + width, START + width + ramp
+    return width_sorting.pulse_times(width, start=START)
 
 
 def stop_time(width):
@@ -71,14 +68,7 @@ class Bench(width_sorting.Bench):
             "va a 0 pwl(0 0 1 0)",
             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
         ]
-        for index, width in enumerate(widths):
-            first, second, third, fourth = pulse_times(width * 1e-12)
-            lines += [
-                f"alter @va[pwl] = [ 0 0 {first:.9e} 0 {second:.9e} {vdd:g} {third:.9e} {vdd:g} {fourth:.9e} 0 ]",
-                f"tran {width_sorting.STEP:.4e} {stop_time(width * 1e-12):.9e} 0 {width_sorting.STEP:.4e}",
-                f"wrdata {name}_{index:02d}.txt {' '.join(COLUMNS)}",
-                "destroy all",
-            ]
+        lines += width_sorting.pulse_runs(name, widths, pulse_times, stop_time, 0, vdd, COLUMNS)
         lines.append(".endc")
         return lines
 

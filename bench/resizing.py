@@ -15,6 +15,7 @@ from char import libread, measure, spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import psc4  # noqa: E402
 import psc_x1  # noqa: E402
 from rowcell import Rules  # noqa: E402
 
@@ -35,7 +36,7 @@ FULL_LOW = 0.1
 STRAP = 4.8e-15
 
 # layers that the X strap of psc4_x1 and psc12_array may take
-STRAP_LAYERS = ("Metal2", "Metal3")
+STRAP_LAYERS = tuple(psc4.STRAP_RULES)
 
 # a detection run of this study ends at the first crossing of VDD/2, or here
 DETECT_END = 3e-9

@@ -82,16 +82,31 @@ def search(decide, widths=WIDTHS, resolution=RESOLUTION, steps=STEPS):
     return {"low": low, "high": high, "threshold": (low + high) / 2, "steps": taken}
 
 
-def pulse_times(width):
+def pulse_times(width, slew=SLEW, start=START):
     """pwl corners of a pulse whose width at half the supply is width (s)"""
-    ramp = measure.ramp_time(SLEW)
+    ramp = measure.ramp_time(slew)
     if width <= ramp:
         raise ValueError(f"a {width * 1e12:g} ps pulse is no wider than its {ramp * 1e12:g} ps edge")
-    return START, START + ramp, START + width, START + width + ramp
+    return start, start + ramp, start + width, start + width + ramp
 
 
 def stop_time(width):
     return pulse_times(width)[-1] + TAIL
+
+
+def pulse_runs(name, widths, corners, stop, rest, peak, columns):
+    """one transient for each width in ps of a pulse on source va from rest to peak, written to NAME_NN.txt"""
+    lines = []
+    for index, width in enumerate(widths):
+        first, second, third, fourth = corners(width * 1e-12)
+        lines += [
+            f"alter @va[pwl] = [ 0 {rest:g} {first:.9e} {rest:g} {second:.9e} {peak:g} "
+            f"{third:.9e} {peak:g} {fourth:.9e} {rest:g} ]",
+            f"tran {STEP:.4e} {stop(width * 1e-12):.9e} 0 {STEP:.4e}",
+            f"wrdata {name}_{index:02d}.txt {' '.join(columns)}",
+            "destroy all",
+        ]
+    return lines
 
 
 def judge(data, vdd, width, stop):
@@ -162,15 +177,7 @@ class Bench:
             "set wr_vecnames",
             "set numdgt=10",
         ]
-        for index, width in enumerate(widths):
-            first, second, third, fourth = pulse_times(width * 1e-12)
-            lines += [
-                f"alter @va[pwl] = [ 0 0 {first:.9e} 0 {second:.9e} {vdd:g} "
-                f"{third:.9e} {vdd:g} {fourth:.9e} 0 ]",
-                f"tran {STEP:.4e} {stop_time(width * 1e-12):.9e} 0 {STEP:.4e}",
-                f"wrdata {name}_{index:02d}.txt {' '.join(COLUMNS)}",
-                "destroy all",
-            ]
+        lines += pulse_runs(name, widths, pulse_times, stop_time, 0, vdd, COLUMNS)
         lines.append(".endc")
         return lines
 

@@ -11,14 +11,10 @@ COUNT = 4
 STRAP_RULES = {"Metal2": ("M2.a", "V1.a", "M2.c1"), "Metal3": ("M3.a", "V2.a", "M3.c1")}
 
 
-def via1_at(cell, x, y):
-    half = cell.rules["V1.a"] / 2
-    return cell.box("Via1.drawing", x - half, y - half, x + half, y + half)
-
-
-def via2_at(cell, x, y):
-    half = cell.rules["V2.a"] / 2
-    return cell.box("Via2.drawing", x - half, y - half, x + half, y + half)
+def via_at(cell, via, size, x, y):
+    """a square cut of the rule size on layer via, centred at (x, y)"""
+    half = cell.rules[size] / 2
+    return cell.box(f"{via}.drawing", x - half, y - half, x + half, y + half)
 
 
 def metal2_pad(cell, x, y):
@@ -45,10 +41,10 @@ def joined(cell, boxes, y, layer="Metal2"):
     lands on a Via2 over a Metal2 pad at each Via1. Returns the strap and the via centres."""
     centres = [round((box[0] + box[2]) / 2, 3) for box in boxes]
     for x in centres:
-        via1_at(cell, x, y)
+        via_at(cell, "Via1", "V1.a", x, y)
         if layer == "Metal3":
             metal2_pad(cell, x, y)
-            via2_at(cell, x, y)
+            via_at(cell, "Via2", "V2.a", x, y)
     strap = metal_strap(cell, layer, min(centres), max(centres), y)
     cell.box(f"{layer}.pin", *strap)
     return strap, centres
