@@ -27,11 +27,14 @@ CORNER_MODELS := $(CORNERS:%=build/verilog/%/models.stamp)
 
 BLOCK := build/block/readout.odb
 BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl \
-	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl block/make_tracks.tcl
+	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
+PIN_ACCESS := build/pin_access/pass.stamp
+# nproc follows OMP_NUM_THREADS, which stays 1 for ngspice
+CORES := $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: all cells extract lib models views block route_load array_response resizing resizing_arrays charge_budget \
-	latch_boundary dly_pulse hold signoff test clean
+	latch_boundary dly_pulse hold pin_access signoff test clean
 
 all: signoff
 
@@ -182,6 +185,15 @@ $(HOLD_REPORT): $(HOLD) block/hold/timing.tcl block/hold/readout.sdc block/hold_
 	$(PYTHON) -m block.hold_check --measure pre_repair routed --report $@.partial
 	mv $@.partial $@
 
+# the committed LEF of every row cell at every phase of the platform's tracks and of the tech LEF's pitches
+pin_access: $(PIN_ACCESS)
+
+$(PIN_ACCESS): $(wildcard lef/*.lef) block/pin_access.py block/pin_access.tcl
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder"; exit 1; }
+	rm -f $@
+	$(PYTHON) -m block.pin_access --threads $(CORES) --out $(@D)
+	touch $@
+
 # copy rebuilt views over the committed ones, after a change that moves them
 views: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 	cp -p $(LEF) lef/
@@ -193,7 +205,7 @@ signoff: cells lib models block hold
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(HOLD_CONFIG)
 
-test: extract block hold $(CORNER_MODELS) $(REQUIREMENTS)
+test: extract block hold $(PIN_ACCESS) $(CORNER_MODELS) $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -24,7 +24,6 @@ export MACRO_PLACEMENT_TCL = $(PSMON_ROOT)/block/macro_place.tcl
 export MACRO_PLACE_HALO = 2.4 2.4
 export TAPCELL_TCL = $(PSMON_ROOT)/block/tapcell.tcl
 export PDN_TCL = $(PSMON_ROOT)/block/pdn.tcl
-export MAKE_TRACKS = $(PSMON_ROOT)/block/make_tracks.tcl
 
 # the platform's power ring needs a core of about 100 um; the core reaches x 128 so that the macro
 # under the TopMetal1 stripe at x 114.64 fits with its Metal4 supplies clear of that stripe

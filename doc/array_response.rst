@@ -34,15 +34,15 @@ arrays differ only in their own cells and wiring.
    * - Net
      - Capacitance (fF)
    * - sense[0]
-     - 3.2936
+     - 3.4358
    * - sense[1]
-     - 5.2100
+     - 6.1350
    * - sense[2]
-     - 1.3094
+     - 2.0897
    * - sense[3]
-     - 2.8380
+     - 3.4038
    * - mean, the bench's load
-     - 3.1627
+     - 3.7661
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -154,8 +154,8 @@ Results
 The figures below were made by ``make array_response``, which runs
 ``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
 fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
-extracted cells of the current layouts. It took 261 s with eight runs at once,
-for 624 runs at most. Halving the step moved no width by more than 0.179 %
+extracted cells of the current layouts. It took 227 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.283 %
 (psc4_x1, Inverter 2 at LET 1, at fast), and no hit appeared or disappeared.
 
 Widths in ns at typ_1p20V_25C:
@@ -177,76 +177,76 @@ Widths in ns at typ_1p20V_25C:
      - LET 100
    * - Inverter 1
      - 1
-     - 7.932
-     - 8.158
-     - 8.184
-     - 8.205
-     - 8.289
-     - 8.367
-     - 8.412
-     - 8.467
-     - 8.503
-     - 8.541
+     - 8.057
+     - 8.284
+     - 8.310
+     - 8.331
+     - 8.415
+     - 8.494
+     - 8.538
+     - 8.593
+     - 8.629
+     - 8.667
    * - Inverter 1
      - 4
-     - 5.257
-     - 5.499
-     - 5.526
-     - 5.547
-     - 5.634
-     - 5.715
-     - 5.761
-     - 5.818
-     - 5.854
-     - 5.893
+     - 5.276
+     - 5.519
+     - 5.546
+     - 5.567
+     - 5.654
+     - 5.735
+     - 5.781
+     - 5.838
+     - 5.875
+     - 5.914
    * - Inverter 1
      - 12
-     - 3.762
-     - 4.024
-     - 4.052
-     - 4.075
-     - 4.164
-     - 4.247
-     - 4.294
-     - 4.353
-     - 4.391
-     - 4.432
+     - 3.768
+     - 4.030
+     - 4.058
+     - 4.080
+     - 4.169
+     - 4.253
+     - 4.300
+     - 4.359
+     - 4.397
+     - 4.438
    * - Inverter 2
      - 1
-     - 1.581
-     - 1.739
-     - 1.761
-     - 1.780
-     - 1.858
-     - 1.934
-     - 1.978
-     - 2.034
-     - 2.070
-     - 2.109
+     - 1.695
+     - 1.856
+     - 1.879
+     - 1.898
+     - 1.976
+     - 2.053
+     - 2.098
+     - 2.153
+     - 2.189
+     - 2.228
    * - Inverter 2
      - 4
-     - 0.348
-     - 0.906
-     - 0.929
-     - 0.949
-     - 1.028
-     - 1.104
-     - 1.147
-     - 1.201
-     - 1.237
-     - 1.274
+     - 0.334
+     - 0.933
+     - 0.957
+     - 0.976
+     - 1.055
+     - 1.131
+     - 1.175
+     - 1.229
+     - 1.265
+     - 1.303
    * - Inverter 2
      - 12
      - no hit
-     - 0.547
-     - 0.635
-     - 0.659
-     - 0.747
-     - 0.826
-     - 0.871
-     - 0.926
-     - 0.962
-     - 0.999
+     - 0.544
+     - 0.643
+     - 0.667
+     - 0.755
+     - 0.835
+     - 0.880
+     - 0.935
+     - 0.971
+     - 1.008
 
 Widths in ns at slow_1p08V_125C:
 
@@ -267,76 +267,76 @@ Widths in ns at slow_1p08V_125C:
      - LET 100
    * - Inverter 1
      - 1
-     - 14.020
-     - 14.252
-     - 14.280
-     - 14.303
-     - 14.394
-     - 14.480
-     - 14.529
-     - 14.588
-     - 14.627
-     - 14.667
+     - 14.253
+     - 14.486
+     - 14.514
+     - 14.537
+     - 14.629
+     - 14.714
+     - 14.763
+     - 14.822
+     - 14.861
+     - 14.902
    * - Inverter 1
      - 4
-     - 9.107
-     - 9.352
-     - 9.381
-     - 9.405
-     - 9.499
-     - 9.588
-     - 9.638
-     - 9.700
-     - 9.740
-     - 9.782
+     - 9.144
+     - 9.389
+     - 9.418
+     - 9.442
+     - 9.537
+     - 9.625
+     - 9.675
+     - 9.737
+     - 9.777
+     - 9.819
    * - Inverter 1
      - 12
-     - 6.724
-     - 6.984
-     - 7.014
-     - 7.039
-     - 7.137
-     - 7.228
-     - 7.280
-     - 7.344
-     - 7.387
-     - 7.431
+     - 6.734
+     - 6.995
+     - 7.025
+     - 7.049
+     - 7.147
+     - 7.239
+     - 7.291
+     - 7.355
+     - 7.397
+     - 7.442
    * - Inverter 2
      - 1
-     - 2.605
-     - 2.765
-     - 2.788
-     - 2.807
-     - 2.888
-     - 2.966
-     - 3.012
-     - 3.069
+     - 2.820
+     - 2.983
+     - 3.006
+     - 3.026
      - 3.107
-     - 3.147
+     - 3.186
+     - 3.232
+     - 3.290
+     - 3.328
+     - 3.368
    * - Inverter 2
      - 4
-     - 0.800
-     - 1.392
-     - 1.415
-     - 1.435
-     - 1.515
-     - 1.591
-     - 1.636
-     - 1.691
-     - 1.727
-     - 1.765
+     - 0.782
+     - 1.442
+     - 1.465
+     - 1.485
+     - 1.565
+     - 1.642
+     - 1.686
+     - 1.742
+     - 1.778
+     - 1.816
    * - Inverter 2
      - 12
      - no hit
-     - 0.972
-     - 1.001
-     - 1.023
-     - 1.110
-     - 1.190
-     - 1.235
-     - 1.291
-     - 1.327
-     - 1.365
+     - 0.987
+     - 1.016
+     - 1.039
+     - 1.126
+     - 1.207
+     - 1.252
+     - 1.307
+     - 1.343
+     - 1.382
 
 Widths in ns at fast_1p32V_m40C:
 
@@ -357,76 +357,76 @@ Widths in ns at fast_1p32V_m40C:
      - LET 100
    * - Inverter 1
      - 1
-     - 5.327
-     - 5.556
-     - 5.582
-     - 5.602
-     - 5.684
-     - 5.760
-     - 5.804
-     - 5.858
-     - 5.893
-     - 5.930
+     - 5.397
+     - 5.628
+     - 5.654
+     - 5.674
+     - 5.756
+     - 5.832
+     - 5.875
+     - 5.929
+     - 5.965
+     - 6.002
    * - Inverter 1
      - 4
-     - 3.664
-     - 3.919
-     - 3.945
-     - 3.966
-     - 4.050
-     - 4.128
-     - 4.173
-     - 4.228
-     - 4.264
-     - 4.302
+     - 3.676
+     - 3.931
+     - 3.958
+     - 3.979
+     - 4.063
+     - 4.141
+     - 4.186
+     - 4.241
+     - 4.277
+     - 4.315
    * - Inverter 1
      - 12
-     - 2.573
-     - 2.860
-     - 2.887
-     - 2.909
-     - 2.995
-     - 3.075
-     - 3.120
-     - 3.177
-     - 3.214
-     - 3.253
+     - 2.576
+     - 2.864
+     - 2.891
+     - 2.913
+     - 2.999
+     - 3.079
+     - 3.124
+     - 3.181
+     - 3.217
+     - 3.257
    * - Inverter 2
      - 1
-     - 1.100
-     - 1.257
-     - 1.280
-     - 1.298
-     - 1.374
-     - 1.449
-     - 1.492
-     - 1.547
-     - 1.582
+     - 1.166
+     - 1.330
+     - 1.352
+     - 1.370
+     - 1.447
+     - 1.522
+     - 1.566
      - 1.620
+     - 1.655
+     - 1.693
    * - Inverter 2
      - 4
-     - 0.120
-     - 0.670
-     - 0.694
-     - 0.713
-     - 0.792
-     - 0.867
-     - 0.911
-     - 0.965
-     - 1.000
-     - 1.037
+     - 0.097
+     - 0.687
+     - 0.711
+     - 0.730
+     - 0.809
+     - 0.885
+     - 0.928
+     - 0.982
+     - 1.017
+     - 1.055
    * - Inverter 2
      - 12
      - no hit
-     - 0.298
-     - 0.408
-     - 0.474
-     - 0.565
-     - 0.644
-     - 0.689
-     - 0.744
-     - 0.780
-     - 0.817
+     - 0.295
+     - 0.406
+     - 0.480
+     - 0.570
+     - 0.650
+     - 0.695
+     - 0.750
+     - 0.785
+     - 0.823
 
 The counts of the three rows, from the same widths:
 
@@ -453,10 +453,10 @@ The counts of the three rows, from the same widths:
 Every width grows with charge, every Inverter 1 hit is wider than the Inverter
 2 hit of the same charge and array, and the width falls as the array grows at
 every charge, site and corner. An Inverter 2 strike of LET 1 (20.7 fC) is a hit
-on psc4_x1 at every corner, of 0.120 ns at fast, where its detection threshold
-is 19.4 fC. The resized psc4_x1 keeps it under a mean routed load up to about
+on psc4_x1 at every corner, of 0.097 ns at fast, where its detection threshold
+is 19.7 fC. The resized psc4_x1 keeps it under a mean routed load up to about
 4.7 fF ("Resizing of psc_x1", section Charge budget of Inverter 2). psc12_array
-gives no Inverter 2 hit at LET 1 at any corner (38.3, 29.1 and 49.4 fC), which
+gives no Inverter 2 hit at LET 1 at any corner (38.6, 29.1 and 49.4 fC), which
 stands on ``signoff/pending`` under the row ``array_boundary_t1``.
 
 Comparison with the paper
@@ -480,40 +480,40 @@ has no spread, and its growth from the lowest hit is given instead.
      - Inverter 2 spread (ps)
    * - typ_1p20V_25C
      - 1
-     - 608
-     - 528
+     - 609
+     - 533
    * - typ_1p20V_25C
      - 4
-     - 636
-     - 926
+     - 637
+     - 968
    * - typ_1p20V_25C
      - 12
      - 670
-     - no hit at LET 1 (452 from LET 3.5)
+     - no hit at LET 1 (464 from LET 3.5)
    * - slow_1p08V_125C
      - 1
-     - 647
-     - 543
+     - 648
+     - 548
    * - slow_1p08V_125C
      - 4
-     - 675
-     - 965
+     - 676
+     - 1034
    * - slow_1p08V_125C
      - 12
-     - 707
-     - no hit at LET 1 (393 from LET 3.5)
+     - 708
+     - no hit at LET 1 (395 from LET 3.5)
    * - fast_1p32V_m40C
      - 1
-     - 603
-     - 520
+     - 605
+     - 527
    * - fast_1p32V_m40C
      - 4
-     - 638
-     - 917
+     - 639
+     - 958
    * - fast_1p32V_m40C
      - 12
-     - 680
-     - no hit at LET 1 (519 from LET 3.5)
+     - 681
+     - no hit at LET 1 (527 from LET 3.5)
 
 The ranges of Table 2 beside psc12_array at typical:
 
@@ -527,19 +527,19 @@ The ranges of Table 2 beside psc12_array at typical:
      - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
      - 4.24 to 4.46
-     - 3.762 to 4.075
+     - 3.768 to 4.080
      - 0.24 to 0.94
-     - no hit to 0.659
+     - no hit to 0.667
    * - 5 to 30
      - 4.46 to 4.65
-     - 4.075 to 4.294
+     - 4.080 to 4.300
      - 0.94 to 1.17
-     - 0.659 to 0.871
+     - 0.667 to 0.880
    * - 30 to 100
      - 4.65 to 4.79
-     - 4.294 to 4.432
+     - 4.300 to 4.438
      - 1.17 to 1.30
-     - 0.871 to 0.999
+     - 0.880 to 1.008
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
@@ -574,31 +574,31 @@ tolerance:
      - no width
      - no width
    * - T2
-     - 0.659, 32.2 %
-     - 1.023, 20.7 %
-     - 0.474, 45.2 %
+     - 0.667, 31.9 %
+     - 1.039, 20.5 %
+     - 0.480, 44.9 %
    * - T3
-     - 0.871, 14.7 %
-     - 1.235, 10.5 %
-     - 0.689, 18.5 %
+     - 0.880, 14.6 %
+     - 1.252, 10.4 %
+     - 0.695, 18.4 %
    * - T4
-     - 2.381, 58.0 %
-     - 4.044, 66.3 %
-     - 1.695, 51.8 %
+     - 2.388, 57.8 %
+     - 4.058, 65.9 %
+     - 1.699, 51.6 %
    * - T5
-     - 4.075, 5.4 %
-     - 7.039, 3.4 %
-     - 2.909, 7.3 %
+     - 4.080, 5.4 %
+     - 7.049, 3.4 %
+     - 2.913, 7.3 %
    * - T6
-     - 4.294, 3.2 %
-     - 7.280, 2.1 %
-     - 3.120, 4.2 %
+     - 4.300, 3.2 %
+     - 7.291, 2.1 %
+     - 3.124, 4.2 %
 
 char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
 at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
-because their rungs are not built. T3 has 10.5 % at slow, and 10.1 % under
-the heaviest routed load, so a filter held to 10 % resolves it on every output,
-with little to spare. T5 and T6 are not resolved at any corner.
+because their rungs are not built. T3 has 10.4 % at slow, but 9.9 % under
+the heaviest routed net (6.14 fF), so a filter held to 10 % does not resolve it
+on that output. T5 and T6 are not resolved at any corner.
 
 The four psc12_array outputs of the readout block carry different routed loads,
 so each has its own boundary widths. The bench judges the stated T2 and T3
@@ -615,66 +615,66 @@ against psc12_array under the lightest, the mean and the heaviest net:
      - stated T3 error
    * - typ_1p20V_25C
      - lightest
-     - 0.633
-     - +4.2 % (+13 % of 33.3 %)
-     - 0.843
-     - +3.3 % (+22 % of 15.2 %)
+     - 0.644
+     - +3.6 % (+11 % of 32.8 %)
+     - 0.855
+     - +2.9 % (+20 % of 15.0 %)
    * - typ_1p20V_25C
      - nominal
-     - 0.659
-     - +0.0 % (+0 % of 32.2 %)
-     - 0.871
-     - +0.0 % (+0 % of 14.7 %)
+     - 0.667
+     - -0.0 % (-0 % of 31.9 %)
+     - 0.880
+     - +0.0 % (+0 % of 14.6 %)
    * - typ_1p20V_25C
      - heaviest
-     - 0.687
-     - -4.1 % (-13 % of 31.1 %)
-     - 0.901
-     - -3.4 % (-24 % of 14.3 %)
+     - 0.701
+     - -4.8 % (-16 % of 30.6 %)
+     - 0.915
+     - -3.8 % (-27 % of 14.1 %)
    * - slow_1p08V_125C
      - lightest
-     - 0.975
-     - +4.9 % (+23 % of 21.6 %)
-     - 1.185
-     - +4.2 % (+38 % of 10.9 %)
+     - 0.995
+     - +4.4 % (+21 % of 21.2 %)
+     - 1.206
+     - +3.8 % (+35 % of 10.7 %)
    * - slow_1p08V_125C
      - nominal
-     - 1.023
-     - -0.0 % (-0 % of 20.7 %)
-     - 1.235
-     - -0.0 % (-0 % of 10.5 %)
+     - 1.039
+     - +0.0 % (+0 % of 20.5 %)
+     - 1.252
+     - +0.0 % (+0 % of 10.4 %)
    * - slow_1p08V_125C
      - heaviest
-     - 1.077
-     - -5.0 % (-25 % of 19.9 %)
-     - 1.291
-     - -4.3 % (-43 % of 10.1 %)
+     - 1.101
+     - -5.6 % (-29 % of 19.5 %)
+     - 1.316
+     - -4.8 % (-49 % of 9.9 %)
    * - fast_1p32V_m40C
      - lightest
-     - 0.458
-     - +3.4 % (+7 % of 46.4 %)
-     - 0.671
-     - +2.7 % (+14 % of 19.0 %)
+     - 0.465
+     - +3.2 % (+7 % of 45.9 %)
+     - 0.679
+     - +2.4 % (+13 % of 18.8 %)
    * - fast_1p32V_m40C
      - nominal
-     - 0.474
-     - -0.1 % (-0 % of 45.2 %)
-     - 0.689
-     - +0.0 % (+0 % of 18.5 %)
+     - 0.480
+     - +0.1 % (+0 % of 44.9 %)
+     - 0.695
+     - +0.0 % (+0 % of 18.4 %)
    * - fast_1p32V_m40C
      - heaviest
-     - 0.491
-     - -3.4 % (-8 % of 44.4 %)
-     - 0.709
-     - -2.8 % (-15 % of 18.1 %)
+     - 0.496
+     - -3.3 % (-7 % of 44.6 %)
+     - 0.717
+     - -3.1 % (-17 % of 17.9 %)
 
-The largest share is 43 % of the tolerance, for T3 under the heaviest net at
+The largest share is 49 % of the tolerance, for T3 under the heaviest net at
 slow, so every stated threshold still leaves both neighbouring ranges on every
 array output. The errors are those of the stated thresholds against the widths
 of the run above. The sign-off bench prints the largest share of each boundary
 at each corner, and in the run of ``signoff run signoff/psmon.toml`` on the
-current layouts it printed -13.3, -25.1 and -7.8 % for T2 and -23.5, -42.6 and
--15.3 % for T3 at typical, slow and fast, the same as this table. The stretch
+current layouts it printed -15.6, -28.8 and -7.3 % for T2 and -27.2, -48.8 and
+-17.5 % for T3 at typical, slow and fast, the same as this table. The stretch
 figures of that run lay within 0.004 % of ``char/stretch.toml``.
 
 Stretch figures
@@ -697,58 +697,58 @@ sign-off bench compares its own figures with that file.
      - Inverter 2 threshold (fC)
    * - psc_x1
      - typ_1p20V_25C
-     - 8.412
-     - 1.978
-     - 9.29
-     - 6.26
+     - 8.538
+     - 2.098
+     - 9.36
+     - 6.65
    * - psc_x1
      - slow_1p08V_125C
-     - 14.528
-     - 3.012
-     - 7.83
-     - 5.01
+     - 14.763
+     - 3.232
+     - 7.89
+     - 5.35
    * - psc_x1
      - fast_1p32V_m40C
-     - 5.804
-     - 1.492
+     - 5.875
+     - 1.566
      - 10.55
-     - 7.77
+     - 8.19
    * - psc4_x1
      - typ_1p20V_25C
-     - 5.761
-     - 1.147
+     - 5.781
+     - 1.175
      - 11.03
-     - 15.32
+     - 15.66
    * - psc4_x1
      - slow_1p08V_125C
-     - 9.638
-     - 1.636
-     - 9.23
-     - 11.71
+     - 9.675
+     - 1.686
+     - 9.29
+     - 12.16
    * - psc4_x1
      - fast_1p32V_m40C
-     - 4.173
-     - 0.910
+     - 4.186
+     - 0.928
      - 12.62
-     - 19.45
+     - 19.89
    * - psc12_array
      - typ_1p20V_25C
-     - 4.294
-     - 0.871
+     - 4.300
+     - 0.880
      - 12.90
-     - 38.33
+     - 38.90
    * - psc12_array
      - slow_1p08V_125C
-     - 7.280
-     - 1.235
+     - 7.291
+     - 1.252
      - 10.71
-     - 29.09
+     - 29.30
    * - psc12_array
      - fast_1p32V_m40C
-     - 3.120
-     - 0.689
+     - 3.124
+     - 0.695
      - 15.09
-     - 49.39
+     - 49.76
 
 Symmetric restoring devices
 ---------------------------

@@ -32,7 +32,9 @@ reference line) through ORFS and OpenSTA with a stand-in Liberty of the delay
 cells. Finding 45 came from the array response of the resized arrays in
 sign-off, and was worked through with a charge budget of the array output and a
 second round of the resizing study on extracted arrays. Findings 46 and 47
-came from routing the readout block with the resized arrays.
+came from routing the readout block with the resized arrays. Finding 52 came
+from placing psc4_x1 at every phase of the platform's routing tracks in a
+DEF of its own.
 
 psc_x1, psc4_x1, psc12_array, dly1_x1, dly2_x1, dly4_x1, setflt_m_x1 and
 srcap_x1 are built so far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
@@ -680,13 +682,34 @@ key.
        route (DRT-0087, DRT-0085). In MX at the same place, or in R0 at
        (42.24, 41.58) or (37.92, 49.14) µm, it had one.
      - high
-     - block/make_tracks.tcl lays every layer's tracks at the tech LEF's
-       pitches, so every row and site meets the tracks alike. The README
-       tells a user of the library to do the same.
-     - ``make block`` of main. OpenROAD's pin_access on the placed block with
-       ref_psc4 moved to each place above, with either set of tracks, was run
-       by hand and is not in CI. The case with the platform's tracks stays on
-       the pending list (``library:cell:psc4_x1_platform_tracks``).
+     - At first block/make_tracks.tcl laid every layer's tracks at the tech
+       LEF's pitches. That fix was replaced by the one of finding 52, and the
+       block is routed on the platform's tracks again.
+     - Finding 52.
+   * - 52
+     - A DEF of 112 psc4_x1 at the 7 x phases of the platform's Metal2 tracks,
+       in alternating N and FS rows, run through OpenROAD's pin_access on the
+       platform's make_tracks.tcl, gave DRT-0087 and then DRT-0085 for 4 of
+       the 56 placement phases tried, at x 0.12 and 0.06 µm modulo 0.42 µm in
+       rows at y 41.58 µm (N) and 45.36 µm (FS). A routed block samples one
+       phase per cell, so any re-route could land psc4_x1 on one of them, and
+       a user's ORFS design keeps the platform's tracks.
+     - high
+     - ``make pin_access`` (block/pin_access.py) places every row cell at all
+       7 x phases and 8 row phases in N, FN, FS and S, seven copies abutted
+       and seven apart, and runs pin_access on the platform's tracks and on
+       the tech LEF's pitches. On the view of psc4_x1 at commit 9bcd944 it
+       failed at x 0.06, 0.12 and 0.18 µm modulo 0.42 µm in rows at y 0.30 µm
+       (N, FN) or 0.24 µm (FS, S) modulo 0.48 µm, on the platform's tracks
+       only. With the Metal2 strap of
+       A taken out of the pin and given as an obstruction, every phase
+       passed. layout/lef.py now offers a row cell's pins on Metal1 only, as
+       the kit's cells do, and gives the straps above Metal1 as obstructions.
+       The layout is unchanged. block/make_tracks.tcl is gone, and the block
+       is routed on the platform's tracks.
+     - ``make pin_access`` in CI, and tests/test_pin_access.py, which runs the
+       view of psc4_x1 at commit 9bcd944 and fails on it. signoff's routed
+       DRC and LVS of the block.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

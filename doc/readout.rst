@@ -120,18 +120,18 @@ T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
 set from the array response of the extracted psc12_array at the charges that
 bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
-drives one input of sg13g2_or2_1 and 3.16 fF, the mean routed capacitance of the
-four psc12_array output nets of the readout block (1.31 to 5.21 fF). The widths
+drives one input of sg13g2_or2_1 and 3.77 fF, the mean routed capacitance of the
+four psc12_array output nets of the readout block (2.09 to 6.14 fF). The widths
 below are those of the run of ``make array_response`` in "Array response"
-(section Results). At typical, Inverter 2 hits are 0.659 ns at LET 5 and
-0.871 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.762 to 4.432 ns
+(section Results). At typical, Inverter 2 hits are 0.667 ns at LET 5 and
+0.880 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.768 to 4.438 ns
 from LET 1 up. trim moves T4 to T6 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.553 times the typical one at slow and 0.720 times at fast, and the
+width is 1.557 times the typical one at slow and 0.719 times at fast, and the
 chain of setflt_m_x1 gives 1.617 and 0.678 times (its thresholds under Latch
 boundaries). The width-sorting row of each filter therefore compares the filter
 with the array's own width at every corner.
@@ -144,26 +144,26 @@ with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.329
-     - 0.659
-     - 0.871
+     - 0.334
+     - 0.667
+     - 0.880
    * - slow_1p08V_125C
-     - 0.512
-     - 1.023
-     - 1.235
+     - 0.519
+     - 1.039
+     - 1.252
    * - fast_1p32V_m40C
-     - 0.237
-     - 0.474
-     - 0.689
+     - 0.240
+     - 0.480
+     - 0.695
 
 The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
 and the figures here come from the widths of the same array response run. A
 threshold that is off by 10% still leaves both neighbouring ranges at T2, whose
-tolerance is at least 20.7%. T3 has a tolerance of 14.7% at typical and 18.5% at
-fast, but only 10.5% at slow, where the LET 100 width (1.365 ns) lies 0.130 ns
-above it, and 10.1% under the heaviest routed net, so a 10% filter resolves T3
-with little to spare. The Inverter 1 width grows by only 0.13 to 0.34 ns between
-neighbouring LETs, 2.0 to 11.6% of the width, so T5 and T6 are not resolved by a
+tolerance is at least 19.5%. T3 has a tolerance of 14.6% at typical and 18.4% at
+fast, but only 10.4% at slow, where the LET 100 width (1.382 ns) lies 0.130 ns
+above it, and 9.9% under the heaviest routed net (6.14 fF), so a 10% filter does
+not resolve T3 on that output. The Inverter 1 width grows by only 0.13 to 0.34 ns
+between neighbouring LETs, 2.1 to 13.1% of the width, so T5 and T6 are not resolved by a
 10% filter, and channel 1 sorts its hits into one range until they get trim or a
 tighter limit. The narrowest Inverter 1 hit is 3.1 to 4.9 times the widest
 Inverter 2 hit, so T4 separates the channels with room to spare. The project's rows ``array_boundary_t1`` to ``array_boundary_t3`` compare
@@ -421,7 +421,8 @@ TopMetal1 spacing of the stripe, in R0 and mirrored alike (a mirrored sense3 at
 x 98.88 µm failed routed DRC on TM1.b). The pads must lie 3.68 µm or more from
 the stripe's centre. In R0 at x 100.8 µm sense3 routed clean too, but its
 output net then ran to the far side of the macro, and the four outputs carried
-5.30 fF on average, against 3.16 fF with sense3 mirrored.
+5.30 fF on average, against 3.16 fF with sense3 mirrored on the tech LEF's
+tracks and 3.77 fF on the platform's tracks.
 
 .. list-table::
    :header-rows: 1
@@ -447,14 +448,11 @@ output net then ran to the far side of the macro, and the four outputs carried
      - VSS, x 114.64
      - VDD, y 77.86
 
-block/make_tracks.tcl (MAKE_TRACKS) lays the routing tracks at the pitches of
-the kit's tech LEF, 0.48 µm for the vertical layers and 0.42 µm for the
-horizontal ones. The platform's make_tracks.tcl swaps the two, so its Metal2
-tracks drift against the 0.48 µm sites, and a cell's pins meet a track only at
-some placements. With the platform's tracks the router found no pin access
-pattern for psc4_x1 in R0 at (37.92, 41.58) and (44.16, 41.58) µm of this block
-(DRT-0087, then DRT-0085), while with the tech LEF's pitches every placement of
-psc4_x1 tried in R0 and MX had one.
+The block is routed on the platform's make_tracks.tcl, whose Metal2 tracks lie
+0.42 µm apart against the 0.48 µm sites and whose Metal1 and Metal3 tracks lie
+0.48 µm apart against the 3.78 µm rows, so a cell meets the tracks at 7 x phases
+and 8 row phases. ``make pin_access`` finds a pin access pattern for every row
+cell at each of them (README, Pin access).
 
 block/tapcell.tcl (TAPCELL_TCL) cuts the rows with a halo of 2.4 µm
 (MACRO_PLACE_HALO) around each macro. block/pdn.tcl (PDN_TCL) sources the
@@ -509,7 +507,7 @@ rise delay less the fall delay. For the setflt_m_x1 of L 0.455 µm the rise dela
 less the fall delay in the corner models that ``make test`` writes from the
 committed Liberty files is 0.645, 1.074 and 0.419 ns at typical, slow and fast,
 so the model's threshold is the stated one at typical and fast and 1.074 ns at
-slow, 5.0% above the stated 1.023 ns. The latch model is set by a pulse
+slow, 3.4% above the stated 1.039 ns. The latch model is set by a pulse
 of any width on S.
 
 Latch boundaries
@@ -522,21 +520,22 @@ on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
 filter's threshold. srcap_x1 is set by the runt that the filter leaves just
 above its threshold, so the boundary lies close to the filter's own threshold,
 where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
-boundary lies 31 and 98 ps above T2 at typical and slow and 6 ps below it at
-fast. The filter's own threshold accounts for 25, 82 and -11 ps of this (it
-switches 3.7% and 8.1% late and 2.3% early), and srcap_x1 for the rest. The
+boundary lies 23 and 82 ps above T2 at typical and slow and 12 ps below it at
+fast. The filter's own threshold accounts for 17, 67 and -17 ps of this (it
+switches 2.5% and 6.4% late and 3.5% early), and srcap_x1 for the rest. The
 filter's chain was shortened from L 0.46 to 0.455 µm for the resized psc_x1,
 against the T2 of the block's first route with the wider macros, where it left a
 largest error of 5.0%. The block was then routed three times more, for the new
 filter, for the wider core and the tech LEF's tracks, and for the mirrored
-sense3, and T2 moved by up to 4.4% each time. The chain's corner ratios (1.617
-and 0.678) differ from the array's (1.553 and 0.720), so the errors spread over
+sense3, and T2 moved by up to 4.4% each time. The route on the platform's
+tracks moved it by 1.2 to 1.6% more. The chain's corner ratios (1.617
+and 0.678) differ from the array's (1.557 and 0.719), so the errors spread over
 about 10% whatever the length. Extrapolated from the thresholds measured at L
 0.46, 0.455 and 0.45 µm, a chain of about 0.44 µm would centre them near ±4.6%
-against the final T2. A change of the filter's layout routes the block
+against the T2 of the mirrored sense3. A change of the filter's layout routes the block
 anew and moves T2 again, so the filter stays at 0.455 µm. T2 is stated at the
 mean routed load, and the filter sits inside the spread of the four outputs' T2
-(0.633 to 0.688 ns at typical).
+(0.644 to 0.701 ns at typical).
 
 .. list-table::
    :header-rows: 1
@@ -547,17 +546,17 @@ mean routed load, and the filter sits inside the spread of the four outputs' T2
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.659
+     - 0.667
      - 0.6836
      - 0.6898
      - 0.690
    * - slow_1p08V_125C
-     - 1.023
+     - 1.039
      - 1.1055
      - 1.1211
      - 1.121
    * - fast_1p32V_m40C
-     - 0.474
+     - 0.480
      - 0.4633
      - 0.4680
      - 0.468

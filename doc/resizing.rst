@@ -594,7 +594,7 @@ NMOS2 at a gate of VDD by 26 %. The bench fails when the sum misses the
 bisected threshold by more than 10 %.
 
 The budget of the adopted cell (``make charge_budget`` on the extracted cells of
-this commit, with the routed load of 3.16 fF):
+this commit, with the routed load of 3.77 fF):
 
 psc_x1, charge in fC:
 
@@ -622,37 +622,37 @@ psc_x1, charge in fC:
      - 0.00
      - 0.00
    * - routed net
-     - 1.90
-     - 1.71
-     - 2.09
+     - 2.26
+     - 2.03
+     - 2.49
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 0.95
-     - 0.57
-     - 1.37
+     - 0.98
+     - 0.59
+     - 1.42
    * - strike after the peak
-     - 0.67
+     - 0.66
      - 0.34
-     - 1.12
+     - 1.10
    * - Sum
-     - 5.97
-     - 4.77
-     - 7.37
+     - 6.35
+     - 5.12
+     - 7.79
    * - Bisected threshold
-     - 6.26
-     - 5.01
-     - 7.77
+     - 6.65
+     - 5.35
+     - 8.19
    * - Sum over threshold
-     - 0.953
-     - 0.954
-     - 0.948
+     - 0.956
+     - 0.956
+     - 0.952
    * - Threshold without the largest part
-     - 4.36 (routed net)
-     - 3.30 (routed net)
-     - 5.68 (routed net)
+     - 4.39 (routed net)
+     - 3.32 (routed net)
+     - 5.70 (routed net)
 
 psc4_x1, charge in fC:
 
@@ -680,37 +680,37 @@ psc4_x1, charge in fC:
      - 0.97
      - 1.18
    * - routed net
-     - 1.90
-     - 1.71
-     - 2.09
+     - 2.26
+     - 2.03
+     - 2.49
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 3.04
-     - 1.86
-     - 4.33
+     - 3.09
+     - 1.90
+     - 4.42
    * - strike after the peak
-     - 2.49
-     - 1.25
-     - 4.14
+     - 2.47
+     - 1.26
+     - 4.11
    * - Sum
-     - 14.84
-     - 11.43
-     - 18.83
+     - 15.23
+     - 11.81
+     - 19.28
    * - Bisected threshold
-     - 15.32
-     - 11.71
-     - 19.45
+     - 15.66
+     - 12.16
+     - 19.89
    * - Sum over threshold
-     - 0.969
-     - 0.976
-     - 0.968
+     - 0.972
+     - 0.971
+     - 0.970
    * - Threshold without the largest part
-     - 11.60 (NMOS2 drains)
-     - 8.42 (NMOS2 drains)
-     - 15.11 (NMOS2 conduction to the peak)
+     - 11.95 (NMOS2 drains)
+     - 8.87 (NMOS2 drains)
+     - 15.47 (NMOS2 conduction to the peak)
 
 psc12_array, charge in fC:
 
@@ -738,39 +738,39 @@ psc12_array, charge in fC:
      - 2.94
      - 3.59
    * - routed net
-     - 1.90
-     - 1.71
-     - 2.09
+     - 2.26
+     - 2.03
+     - 2.49
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 8.26
-     - 5.14
-     - 11.67
+     - 8.34
+     - 5.15
+     - 11.73
    * - strike after the peak
-     - 7.31
-     - 3.68
-     - 12.21
+     - 7.34
+     - 3.67
+     - 12.18
    * - Sum
-     - 37.44
-     - 28.46
-     - 48.16
+     - 37.92
+     - 28.77
+     - 48.58
    * - Bisected threshold
-     - 38.33
-     - 29.09
-     - 49.39
+     - 38.90
+     - 29.30
+     - 49.76
    * - Sum over threshold
-     - 0.977
-     - 0.978
      - 0.975
+     - 0.982
+     - 0.976
    * - Threshold without the largest part
-     - 27.19 (NMOS2 drains)
-     - 19.22 (NMOS2 drains)
-     - 36.83 (NMOS2 drains)
+     - 27.76 (NMOS2 drains)
+     - 19.44 (NMOS2 drains)
+     - 37.20 (NMOS2 drains)
 
-The sum comes within 2.2 to 5.2 % of the bisected threshold at every corner. The
+The sum comes within 1.8 to 4.8 % of the bisected threshold at every corner. The
 remainder is the charge that X couples into n1 and the rest of the cell, which
 no part counts.
 
@@ -800,9 +800,9 @@ The capacitance of psc12_array by part, as the charge at VDD/2 over VDD/2, in fF
      - 5.44
      - 5.44
    * - routed net
-     - 3.16
-     - 3.16
-     - 3.16
+     - 3.77
+     - 3.77
+     - 3.77
    * - OR input
      - 1.90
      - 1.80
@@ -816,7 +816,7 @@ when the falling strike current meets the NMOS2 current.
 
 On psc4_x1 at fast, the part of the rule that the first round's cell missed,
 the second round moved the budget as below (``make charge_budget`` at commit
-fa511e1, routed load 4.46 fF, and at this commit, 3.16 fF):
+fa511e1, routed load 4.46 fF, and at this commit, 3.77 fF):
 
 .. list-table::
    :header-rows: 1
@@ -838,19 +838,19 @@ fa511e1, routed load 4.46 fF, and at this commit, 3.16 fF):
      - 1.18
    * - routed net
      - 2.95
-     - 2.09
+     - 2.49
    * - OR input
      - 1.33
      - 1.33
    * - NMOS2 conduction to the peak
      - 4.90
-     - 4.33
+     - 4.42
    * - strike after the peak
      - 4.55
-     - 4.14
+     - 4.11
    * - Bisected threshold
      - 21.59
-     - 19.45
+     - 19.89
 
 The routed net is the one part that the block sets alone. In the study's run,
 under the routed load of that time (4.46 fF), the adopted psc4_x1 detected LET 1
@@ -858,9 +858,11 @@ at fast with a threshold of 20.49 fC. A route of the block with sense3 in R0
 carried 5.30 fF on average, and psc4_x1 then needed 21.11 fC at fast, 2 % more
 than LET 1, so each fF of route adds about 0.7 fC there. The block of this commit
 mirrors sense3 so that its output faces its OR gate (doc/readout.rst, Macro
-placement and power grid), which brings the mean to 3.16 fF and the threshold at
-fast to 19.45 fC, 6 % below LET 1. psc4_x1 detects LET 1 at every corner while
-the mean routed load stays under about 4.7 fF.
+placement and power grid), which brought the mean to 3.16 fF and the threshold
+at fast to 19.45 fC. On the platform's routing tracks the block's outputs carry
+3.77 fF on average, and the threshold at fast is 19.89 fC, 4 % below LET 1.
+psc4_x1 detects LET 1 at every corner while the mean routed load stays under
+about 4.7 fF.
 
 The threshold of psc12_array with one part removed and the rest unchanged, in
 fC, against 20.7 fC for LET 1:
@@ -873,50 +875,50 @@ fC, against 20.7 fC for LET 1:
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - PMOS2 drains
-     - 35.71
-     - 26.57
-     - 46.67
+     - 36.28
+     - 26.78
+     - 47.04
    * - NMOS2 drains
-     - 27.19
-     - 19.22
-     - 36.83
+     - 27.76
+     - 19.44
+     - 37.20
    * - wiring inside the PSCs
-     - 36.52
-     - 27.46
-     - 47.40
+     - 37.09
+     - 27.68
+     - 47.76
    * - Metal2 straps
-     - 35.06
-     - 26.15
-     - 45.80
+     - 35.64
+     - 26.37
+     - 46.16
    * - routed net
-     - 36.43
-     - 27.38
-     - 47.30
+     - 36.64
+     - 27.27
+     - 47.27
    * - OR input
-     - 37.19
-     - 28.11
-     - 48.06
+     - 37.76
+     - 28.33
+     - 48.43
    * - NMOS2 conduction to the peak
-     - 30.07
-     - 23.94
-     - 37.71
+     - 30.57
+     - 24.16
+     - 38.02
    * - strike after the peak
-     - 31.02
-     - 25.41
-     - 37.18
+     - 31.56
+     - 25.63
+     - 37.58
 
 No part but the NMOS2 channel, removed alone, brings twelve cells to LET 1 at
-any corner, and the NMOS2 channel does so only at slow (19.22 fC). The
+any corner, and the NMOS2 channel does so only at slow (19.44 fC). The
 channel cannot go, because NMOS2 is the device that restores X, and its length
 trades channel capacitance against conduction: in the first round a 2 µm NMOS2
 raised the worst-corner threshold of twelve cells from 47 to 57 fC, and in the
 second round 4.5 and 5 µm lowered it by less than 1 %. The routed net, the OR
 input, the straps and the wiring inside the PSCs are set by the block and the
-array, and come to 8.1, 7.2 and 9.0 fC at typical, slow and fast. For a
+array, and come to 8.5, 7.6 and 9.4 fC at typical, slow and fast. For a
 12-cell hit at LET 1, each PSC's share of the PMOS2 drains, the NMOS2 channel, the
 NMOS2 conduction and the strike after the peak would then have to stay under
-1.05, 1.12 and 0.98 fC, against 2.44, 1.77 and 3.26 fC on the adopted cell.
-That is 1.6 to 3.3 times less than today, which no size of the two rounds
+1.02, 1.09 and 0.94 fC, against 2.45, 1.77 and 3.27 fC on the adopted cell.
+That is 1.6 to 3.5 times less than today, which no size of the two rounds
 comes near, so LET 1 at Inverter 2 on twelve cells stays on the pending list with
 these figures.
 

@@ -141,6 +141,8 @@ def abstract(gds_path, cdl_path, cell_name, rules=None, block=False):
         if directions[net] == "OUTPUT" and drain == 0:
             raise ValueError(f"{cell_name}: output {net} reaches no diffusion")
 
+    joined = {net: {name: rectangles(shapes) for name, shapes in layers.items()} for net, layers in pins.items()}
+
     # A block offers its pins above Metal1 and obstructs Metal1 whole, as the kit's memory macros do,
     # so that no route lands among the dense Metal1 of its rows.
     if block:
@@ -148,6 +150,15 @@ def abstract(gds_path, cdl_path, cell_name, rules=None, block=False):
             layers.pop("Metal1", None)
             if not layers:
                 raise ValueError(f"{cell_name}: pin {net} has no shape above Metal1")
+    # A row cell offers its pins on Metal1 only, as the kit's cells do, and its straps above Metal1 are
+    # obstructions. On the platform's tracks a horizontal Metal2 strap offered as a pin left the router
+    # no access pattern for psc4_x1 at some placements (DRT-0087).
+    else:
+        for net, layers in pins.items():
+            for name in [name for name in layers if name != "Metal1"]:
+                layers.pop(name)
+            if not layers:
+                raise ValueError(f"{cell_name}: pin {net} has no shape on Metal1")
 
     # every cut of the cell is an obstruction, so that no router via lands on one and merges with it
     obstruction = {}
@@ -172,6 +183,7 @@ def abstract(gds_path, cdl_path, cell_name, rules=None, block=False):
         "height": boundary.height() * layout.dbu,
         "origin": (boundary.left, boundary.bottom),
         "pins": {net: {name: rectangles(shapes) for name, shapes in layers.items()} for net, layers in pins.items()},
+        "joined": joined,
         "directions": directions,
         "antennas": antennas,
         "obstruction": obstruction,

@@ -95,26 +95,26 @@ def rail(view, y):
 
 
 def test_psc12_stripes_join_every_rail_of_their_net(drawn):
-    view = view_of(drawn["psc12_array"], "psc12_array")
+    view = view_of(drawn["psc12_array"], "psc12_array", block=True)
     bottom, height = psc12.MARGIN_Y, 3.78
     heights = {"VSS": (bottom, bottom + 2 * height), "VDD": (bottom + height, bottom + 3 * height)}
     for net, other in (("VSS", "VDD"), ("VDD", "VSS")):
         metal = db.Region()
-        for box in view["pins"][net]["Metal1"]:
+        for box in view["joined"][net]["Metal1"]:
             metal.insert(box)
         for y in heights[net]:
             assert (rail(view, y) - metal).is_empty(), (net, y)
         for y in heights[other]:
             assert (rail(view, y) & metal).is_empty(), (net, y)
         stripes = [x for stripe_net, x in psc12.STRIPES if stripe_net == net]
-        assert len(view["pins"][net]["Metal4"]) == len(stripes)
+        assert len(view["joined"][net]["Metal4"]) == len(stripes)
 
 
 def test_psc12_without_via3_leaves_the_stripes_alone(drawn, tmp_path, rules):
     path = without_layer(drawn["psc12_array"], tmp_path / "cut.gds", rules.layers["Via3.drawing"])
-    view = view_of(path, "psc12_array")
+    view = view_of(path, "psc12_array", block=True)
     for net in ("VDD", "VSS"):
-        assert set(view["pins"][net]) == {"Metal4"}
+        assert set(view["joined"][net]) == {"Metal4"}
 
 
 def test_psc12_boundary_holds_every_shape(drawn, rules):

@@ -2,6 +2,7 @@ import pathlib
 import re
 import sys
 
+import klayout.db as db
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -166,6 +167,31 @@ def test_the_command_fails_on_an_uncovered_cut(drawn, tmp_path, capsys):
     assert lefcuts.main([str(drawn["psc4_x1"]), str(copy), "psc4_x1"]) == 1
     assert "8 cuts, 1 uncovered" in capsys.readouterr().out
     assert lefcuts.main([str(drawn["psc4_x1"]), str(committed("psc4_x1")), "psc4_x1"]) == 0
+
+
+# a row cell's view: pins on Metal1 only, straps as obstructions
+
+def test_row_cell_straps_are_obstructions(drawn, rules):
+    view = lef.abstract(drawn["psc4_x1"], ROOT / "cells" / "psc4_x1.cdl", "psc4_x1", rules)
+    assert {net: sorted(layers) for net, layers in view["pins"].items()} == {
+        "X": ["Metal1"], "A": ["Metal1"], "VDD": ["Metal1"], "VSS": ["Metal1"]}
+    assert sorted(view["joined"]["X"]) == ["Metal1", "Metal2"]
+    strap = db.Region()
+    for box in view["joined"]["X"]["Metal2"] + view["joined"]["A"]["Metal2"]:
+        strap.insert(box)
+    obstruction = db.Region()
+    for box in view["obstruction"]["Metal2"]:
+        obstruction.insert(box)
+    assert not strap.is_empty() and (strap - obstruction).is_empty()
+
+
+def test_committed_row_cells_offer_metal1_pins_only():
+    for path in sorted((ROOT / "lef").glob("*.lef")):
+        text = path.read_text()
+        if "CLASS CORE" not in text:
+            continue
+        for pin in re.findall(r"(?ms)^  PIN \S+$(.*?)^  END \S+$", text):
+            assert set(re.findall(r"LAYER (\S+) ;", pin)) == {"Metal1"}, path.name
 
 
 # the macro's view: pins above Metal1, Metal1 obstructed whole

@@ -7,7 +7,7 @@ module setflt_m_x1 (X, A);
 
   wire late, pass, held;
 
-  assign #(0.659) late = A;
+  assign #(0.667) late = A;
   and (pass, A, late);
   assign #(0, 0.170) held = pass;
   buf (X, held);
