@@ -27,7 +27,8 @@ CORNER_MODELS := $(CORNERS:%=build/verilog/%/models.stamp)
 
 BLOCK := build/block/readout.odb
 BLOCK_SOURCES := block/readout.v block/readout.sdc block/config.mk block/dont_touch.tcl block/power_check.tcl \
-	block/macro_place.tcl block/tapcell.tcl block/pdn.tcl
+	block/macro_place.tcl block/leaf_place.tcl block/tapcell.tcl block/pdn.tcl \
+	block/route_load.py bench/detector_load.toml
 ORFS_RESULTS := build/orfs/results/ihp-sg13g2/readout/base
 PIN_ACCESS := build/pin_access/pass.stamp
 # nproc follows OMP_NUM_THREADS, which stays 1 for ngspice
@@ -98,7 +99,7 @@ build/verilog/%/models.stamp: lib/psmon_%.lib $(MODEL_WRITER) | $(REQUIREMENTS)
 	touch $@
 
 build/datasheets/%.rst: $(LIBERTY) char/datasheet.py char/libread.py char/cells.toml char/thresholds.py char/thresholds.toml \
-		char/stretch.py char/stretch.toml char/pulses.py char/pulses.toml | $(REQUIREMENTS)
+		char/stretch.py char/stretch.toml char/pulses.py char/pulses.toml bench/detector_load.toml | $(REQUIREMENTS)
 	$(PYTHON) -m char.datasheet --lib-dir build/lib --out-dir build/datasheets $*
 
 # the routed readout block, from the committed LEF and Liberty and the drawn GDS
@@ -115,9 +116,10 @@ $(BLOCK): $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/psmon_%.l
 	cp $(ORFS_RESULTS)/1_2_yosys.v build/block/readout_synth.v
 	cp $(ORFS_RESULTS)/6_final.gds build/block/readout.gds
 	cp $(ORFS_RESULTS)/6_final.spef build/block/readout.spef
+	$(PYTHON) -m block.route_load --judge
 	cp $(ORFS_RESULTS)/6_final.odb $@
 
-# the routed load on the psc12_array outputs, which the array response bench puts on every array
+# the record of the routed detector nets, beside their stated load
 route_load: $(BLOCK)
 	$(PYTHON) -m block.route_load
 

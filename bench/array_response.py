@@ -10,6 +10,7 @@ import sys
 import time as clock
 import tomllib
 
+from block import route_load as routed
 from char import measure, spice, stretch, thresholds
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,7 +20,8 @@ ARRAYS = {1: "psc_x1", 4: "psc4_x1", 12: "psc12_array"}
 NODE = "n1"
 STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LOAD = "sg13g2_or2_1"
-ROUTE = ROOT / "bench" / "route_load.toml"
+DETECTOR_LOAD = routed.STATED
+EDGES = {"nominal": "stated load", "low": "band's low edge", "high": "band's high edge"}
 STRETCH = stretch.PATH
 THRESHOLDS = thresholds.PATH
 
@@ -143,21 +145,13 @@ def joined_netlists(paths):
     return "\n\n".join(texts) + "\n"
 
 
-def route_load(path=ROUTE):
-    """the routed capacitance in F on an array output besides the OR input: the mean of the
-    psc12_array output nets of the readout block, and their least and greatest"""
-    try:
-        data = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{path}: {error}") from None
-    nets = data.get("nets")
-    if not isinstance(nets, dict) or not nets:
-        raise ValueError(f"{path}: no [nets] table")
-    for name, value in nets.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{path}: net {name} must be a positive number of fF, found {value!r}")
-    values = [value * 1e-15 for value in nets.values()]
-    return {"nominal": sum(values) / len(values), "lightest": min(values), "heaviest": max(values)}
+def detector_load(path=DETECTOR_LOAD):
+    """the stated routed capacitance in F on an array output besides its leaf gate, and the two edges of
+    its band, at which the boundaries are judged as well"""
+    stated = routed.stated_load(path)
+    if stated["gate"] != LOAD or stated["pin"] != "A":
+        raise ValueError(f"{path}: the bench loads X with input A of {LOAD}, not {stated['pin']} of {stated['gate']}")
+    return {"nominal": stated["nominal"], "low": stated["low"], "high": stated["high"]}
 
 
 # deck
@@ -424,7 +418,7 @@ def threshold(folder, setup, cell, ports, site, end=DETECT_END):
 
 def corner_runs(pool, folder, setup, ports, step=STEP, searches=True, spread=None):
     """futures of every strike of the sweep and every threshold search at one corner, and of the
-    12-cell strikes at the LET bounds again under each routed load of spread"""
+    12-cell strikes at the LET bounds again under each load of spread"""
     futures = {}
     cell = ARRAYS[max(ARRAYS)]
     for label, route in (spread or {}).items():
@@ -648,7 +642,7 @@ def figure_lines(figures):
 
 
 def worst_errors(by_load, stated):
-    """boundary errors of the stated thresholds under each routed load, and for each boundary the
+    """boundary errors of the stated thresholds under each load, and for each boundary the
     one furthest from its width as a share of its tolerance, with the load it was found under"""
     worst = {}
     for label, by_site in by_load.items():
@@ -660,12 +654,12 @@ def worst_errors(by_load, stated):
 
 def corner_figures(widths, brackets, stated, stated_stretch, spread=None):
     """the figures signoff judges at one corner, by name; the boundaries are judged at the nominal
-    routed load and at each one of spread"""
+    load and at each one of spread"""
     figures = {"steps_not_wider": steps_not_wider(widths), "inverter1_not_wider": inverter1_not_wider(widths),
                "sizes_not_narrower": sizes_not_narrower(widths)}
     by_load = {"nominal": widths[max(ARRAYS)]}
     for label, by_site in (spread or {}).items():
-        check_sweep(by_site, f"the {max(ARRAYS)}-cell array under the {label} routed load", LETS)
+        check_sweep(by_site, f"the {max(ARRAYS)}-cell array under the {label} load", LETS)
         by_load[label] = by_site
     errors = worst_errors(by_load, stated)
     for name, entry in errors.items():
@@ -723,7 +717,7 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", help="extracted netlists holding the three cells "
                                                       "(default: build/extracted/CELL.spice)")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
-    parser.add_argument("--route", default=str(ROUTE))
+    parser.add_argument("--load", default=str(DETECTOR_LOAD), help="the stated detector load and its band")
     parser.add_argument("--thresholds", default=str(THRESHOLDS))
     parser.add_argument("--stated", default=str(STRETCH), help="stated stretch figures")
     parser.add_argument("--work", help="run folder (default: build/bench/array_response)")
@@ -737,9 +731,9 @@ def main(argv=None):
     kit = spice.kit_root()
     if not (kit / STDCELL).is_file():
         raise ValueError(f"{kit / STDCELL} is missing")
-    loads = route_load(args.route)
+    loads = detector_load(args.load)
     route = loads["nominal"]
-    spread = {label: loads[label] for label in ("lightest", "heaviest")}
+    spread = {label: loads[label] for label in ("low", "high")}
     if args.corners:
         corners = spice.load_corners(args.limits)
         for name in args.corners:
@@ -832,7 +826,7 @@ def report(results, selected, under_signoff):
         for load, found in [("nominal", entry["boundaries"])] + list(entry["spread"].items()):
             for label, value in found.items():
                 tolerance = "undefined" if value["tolerance"] is None else f"{value['tolerance'] * 100:.1f} %"
-                print(f"{name} {load} route, boundary {label} at {width_text(value['width'])}, tolerance {tolerance}",
+                print(f"{name} {EDGES[load]}, boundary {label} at {width_text(value['width'])}, tolerance {tolerance}",
                       file=sys.stderr)
         prefix = "" if under_signoff else f"{name} "
         for line in figure_lines(entry["figures"]):

@@ -157,10 +157,11 @@ def probed_copy(path, cell, name):
     return ports, "\n".join(lines) + "\n"
 
 
-def routed_net(route=strike.ROUTE, spef=None):
-    """the mean capacitance in F of the psc12_array output nets, from the SPEF when one is given"""
+def routed_net(load=strike.DETECTOR_LOAD, spef=None, at="nominal"):
+    """the stated detector load in F or one edge of its band, or the mean capacitance of the psc12_array
+    output nets of a SPEF"""
     if spef is None:
-        return strike.route_load(route)["nominal"]
+        return strike.detector_load(load)[at]
     path = pathlib.Path(spef)
     if not path.is_file():
         raise ValueError(f"{path}: SPEF is missing")
@@ -468,8 +469,10 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", help="extracted netlists holding the three cells "
                                                       "(default: build/extracted/CELL.spice)")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
-    parser.add_argument("--route", default=str(strike.ROUTE))
-    parser.add_argument("--spef", help="take the routed net from this SPEF instead of --route")
+    parser.add_argument("--load", default=str(strike.DETECTOR_LOAD), help="the stated detector load")
+    parser.add_argument("--spef", help="take the routed net from this SPEF instead of --load")
+    parser.add_argument("--at", choices=("nominal", "low", "high"), default="nominal",
+                        help="the stated load or an edge of its band")
     parser.add_argument("--work", default=str(ROOT / "build" / "bench" / "charge_budget"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     args = parser.parse_args(argv)
@@ -482,7 +485,7 @@ def main(argv=None):
         if name not in available:
             raise ValueError(f"no corner {name} in {args.limits}")
     corners = {name: available[name] for name in args.corners}
-    route = routed_net(args.route, args.spef)
+    route = routed_net(args.load, args.spef, args.at)
     paths = args.netlist or [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ARRAYS.values()]
     work = pathlib.Path(args.work)
     work.mkdir(parents=True, exist_ok=True)

@@ -93,19 +93,27 @@ def main(argv=None):
     if unknown:
         raise ValueError(f"no corner {', '.join(unknown)} in {args.limits}")
     extracted = ROOT / "build" / "extracted"
-    print("corner, threshold_ns, boundary_ns, offset_ps")
+    work = pathlib.Path(args.work)
+    lines = [f"# written by bench/latch_boundary.py {args.cell}; the filter's own threshold and the boundary at "
+             f"{LATCH}, in ns", ""]
+    print("corner, stated_ns, filter_ns, boundary_ns, latch_offset_ps")
     for name in args.corners or list(corners):
         corner = corners[name]
         began = clock.monotonic()
+        alone = width_sorting.Bench(args.cell, corner, extracted / f"{args.cell}.spice",
+                                    work / name / f"{args.cell}_alone", kit)
+        own = alone.threshold()["threshold"] / 1000
         bench = Bench(args.cell, corner, extracted / f"{args.cell}.spice", extracted / f"{LATCH}.spice",
-                      pathlib.Path(args.work) / name / args.cell, kit)
+                      work / name / args.cell, kit)
         found = bench.threshold()
         boundary = found["threshold"] / 1000
         stated = thresholds.stated(args.cell, name)
-        print(f"{name}, {stated:.3f}, {boundary:.4f}, {1000 * (boundary - stated):.0f}")
+        print(f"{name}, {stated:.3f}, {own:.4f}, {boundary:.4f}, {1000 * (boundary - own):.1f}")
         print(f"{args.cell} at {name}: {found['low']:.3f} to {found['high']:.3f} ps after {found['steps']} steps, "
-              f"{bench.runs} ngspice runs, {clock.monotonic() - began:.1f} s", file=sys.stderr)
-
+              f"{bench.runs + alone.runs} ngspice runs, {clock.monotonic() - began:.1f} s", file=sys.stderr)
+        lines += [f"[{name}]", f"filter_ns = {own:.4f}", f"boundary_ns = {boundary:.4f}", ""]
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{args.cell}.toml").write_text("\n".join(lines))
 
 if __name__ == "__main__":
     try:

@@ -561,7 +561,7 @@ def main(argv=None):
     parser.add_argument("--arrays", nargs="+", metavar="NAME=FOLDER",
                         help="judge each named candidate on the extracted psc_x1, psc4_x1 and psc12_array in its "
                              "folder (python3 -m bench.candidate_arrays), under the routed load")
-    parser.add_argument("--route", default=str(strike.ROUTE))
+    parser.add_argument("--load", default=str(strike.DETECTOR_LOAD), help="the stated detector load")
     parser.add_argument("--today", default="paper", help="the candidate that holds today's sizes")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "psmon.limits.toml"))
     parser.add_argument("--corners", nargs="+", help="default every corner of the limits file")
@@ -602,7 +602,7 @@ def main(argv=None):
     began = clock.monotonic()
     work = pathlib.Path(args.work)
     source = "arrays" if folders else "extracted" if args.netlist else "schematic"
-    route = strike.route_load(args.route)["nominal"] if folders else None
+    route = strike.detector_load(args.load)["nominal"] if folders else None
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for name in names:

@@ -22,7 +22,10 @@ export POST_PDN_TCL = $(PSMON_ROOT)/block/power_check.tcl
 # psc12_array macros, placed under the platform's stripes and joined to them by a macro grid
 export MACRO_PLACEMENT_TCL = $(PSMON_ROOT)/block/macro_place.tcl
 export MACRO_PLACE_HALO = 2.4 2.4
+# the leaves stand one halo beside their macros; the placement stage no longer sees MACRO_PLACE_HALO
+export PSMON_LEAF_GAP = $(firstword $(MACRO_PLACE_HALO))
 export TAPCELL_TCL = $(PSMON_ROOT)/block/tapcell.tcl
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(PSMON_ROOT)/block/leaf_place.tcl
 export PDN_TCL = $(PSMON_ROOT)/block/pdn.tcl
 
 # the platform's power ring needs a core of about 100 um; the core reaches x 128 so that the macro

@@ -14,6 +14,9 @@ foreach cell $::env(PSMON_CELLS) {
 # the port buffers drawn in the netlist beside the kept cells
 set_dont_touch [get_cells port_*]
 
+# the leaf gates are the stated detector load, so the resizer must not size them up
+set_dont_touch [get_cells leaf_*]
+
 # a psc output restores slowly by design, and repair_design would buffer it
 foreach cell {psc_x1 psc4_x1 psc12_array} {
   foreach instance [get_cells -filter "ref_name == $cell"] {

@@ -14,12 +14,18 @@ module readout (
 
   wire [3:0] sense_low;
   wire [3:0] sense;
+  wire [3:0] leaf_low;
+  wire [3:0] leaf;
   wire [1:0] pair;
   wire       any_sense;
   wire       hit_delayed;
   wire       strobe;
   wire [7:0] count_n;
   wire       ref_in_buffered;
+  wire       ref1_sense;
+  wire       ref4_sense;
+  wire       ref1_low;
+  wire       ref4_low;
   wire       ref1_unbuffered;
   wire       ref4_unbuffered;
   wire       ref_delay1;
@@ -38,18 +44,34 @@ module readout (
   psc12_array sense2 (.A(sense_low[2]), .X(sense[2]));
   psc12_array sense3 (.A(sense_low[3]), .X(sense[3]));
 
+  // one leaf gate against each array output, so every array sees the stated detector load
+  // and passes the same number of stages to the ladder
+  sg13g2_tielo tie_leaf0 (.L_LO(leaf_low[0]));
+  sg13g2_tielo tie_leaf1 (.L_LO(leaf_low[1]));
+  sg13g2_tielo tie_leaf2 (.L_LO(leaf_low[2]));
+  sg13g2_tielo tie_leaf3 (.L_LO(leaf_low[3]));
+  sg13g2_or2_1 leaf_sense0 (.A(sense[0]), .B(leaf_low[0]), .X(leaf[0]));
+  sg13g2_or2_1 leaf_sense1 (.A(sense[1]), .B(leaf_low[1]), .X(leaf[1]));
+  sg13g2_or2_1 leaf_sense2 (.A(sense[2]), .B(leaf_low[2]), .X(leaf[2]));
+  sg13g2_or2_1 leaf_sense3 (.A(sense[3]), .B(leaf_low[3]), .X(leaf[3]));
+
   // or-tree, test_pulse at the last level
-  sg13g2_or2_1 or_pair0 (.A(sense[0]), .B(sense[1]), .X(pair[0]));
-  sg13g2_or2_1 or_pair1 (.A(sense[2]), .B(sense[3]), .X(pair[1]));
+  sg13g2_or2_1 or_pair0 (.A(leaf[0]), .B(leaf[1]), .X(pair[0]));
+  sg13g2_or2_1 or_pair1 (.A(leaf[2]), .B(leaf[3]), .X(pair[1]));
   sg13g2_or2_1 or_sense (.A(pair[0]), .B(pair[1]), .X(any_sense));
   sg13g2_or2_1 or_hit (.A(any_sense), .B(test_pulse), .X(hit));
 
   // reference structures
   // port buffers drawn here, because the flow does not buffer a port that meets a kept cell
   sg13g2_buf_1 port_ref_in (.A(ref_in), .X(ref_in_buffered));
-  psc_x1 ref_psc1 (.A(ref_in_buffered), .X(ref1_unbuffered));
+  // each reference drives one leaf gate against its output, as the arrays do
+  psc_x1 ref_psc1 (.A(ref_in_buffered), .X(ref1_sense));
+  sg13g2_tielo tie_ref1 (.L_LO(ref1_low));
+  sg13g2_or2_1 leaf_ref1 (.A(ref1_sense), .B(ref1_low), .X(ref1_unbuffered));
   sg13g2_buf_1 port_ref1 (.A(ref1_unbuffered), .X(ref1));
-  psc4_x1 ref_psc4 (.A(ref_in_buffered), .X(ref4_unbuffered));
+  psc4_x1 ref_psc4 (.A(ref_in_buffered), .X(ref4_sense));
+  sg13g2_tielo tie_ref4 (.L_LO(ref4_low));
+  sg13g2_or2_1 leaf_ref4 (.A(ref4_sense), .B(ref4_low), .X(ref4_unbuffered));
   sg13g2_buf_1 port_ref4 (.A(ref4_unbuffered), .X(ref4));
 
   // reference delay line, for the long-L delay on the die

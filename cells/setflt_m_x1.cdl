@@ -4,14 +4,14 @@
 
 .SUBCKT setflt_m_x1 X A VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
-MN1 d1 A VSS VSS sg13_lv_nmos m=1 w=150n l=455n ng=1
-MP1 d1 A VDD VDD sg13_lv_pmos m=1 w=360n l=455n ng=1
-MN2 d2 d1 VSS VSS sg13_lv_nmos m=1 w=150n l=455n ng=1
-MP2 d2 d1 VDD VDD sg13_lv_pmos m=1 w=360n l=455n ng=1
-MN3 d3 d2 VSS VSS sg13_lv_nmos m=1 w=150n l=455n ng=1
-MP3 d3 d2 VDD VDD sg13_lv_pmos m=1 w=360n l=455n ng=1
-MN4 d4 d3 VSS VSS sg13_lv_nmos m=1 w=150n l=455n ng=1
-MP4 d4 d3 VDD VDD sg13_lv_pmos m=1 w=360n l=455n ng=1
+MN1 d1 A VSS VSS sg13_lv_nmos m=1 w=150n l=420n ng=1
+MP1 d1 A VDD VDD sg13_lv_pmos m=1 w=360n l=420n ng=1
+MN2 d2 d1 VSS VSS sg13_lv_nmos m=1 w=150n l=420n ng=1
+MP2 d2 d1 VDD VDD sg13_lv_pmos m=1 w=360n l=420n ng=1
+MN3 d3 d2 VSS VSS sg13_lv_nmos m=1 w=150n l=420n ng=1
+MP3 d3 d2 VDD VDD sg13_lv_pmos m=1 w=360n l=420n ng=1
+MN4 d4 d3 VSS VSS sg13_lv_nmos m=1 w=150n l=420n ng=1
+MP4 d4 d3 VDD VDD sg13_lv_pmos m=1 w=360n l=420n ng=1
 MND mid d4 VSS VSS sg13_lv_nmos m=1 w=640n l=130n ng=1
 MNA nand A mid VSS sg13_lv_nmos m=1 w=640n l=130n ng=1
 MPD nand d4 VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1

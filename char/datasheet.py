@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from block import route_load as routed
 from char import libread, pulses, stretch, thresholds
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
@@ -374,6 +375,10 @@ def pulse_section(name, labels):
 
 def stretch_section(name, labels):
     conditions = stretch.conditions(STRETCH)
+    band = routed.stated_load()
+    if band["gate"] != conditions["load"] or abs(band["nominal"] * 1e15 - conditions["route_ff"]) > 1e-4:
+        raise ValueError(f"{STRETCH} was taken under {conditions['load']} and {conditions['route_ff']} fF, "
+                         f"not the stated detector load")
     rows = []
     for corner, label in zip(CORNERS, labels):
         figures = stretch.stated(name, corner, STRETCH)
@@ -382,9 +387,13 @@ def stretch_section(name, labels):
     lines = section("Stretch")
     lines += [f"A strike is a double-exponential current of 10 ps rise and 100 ps fall time constants into the "
               f"first PSC of the cell. At Inverter 1 it leaves the NMOS1 drain (node n1), and at Inverter 2 it "
-              f"enters the PMOS2 drain (X). X drives one input of {conditions['load']} and "
-              f"{significant(conditions['route_ff'])} fF of routed wire, the mean of the four psc12_array outputs of "
-              f"the readout block. The width is the time X spends above half the supply, given at LET "
+              f"enters the PMOS2 drain (X). X drives the stated detector load: input {band['pin']} of one "
+              f"{conditions['load']}, placed against X with its other input tied low, and "
+              f"{significant(conditions['route_ff'])} fF of routed net. The figures and the filter thresholds hold "
+              f"for a routed net of {band['low'] * 1e15:g} to {band['high'] * 1e15:g} fF, because a leaf gate "
+              f"against X leaves about 0.2 to 0.7 fF of route and the readout's boundaries allow a band this wide "
+              f"(doc/readout.rst, Detector load). Each output must drive that one gate only. "
+              f"The width is the time X spends above half the supply, given at LET "
               f"{conditions['let']:g} MeV cm2/mg ({significant(conditions['charge_fc'])} fC). "
               f"The detection threshold is the least charge that gives a width, found by bisection to 0.75%. "
               f"The figures come from the array response bench (doc/array_response.rst) and are kept in "

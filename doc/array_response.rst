@@ -20,29 +20,14 @@ fifth port. n1 is labelled in the first PSC of psc4_x1 and psc12_array, and the
 bench stops with an error if a cell has no net n1.
 
 The cell's A is held at 0 V. X drives input A of the kit's sg13g2_or2_1, with B
-tied to VSS, as the array output enters the OR-tree in the readout block, and a
-capacitor to VSS for the routed net. ``block/route_load.py`` reads the total
-wire and coupling capacitance of the four psc12_array output nets from the SPEF
-of the routed readout block (``make route_load``) into ``bench/route_load.toml``.
-Every array of the sweep carries their mean. The strap that joins the PSCs of
-psc4_x1 and psc12_array is part of their extracted netlists, so the three
-arrays differ only in their own cells and wiring.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Capacitance (fF)
-   * - sense[0]
-     - 3.4358
-   * - sense[1]
-     - 6.1350
-   * - sense[2]
-     - 2.0897
-   * - sense[3]
-     - 3.4038
-   * - mean, the bench's load
-     - 3.7661
+tied to VSS, as the array output drives its leaf gate in the readout block, and
+a capacitor to VSS for the routed net. Every array of the sweep carries the
+stated detector load of ``bench/detector_load.toml``, 0.5 fF, and psc12_array
+is struck at the LET bounds again under each edge of its band, 0.1 and 0.9 fF
+("Readout block", section Detector load). The route of the block does not enter
+the bench. The strap that joins the PSCs of psc4_x1 and psc12_array is part of
+their extracted netlists, so the three arrays differ only in their own cells
+and wiring.
 
 The strike is an ngspice EXP current source with a 10 ps rise and a 100 ps fall
 time constant, starting at 0.1 ns. Its charge is the peak parameter times
@@ -134,10 +119,9 @@ and two arrays that both miss are a size that is not narrower.
      - largest difference of a stretch figure of the three arrays from the
        value that ``char/stretch.toml`` states
 
-The boundary figures are taken at the mean routed load and again with
-psc12_array under the lightest and the heaviest of the four nets, and the
-printed figures are those of the load whose error is the greatest share of its
-tolerance. A boundary without a width, or without a width at a neighbouring
+The boundary figures are taken at the stated load and again with psc12_array
+under each edge of the band, and the printed figures are those of the load
+whose error is the greatest share of its tolerance. A boundary without a width, or without a width at a neighbouring
 bound above it, gives no figure, so its row fails.
 
 The specification's rows ``array_width_grows_with_charge``,
@@ -154,8 +138,8 @@ Results
 The figures below were made by ``make array_response``, which runs
 ``python3 -m bench.array_response --corners typ_1p20V_25C slow_1p08V_125C
 fast_1p32V_m40C --halve --stretch char/stretch.toml`` with ngspice-45 on the
-extracted cells of the current layouts. It took 227 s with eight runs at once,
-for 624 runs at most. Halving the step moved no width by more than 0.283 %
+extracted cells of the current layouts. It took 212 s with eight runs at once,
+for 624 runs at most. Halving the step moved no width by more than 0.086 %
 (psc4_x1, Inverter 2 at LET 1, at fast), and no hit appeared or disappeared.
 
 Widths in ns at typ_1p20V_25C:
@@ -177,76 +161,76 @@ Widths in ns at typ_1p20V_25C:
      - LET 100
    * - Inverter 1
      - 1
-     - 8.057
-     - 8.284
-     - 8.310
-     - 8.331
-     - 8.415
-     - 8.494
-     - 8.538
-     - 8.593
-     - 8.629
-     - 8.667
+     - 7.345
+     - 7.564
+     - 7.590
+     - 7.611
+     - 7.695
+     - 7.774
+     - 7.819
+     - 7.874
+     - 7.909
+     - 7.948
    * - Inverter 1
      - 4
-     - 5.276
-     - 5.519
-     - 5.546
-     - 5.567
-     - 5.654
-     - 5.735
-     - 5.781
-     - 5.838
-     - 5.875
-     - 5.914
+     - 5.170
+     - 5.409
+     - 5.435
+     - 5.457
+     - 5.543
+     - 5.624
+     - 5.670
+     - 5.726
+     - 5.763
+     - 5.802
    * - Inverter 1
      - 12
-     - 3.768
-     - 4.030
-     - 4.058
-     - 4.080
-     - 4.169
-     - 4.253
-     - 4.300
-     - 4.359
-     - 4.397
-     - 4.438
+     - 3.739
+     - 3.999
+     - 4.027
+     - 4.049
+     - 4.139
+     - 4.222
+     - 4.269
+     - 4.328
+     - 4.365
+     - 4.406
    * - Inverter 2
      - 1
-     - 1.695
-     - 1.856
-     - 1.879
-     - 1.898
-     - 1.976
-     - 2.053
-     - 2.098
-     - 2.153
-     - 2.189
-     - 2.228
+     - 1.085
+     - 1.232
+     - 1.253
+     - 1.271
+     - 1.347
+     - 1.421
+     - 1.465
+     - 1.518
+     - 1.555
+     - 1.592
    * - Inverter 2
      - 4
-     - 0.334
-     - 0.933
-     - 0.957
-     - 0.976
-     - 1.055
-     - 1.131
-     - 1.175
-     - 1.229
-     - 1.265
-     - 1.303
+     - 0.403
+     - 0.788
+     - 0.811
+     - 0.829
+     - 0.907
+     - 0.982
+     - 1.024
+     - 1.078
+     - 1.114
+     - 1.151
    * - Inverter 2
      - 12
      - no hit
-     - 0.544
-     - 0.643
-     - 0.667
-     - 0.755
-     - 0.835
-     - 0.880
-     - 0.935
-     - 0.971
-     - 1.008
+     - 0.556
+     - 0.599
+     - 0.621
+     - 0.708
+     - 0.787
+     - 0.831
+     - 0.885
+     - 0.922
+     - 0.959
 
 Widths in ns at slow_1p08V_125C:
 
@@ -267,76 +251,76 @@ Widths in ns at slow_1p08V_125C:
      - LET 100
    * - Inverter 1
      - 1
-     - 14.253
-     - 14.486
-     - 14.514
-     - 14.537
-     - 14.629
-     - 14.714
-     - 14.763
-     - 14.822
-     - 14.861
-     - 14.902
+     - 12.908
+     - 13.136
+     - 13.164
+     - 13.187
+     - 13.278
+     - 13.364
+     - 13.413
+     - 13.473
+     - 13.511
+     - 13.552
    * - Inverter 1
      - 4
-     - 9.144
-     - 9.389
-     - 9.418
-     - 9.442
-     - 9.537
-     - 9.625
-     - 9.675
-     - 9.737
-     - 9.777
-     - 9.819
+     - 8.941
+     - 9.185
+     - 9.214
+     - 9.237
+     - 9.332
+     - 9.420
+     - 9.469
+     - 9.531
+     - 9.571
+     - 9.613
    * - Inverter 1
      - 12
-     - 6.734
-     - 6.995
-     - 7.025
-     - 7.049
-     - 7.147
-     - 7.239
-     - 7.291
-     - 7.355
-     - 7.397
-     - 7.442
+     - 6.678
+     - 6.937
+     - 6.967
+     - 6.992
+     - 7.090
+     - 7.181
+     - 7.232
+     - 7.297
+     - 7.339
+     - 7.383
    * - Inverter 2
      - 1
-     - 2.820
-     - 2.983
-     - 3.006
-     - 3.026
-     - 3.107
-     - 3.186
-     - 3.232
-     - 3.290
-     - 3.328
-     - 3.368
+     - 1.682
+     - 1.831
+     - 1.853
+     - 1.871
+     - 1.948
+     - 2.024
+     - 2.068
+     - 2.123
+     - 2.160
+     - 2.198
    * - Inverter 2
      - 4
-     - 0.782
-     - 1.442
-     - 1.465
-     - 1.485
-     - 1.565
-     - 1.642
-     - 1.686
-     - 1.742
-     - 1.778
-     - 1.816
+     - 0.875
+     - 1.175
+     - 1.197
+     - 1.217
+     - 1.295
+     - 1.371
+     - 1.414
+     - 1.468
+     - 1.504
+     - 1.541
    * - Inverter 2
      - 12
      - no hit
-     - 0.987
-     - 1.016
-     - 1.039
-     - 1.126
-     - 1.207
-     - 1.252
-     - 1.307
-     - 1.343
-     - 1.382
+     - 0.904
+     - 0.932
+     - 0.954
+     - 1.040
+     - 1.119
+     - 1.164
+     - 1.219
+     - 1.255
+     - 1.293
 
 Widths in ns at fast_1p32V_m40C:
 
@@ -357,76 +341,76 @@ Widths in ns at fast_1p32V_m40C:
      - LET 100
    * - Inverter 1
      - 1
-     - 5.397
-     - 5.628
-     - 5.654
-     - 5.674
-     - 5.756
-     - 5.832
-     - 5.875
-     - 5.929
-     - 5.965
-     - 6.002
+     - 5.008
+     - 5.229
+     - 5.254
+     - 5.274
+     - 5.355
+     - 5.433
+     - 5.475
+     - 5.529
+     - 5.564
+     - 5.602
    * - Inverter 1
      - 4
-     - 3.676
-     - 3.931
-     - 3.958
-     - 3.979
-     - 4.063
-     - 4.141
-     - 4.186
-     - 4.241
-     - 4.277
-     - 4.315
+     - 3.611
+     - 3.861
+     - 3.887
+     - 3.908
+     - 3.992
+     - 4.070
+     - 4.114
+     - 4.169
+     - 4.205
+     - 4.243
    * - Inverter 1
      - 12
-     - 2.576
-     - 2.864
-     - 2.891
-     - 2.913
-     - 2.999
-     - 3.079
-     - 3.124
-     - 3.181
-     - 3.217
-     - 3.257
+     - 2.559
+     - 2.844
+     - 2.871
+     - 2.893
+     - 2.979
+     - 3.059
+     - 3.104
+     - 3.161
+     - 3.197
+     - 3.236
    * - Inverter 2
      - 1
-     - 1.166
-     - 1.330
-     - 1.352
-     - 1.370
-     - 1.447
-     - 1.522
-     - 1.566
-     - 1.620
-     - 1.655
-     - 1.693
+     - 0.798
+     - 0.945
+     - 0.966
+     - 0.984
+     - 1.059
+     - 1.132
+     - 1.175
+     - 1.228
+     - 1.264
+     - 1.301
    * - Inverter 2
      - 4
-     - 0.097
-     - 0.687
-     - 0.711
-     - 0.730
-     - 0.809
-     - 0.885
-     - 0.928
-     - 0.982
-     - 1.017
-     - 1.055
+     - 0.187
+     - 0.596
+     - 0.619
+     - 0.638
+     - 0.716
+     - 0.790
+     - 0.833
+     - 0.886
+     - 0.922
+     - 0.958
    * - Inverter 2
      - 12
      - no hit
-     - 0.295
-     - 0.406
-     - 0.480
-     - 0.570
-     - 0.650
-     - 0.695
-     - 0.750
-     - 0.785
-     - 0.823
+     - 0.309
+     - 0.416
+     - 0.451
+     - 0.540
+     - 0.619
+     - 0.663
+     - 0.718
+     - 0.754
+     - 0.791
 
 The counts of the three rows, from the same widths:
 
@@ -453,10 +437,11 @@ The counts of the three rows, from the same widths:
 Every width grows with charge, every Inverter 1 hit is wider than the Inverter
 2 hit of the same charge and array, and the width falls as the array grows at
 every charge, site and corner. An Inverter 2 strike of LET 1 (20.7 fC) is a hit
-on psc4_x1 at every corner, of 0.097 ns at fast, where its detection threshold
-is 19.7 fC. The resized psc4_x1 keeps it under a mean routed load up to about
-4.7 fF ("Resizing of psc_x1", section Charge budget of Inverter 2). psc12_array
-gives no Inverter 2 hit at LET 1 at any corner (38.6, 29.1 and 49.4 fC), which
+on psc4_x1 at every corner, where its detection threshold is 13.5, 10.2 and
+17.4 fC at typical, slow and fast, and 13.7, 10.4 and 17.7 fC at the band's
+upper edge ("Resizing of psc_x1", section Charge budget of Inverter 2).
+psc12_array gives no Inverter 2 hit at LET 1 at any corner (36.4, 27.4 and
+47.2 fC), which
 stands on ``signoff/pending`` under the row ``array_boundary_t1``.
 
 Comparison with the paper
@@ -480,40 +465,40 @@ has no spread, and its growth from the lowest hit is given instead.
      - Inverter 2 spread (ps)
    * - typ_1p20V_25C
      - 1
-     - 609
-     - 533
+     - 603
+     - 507
    * - typ_1p20V_25C
      - 4
-     - 637
-     - 968
+     - 632
+     - 748
    * - typ_1p20V_25C
      - 12
-     - 670
-     - no hit at LET 1 (464 from LET 3.5)
+     - 667
+     - no hit at LET 1 (403 from LET 3.5)
    * - slow_1p08V_125C
      - 1
-     - 648
-     - 548
+     - 644
+     - 517
    * - slow_1p08V_125C
      - 4
-     - 676
-     - 1034
+     - 671
+     - 666
    * - slow_1p08V_125C
      - 12
-     - 708
-     - no hit at LET 1 (395 from LET 3.5)
+     - 705
+     - no hit at LET 1 (389 from LET 3.5)
    * - fast_1p32V_m40C
      - 1
-     - 605
-     - 527
+     - 594
+     - 503
    * - fast_1p32V_m40C
      - 4
-     - 639
-     - 958
+     - 632
+     - 771
    * - fast_1p32V_m40C
      - 12
-     - 681
-     - no hit at LET 1 (527 from LET 3.5)
+     - 677
+     - no hit at LET 1 (482 from LET 3.5)
 
 The ranges of Table 2 beside psc12_array at typical:
 
@@ -527,19 +512,19 @@ The ranges of Table 2 beside psc12_array at typical:
      - Inverter 2, 12 cells at typical (ns)
    * - 1 to 5
      - 4.24 to 4.46
-     - 3.768 to 4.080
+     - 3.739 to 4.049
      - 0.24 to 0.94
-     - no hit to 0.667
+     - no hit to 0.621
    * - 5 to 30
      - 4.46 to 4.65
-     - 4.080 to 4.300
+     - 4.049 to 4.269
      - 0.94 to 1.17
-     - 0.667 to 0.880
+     - 0.621 to 0.831
    * - 30 to 100
      - 4.65 to 4.79
-     - 4.300 to 4.438
+     - 4.269 to 4.406
      - 1.17 to 1.30
-     - 0.880 to 1.008
+     - 0.831 to 0.959
 
 The paper used Spectre with a bias-dependent current model, which weakens the
 current as the struck node nears the opposite rail. The double exponential used
@@ -559,7 +544,7 @@ between the widest Inverter 2 hit and the narrowest Inverter 1 hit. A boundary
 is resolved by a filter whose row holds 10 % when its tolerance reaches 10 % at
 every corner.
 
-The boundary widths of psc12_array at the mean routed load, with their
+The boundary widths of psc12_array at the stated load, with their
 tolerance:
 
 .. list-table::
@@ -574,108 +559,108 @@ tolerance:
      - no width
      - no width
    * - T2
-     - 0.667, 31.9 %
-     - 1.039, 20.5 %
-     - 0.480, 44.9 %
+     - 0.621, 33.8 %
+     - 0.954, 22.0 %
+     - 0.451, 47.0 %
    * - T3
-     - 0.880, 14.6 %
-     - 1.252, 10.4 %
-     - 0.695, 18.4 %
+     - 0.831, 15.4 %
+     - 1.164, 11.1 %
+     - 0.663, 19.2 %
    * - T4
-     - 2.388, 57.8 %
-     - 4.058, 65.9 %
-     - 1.699, 51.6 %
+     - 2.349, 59.2 %
+     - 3.985, 67.6 %
+     - 1.675, 52.8 %
    * - T5
-     - 4.080, 5.4 %
-     - 7.049, 3.4 %
-     - 2.913, 7.3 %
+     - 4.049, 5.4 %
+     - 6.992, 3.4 %
+     - 2.893, 7.3 %
    * - T6
-     - 4.300, 3.2 %
-     - 7.291, 2.1 %
-     - 3.124, 4.2 %
+     - 4.269, 3.2 %
+     - 7.232, 2.1 %
+     - 3.104, 4.3 %
 
 char/thresholds.toml states T2 and T3 at these widths, rounded to 1 ps, and T1
 at half of T2, because LET 1 gives no Inverter 2 hit. T4 to T6 are not stated,
-because their rungs are not built. T3 has 10.4 % at slow, but 9.9 % under
-the heaviest routed net (6.14 fF), so a filter held to 10 % does not resolve it
-on that output. T5 and T6 are not resolved at any corner.
+because their rungs are not built. T3 has 11.0 to 11.2 % at slow across the
+band, so a filter held to 10 % would resolve it alone, but the latch offset and
+the band leave the T3 filter 8.8 % ("Readout block", section Detector load).
+T5 and T6 are not resolved at any corner.
 
-The four psc12_array outputs of the readout block carry different routed loads,
-so each has its own boundary widths. The bench judges the stated T2 and T3
-against psc12_array under the lightest, the mean and the heaviest net:
+The bench judges the stated T2 and T3 against psc12_array at the stated load
+and at both edges of the band:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Routed load
+     - Load
      - T2 width (ns)
      - stated T2 error
      - T3 width (ns)
      - stated T3 error
    * - typ_1p20V_25C
-     - lightest
-     - 0.644
-     - +3.6 % (+11 % of 32.8 %)
-     - 0.855
-     - +2.9 % (+20 % of 15.0 %)
+     - band's low edge, 0.1 fF
+     - 0.616
+     - +0.9 % (+3 % of 34.0 %)
+     - 0.825
+     - +0.7 % (+5 % of 15.5 %)
    * - typ_1p20V_25C
-     - nominal
+     - stated, 0.5 fF
+     - 0.621
+     - -0.0 % (-0 % of 33.8 %)
+     - 0.831
+     - +0.0 % (+0 % of 15.4 %)
+   * - typ_1p20V_25C
+     - band's high edge, 0.9 fF
+     - 0.627
+     - -0.9 % (-3 % of 33.5 %)
+     - 0.837
+     - -0.7 % (-5 % of 15.3 %)
+   * - slow_1p08V_125C
+     - band's low edge, 0.1 fF
+     - 0.943
+     - +1.1 % (+5 % of 22.2 %)
+     - 1.153
+     - +1.0 % (+9 % of 11.2 %)
+   * - slow_1p08V_125C
+     - stated, 0.5 fF
+     - 0.954
+     - +0.0 % (+0 % of 22.0 %)
+     - 1.164
+     - +0.0 % (+0 % of 11.1 %)
+   * - slow_1p08V_125C
+     - band's high edge, 0.9 fF
+     - 0.964
+     - -1.1 % (-5 % of 21.8 %)
+     - 1.175
+     - -0.9 % (-8 % of 11.0 %)
+   * - fast_1p32V_m40C
+     - band's low edge, 0.1 fF
+     - 0.448
+     - +0.7 % (+1 % of 47.2 %)
+     - 0.660
+     - +0.5 % (+3 % of 19.4 %)
+   * - fast_1p32V_m40C
+     - stated, 0.5 fF
+     - 0.451
+     - -0.1 % (-0 % of 47.0 %)
+     - 0.663
+     - -0.1 % (-0 % of 19.2 %)
+   * - fast_1p32V_m40C
+     - band's high edge, 0.9 fF
+     - 0.455
+     - -0.9 % (-2 % of 46.7 %)
      - 0.667
-     - -0.0 % (-0 % of 31.9 %)
-     - 0.880
-     - +0.0 % (+0 % of 14.6 %)
-   * - typ_1p20V_25C
-     - heaviest
-     - 0.701
-     - -4.8 % (-16 % of 30.6 %)
-     - 0.915
-     - -3.8 % (-27 % of 14.1 %)
-   * - slow_1p08V_125C
-     - lightest
-     - 0.995
-     - +4.4 % (+21 % of 21.2 %)
-     - 1.206
-     - +3.8 % (+35 % of 10.7 %)
-   * - slow_1p08V_125C
-     - nominal
-     - 1.039
-     - +0.0 % (+0 % of 20.5 %)
-     - 1.252
-     - +0.0 % (+0 % of 10.4 %)
-   * - slow_1p08V_125C
-     - heaviest
-     - 1.101
-     - -5.6 % (-29 % of 19.5 %)
-     - 1.316
-     - -4.8 % (-49 % of 9.9 %)
-   * - fast_1p32V_m40C
-     - lightest
-     - 0.465
-     - +3.2 % (+7 % of 45.9 %)
-     - 0.679
-     - +2.4 % (+13 % of 18.8 %)
-   * - fast_1p32V_m40C
-     - nominal
-     - 0.480
-     - +0.1 % (+0 % of 44.9 %)
-     - 0.695
-     - +0.0 % (+0 % of 18.4 %)
-   * - fast_1p32V_m40C
-     - heaviest
-     - 0.496
-     - -3.3 % (-7 % of 44.6 %)
-     - 0.717
-     - -3.1 % (-17 % of 17.9 %)
+     - -0.6 % (-3 % of 19.1 %)
 
-The largest share is 49 % of the tolerance, for T3 under the heaviest net at
-slow, so every stated threshold still leaves both neighbouring ranges on every
-array output. The errors are those of the stated thresholds against the widths
+The largest share is 9 % of the tolerance, for T3 at the band's low edge at
+slow, so every stated threshold still leaves both neighbouring ranges for any
+output inside the band. The errors are those of the stated thresholds against the widths
 of the run above. The sign-off bench prints the largest share of each boundary
 at each corner, and in the run of ``signoff run signoff/psmon.toml`` on the
-current layouts it printed -15.6, -28.8 and -7.3 % for T2 and -27.2, -48.8 and
--17.5 % for T3 at typical, slow and fast, the same as this table. The stretch
-figures of that run lay within 0.004 % of ``char/stretch.toml``.
+current layouts it printed -2.8, +5.1 and -1.8 % for T2 and -4.7, +8.6 and
+-3.3 % for T3 at typical, slow and fast, the same as this table. The stretch
+figures of that run lay within 0.006 % of ``char/stretch.toml``.
 
 Stretch figures
 ---------------
@@ -697,58 +682,58 @@ sign-off bench compares its own figures with that file.
      - Inverter 2 threshold (fC)
    * - psc_x1
      - typ_1p20V_25C
-     - 8.538
-     - 2.098
-     - 9.36
-     - 6.65
+     - 7.819
+     - 1.465
+     - 9.09
+     - 4.51
    * - psc_x1
      - slow_1p08V_125C
-     - 14.763
-     - 3.232
-     - 7.89
-     - 5.35
+     - 13.413
+     - 2.068
+     - 7.60
+     - 3.45
    * - psc_x1
      - fast_1p32V_m40C
-     - 5.875
-     - 1.566
-     - 10.55
-     - 8.19
-   * - psc4_x1
-     - typ_1p20V_25C
-     - 5.781
+     - 5.475
      - 1.175
-     - 11.03
-     - 15.66
+     - 10.32
+     - 5.77
+   * - psc4_x1
+     - typ_1p20V_25C
+     - 5.670
+     - 1.024
+     - 10.95
+     - 13.49
    * - psc4_x1
      - slow_1p08V_125C
-     - 9.675
-     - 1.686
-     - 9.29
-     - 12.16
+     - 9.470
+     - 1.414
+     - 9.16
+     - 10.16
    * - psc4_x1
      - fast_1p32V_m40C
-     - 4.186
-     - 0.928
-     - 12.62
-     - 19.89
+     - 4.114
+     - 0.833
+     - 12.52
+     - 17.39
    * - psc12_array
      - typ_1p20V_25C
-     - 4.300
-     - 0.880
+     - 4.269
+     - 0.831
      - 12.90
-     - 38.90
+     - 36.38
    * - psc12_array
      - slow_1p08V_125C
-     - 7.291
-     - 1.252
+     - 7.232
+     - 1.164
      - 10.71
-     - 29.30
+     - 27.40
    * - psc12_array
      - fast_1p32V_m40C
-     - 3.124
-     - 0.695
+     - 3.104
+     - 0.663
      - 15.09
-     - 49.76
+     - 47.23
 
 Symmetric restoring devices
 ---------------------------

@@ -32,9 +32,11 @@ reference line) through ORFS and OpenSTA with a stand-in Liberty of the delay
 cells. Finding 45 came from the array response of the resized arrays in
 sign-off, and was worked through with a charge budget of the array output and a
 second round of the resizing study on extracted arrays. Findings 46 and 47
-came from routing the readout block with the resized arrays. Finding 52 came
-from placing psc4_x1 at every phase of the platform's routing tracks in a
-DEF of its own.
+came from routing the readout block with the resized arrays. Findings 48 to 51
+came from a review of the changed plan, which states one detector load for the
+array outputs, by a pass that had only the requirements and the changed plan.
+Finding 52 came from placing psc4_x1 at every phase of the platform's routing
+tracks in a DEF of its own.
 
 psc_x1, psc4_x1, psc12_array, dly1_x1, dly2_x1, dly4_x1, setflt_m_x1 and
 srcap_x1 are built so far, through layout, LVS, extraction, LEF and Liberty, and a first readout block
@@ -686,6 +688,62 @@ key.
        LEF's pitches. That fix was replaced by the one of finding 52, and the
        block is routed on the platform's tracks again.
      - Finding 52.
+   * - 48
+     - Each row checked one error alone. At slow the step from T3 to the LET
+       100 width is 130 ps, srcap_x1 adds 16 ps beyond a filter's threshold,
+       and both widths move 27 ps per fF of route. A filter at its 10% limit
+       then leaves -9 ps, and a chain that tracks T2 misses T3 by ±14% at its
+       best length.
+     - high
+     - ``bench/load_budget.py`` adds, for each boundary and corner, the width
+       step to the neighbouring LET bound, the latch offset of srcap_x1 and
+       the width shift across the load band, and gives the filter error that
+       a row may allow. With the band of 0.1 to 0.9 fF, T1 and T2 keep the
+       specification's 10%, and T3 needs 8.8% at slow (step 129 ps, latch
+       16 ps, band 11 ps), so the project row of setflt_l_x1 must hold 8.7%.
+     - The budget table of doc/readout.rst (Detector load), with
+       tests/test_load_budget.py, and the rows ``array_boundary_t2`` and
+       ``array_boundary_t3`` at both band edges. The T3 row stands on the
+       pending list with setflt_l_x1.
+   * - 49
+     - A leaf gate against the X pin leaves about 0.35 to 0.75 fF of route
+       against 3.16 fF before. T2 moves 13.8, 26.1 and 8.5 ps per fF, so at
+       0.55 fF it is 0.623, 0.955 and 0.452 ns, and setflt_m_x1 (L 0.455 µm)
+       would read +9.8, +15.8 and +2.5%.
+     - high
+     - T1 to T3 are stated once at 0.5 fF (T2 0.621, 0.954 and 0.451 ns).
+       setflt_m_x1 was shortened to L 0.42 µm after a sweep of the extracted
+       cell at 0.415 to 0.435 µm, and its threshold is 0.6258, 1.0070 and
+       0.4258 ns, +0.8, +5.6 and -5.6% against T2. Its latch boundary was
+       measured again (0.632, 1.023 and 0.429 ns).
+     - The setflt_m row at every corner in sign-off, and ``make
+       latch_boundary``.
+   * - 50
+     - The routed SPEF has PIN_CAP NONE and the route-load reader took the wire
+       totals of psc12_array nets only. A second or2_1 input on the psc4_x1
+       output adds 2.66 fF at fast and lifts its LET 1 threshold from 19.4 to
+       21.3 fC, and the wire check still passed.
+     - medium
+     - block/route_load.py takes every net driven by X of psc12_array,
+       psc4_x1 or psc_x1, and fails the block step when one reaches more
+       than one pin or a port, any pin but A of sg13g2_or2_1, a pin count
+       other than the netlist's, or a wire capacitance outside the band.
+     - tests/test_route_load.py, with a second sink on the psc4_x1 output, a
+       port, another gate or pin, a netlist that joins more, each driver
+       kind, both band edges and a missing input.
+   * - 51
+     - The macros sit at stripe crossings, and or_pair0 joined pins 75.6 µm
+       apart. A chain with one gate beside each macro puts 1 to 4 or2_1 stages
+       between a macro and the ladder, and each widens a hit by 44 to 48 ps at
+       slow, so one macro's hits would come out 131 to 143 ps wider than
+       another's, more than the 130 ps T3 step.
+     - high
+     - Each array output drives a leaf or2_1 placed against its X pin, with B
+       tied low, and the leaves and test_pulse join in an OR-tree in which
+       every array passes four stages. The references drive leaves of their
+       own. block/leaf_place.tcl fixes the leaves before global placement.
+     - The count test, the Icarus tests of the block, and block/route_load.py
+       on every route.
    * - 52
      - A DEF of 112 psc4_x1 at the 7 x phases of the platform's Metal2 tracks,
        in alternating N and FS rows, run through OpenROAD's pin_access on the

@@ -119,20 +119,20 @@ Thresholds
 T1 to T3 lie inside the Inverter 2 range of a 12-cell array, T4 in the gap
 between the two channels, and T5 and T6 inside the Inverter 1 range. They are
 set from the array response of the extracted psc12_array at the charges that
-bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg). The array output
-drives one input of sg13g2_or2_1 and 3.77 fF, the mean routed capacitance of the
-four psc12_array output nets of the readout block (2.09 to 6.14 fF). The widths
-below are those of the run of ``make array_response`` in "Array response"
-(section Results). At typical, Inverter 2 hits are 0.667 ns at LET 5 and
-0.880 ns at LET 30, and LET 1 gives none. Inverter 1 hits are 3.768 to 4.438 ns
-from LET 1 up. trim moves T4 to T6 after calibration.
+bound the LET ranges of Table 2 (1, 5, 30 and 100 MeV cm²/mg), with the array
+output at the stated detector load (Detector load below): input A of one
+sg13g2_or2_1 and 0.5 fF of routed net. The widths below are those of the run of
+``make array_response`` in "Array response" (section Results). At typical,
+Inverter 2 hits are 0.621 ns at LET 5 and 0.831 ns at LET 30, and LET 1 gives
+none. Inverter 1 hits are 3.739 to 4.406 ns from LET 1 up. trim moves T4 to T6
+after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
 corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
-width is 1.557 times the typical one at slow and 0.719 times at fast, and the
-chain of setflt_m_x1 gives 1.617 and 0.678 times (its thresholds under Latch
+width is 1.535 times the typical one at slow and 0.727 times at fast, and the
+chain of setflt_m_x1 gives 1.609 and 0.680 times (its thresholds under Latch
 boundaries). The width-sorting row of each filter therefore compares the filter
 with the array's own width at every corner.
 
@@ -144,38 +144,221 @@ with the array's own width at every corner.
      - T2 (ns)
      - T3 (ns)
    * - typ_1p20V_25C
-     - 0.334
-     - 0.667
-     - 0.880
+     - 0.311
+     - 0.621
+     - 0.831
    * - slow_1p08V_125C
-     - 0.519
-     - 1.039
-     - 1.252
+     - 0.477
+     - 0.954
+     - 1.164
    * - fast_1p32V_m40C
-     - 0.240
-     - 0.480
-     - 0.695
+     - 0.226
+     - 0.451
+     - 0.663
 
 The tolerance of a boundary is taken as in "Resizing of psc_x1" (section Bench),
-and the figures here come from the widths of the same array response run. A
-threshold that is off by 10% still leaves both neighbouring ranges at T2, whose
-tolerance is at least 19.5%. T3 has a tolerance of 14.6% at typical and 18.4% at
-fast, but only 10.4% at slow, where the LET 100 width (1.382 ns) lies 0.130 ns
-above it, and 9.9% under the heaviest routed net (6.14 fF), so a 10% filter does
-not resolve T3 on that output. The Inverter 1 width grows by only 0.13 to 0.34 ns
-between neighbouring LETs, 2.1 to 13.1% of the width, so T5 and T6 are not resolved by a
-10% filter, and channel 1 sorts its hits into one range until they get trim or a
-tighter limit. The narrowest Inverter 1 hit is 3.1 to 4.9 times the widest
-Inverter 2 hit, so T4 separates the channels with room to spare. The project's rows ``array_boundary_t1`` to ``array_boundary_t3`` compare
-each stated threshold with the boundary width of psc12_array under the lightest,
-the mean and the heaviest routed net at every corner ("Array response", section
-Thresholds).
+and the figures here come from the widths of the same array response run. T2
+has a tolerance of at least 21.8%. T3 has 15.4% at typical and 19.2% at fast,
+but only 11.0 to 11.2% at slow across the band, where the LET 100 width
+(1.293 ns) lies 0.129 ns above it. The step from LET 30 to LET 100 is 128 to
+129 ps at every corner, set by the tail of the strike whatever the sizes
+(design review finding 36). The Inverter 1 width grows by only 0.13 to 0.33 ns
+between neighbouring LETs, 2.1 to 13.0% of the width, so T5 and T6 are not
+resolved by a 10% filter, and channel 1 sorts its hits into one range until
+they get trim or a tighter limit. The narrowest Inverter 1 hit is 3.2 to 5.2
+times the widest Inverter 2 hit, so T4 separates the channels with room to
+spare. The project's rows ``array_boundary_t1`` to ``array_boundary_t3``
+compare each stated threshold with the boundary width of psc12_array at the
+stated load and at both edges of its band at every corner ("Array response",
+section Thresholds).
 
 The stated thresholds are kept in the hand-written file char/thresholds.toml.
 The datasheet prints them, and the width-sorting bench compares its measurement
 with them against the specification's 10% limit. No measurement overwrites a
 stated value, so a filter that drifts after layout, or loses a delay stage,
 fails its row.
+
+Detector load
+-------------
+
+Each psc12_array output drives input A of one sg13g2_or2_1, the leaf gate,
+whose B is tied low by its own sg13g2_tielo. The four leaves and test_pulse join
+in an OR-tree in which every array passes four or2_1 stages to hit, because each
+stage widens a hit by about 45 ps at slow, and a chain in which one macro passed
+more stages than another would sort the same charge into different ranges
+(design review finding 51). The psc_x1 and psc4_x1 references drive a leaf of
+their own in the same way, ahead of their port buffers. block/leaf_place.tcl
+(POST_MACRO_PLACE_TCL) fixes every leaf before global placement: beside a macro
+in the row that holds the middle of its X pin, one halo (2.4 µm) beyond the
+macro's edge on the side of the pin, and beside a reference abutting its X side.
+The two references stand at the left end of the two lowest rows. Each leaf is
+flipped so that its A pin faces the output, and kept with set_dont_touch, so
+that the resizer cannot size it up.
+
+The stated detector load is the leaf's input and a routed net of 0.5 fF, in a
+band of 0.1 to 0.9 fF (bench/detector_load.toml). The thresholds and stretch
+figures are stated at 0.5 fF, and the boundary rows judge them at both edges of
+the band. block/route_load.py reads the routed netlist and SPEF after every
+route, and ``make block`` fails when a psc12_array, psc4_x1 or psc_x1 output net
+reaches more than one pin or a port, reaches any pin but A of sg13g2_or2_1,
+disagrees with the netlist in its pin count, or carries a wire and coupling
+capacitance outside the band. The SPEF of OpenRCX gives no pin capacitance
+(PIN_CAP NONE), so the count of sinks is checked apart from the wire, and a
+second gate input on an output, which the wire alone would not show, fails
+(design review finding 50). It writes the record of the routed nets to
+bench/route_load.toml.
+
+The band comes from one budget per boundary and corner (``python3 -m
+bench.load_budget``). The rung fires on hits wider than its boundary, which is
+the filter's threshold T(1 + e) plus the latch offset of srcap_x1. It sorts
+correctly while that boundary lies within one width step of the array's
+boundary width, at the stated load and at either edge of the band. The step is
+the smaller width step to a neighbouring LET bound. The budget gives the range
+of the filter error e that keeps the rung inside the step under all three loads,
+and the symmetric limit that a filter row may hold. Its latch offsets are those
+of setflt_m_x1 and srcap_x1 from one run of ``make latch_boundary`` (see Latch
+boundaries), and the rungs of T1 and T3 take the same offsets until they are
+built. From ``python3 -m bench.load_budget`` on the array response run of
+Thresholds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Boundary
+     - Width (ns)
+     - Step (ps)
+     - Band shift (ps)
+     - Latch offset (ps)
+     - Filter error allowed (%)
+     - Row limit (%)
+   * - typ_1p20V_25C
+     - T1
+     - no hit at LET 1
+     - below T2's width
+     -
+     - 6.2
+     - -100 to +95.9
+     - 95.9
+   * - typ_1p20V_25C
+     - T2
+     - 0.6212
+     - 209.7
+     - 5.6
+     - 6.2
+     - -33.9 to +31.9
+     - 31.9
+   * - typ_1p20V_25C
+     - T3
+     - 0.8309
+     - 128.2
+     - 6.1
+     - 6.2
+     - -15.5 to +13.9
+     - 13.9
+   * - slow_1p08V_125C
+     - T1
+     - no hit at LET 1
+     - below T2's width
+     -
+     - 15.7
+     - -100 to +94.5
+     - 94.5
+   * - slow_1p08V_125C
+     - T2
+     - 0.9538
+     - 209.8
+     - 10.4
+     - 15.7
+     - -22.6 to +19.2
+     - 19.2
+   * - slow_1p08V_125C
+     - T3
+     - 1.1636
+     - 129.0
+     - 10.9
+     - 15.7
+     - -11.5 to +8.8
+     - 8.8
+   * - fast_1p32V_m40C
+     - T1
+     - no hit at LET 1
+     - below T2's width
+     -
+     - 3.1
+     - -100 to +96.8
+     - 96.8
+   * - fast_1p32V_m40C
+     - T2
+     - 0.4514
+     - 211.9
+     - 3.5
+     - 3.1
+     - -46.9 to +45.5
+     - 45.5
+   * - fast_1p32V_m40C
+     - T3
+     - 0.6634
+     - 127.7
+     - 3.9
+     - 3.1
+     - -19.1 to +18.3
+     - 18.3
+
+Across the band each boundary width moves 14, 26 and 9 ps per fF at typical,
+slow and fast, so the band costs at most 11 ps. T1 and T2 keep their rows at the
+specification's 10%. T3 needs its filter held to 8.8% at slow, because its step
+to LET 100 is 129 ps, the latch adds 16 ps and the band 11 ps, so the project
+row of setflt_l_x1 must hold 8.7% at every corner, tighter than the
+specification's row (signoff/pending, ``psmon:spec:setflt_l_threshold``). A band
+twice as wide would cost 22 ps and leave T3 only 7.8%. psc4_x1 still detects an
+Inverter 2 strike of LET 1 (20.7 fC) at the band's upper edge, with a threshold
+of 13.70, 10.39 and 17.65 fC at typical, slow and fast (``python3 -m
+bench.charge_budget --at high``).
+
+The routed detector nets of ``make block`` on the current sources
+(bench/route_load.toml), and of a second route in a copy of the project with
+PLACE_DENSITY raised from 0.35 to 0.50, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Driver
+     - Route of the block
+     - Route at PLACE_DENSITY 0.50
+   * - sense[0]
+     - psc12_array sense0
+     - 0.3472
+     - 0.3464
+   * - sense[1]
+     - psc12_array sense1
+     - 0.3472
+     - 0.3472
+   * - sense[2]
+     - psc12_array sense2
+     - 0.3417
+     - 0.3472
+   * - sense[3]
+     - psc12_array sense3
+     - 0.3464
+     - 0.3464
+   * - ref4_sense
+     - psc4_x1 ref_psc4
+     - 0.2127
+     - 0.2127
+   * - ref1_sense
+     - psc_x1 ref_psc1
+     - 0.3261
+     - 0.2204
+
+The second placement moved the standard cells that are not fixed (count_bit0
+from (107.52, 52.92) to (106.08, 60.48) µm, rung_filter from (105.60, 64.26) to
+(95.04, 56.70) µm). Every net of both routes lies inside the band, each drives
+only its leaf, and the block check passed on both. Nothing in char/thresholds.toml, the stretch
+figures or the boundary rows is taken from the route, so the second route left
+them as they were. Before the leaves, the four array outputs carried 1.31 to
+6.14 fF over the last routes, and each route moved T2 by up to 4.4%.
 
 Arming and commit
 -----------------
@@ -322,14 +505,15 @@ First version
 -------------
 
 The first version in ``block/readout.v`` holds the cells built so far. Four
-psc12_array macros, each with A tied low by its own sg13g2_tielo, and
-test_pulse enter an OR-tree of four sg13g2_or2_1, whose output is hit. hit,
+psc12_array macros, each with A tied low by its own sg13g2_tielo, drive one
+leaf sg13g2_or2_1 each (Detector load), and the leaves and test_pulse enter an
+OR-tree of four more sg13g2_or2_1, whose output is hit. hit,
 delayed through one dly2_x1 and inverted, clocks an 8-bit ripple counter of
 sg13g2_dfrbp_1 on every falling edge, so every hit is counted and count is that
 counter. One rung of the ladder is built: hit enters a setflt_m_x1, whose
 output sets a srcap_x1, so the output wide rises after the first hit wider
 than the rung's boundary and stays high until rst_n. The buffered ref_in drives
-one psc_x1, whose output is ref1, one psc4_x1, whose output is ref4, and the
+one psc_x1 and one psc4_x1, each through its own leaf gate to ref1 and ref4, and the
 reference delay line of one dly1_x1 and one dly4_x1, whose output is refd. sel
 and trim are not yet ports.
 
@@ -365,11 +549,11 @@ and trim are not yet ports.
      - 1
      - the capture latch of the T2 rung, whose Q is wide
    * - sg13g2_tielo
-     - 4
-     - the macro inputs
+     - 10
+     - the macro inputs, and input B of the six leaf gates
    * - sg13g2_or2_1
-     - 4
-     - OR-tree
+     - 10
+     - six leaf gates and the OR-tree
    * - sg13g2_inv_1
      - 1
      - strobe
@@ -398,9 +582,9 @@ block/config.mk is the ORFS configuration (platform ihp-sg13g2, die 150 by
 of about 100 µm). block/dont_touch.tcl joins the supplies of the project
 instances and then keeps them, because the flow's later global connections
 skip kept instances. In the routed block of ``make block`` on the current
-sources, the netlist holds 44 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
-1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 33 kit cells)
-with 2090 µm² of cell area in a 102.2 by 98.3 µm core, without fill and decap
+sources, the netlist holds 56 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
+1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 45 kit cells)
+with 2188 µm² of cell area in a 102.2 by 98.3 µm core, without fill and decap
 cells.
 
 Macro placement and power grid
@@ -503,11 +687,11 @@ and ends one fall delay after A. The delayed fall keeps Icarus from cancelling
 a rise that the specify path has already scheduled, which made the earlier
 buffer model remove every pulse narrower than its rise delay (1.008 ns at
 typical). The model's threshold is the greater of the stated threshold and the
-rise delay less the fall delay. For the setflt_m_x1 of L 0.455 µm the rise delay
+rise delay less the fall delay. For the setflt_m_x1 of L 0.42 µm the rise delay
 less the fall delay in the corner models that ``make test`` writes from the
-committed Liberty files is 0.645, 1.074 and 0.419 ns at typical, slow and fast,
-so the model's threshold is the stated one at typical and fast and 1.074 ns at
-slow, 3.4% above the stated 1.039 ns. The latch model is set by a pulse
+committed Liberty files is 0.586, 0.975 and 0.380 ns at typical, slow and fast,
+so the model's threshold is the stated one at typical and fast and 0.975 ns at
+slow, 2.2% above the stated 0.954 ns. The latch model is set by a pulse
 of any width on S.
 
 Latch boundaries
@@ -515,27 +699,51 @@ Latch boundaries
 
 The range boundary of a rung is the narrowest pulse into its filter that still
 sets the capture latch. bench/latch_boundary.py finds it by bisection to 2 ps
-on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1
-(``make latch_boundary``), and char/thresholds.toml states it beside the
-filter's threshold. srcap_x1 is set by the runt that the filter leaves just
-above its threshold, so the boundary lies close to the filter's own threshold,
-where a latch of kit gates needs 65 to 135 ps more (design review finding 27). The
-boundary lies 23 and 82 ps above T2 at typical and slow and 12 ps below it at
-fast. The filter's own threshold accounts for 17, 67 and -17 ps of this (it
-switches 2.5% and 6.4% late and 3.5% early), and srcap_x1 for the rest. The
-filter's chain was shortened from L 0.46 to 0.455 µm for the resized psc_x1,
-against the T2 of the block's first route with the wider macros, where it left a
-largest error of 5.0%. The block was then routed three times more, for the new
-filter, for the wider core and the tech LEF's tracks, and for the mirrored
-sense3, and T2 moved by up to 4.4% each time. The route on the platform's
-tracks moved it by 1.2 to 1.6% more. The chain's corner ratios (1.617
-and 0.678) differ from the array's (1.557 and 0.719), so the errors spread over
-about 10% whatever the length. Extrapolated from the thresholds measured at L
-0.46, 0.455 and 0.45 µm, a chain of about 0.44 µm would centre them near ±4.6%
-against the T2 of the mirrored sense3. A change of the filter's layout routes the block
-anew and moves T2 again, so the filter stays at 0.455 µm. T2 is stated at the
-mean routed load, and the filter sits inside the spread of the four outputs' T2
-(0.644 to 0.701 ns at typical).
+on the extracted setflt_m_x1 driving the S input of the extracted srcap_x1, and
+the filter's own threshold with the width-sorting bench on the same netlist
+(``make latch_boundary``). It writes both to
+``build/bench/latch_boundary/setflt_m_x1.toml``, and char/thresholds.toml
+states the boundary beside the filter's threshold. srcap_x1 is set by the runt
+that the filter leaves just above its threshold, so the boundary lies 6.2, 15.7
+and 3.1 ps above the filter's own threshold at typical, slow and fast, where a
+latch of kit gates needs 65 to 135 ps more (design review finding 27).
+
+The chain of setflt_m_x1 was chosen against T1 to T3 at the stated detector
+load. A sweep of the extracted cell gave these thresholds (ns) against T2 of
+0.621, 0.954 and 0.451 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (µm)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - 0.415
+     - 0.6164 (-0.7%)
+     - 0.9930 (+4.1%)
+     - 0.4195 (-7.0%)
+   * - 0.42
+     - 0.6258 (+0.8%)
+     - 1.0070 (+5.6%)
+     - 0.4258 (-5.6%)
+   * - 0.425
+     - 0.6336 (+2.0%)
+     - 1.0211 (+7.0%)
+     - 0.4305 (-4.5%)
+   * - 0.43
+     - 0.6414 (+3.3%)
+     - 1.0352 (+8.5%)
+     - 0.4367 (-3.2%)
+   * - 0.435
+     - 0.6492 (+4.5%)
+     - 1.0492 (+10.0%)
+     - 0.4414 (-2.1%)
+
+The chain's corner ratios (1.609 and 0.680) differ from the array's (1.535 and
+0.727), so the errors spread over about 11% whatever the length, and L 0.42 µm
+balances them at +5.6 and -5.6%. The budget of Detector load allows T2's filter
+19.2% at slow, so the specification's 10% row stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -546,27 +754,26 @@ mean routed load, and the filter sits inside the spread of the four outputs' T2
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
-     - 0.667
-     - 0.6836
-     - 0.6898
-     - 0.690
+     - 0.621
+     - 0.6258
+     - 0.6320
+     - 0.632
    * - slow_1p08V_125C
-     - 1.039
-     - 1.1055
-     - 1.1211
-     - 1.121
+     - 0.954
+     - 1.0070
+     - 1.0227
+     - 1.023
    * - fast_1p32V_m40C
-     - 0.480
-     - 0.4633
-     - 0.4680
-     - 0.468
+     - 0.451
+     - 0.4258
+     - 0.4289
+     - 0.429
 
-The filter thresholds are those of the width-sorting bench in the run of
-``signoff run signoff/psmon.toml`` on the setflt_m_x1 of L 0.455 µm, and the
-boundaries those of one run of
-``make latch_boundary`` on the same layouts. The Icarus cases at 0.9 and 1.1
-times the stated boundary keep the 10% guard band, and the model threshold lies
-inside it at every corner.
+The filter thresholds and boundaries are those of one run of ``make
+latch_boundary`` on the setflt_m_x1 of L 0.42 µm, and the width-sorting bench
+in ``signoff run signoff/psmon.toml`` gave the same filter thresholds. The
+Icarus cases at 0.9 and 1.1 times the stated boundary keep the 10% guard band,
+and the model threshold lies inside it at every corner.
 
 Double-hit estimate
 -------------------

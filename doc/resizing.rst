@@ -551,7 +551,8 @@ An Inverter 2 strike has to lift X to VDD/2 against everything on X.
 into the charge that each part of X holds at VDD/2 and the charge that the NMOS2
 devices remove, and compares their sum with the threshold that the array
 response bench bisects. It runs on the extracted psc_x1, psc4_x1 and
-psc12_array, each driving one sg13g2_or2_1 input and the mean routed load.
+psc12_array, each driving one sg13g2_or2_1 input and the stated detector load
+(0.5 fF, or with ``--at high`` the band's upper edge of 0.9 fF).
 
 .. list-table::
    :header-rows: 1
@@ -594,7 +595,7 @@ NMOS2 at a gate of VDD by 26 %. The bench fails when the sum misses the
 bisected threshold by more than 10 %.
 
 The budget of the adopted cell (``make charge_budget`` on the extracted cells of
-this commit, with the routed load of 3.77 fF):
+this commit, at the stated detector load of 0.5 fF):
 
 psc_x1, charge in fC:
 
@@ -622,37 +623,37 @@ psc_x1, charge in fC:
      - 0.00
      - 0.00
    * - routed net
-     - 2.26
-     - 2.03
-     - 2.49
+     - 0.30
+     - 0.27
+     - 0.33
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 0.98
-     - 0.59
-     - 1.42
+     - 0.79
+     - 0.48
+     - 1.14
    * - strike after the peak
-     - 0.66
-     - 0.34
-     - 1.10
+     - 0.69
+     - 0.35
+     - 1.14
    * - Sum
-     - 6.35
-     - 5.12
-     - 7.79
+     - 4.23
+     - 3.25
+     - 5.40
    * - Bisected threshold
-     - 6.65
-     - 5.35
-     - 8.19
+     - 4.51
+     - 3.45
+     - 5.77
    * - Sum over threshold
-     - 0.956
-     - 0.956
-     - 0.952
+     - 0.939
+     - 0.943
+     - 0.936
    * - Threshold without the largest part
-     - 4.39 (routed net)
-     - 3.32 (routed net)
-     - 5.70 (routed net)
+     - 3.37 (OR input)
+     - 2.48 (OR input)
+     - 4.44 (OR input)
 
 psc4_x1, charge in fC:
 
@@ -680,37 +681,37 @@ psc4_x1, charge in fC:
      - 0.97
      - 1.18
    * - routed net
-     - 2.26
-     - 2.03
-     - 2.49
+     - 0.30
+     - 0.27
+     - 0.33
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 3.09
-     - 1.90
-     - 4.42
+     - 2.80
+     - 1.73
+     - 4.00
    * - strike after the peak
-     - 2.47
+     - 2.52
      - 1.26
-     - 4.11
+     - 4.17
    * - Sum
-     - 15.23
-     - 11.81
-     - 19.28
+     - 13.03
+     - 9.88
+     - 16.77
    * - Bisected threshold
-     - 15.66
-     - 12.16
-     - 19.89
+     - 13.49
+     - 10.16
+     - 17.39
    * - Sum over threshold
+     - 0.966
      - 0.972
-     - 0.971
-     - 0.970
+     - 0.965
    * - Threshold without the largest part
-     - 11.95 (NMOS2 drains)
-     - 8.87 (NMOS2 drains)
-     - 15.47 (NMOS2 conduction to the peak)
+     - 9.78 (NMOS2 drains)
+     - 6.87 (NMOS2 drains)
+     - 13.20 (NMOS2 drains)
 
 psc12_array, charge in fC:
 
@@ -738,39 +739,39 @@ psc12_array, charge in fC:
      - 2.94
      - 3.59
    * - routed net
-     - 2.26
-     - 2.03
-     - 2.49
+     - 0.30
+     - 0.27
+     - 0.33
    * - OR input
      - 1.14
      - 0.97
      - 1.33
    * - NMOS2 conduction to the peak
-     - 8.34
-     - 5.15
-     - 11.73
+     - 7.99
+     - 4.97
+     - 11.35
    * - strike after the peak
-     - 7.34
-     - 3.67
-     - 12.18
+     - 7.29
+     - 3.68
+     - 12.15
    * - Sum
-     - 37.92
-     - 28.77
-     - 48.58
+     - 35.56
+     - 26.85
+     - 46.02
    * - Bisected threshold
-     - 38.90
-     - 29.30
-     - 49.76
+     - 36.38
+     - 27.40
+     - 47.23
    * - Sum over threshold
-     - 0.975
-     - 0.982
-     - 0.976
+     - 0.978
+     - 0.980
+     - 0.974
    * - Threshold without the largest part
-     - 27.76 (NMOS2 drains)
-     - 19.44 (NMOS2 drains)
-     - 37.20 (NMOS2 drains)
+     - 25.24 (NMOS2 drains)
+     - 17.54 (NMOS2 drains)
+     - 34.67 (NMOS2 drains)
 
-The sum comes within 1.8 to 4.8 % of the bisected threshold at every corner. The
+The sum comes within 2.0 to 6.4 % of the bisected threshold at every corner. The
 remainder is the charge that X couples into n1 and the rest of the cell, which
 no part counts.
 
@@ -800,9 +801,9 @@ The capacitance of psc12_array by part, as the charge at VDD/2 over VDD/2, in fF
      - 5.44
      - 5.44
    * - routed net
-     - 3.77
-     - 3.77
-     - 3.77
+     - 0.50
+     - 0.50
+     - 0.50
    * - OR input
      - 1.90
      - 1.80
@@ -816,7 +817,7 @@ when the falling strike current meets the NMOS2 current.
 
 On psc4_x1 at fast, the part of the rule that the first round's cell missed,
 the second round moved the budget as below (``make charge_budget`` at commit
-fa511e1, routed load 4.46 fF, and at this commit, 3.77 fF):
+fa511e1, routed load 4.46 fF, and at this commit, 0.5 fF):
 
 .. list-table::
    :header-rows: 1
@@ -838,19 +839,19 @@ fa511e1, routed load 4.46 fF, and at this commit, 3.77 fF):
      - 1.18
    * - routed net
      - 2.95
-     - 2.49
+     - 0.33
    * - OR input
      - 1.33
      - 1.33
    * - NMOS2 conduction to the peak
      - 4.90
-     - 4.42
+     - 4.00
    * - strike after the peak
      - 4.55
-     - 4.11
+     - 4.17
    * - Bisected threshold
      - 21.59
-     - 19.89
+     - 17.39
 
 The routed net is the one part that the block sets alone. In the study's run,
 under the routed load of that time (4.46 fF), the adopted psc4_x1 detected LET 1
@@ -859,10 +860,12 @@ carried 5.30 fF on average, and psc4_x1 then needed 21.11 fC at fast, 2 % more
 than LET 1, so each fF of route adds about 0.7 fC there. The block of this commit
 mirrors sense3 so that its output faces its OR gate (doc/readout.rst, Macro
 placement and power grid), which brought the mean to 3.16 fF and the threshold
-at fast to 19.45 fC. On the platform's routing tracks the block's outputs carry
-3.77 fF on average, and the threshold at fast is 19.89 fC, 4 % below LET 1.
-psc4_x1 detects LET 1 at every corner while the mean routed load stays under
-about 4.7 fF.
+at fast to 19.45 fC, and on the platform's routing tracks the outputs carried
+3.77 fF and psc4_x1 needed 19.89 fC. Each output now drives a leaf gate placed
+against its X pin, and the stated detector load is 0.5 fF in a band of 0.1 to
+0.9 fF ("Readout block", section Detector load). At 0.5 fF psc4_x1 needs 17.39 fC
+at fast, and at the band's upper edge 17.65 fC (``python3 -m bench.charge_budget
+--at high``), 15 % below LET 1.
 
 The threshold of psc12_array with one part removed and the rest unchanged, in
 fC, against 20.7 fC for LET 1:
@@ -875,50 +878,50 @@ fC, against 20.7 fC for LET 1:
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - PMOS2 drains
-     - 36.28
-     - 26.78
-     - 47.04
+     - 33.76
+     - 24.88
+     - 44.51
    * - NMOS2 drains
-     - 27.76
-     - 19.44
-     - 37.20
+     - 25.24
+     - 17.54
+     - 34.67
    * - wiring inside the PSCs
-     - 37.09
-     - 27.68
-     - 47.76
+     - 34.57
+     - 25.77
+     - 45.23
    * - Metal2 straps
-     - 35.64
-     - 26.37
-     - 46.16
+     - 33.11
+     - 24.46
+     - 43.63
    * - routed net
-     - 36.64
-     - 27.27
-     - 47.27
+     - 36.08
+     - 27.13
+     - 46.90
    * - OR input
-     - 37.76
-     - 28.33
-     - 48.43
+     - 35.24
+     - 26.43
+     - 45.90
    * - NMOS2 conduction to the peak
-     - 30.57
-     - 24.16
-     - 38.02
+     - 28.39
+     - 22.43
+     - 35.87
    * - strike after the peak
-     - 31.56
-     - 25.63
-     - 37.58
+     - 29.09
+     - 23.72
+     - 35.07
 
 No part but the NMOS2 channel, removed alone, brings twelve cells to LET 1 at
-any corner, and the NMOS2 channel does so only at slow (19.44 fC). The
+any corner, and the NMOS2 channel does so only at slow (17.54 fC). The
 channel cannot go, because NMOS2 is the device that restores X, and its length
 trades channel capacitance against conduction: in the first round a 2 µm NMOS2
 raised the worst-corner threshold of twelve cells from 47 to 57 fC, and in the
 second round 4.5 and 5 µm lowered it by less than 1 %. The routed net, the OR
 input, the straps and the wiring inside the PSCs are set by the block and the
-array, and come to 8.5, 7.6 and 9.4 fC at typical, slow and fast. For a
+array, and come to 6.5, 5.8 and 7.2 fC at typical, slow and fast. For a
 12-cell hit at LET 1, each PSC's share of the PMOS2 drains, the NMOS2 channel, the
 NMOS2 conduction and the strike after the peak would then have to stay under
-1.02, 1.09 and 0.94 fC, against 2.45, 1.77 and 3.27 fC on the adopted cell.
-That is 1.6 to 3.5 times less than today, which no size of the two rounds
+1.18, 1.24 and 1.12 fC, against 2.42, 1.75 and 3.23 fC on the adopted cell.
+That is 1.4 to 2.9 times less than today, which no size of the two rounds
 comes near, so LET 1 at Inverter 2 on twelve cells stays on the pending list with
 these figures.
 

@@ -6,7 +6,7 @@ from rowcell import RowCell, column_gap
 
 # a stage is two long-L inverters; widths in um (NMOS, PMOS)
 VARIANTS = {
-    "setflt_m_x1": {"long": 0.455, "stages": 2, "chain": (0.15, 0.36)},
+    "setflt_m_x1": {"long": 0.42, "stages": 2, "chain": (0.15, 0.36)},
 }
 NAND = (0.64, 0.42)
 OUTPUT = (0.55, 0.50)

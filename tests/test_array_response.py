@@ -419,7 +419,7 @@ def test_corner_figures_name_the_rows_and_omit_a_boundary_without_a_width():
 
 @pytest.mark.parametrize("light, heavy, load", [(0.68e-9, 0.71e-9, "light"), (0.695e-9, 0.75e-9, "heavy"),
                                                  (0.75e-9, 0.695e-9, "light")])
-def test_the_worst_routed_load_is_judged_in_either_order(light, heavy, load):
+def test_the_worst_band_edge_is_judged_in_either_order(light, heavy, load):
     by_load = {"nominal": boundary_widths(), "light": boundary_widths(t2=light), "heavy": boundary_widths(t2=heavy)}
     errors = bench.worst_errors(by_load, {"T2": 0.7e-9})
     shares = {label: bench.boundary_errors(bench.boundaries(by_site), {"T2": 0.7e-9})["T2"]["of_tolerance_pct"]
@@ -434,11 +434,11 @@ def test_corner_figures_take_the_worst_load_and_refuse_a_short_spread():
     stated = {"T2": widths[12]["inverter2"][5]}
     shifted = {site: dict(by_let) for site, by_let in widths[12].items()}
     shifted["inverter2"][5] *= 1.01
-    figures = bench.corner_figures(widths, brackets, stated, None, {"heaviest": shifted})
+    figures = bench.corner_figures(widths, brackets, stated, None, {"high": shifted})
     assert figures["t2_error_pct"] == pytest.approx((1 / 1.01 - 1) * 100)
     del shifted["inverter1"]
-    with pytest.raises(ValueError, match="no inverter1 widths of the 12-cell array under the heaviest routed load"):
-        bench.corner_figures(widths, brackets, stated, None, {"heaviest": shifted})
+    with pytest.raises(ValueError, match="no inverter1 widths of the 12-cell array under the high load"):
+        bench.corner_figures(widths, brackets, stated, None, {"high": shifted})
 
 
 def test_stated_thresholds_come_from_the_thresholds_file(tmp_path):
@@ -537,39 +537,42 @@ def test_a_stretch_figure_without_a_hit_leaves_the_figure_out(capsys):
     assert "psc12_array inverter1_width has no hit" in capsys.readouterr().err
 
 
-# routed load
+# stated detector load
 
-def route_file(tmp_path, text):
-    path = tmp_path / "route_load.toml"
+def load_file(tmp_path, text):
+    path = tmp_path / "detector_load.toml"
     path.write_text(text)
     return path
 
 
-@pytest.mark.parametrize("first, second", [(2.5, 5.25), (5.25, 2.5)])
-def test_route_load_is_the_mean_and_its_extremes_in_either_order(tmp_path, first, second):
-    path = route_file(tmp_path, f'[nets]\n"sense[0]" = {first}\n"sense[1]" = {second}\n"sense[2]" = 4.0\n')
-    loads = bench.route_load(path)
-    assert loads["nominal"] * 1e15 == pytest.approx((2.5 + 5.25 + 4.0) / 3)
-    assert loads["lightest"] * 1e15 == pytest.approx(2.5)
-    assert loads["heaviest"] * 1e15 == pytest.approx(5.25)
+def test_detector_load_is_the_stated_one_and_its_band():
+    loads = bench.detector_load()
+    assert loads["low"] < loads["nominal"] < loads["high"]
+
+
+def band(route="0.5", edges="[0.1, 0.9]", gate="sg13g2_or2_1", pin="A"):
+    return f'[load]\ngate = "{gate}"\npin = "{pin}"\nroute_ff = {route}\nband_ff = {edges}\n'
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[nets]\n"a" = -2.5\n', "positive"),
-    ('[nets]\n"a" = 0\n', "positive"),
-    ('[nets]\n"a" = "2.5"\n', "positive"),
-    ('[nets]\n', "no \\[nets\\]"),
-    ('[load]\ncapacitance_ff = 2.5\n', "no \\[nets\\]"),
-    ('[nets\n', "route_load.toml"),
+    (band(edges="[0.5, 0.9]"), "inside"),
+    (band(edges="[0.1, 0.5]"), "inside"),
+    (band(route="-0.5"), "number"),
+    (band(route='"0.5"'), "number"),
+    (band(edges="[0.1]"), "two"),
+    (band(gate="sg13g2_and2_1"), "input A of sg13g2_or2_1"),
+    (band(pin="B"), "input A of sg13g2_or2_1"),
+    ('[nets]\n"a" = 2.5\n', "no \\[load\\]"),
+    ("[load\n", "detector_load.toml"),
 ])
-def test_a_garbled_route_load_fails(tmp_path, text, message):
+def test_a_garbled_detector_load_fails(tmp_path, text, message):
     with pytest.raises(ValueError, match=message):
-        bench.route_load(route_file(tmp_path, text))
+        bench.detector_load(load_file(tmp_path, text))
 
 
-def test_a_missing_route_load_fails(tmp_path):
-    with pytest.raises(ValueError, match="route_load.toml"):
-        bench.route_load(tmp_path / "route_load.toml")
+def test_a_missing_detector_load_fails(tmp_path):
+    with pytest.raises(ValueError, match="detector_load.toml"):
+        bench.detector_load(tmp_path / "detector_load.toml")
 
 
 # netlist and deck
@@ -703,7 +706,7 @@ def test_four_cell_width_matches_a_second_simulation_at_half_step(tmp_path, kit,
     joined = tmp_path / "cells.spice"
     joined.write_text(bench.joined_netlists(NETLISTS))
     ports, text = bench.probed_netlist(joined, tuple(bench.ARRAYS.values()))
-    setup = bench.Setup(typical, text, kit, bench.route_load()["nominal"])
+    setup = bench.Setup(typical, text, kit, bench.detector_load()["nominal"])
     amount = bench.charge(5)
     measured = bench.strike(tmp_path / "bench", setup, "psc4_x1", ports["psc4_x1"], "inverter2", amount)["width"]
 
@@ -730,7 +733,7 @@ def test_one_cell_inverter2_threshold_matches_the_hand_charge(tmp_path, kit, typ
     from tests.test_resizing import hand_node_capacitance
     library = libread.read(kit / KIT_LIBERTY.format(corner=typical.name))
     load = libread.pin_data(libread.cell(library, bench.LOAD), "A")["capacitance"] * 1e-12
-    route = bench.route_load()["nominal"]
+    route = bench.detector_load()["nominal"]
     hand = (hand_node_capacitance(NETLISTS[0], "X") + load + route) * typical.vdd / 2
 
     ports, text = bench.probed_netlist(NETLISTS[0])

@@ -249,7 +249,7 @@ def test_reference_delay_line_matches_the_dly_models(tmp_path):
     assert width == pytest.approx(2.0 + sum(falls) - sum(rises), abs=0.002)
 
 
-# listed miss: the rung's boundary at typical is 0.690 ns, so a case 10% below it is narrower
+# listed miss: the rung's boundary at typical is 0.632 ns, so a case 10% below it is narrower
 # than the 0.75 ns that the commit delay of the first block counts (library:readout:narrow_hits);
 # the bypass is caught by the boundary cases at slow
 BYPASS_MISS = pytest.mark.xfail(strict=True, reason="no typical case below the rung's boundary that the counter counts")

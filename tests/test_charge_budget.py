@@ -124,11 +124,17 @@ def test_a_missing_or_garbled_spef_fails(tmp_path):
         budget.routed_net(spef=garbled)
 
 
-def test_a_garbled_route_file_fails(tmp_path):
-    path = tmp_path / "route_load.toml"
-    path.write_text('[nets]\n"sense[0]" = "two"\n')
-    with pytest.raises(ValueError, match="positive number of fF"):
-        budget.routed_net(route=path)
+def test_the_stated_load_or_an_edge_is_taken_without_a_spef():
+    loads = budget.strike.detector_load()
+    assert budget.routed_net() == loads["nominal"]
+    assert budget.routed_net(at="high") == loads["high"] > loads["nominal"]
+
+
+def test_a_garbled_stated_load_fails(tmp_path):
+    path = tmp_path / "detector_load.toml"
+    path.write_text('[load]\ngate = "sg13g2_or2_1"\npin = "A"\nroute_ff = "two"\nband_ff = [0.1, 0.9]\n')
+    with pytest.raises(ValueError, match="number of fF"):
+        budget.routed_net(load=path)
 
 
 # measurements

@@ -29,12 +29,12 @@ def test_a_cell_that_is_no_filter_is_refused():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("T2 = 0.667", "T2 = 0", "positive number"),
-    ("T2 = 0.667", "T2 = -0.667", "positive number"),
-    ("T2 = 0.667", 'T2 = "0.667"', "positive number"),
-    ("T2 = 0.667", "", "states no T2"),
+    ("T2 = 0.621", "T2 = 0", "positive number"),
+    ("T2 = 0.621", "T2 = -0.621", "positive number"),
+    ("T2 = 0.621", 'T2 = "0.621"', "positive number"),
+    ("T2 = 0.621", "", "states no T2"),
     ("[filters]", "[filter]", "no \\[filters\\]"),
-    ("T2 = 0.667", "T2 = 0.667 0.9", "thresholds.toml"),
+    ("T2 = 0.621", "T2 = 0.621 0.9", "thresholds.toml"),
 ])
 def test_garbled_thresholds_fail(tmp_path, old, new, message):
     assert old in TEXT

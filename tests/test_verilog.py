@@ -249,11 +249,11 @@ endmodule
 """
 
 
-# listed miss: at slow the rise delay less the fall delay of setflt_m_x1 is 1.074 ns, 3.4% above the
-# stated 1.039 ns, so the model also removes the pulse 2% above it (signoff/pending)
+# listed miss: at slow the rise delay less the fall delay of setflt_m_x1 is 0.975 ns, 2.2% above the
+# stated 0.954 ns, so the model also removes the pulse 2% above it (signoff/pending)
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C",
                                     pytest.param("slow_1p08V_125C", marks=pytest.mark.xfail(
-                                        strict=True, reason="model threshold 3.4% above the stated one at slow")),
+                                        strict=True, reason="model threshold 2.2% above the stated one at slow")),
                                     "fast_1p32V_m40C"])
 def test_filter_model_passes_pulses_above_the_stated_threshold_only(tmp_path, corner):
     from char import thresholds

@@ -7,13 +7,13 @@ module setflt_m_x1 (X, A);
 
   wire late, pass, held;
 
-  assign #(0.667) late = A;
+  assign #(0.621) late = A;
   and (pass, A, late);
   assign #(0, 0.170) held = pass;
   buf (X, held);
 
   specify
-    (A => X) = (0.815, 0.170);
+    (A => X) = (0.756, 0.170);
   endspecify
 endmodule
 `endcelldefine

@@ -12,22 +12,22 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | dly1_x1 | X = A, long-L delay, nominal 0.25 ns at typical | 8 | 14.52 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly4_x1 | X = A, long-L delay, nominal 1.0 ns at typical | 11 | 19.96 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
-| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.667 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 6.4% of the stated value at every corner |
+| setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.621 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 5.6% of the stated value at every corner |
 | srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
 For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
 
-psc_x1 is sized for SG13G2 by the resizing study of `doc/resizing.rst` (`bench/resizing.py`, at three corners), in two rounds: 21 candidates on twelve cells sharing one output, then 12 changes of the first round's cell on their own extracted psc4_x1 and psc12_array under the routed load. NMOS1 is one 0.75 um finger, PMOS1 two 0.15 by 2 um devices in series, PMOS2 1.0 um in two fingers that share the X drain, and NMOS2 0.15 by 4.5 um. On the extracted psc12_array an Inverter 1 strike of LET 1 is a full-swing hit at every corner, and the narrowest Inverter 1 hit is at least 3.1 times the widest Inverter 2 hit. An Inverter 2 strike of LET 1 is a hit on psc4_x1 at every corner and on psc12_array at none, which stands on `signoff/pending`. psc4_x1 keeps the hit at fast while the mean routed load of the arrays' outputs stays under about 4.7 fF, and the block's is 3.77 fF. `bench/charge_budget.py` (`make charge_budget`) splits the Inverter 2 detection threshold of each array into the charge on each part of X at VDD/2 (PMOS2 and NMOS2 drains, wiring, straps, routed net and OR input) and the charge that NMOS2 removes, and fails unless the sum comes within 10% of the bisected threshold. It comes within 1.8 to 4.8%, and on twelve cells the NMOS2 channel, its conduction and the strike after the peak take 64 to 73% of the threshold. `layout/psc_x1.py` draws any size of the study's family and sets the width from the devices. The N devices share one Activ run and so do the P devices, and PMOS1 and NMOS2 are drawn as gates along x across a 0.15 um channel. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
+psc_x1 is sized for SG13G2 by the resizing study of `doc/resizing.rst` (`bench/resizing.py`, at three corners), in two rounds: 21 candidates on twelve cells sharing one output, then 12 changes of the first round's cell on their own extracted psc4_x1 and psc12_array under the routed load. NMOS1 is one 0.75 um finger, PMOS1 two 0.15 by 2 um devices in series, PMOS2 1.0 um in two fingers that share the X drain, and NMOS2 0.15 by 4.5 um. On the extracted psc12_array an Inverter 1 strike of LET 1 is a full-swing hit at every corner, and the narrowest Inverter 1 hit is at least 3.1 times the widest Inverter 2 hit. An Inverter 2 strike of LET 1 is a hit on psc4_x1 at every corner and on psc12_array at none, which stands on `signoff/pending`. psc4_x1 keeps the hit at the upper edge of the detector load band (0.9 fF), where it needs 17.65 fC at fast. `bench/charge_budget.py` (`make charge_budget`) splits the Inverter 2 detection threshold of each array into the charge on each part of X at VDD/2 (PMOS2 and NMOS2 drains, wiring, straps, routed net and OR input) and the charge that NMOS2 removes, and fails unless the sum comes within 10% of the bisected threshold. It comes within 2.0 to 6.4%, and on twelve cells the NMOS2 channel, its conduction and the strike after the peak take 68 to 76% of the threshold. `layout/psc_x1.py` draws any size of the study's family and sets the width from the devices. The N devices share one Activ run and so do the P devices, and PMOS1 and NMOS2 are drawn as gates along x across a 0.15 um channel. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
 The LEF views carry antenna data in the kit's form, so that the router's antenna repair sees the gates behind each pin. An input gives ANTENNAGATEAREA (model OXIDE1), the GatPoly over Activ that it reaches through Metal1 and contacts, and an output gives ANTENNADIFFAREA, the source and drain Activ that it reaches. psc_x1's A reaches 0.6975 um2 of gate (one 0.75 by 0.13 um finger and two 0.15 by 2 um gates) and its X 0.5085 um2 of drain. `layout/lef.py` computes both from the layout, and the same code reproduces every antenna figure of the kit's sg13g2_stdcell LEF from the kit's GDS.
 
 `make array_response` runs the array response study of `doc/array_response.rst` on the extracted psc_x1, psc4_x1 and psc12_array at three corners, with every strike repeated at half the step (at most 624 ngspice runs, 261 s with eight at once), writes its tables to `build/bench/array_response/` and the stretch figures of the datasheets to `char/stretch.toml`. `make resizing` runs the resizing study of `doc/resizing.rst`, 21 candidates on schematics and then the adopted one on its extracted netlist, in about 2,100 ngspice runs spread over every core, and writes its figures and tables to `build/bench/resizing/`. `make resizing_arrays` runs its second round, which draws and extracts each candidate's psc_x1, psc4_x1 and psc12_array (`bench/candidate_arrays.py`) and judges them under the routed load (795 s on eight cores for 12 candidates), and `make charge_budget` writes the charge budget of the three arrays to `build/bench/charge_budget/` (77 s). None of them is part of CI.
 
-The array response study is also signoff's bench `array_response` (`python3 -m bench.array_response`). It strikes the first PSC of the extracted psc_x1, psc4_x1 and psc12_array with double-exponential currents at both sites, on a fixed list of ten charges from LET 1 to 100, with X loaded by one sg13g2_or2_1 input and the mean routed capacitance of the block's psc12_array outputs (`bench/route_load.toml`, written by `make route_load` from the block's SPEF). It prints the counts of the specification's three array rows, the error of each stated threshold against the boundary width of psc12_array under the lightest, mean and heaviest routed net, and the difference of its stretch figures from those the datasheets state. At every corner the width grows with charge, every Inverter 1 hit is wider than the Inverter 2 hit, and the width falls as the array grows. A patch that gives PMOS1 and NMOS2 the sizes of the sensitive devices (`tests/faults/symmetric_restoring.patch`) leaves twelve cells without an Inverter 1 hit, and the row `array_inverter1_wider` catches it.
+The array response study is also signoff's bench `array_response` (`python3 -m bench.array_response`). It strikes the first PSC of the extracted psc_x1, psc4_x1 and psc12_array with double-exponential currents at both sites, on a fixed list of ten charges from LET 1 to 100, with X at the stated detector load of `bench/detector_load.toml`, input A of one sg13g2_or2_1 and 0.5 fF of routed net. It prints the counts of the specification's three array rows, the error of each stated threshold against the boundary width of psc12_array at the stated load and at both edges of its band (0.1 and 0.9 fF), and the difference of its stretch figures from those the datasheets state. At every corner the width grows with charge, every Inverter 1 hit is wider than the Inverter 2 hit, and the width falls as the array grows. A patch that gives PMOS1 and NMOS2 the sizes of the sensitive devices (`tests/faults/symmetric_restoring.patch`) leaves twelve cells without an Inverter 1 hit, and the row `array_inverter1_wider` catches it.
 
 `layout/psc4.py` draws psc4_x1 with the device code of psc_x1, four PSC bodies side by side at a 13-site pitch, each with its own Inverter 1 node. A horizontal Metal2 strap over a Via1 on each PSC's pin joins the four A pins, and a second one joins the four X pins, and the LEF offers A and X on the Metal1 pins of every PSC and gives both straps as Metal2 obstructions, because `layout/lef.py` offers the pins of a row cell on Metal1 only, as the kit's cells do. The LEF of every cell with vias gives each Via1, Via2 and Via3 cut as an obstruction on its own layer, because a router via that lands on a cut it cannot see merges with it into one oversized cut (V1.a). `layout/lefcuts.py` finds every cut of a cell's GDS under a pin or obstruction of the same layer in its LEF, and `tests/test_lef_cuts.py` runs it on the committed LEF of psc4_x1 and psc12_array. Only the first PSC's Inverter 1 node is labelled n1. `layout/psc12.py` merges three psc4_x1 rows into one flat macro, the middle row flipped so that neighbouring rows share a rail. A vertical Metal2 strap joins the rows' A straps and another joins their X straps, and pins A and X are labelled on them. Four vertical Metal4 stripes (VSS, VDD, VSS, VDD) take a stack of two Via1, Via2 and Via3 on every rail of their own net, so the block's power grid reaches VDD and VSS on Metal4. The boundary keeps 0.48 um beside the rows and 0.42 um above and below, so that the rows' rails, taps and wells stay inside it, and `layout/lef.py --block` writes its LEF as CLASS BLOCK, without site and abutment. As in the kit's memory macros, the macro offers its pins above Metal1 only (A and X on their Metal2 straps, VDD and VSS on Metal2 to Metal4) and obstructs Metal1 over its whole area, so that no route lands among the dense Metal1 of its rows, and its antenna figures name Metal2. In the extracted psc12_array the X net carries 8.46 fF of wire and coupling capacitance, against 3.01 fF in twelve separate psc_x1 (the netlists of `signoff extract`), so the strap adds about 5.4 fF. Both generators can put the X strap on Metal3 (`x_layer`), which the resizing study tried and did not adopt, because it saves only 3% of that capacitance.
 
-setflt_m_x1 is two stages of two long-L inverters (L 0.455 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array, whose output drives one sg13g2_or2_1 input and the mean routed load of the four psc12_array outputs of the readout block (3.77 fF), and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml` on the current layouts gave errors of +2.5% at typical, +6.4% at slow and -3.5% at fast. The chain was shortened from L 0.46 um for the resized psc_x1 against the T2 of an intermediate route, and four later routes of the block moved T2 by up to 4.4% each. Its corner ratios differ from the array's, so the errors spread over about 10% at any length. It was not changed again, because a change of the filter's layout routes the block anew and moves T2 again (`doc/readout.rst`, Latch boundaries). The filter lies inside the four outputs' spread on today's route (0.644 to 0.701 ns at typical). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -47% in the sign-off run of the current layouts, and the same row catches it.
+setflt_m_x1 is two stages of two long-L inverters (L 0.42 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array at the stated detector load, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml` on the current layouts gave errors of +0.8% at typical, +5.6% at slow and -5.6% at fast. The chain length was chosen from a sweep of the extracted cell from L 0.415 to 0.435 um against the thresholds at the stated load, and 0.42 um balances the errors, because the chain's corner ratios (1.609 and 0.680) differ from the array's (1.535 and 0.727). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -48% in the sign-off run of the current layouts, and the same row catches it.
 
 srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6898, 1.1211 and 0.4680 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
 
@@ -69,9 +69,9 @@ A delay cell removes a pulse that is narrow against its own delay, as every long
 
 ## Readout block
 
-`block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, form hit with test_pulse through an OR-tree, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. The buffered ref_in drives a psc_x1 reference, whose output is ref1, a psc4_x1 reference, whose output is ref4, and a reference delay line of one dly1_x1 and one dly4_x1, whose output is refd, so that the long-L delay can be measured on the die. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 44 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 33 kit cells) with 2090 um2 of cell area in a 102.2 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
+`block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, drive one leaf sg13g2_or2_1 each, placed against their X pins, and form hit with test_pulse through an OR-tree in which every macro passes four stages, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. The buffered ref_in drives a psc_x1 reference and a psc4_x1 reference, each through a leaf gate of its own to ref1 and ref4, and a reference delay line of one dly1_x1 and one dly4_x1, whose output is refd, so that the long-L delay can be measured on the die. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 56 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 45 kit cells) with 2188 um2 of cell area in a 102.2 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
 
-To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step. The platform's own routing tracks serve, and the block uses them. psc12_array is a macro, and ORFS cuts the rows around it, so its Metal4 supplies reach the grid only through a macro grid in your PDN script, and the macro must lie under platform stripes of both supplies, as `block/macro_place.tcl` and `block/pdn.tcl` show.
+To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step. The platform's own routing tracks serve, and the block uses them. The thresholds and stretch figures hold at the stated detector load (`bench/detector_load.toml`): each psc_x1, psc4_x1 and psc12_array output drives input A of one sg13g2_or2_1 and nothing else, with 0.1 to 0.9 fF of routed net. Place that gate against the X pin before global placement, as `block/leaf_place.tcl` does, keep it with set_dont_touch, and check the routed nets with `python3 -m block.route_load --judge --spef ... --netlist ...`. psc12_array is a macro, and ORFS cuts the rows around it, so its Metal4 supplies reach the grid only through a macro grid in your PDN script, and the macro must lie under platform stripes of both supplies, as `block/macro_place.tcl` and `block/pdn.tcl` show.
 
 ## Pin access
 
@@ -88,9 +88,9 @@ The hold SDC puts a divided clock on the CLK pin of each ripple stage, so that e
 | placed, before repair | typ_1p20V_25C | -0.010 | 1 | 9.708 |
 | placed, before repair | slow_1p08V_125C | 0.101 | 0 | 9.533 |
 | placed, before repair | fast_1p32V_m40C | -0.074 | 8 | 9.815 |
-| routed | typ_1p20V_25C | 0.883 | 0 | 8.811 |
-| routed | slow_1p08V_125C | 1.551 | 0 | 8.011 |
-| routed | fast_1p32V_m40C | 0.509 | 0 | 9.188 |
+| routed | typ_1p20V_25C | 0.879 | 0 | 8.824 |
+| routed | slow_1p08V_125C | 1.544 | 0 | 8.034 |
+| routed | fast_1p32V_m40C | 0.507 | 0 | 9.196 |
 
 `signoff run signoff/hold.toml` checks the routed GDS of this run with the kit's DRC and LVS, because the [routed] table of `signoff/psmon.toml` holds the block. Its library is the three dly cells, the block's other project cells are [[cell]] entries, because routed LVS needs every project cell that the block places, and its corners repeat those of the locked limits, which only `signoff/psmon.toml` includes.
 
@@ -116,12 +116,12 @@ The folders char/, bench/ and block/ are Python packages, and the benches import
 | layout/ | the row and device module, one generator per cell family, the LEF writer and its check of cuts against the LEF |
 | cells/ | schematics (CDL), written apart from the layouts |
 | char/ | the characteriser, its cell and index table, the stated filter thresholds, stretch figures and narrowest pulses of the delay cells, and the Verilog and datasheet writers |
-| bench/ | the array response bench and the routed load it puts on the arrays, the charge budget of the array output, the resizing study, its candidates and the builder of their extracted arrays, the width-sorting bench, the latch boundary bench, and the leakage split and narrowest-pulse benches of the delay cells |
+| bench/ | the array response bench, the stated detector load and the record of the block's routed detector nets, the budget of the readout boundaries across the load band, the charge budget of the array output, the resizing study, its candidates and the builder of their extracted arrays, the width-sorting bench, the latch boundary bench, and the leakage split and narrowest-pulse benches of the delay cells |
 | lib/ | Liberty files, one per corner, generated by `char/characterise.py` and committed |
 | lef/ | LEF views, generated by `layout/lef.py` and committed; `make views` refreshes them |
 | verilog/ | Verilog models with specify blocks, generated from the typical Liberty file |
 | signoff/ | the sign-off configurations of the library and of the hold run, the locked limits and the pending list |
-| block/ | the readout block, its ORFS configuration with the macro placement and power grid scripts, the project-cell count check, the reader of the arrays' routed load, the Icarus testbench, and the hold run's configuration, SDC, timing script and check |
+| block/ | the readout block, its ORFS configuration with the macro placement and power grid scripts, the placement of the leaf gates, the project-cell count check, the check of the routed detector nets against the load band, the Icarus testbench, and the hold run's configuration, SDC, timing script and check |
 | doc/ | the design review table, the readout block description and the datasheets |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 
