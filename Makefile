@@ -4,7 +4,7 @@ CONFIG := signoff/psmon.toml
 # the routed block of the hold run, which one [routed] table cannot hold beside the block
 HOLD_CONFIG := signoff/hold.toml
 
-CELLS := psc_x1 psc4_x1 psc12_array dly1_x1 dly2_x1 dly4_x1 setflt_m_x1 srcap_x1
+CELLS := psc_x1 psc4_x1 psc12_array dly1_x1 dly2_x1 dly4_x1 setflt_s_x1 setflt_m_x1 srcap_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 ADOPTED := nmos1_0u75
@@ -58,8 +58,8 @@ build/gds/psc12_array.gds: layout/psc12.py layout/psc4.py layout/psc_x1.py layou
 build/gds/dly%_x1.gds: layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) dly.py ../$@ dly$*_x1
 
-build/gds/setflt_m_x1.gds: layout/setflt.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
-	cd layout && $(PYTHON) setflt.py ../$@ setflt_m_x1
+build/gds/setflt_%_x1.gds: layout/setflt.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
+	cd layout && $(PYTHON) setflt.py ../$@ setflt_$*_x1
 
 build/gds/srcap_x1.gds: layout/srcap.py layout/dly.py $(SHARED) | $(REQUIREMENTS)
 	cd layout && $(PYTHON) srcap.py ../$@
@@ -152,8 +152,10 @@ charge_budget: build/extracted/psc_x1.spice build/extracted/psc4_x1.spice build/
 dly_pulse: $(filter build/extracted/dly%,$(NETLISTS)) | $(REQUIREMENTS)
 	$(PYTHON) -m bench.dly_pulse --out char/pulses.toml
 
-# the range boundary of the setflt_m_x1 rung at its capture latch, behind char/thresholds.toml
-latch_boundary: build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice | $(REQUIREMENTS)
+# the range boundaries of the filter rungs at their capture latches, behind char/thresholds.toml
+latch_boundary: build/extracted/setflt_s_x1.spice build/extracted/setflt_m_x1.spice build/extracted/srcap_x1.spice \
+		| $(REQUIREMENTS)
+	$(PYTHON) -m bench.latch_boundary setflt_s_x1
 	$(PYTHON) -m bench.latch_boundary setflt_m_x1
 
 # the readout block again with hold repair limited to the dly cells, its timing before repair and

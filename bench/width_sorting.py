@@ -23,7 +23,11 @@ TAIL = 500e-12
 STEP = 1.9e-12
 
 # bracket widths, resolution and step limit, in ps
-WIDTHS = (200, 300, 400, 500, 600, 700, 800, 1000, 1200, 1400, 1700, 2000, 2400, 3000, 4000)
+# the first lies just above the full swing of the pulse's edges (161 ps)
+WIDTHS = (170, 200, 300, 400, 500, 600, 700, 800, 1000, 1200, 1400, 1700, 2000, 2400, 3000, 4000)
+# the specification's limit of a filter row, in %; a threshold below the narrowest pulse is judged
+# against it, because its error is then known only as a bound
+LIMIT_PCT = 10.0
 RESOLUTION = 2.0
 STEPS = 12
 
@@ -39,6 +43,24 @@ def stated_threshold(path, cell, corner):
 
 def error_pct(measured, stated):
     return 100.0 * (measured - stated) / stated
+
+
+def bound_pct(width, stated, limit=LIMIT_PCT):
+    """the error in % of a threshold that lies under the narrowest pulse of width ns, known only as
+    a bound; it decides the row only where it is already past the limit"""
+    bound = error_pct(width, stated)
+    if bound >= -limit:
+        raise ValueError(f"the narrowest width {width * 1000:g} ps already passes, and its error of at most "
+                         f"{bound:.3f}% decides nothing")
+    return bound
+
+
+class BelowRange(ValueError):
+    """the narrowest pulse of the bracket already passes"""
+
+    def __init__(self, width):
+        super().__init__(f"the narrowest width {width:g} ps already passes")
+        self.width = width
 
 
 def search(decide, widths=WIDTHS, resolution=RESOLUTION, steps=STEPS):
@@ -59,7 +81,7 @@ def search(decide, widths=WIDTHS, resolution=RESOLUTION, steps=STEPS):
     # bracket
     passed = outcomes(widths)
     if passed[0]:
-        raise ValueError(f"the narrowest width {widths[0]:g} ps already passes")
+        raise BelowRange(widths[0])
     if not passed[-1]:
         raise ValueError(f"the widest width {widths[-1]:g} ps does not pass")
     first = passed.index(True)
@@ -231,7 +253,16 @@ def main(argv=None):
     stated = stated_threshold(args.stated, args.cell, corner.name)
     began = clock.monotonic()
     bench = Bench(args.cell, corner, netlist, folder, kit, header)
-    found = bench.threshold()
+    try:
+        found = bench.threshold()
+    except BelowRange as below:
+        # The threshold lies under the narrowest pulse that the edges allow. Its error is then at
+        # most that pulse's, which decides the row only where it is already past the limit.
+        bound = bound_pct(below.width / 1000, stated)
+        print(f"threshold_error_pct = {bound:.3f}")
+        print(f"{args.cell} at {corner.name}: {below}, so the threshold error is at most {bound:.3f}%, "
+              f"{bench.runs} ngspice runs, {clock.monotonic() - began:.1f} s", file=sys.stderr)
+        return
     measured = found["threshold"] / 1000
 
     print(f"threshold_ns = {measured:.4f}")

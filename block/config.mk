@@ -6,7 +6,7 @@ export VERILOG_FILES = $(PSMON_ROOT)/block/readout.v
 export SDC_FILE = $(PSMON_ROOT)/block/readout.sdc
 
 # the library's own views beside the kit's
-export PSMON_CELLS = psc_x1 psc4_x1 psc12_array dly1_x1 dly2_x1 dly4_x1 setflt_m_x1 srcap_x1
+export PSMON_CELLS = psc_x1 psc4_x1 psc12_array dly1_x1 dly2_x1 dly4_x1 setflt_s_x1 setflt_m_x1 srcap_x1
 export ADDITIONAL_LEFS = $(foreach cell,$(PSMON_CELLS),$(PSMON_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(PSMON_CELLS),$(PSMON_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(PSMON_ROOT)/lib/psmon_typ_1p20V_25C.lib

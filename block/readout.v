@@ -8,7 +8,7 @@ module readout (
     output       ref4,
     output       refd,
     output       hit,
-    output       wide,
+    output [1:0] rung,
     output [7:0] count
 );
 
@@ -30,8 +30,8 @@ module readout (
   wire       ref4_unbuffered;
   wire       ref_delay1;
   wire       refd_unbuffered;
-  wire       hit_wide;
-  wire       wide_latched;
+  wire [1:0] past;
+  wire [1:0] rung_latched;
   wire       reset_n;
 
   // sensing macros
@@ -84,10 +84,13 @@ module readout (
   dly2_x1 commit_delay (.A(hit), .X(hit_delayed));
   sg13g2_inv_1 commit_strobe (.A(hit_delayed), .Y(strobe));
 
-  // first rung: wide is set by a hit wider than the setflt_m_x1 threshold, until reset
-  setflt_m_x1 rung_filter (.A(hit), .X(hit_wide));
-  srcap_x1 rung_latch (.S(hit_wide), .RESET_B(reset_n), .Q(wide_latched));
-  sg13g2_buf_1 port_wide (.A(wide_latched), .X(wide));
+  // rungs T1 and T2: each latch is set by a hit wider than its filter's threshold, until reset
+  setflt_s_x1 rung1_filter (.A(hit), .X(past[0]));
+  srcap_x1 rung1_latch (.S(past[0]), .RESET_B(reset_n), .Q(rung_latched[0]));
+  sg13g2_buf_1 port_rung1 (.A(rung_latched[0]), .X(rung[0]));
+  setflt_m_x1 rung2_filter (.A(hit), .X(past[1]));
+  srcap_x1 rung2_latch (.S(past[1]), .RESET_B(reset_n), .Q(rung_latched[1]));
+  sg13g2_buf_1 port_rung2 (.A(rung_latched[1]), .X(rung[1]));
 
   // 8-bit ripple counter
   sg13g2_dfrbp_1 count_bit0 (.CLK(strobe), .D(count_n[0]), .RESET_B(reset_n), .Q(count[0]), .Q_N(count_n[0]));

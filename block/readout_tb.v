@@ -4,13 +4,14 @@ module readout_tb;
   reg test_pulse = 1'b0;
   reg ref_in = 1'b0;
   reg rst_n = 1'b0;
-  wire ref1, ref4, refd, hit, wide;
+  wire ref1, ref4, refd, hit;
+  wire [1:0] rung;
   wire [7:0] count;
 
   readout dut (.test_pulse(test_pulse), .ref_in(ref_in), .rst_n(rst_n),
-               .ref1(ref1), .ref4(ref4), .refd(refd), .hit(hit), .wide(wide), .count(count));
+               .ref1(ref1), .ref4(ref4), .refd(refd), .hit(hit), .rung(rung), .count(count));
 
-  real tolerance, boundary;
+  real tolerance, boundary1, boundary2, limit;
   real hit_rise, ref1_rise, ref1_fall, ref4_rise, ref4_fall, refd_rise, refd_fall, ref_in_rise, ref_in_fall;
   real expected_width;
   integer hits = 0;
@@ -22,6 +23,8 @@ module readout_tb;
   reg [8*256-1:0] cases_path;
   reg [8*256-1:0] line;
   reg [8*32-1:0] keyword;
+  reg [8*8-1:0] pattern, counted;
+  integer position, matched;
   integer file, status, repeats, index, line_number;
   real width, gap;
 
@@ -59,7 +62,8 @@ module readout_tb;
       $finish;
     end
     if (!$value$plusargs("tolerance=%f", tolerance)) tolerance = 0.05;
-    if (!$value$plusargs("boundary=%f", boundary)) boundary = 0.0;
+    if (!$value$plusargs("boundary1=%f", boundary1)) boundary1 = 0.0;
+    if (!$value$plusargs("boundary2=%f", boundary2)) boundary2 = 0.0;
     file = $fopen(cases_path, "r");
     if (file == 0) begin
       $display("RESULT ERROR cannot open %0s", cases_path);
@@ -70,7 +74,7 @@ module readout_tb;
     #100 rst_n = 1'b1;
     #20 watching = 1'b1;
     check(count === 8'd0, "count is not zero after reset");
-    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0 && refd === 1'b0 && wide === 1'b0,
+    check(hit === 1'b0 && ref1 === 1'b0 && ref4 === 1'b0 && refd === 1'b0 && rung === 2'b00,
           "outputs are not low after reset");
 
     while (!$feof(file)) begin
@@ -99,36 +103,50 @@ module readout_tb;
         check(count === expected_count, "counter differs from the pulses sent");
         $display("pulses %0d of %0.3f ns: hits %0d, count %0d", repeats, width, hits, count);
       end else if (keyword == "boundary") begin
-        // one pulse at a share of the rung's range boundary of the corner that runs
-        status = $sscanf(line, "%s %f", keyword, width);
-        if (status != 2 || width <= 0 || boundary <= 0) begin
-          $display("RESULT ERROR line %0d: cannot read '%0s', or no +boundary", line_number, line);
+        // one pulse at a share of a rung's range boundary of the corner that runs; + checks that
+        // the counter counts it, - leaves the counter to the pulses cases, because the commit delay
+        // removes a hit about as narrow as itself
+        status = $sscanf(line, "%s %d %f %s", keyword, index, width, counted);
+        limit = index == 1 ? boundary1 : index == 2 ? boundary2 : 0.0;
+        if (status != 4 || width <= 0 || limit <= 0 || (counted != "+" && counted != "-")) begin
+          $display("RESULT ERROR line %0d: cannot read '%0s', or no +boundary%0d", line_number, line, index);
           $finish;
         end
-        expected_width = width * boundary;
+        expected_width = width * limit;
         test_pulse = 1'b1;
         #(expected_width) test_pulse = 1'b0;
         #(20);
         expected_hits = expected_hits + 1;
-        expected_count = (expected_count + 1) % 256;
         check(hits == expected_hits, "hit count differs from the pulses sent");
-        check(count === expected_count, "counter differs from the pulses sent");
-        $display("boundary pulse of %0.3f ns: hits %0d, count %0d, wide %0d", expected_width, hits, count, wide);
+        if (counted == "+") begin
+          expected_count = (expected_count + 1) % 256;
+          check(count === expected_count, "counter differs from the pulses sent");
+        end else begin
+          expected_count = count;
+        end
+        $display("boundary pulse of %0.3f ns at rung %0d: hits %0d, count %0d, rung %b", expected_width, index,
+                 hits, count, rung);
       end else if (keyword == "reset") begin
         rst_n = 1'b0;
         #10;
-        check(count === 8'd0 && wide === 1'b0, "count or wide is not zero under reset");
+        check(count === 8'd0 && rung === 2'b00, "count or rung is not zero under reset");
         rst_n = 1'b1;
         #10;
         expected_count = 0;
-      end else if (keyword == "wide") begin
-        status = $sscanf(line, "%s %d", keyword, repeats);
-        if (status != 2 || repeats > 1) begin
+      end else if (keyword == "rung") begin
+        // rung 2 first, as the bus prints; - leaves a rung unchecked
+        status = $sscanf(line, "%s %s", keyword, pattern);
+        if (status != 2) begin
           $display("RESULT ERROR line %0d: cannot read '%0s'", line_number, line);
           $finish;
         end
-        check(wide === repeats[0], "wide differs from the pulses sent");
-        $display("wide %0d", wide);
+        matched = 1;
+        for (position = 0; position < 2; position = position + 1) begin
+          if (pattern[8*position +: 8] == "1" && rung[position] !== 1'b1) matched = 0;
+          if (pattern[8*position +: 8] == "0" && rung[position] !== 1'b0) matched = 0;
+        end
+        check(matched, "rung differs from the pulses sent");
+        $display("rung %b", rung);
       end else if (keyword == "ref") begin
         status = $sscanf(line, "%s %f %f", keyword, width, gap);
         if (status != 3 || width <= 0 || gap <= 0) begin

@@ -14,10 +14,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TYPICAL = "typ_1p20V_25C"
 TESTBENCH = ROOT / "block" / "readout_tb.v"
 CASES = ROOT / "tests" / "cases" / "readout" / "pulses.txt"
-RUNG = "setflt_m_x1"
+# the filters of the rungs, rung 1 first
+RUNGS = ("setflt_s_x1", "setflt_m_x1")
 RESULT = re.compile(r"^RESULT (PASS|FAIL|ERROR)\b(.*)$", re.M)
-CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": (), "wide": (int,),
-              "boundary": (float,)}
+CASE_FORMS = {"pulses": (int, float, float), "ref": (float, float), "reset": (), "rung": (str,),
+              "boundary": (int, float, str)}
 
 
 class SimulationError(Exception):
@@ -53,9 +54,13 @@ def read_cases(path):
             numbers = [kind(value) for kind, value in zip(form, values)]
         except ValueError:
             raise SimulationError(f"{path}:{number}: cannot read '{raw.strip()}'") from None
-        if keyword == "wide":
-            if numbers[0] not in (0, 1):
-                raise SimulationError(f"{path}:{number}: wide is 0 or 1")
+        if keyword == "rung":
+            if len(numbers[0]) != len(RUNGS) or set(numbers[0]) - set("01-"):
+                raise SimulationError(f"{path}:{number}: rung takes {len(RUNGS)} of 0, 1 or -")
+        elif keyword == "boundary":
+            if not 1 <= numbers[0] <= len(RUNGS) or numbers[1] <= 0 or numbers[2] not in "+-" or len(numbers[2]) != 1:
+                raise SimulationError(f"{path}:{number}: boundary takes a rung of 1 to {len(RUNGS)}, a positive "
+                                      f"share and + or -")
         elif any(value <= 0 for value in numbers):
             raise SimulationError(f"{path}:{number}: values must be positive")
         lines.append(" ".join([keyword] + values))
@@ -88,9 +93,10 @@ def models(corner=None):
     return found
 
 
-def boundary(corner):
+def boundaries(corner):
+    """the range boundary of each rung at the corner, rung 1 first"""
     try:
-        return thresholds.boundary(RUNG, corner or TYPICAL)
+        return [thresholds.boundary(cell, corner or TYPICAL) for cell in RUNGS]
     except thresholds.ThresholdError as error:
         raise SimulationError(str(error)) from None
 
@@ -99,7 +105,7 @@ def simulate(netlist, work, cases=CASES, tolerance=0.05, corner=None):
     netlist = pathlib.Path(netlist)
     if not netlist.is_file():
         raise SimulationError(f"no netlist {netlist}")
-    limit = boundary(corner)
+    limits = boundaries(corner)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
@@ -117,7 +123,7 @@ def simulate(netlist, work, cases=CASES, tolerance=0.05, corner=None):
         errors = [line for line in compiled.stderr.splitlines() if "error" in line.lower()]
         raise SimulationError("iverilog failed:\n" + "\n".join(errors[-20:] or compiled.stderr.splitlines()[-20:]))
     run = subprocess.run(["vvp", "-n", str(program), f"+cases={clean}", f"+tolerance={tolerance}",
-                          f"+boundary={limit}"],
+                          *(f"+boundary{index}={limit}" for index, limit in enumerate(limits, 1))],
                          capture_output=True, text=True, cwd=work)
     output = run.stdout + run.stderr
     (work / "vvp.out").write_text(output)

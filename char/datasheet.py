@@ -34,6 +34,10 @@ DESCRIPTIONS = {
     "dly1_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.25 ns at typical.",
     "dly2_x1": "Long-L delay buffer, X = A, with a nominal delay of 0.5 ns at typical.",
     "dly4_x1": "Long-L delay buffer, X = A, with a nominal delay of 1.0 ns at typical.",
+    "setflt_s_x1": "SET-width filter, X = A AND A delayed through two stages of L 0.19 um. A positive "
+                   "pulse on A narrower than the threshold is removed, and a wider one passes, "
+                   "shortened by about the threshold. A falling A ends the output pulse within "
+                   "one gate delay.",
     "setflt_m_x1": "SET-width filter, X = A AND A delayed through two long-L stages. A positive "
                    "pulse on A narrower than the threshold is removed, and a wider one passes, "
                    "shortened by about the threshold. A falling A ends the output pulse within "

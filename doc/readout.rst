@@ -217,8 +217,9 @@ the smaller width step to a neighbouring LET bound. The budget gives the range
 of the filter error e that keeps the rung inside the step under all three loads,
 and the symmetric limit that a filter row may hold. Its latch offsets are those
 of setflt_m_x1 and srcap_x1 from one run of ``make latch_boundary`` (see Latch
-boundaries), and the rungs of T1 and T3 take the same offsets until they are
-built. From ``python3 -m bench.load_budget`` on the array response run of
+boundaries), and the rung of T3 takes the same offsets until it is built. The
+T1 rung's own offsets, measured since (6.2, 12.5 and 4.7 ps), move its allowance
+by about one point. From ``python3 -m bench.load_budget`` on the array response run of
 Thresholds:
 
 .. list-table::
@@ -329,32 +330,32 @@ PLACE_DENSITY raised from 0.35 to 0.50, in fF:
      - Route at PLACE_DENSITY 0.50
    * - sense[0]
      - psc12_array sense0
-     - 0.3472
-     - 0.3464
+     - 0.3591
+     - 0.3837
    * - sense[1]
      - psc12_array sense1
-     - 0.3472
-     - 0.3472
+     - 0.3464
+     - 0.3464
    * - sense[2]
      - psc12_array sense2
-     - 0.3417
      - 0.3472
+     - 0.3417
    * - sense[3]
      - psc12_array sense3
-     - 0.3464
-     - 0.3464
+     - 0.3472
+     - 0.3473
    * - ref4_sense
      - psc4_x1 ref_psc4
      - 0.2127
-     - 0.2127
+     - 0.1894
    * - ref1_sense
      - psc_x1 ref_psc1
-     - 0.3261
-     - 0.2204
+     - 0.2199
+     - 0.2199
 
 The second placement moved the standard cells that are not fixed (count_bit0
-from (107.52, 52.92) to (106.08, 60.48) µm, rung_filter from (105.60, 64.26) to
-(95.04, 56.70) µm). Every net of both routes lies inside the band, each drives
+from (109.44, 52.92) to (106.56, 60.48) µm, rung1_filter from (103.20, 56.70)
+to (84.00, 56.70) µm). Every net of both routes lies inside the band, each drives
 only its leaf, and the block check passed on both. Nothing in char/thresholds.toml, the stretch
 figures or the boundary rows is taken from the route, so the second route left
 them as they were. Before the leaves, the four array outputs carried 1.31 to
@@ -510,9 +511,10 @@ leaf sg13g2_or2_1 each (Detector load), and the leaves and test_pulse enter an
 OR-tree of four more sg13g2_or2_1, whose output is hit. hit,
 delayed through one dly2_x1 and inverted, clocks an 8-bit ripple counter of
 sg13g2_dfrbp_1 on every falling edge, so every hit is counted and count is that
-counter. One rung of the ladder is built: hit enters a setflt_m_x1, whose
-output sets a srcap_x1, so the output wide rises after the first hit wider
-than the rung's boundary and stays high until rst_n. The buffered ref_in drives
+counter. Two rungs of the ladder are built: hit enters a setflt_s_x1 and a
+setflt_m_x1, each of whose outputs sets a srcap_x1, so the output rung[0] rises
+after the first hit wider than the T1 rung's boundary, and rung[1] after the
+first hit wider than the T2 rung's boundary, and each stays high until rst_n. The buffered ref_in drives
 one psc_x1 and one psc4_x1, each through its own leaf gate to ref1 and ref4, and the
 reference delay line of one dly1_x1 and one dly4_x1, whose output is refd. sel
 and trim are not yet ports.
@@ -542,12 +544,15 @@ and trim are not yet ports.
    * - dly4_x1
      - 1
      - the reference delay line, second stage
+   * - setflt_s_x1
+     - 1
+     - the filter of the T1 rung
    * - setflt_m_x1
      - 1
      - the filter of the T2 rung
    * - srcap_x1
-     - 1
-     - the capture latch of the T2 rung, whose Q is wide
+     - 2
+     - the capture latches of the T1 and T2 rungs, whose Q are rung[0] and rung[1]
    * - sg13g2_tielo
      - 10
      - the macro inputs, and input B of the six leaf gates
@@ -561,11 +566,11 @@ and trim are not yet ports.
      - 8
      - counter
    * - sg13g2_buf_1
-     - 6
-     - port buffers of ref_in, ref1, ref4, refd, rst_n and wide
+     - 7
+     - port buffers of ref_in, ref1, ref4, refd, rst_n, rung[0] and rung[1]
 
 The flow cannot buffer a port whose net reaches a kept instance, so the
-buffers of ref_in, ref1, ref4, refd, rst_n and wide are drawn in the netlist and
+buffers of ref_in, ref1, ref4, refd, rst_n and rung are drawn in the netlist and
 kept as well. The flow's own port buffering adds sg13g2_buf_1 on the other
 ports. The nets driven by psc_x1, psc4_x1 and psc12_array are kept too. Their
 slow restoring edge is the stretch, and repair_design would otherwise buffer
@@ -582,9 +587,9 @@ block/config.mk is the ORFS configuration (platform ihp-sg13g2, die 150 by
 of about 100 µm). block/dont_touch.tcl joins the supplies of the project
 instances and then keeps them, because the flow's later global connections
 skip kept instances. In the routed block of ``make block`` on the current
-sources, the netlist holds 56 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
-1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 45 kit cells)
-with 2188 µm² of cell area in a 102.2 by 98.3 µm core, without fill and decap
+sources, the netlist holds 59 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1,
+1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_s_x1, 1 setflt_m_x1, 2 srcap_x1 and
+46 kit cells) with 2243 µm² of cell area in a 102.2 by 98.3 µm core, without fill and decap
 cells.
 
 Macro placement and power grid
@@ -708,6 +713,14 @@ that the filter leaves just above its threshold, so the boundary lies 6.2, 15.7
 and 3.1 ps above the filter's own threshold at typical, slow and fast, where a
 latch of kit gates needs 65 to 135 ps more (design review finding 27).
 
+The rung of T1 is setflt_s_x1 into its own srcap_x1, and its boundary lies
+6.2, 12.5 and 4.7 ps above the filter's own threshold. setflt_s_x1 has two
+stages at L 0.19 µm. A sweep of its extracted cell gave 0.3742 ns at typical at
+L 0.24 µm and 0.3992 ns at 0.26 µm, and one stage at L 0.40 µm gave 0.3273 ns,
+so two stages at 0.19 µm give T1 within 3.6% at every corner (0.3164, 0.4852 and
+0.2180 ns against 0.311, 0.477 and 0.226 ns), with corner ratios of 1.533 and
+0.689 against the array's 1.535 and 0.727.
+
 The chain of setflt_m_x1 was chosen against T1 to T3 at the stated detector
 load. A sweep of the extracted cell gave these thresholds (ns) against T2 of
 0.621, 0.954 and 0.451 ns:
@@ -749,31 +762,60 @@ balances them at +5.6 and -5.6%. The budget of Detector load allows T2's filter
    :header-rows: 1
 
    * - Corner
-     - T2 stated (ns)
-     - setflt_m_x1 threshold (ns)
+     - Rung
+     - Stated threshold (ns)
+     - Filter threshold (ns)
      - Boundary at srcap_x1 (ns)
      - Boundary stated (ns)
    * - typ_1p20V_25C
+     - T1
+     - 0.311
+     - 0.3164
+     - 0.3227
+     - 0.323
+   * - typ_1p20V_25C
+     - T2
      - 0.621
      - 0.6258
      - 0.6320
      - 0.632
    * - slow_1p08V_125C
+     - T1
+     - 0.477
+     - 0.4852
+     - 0.4977
+     - 0.498
+   * - slow_1p08V_125C
+     - T2
      - 0.954
      - 1.0070
      - 1.0227
      - 1.023
    * - fast_1p32V_m40C
+     - T1
+     - 0.226
+     - 0.2180
+     - 0.2227
+     - 0.223
+   * - fast_1p32V_m40C
+     - T2
      - 0.451
      - 0.4258
      - 0.4289
      - 0.429
 
 The filter thresholds and boundaries are those of one run of ``make
-latch_boundary`` on the setflt_m_x1 of L 0.42 µm, and the width-sorting bench
-in ``signoff run signoff/psmon.toml`` gave the same filter thresholds. The
-Icarus cases at 0.9 and 1.1 times the stated boundary keep the 10% guard band,
-and the model threshold lies inside it at every corner.
+latch_boundary`` on the current cells, and the width-sorting bench in ``signoff
+run signoff/psmon.toml`` gave the same filter thresholds. The Icarus cases of
+tests/cases/readout/boundaries.txt send pulses of 0.9, 1.1 and 2 times each
+stated boundary on the routed netlist with the models of each corner, and check
+both flags. The shares keep the 10% guard band, and the model threshold lies
+inside it at every corner. The T1 cases leave the counter unchecked, because
+their pulses (0.20 to 0.55 ns) are narrower than the commit delay may keep
+(``library:readout:narrow_hits``). Twice the T1 boundary lies near the T2
+boundary, because T1 is half of T2, so that case checks rung[0] only. A patch
+that sets either latch from hit itself (tests/cases/readout/rung1_bypassed.patch
+and rung_bypassed.patch) fails the cases at slow.
 
 Double-hit estimate
 -------------------

@@ -4,8 +4,9 @@ import sys
 from dly import covers_track
 from rowcell import RowCell, column_gap
 
-# a stage is two long-L inverters; widths in um (NMOS, PMOS)
+# a stage is two inverters of the chain length; widths in um (NMOS, PMOS)
 VARIANTS = {
+    "setflt_s_x1": {"long": 0.19, "stages": 2, "chain": (0.15, 0.36)},
     "setflt_m_x1": {"long": 0.42, "stages": 2, "chain": (0.15, 0.36)},
 }
 NAND = (0.64, 0.42)

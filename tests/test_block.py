@@ -16,7 +16,7 @@ SYNTHESISED = ROOT / "build" / "block" / "readout_synth.v"
 PDN_STAGE = ROOT / "build" / "orfs" / "results" / "ihp-sg13g2" / "readout" / "base" / "2_3_floorplan_tapcell.odb"
 
 PLANNED = {"psc_x1": 1, "psc4_x1": 1, "psc12_array": 4, "dly1_x1": 1, "dly2_x1": 1, "dly4_x1": 1,
-           "setflt_m_x1": 1, "srcap_x1": 1}
+           "setflt_s_x1": 1, "setflt_m_x1": 1, "srcap_x1": 2}
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 
@@ -42,7 +42,7 @@ def test_routed_netlist_keeps_every_project_cell(capsys):
 @pytest.mark.parametrize("cell, instance, planned", [
     ("psc_x1", "ref_psc1", 1),
     ("psc12_array", "sense0", 4),
-    ("srcap_x1", "rung_latch", 1),
+    ("srcap_x1", "rung1_latch", 2),
 ])
 def test_routed_netlist_with_one_more_fails(tmp_path, capsys, cell, instance, planned):
     text = ROUTED.read_text()
@@ -57,7 +57,8 @@ def test_routed_netlist_with_one_more_fails(tmp_path, capsys, cell, instance, pl
 @pytest.mark.parametrize("cell, instance, planned", [
     ("psc12_array", "sense3", 4),
     ("dly2_x1", "commit_delay", 1),
-    ("setflt_m_x1", "rung_filter", 1),
+    ("setflt_m_x1", "rung2_filter", 1),
+    ("setflt_s_x1", "rung1_filter", 1),
 ])
 def test_routed_netlist_with_one_fewer_fails(tmp_path, capsys, cell, instance, planned):
     text = ROUTED.read_text()
@@ -213,15 +214,16 @@ def test_plan_counts_every_pulse(tmp_path):
 def test_routed_rung_sorts_pulses_around_its_boundary_at_each_corner(tmp_path, corner):
     passed, detail, output = simulate.simulate(ROUTED, tmp_path, CASES / "readout" / "boundaries.txt", corner=corner)
     assert passed, output
-    assert output.count("boundary pulse") == 5
+    assert output.count("boundary pulse") == 8
 
 
-def test_rung_bypassed_fails_the_boundary_cases(tmp_path):
-    netlist = planted_rtl(tmp_path, "rung_bypassed.patch")
+@pytest.mark.parametrize("patch", ["rung1_bypassed.patch", "rung_bypassed.patch"])
+def test_rung_bypassed_fails_the_boundary_cases(tmp_path, patch):
+    netlist = planted_rtl(tmp_path, patch)
     passed, _, output = simulate.simulate(netlist, tmp_path / "run", CASES / "readout" / "boundaries.txt",
                                           corner="slow_1p08V_125C")
     assert not passed
-    assert "wide differs" in output
+    assert "rung differs" in output
 
 
 def test_boundary_case_without_a_stated_boundary_fails(tmp_path):
@@ -258,7 +260,7 @@ BYPASS_MISS = pytest.mark.xfail(strict=True, reason="no typical case below the r
 @pytest.mark.parametrize("patch, symptom", [
     ("wrong_ripple_clock.patch", "counter differs"),
     ("test_pulse_cut.patch", "hit count differs"),
-    pytest.param("rung_bypassed.patch", "wide differs", marks=BYPASS_MISS),
+    pytest.param("rung_bypassed.patch", "rung differs", marks=BYPASS_MISS),
 ])
 def test_planted_netlist_bug_fails(tmp_path, patch, symptom):
     netlist = planted_rtl(tmp_path, patch)

@@ -24,11 +24,12 @@ BUILDERS = {
     "psc4_x1": psc4.build,
     "psc12_array": psc12.build,
     "dly2_x1": dly.build,
+    "setflt_s_x1": lambda: setflt.build("setflt_s_x1"),
     "setflt_m_x1": setflt.build,
     "srcap_x1": srcap.build,
 }
 WITH_VIAS = ("psc4_x1", "psc12_array")
-WITHOUT_VIAS = ("psc_x1", "dly2_x1", "setflt_m_x1", "srcap_x1")
+WITHOUT_VIAS = ("psc_x1", "dly2_x1", "setflt_s_x1", "setflt_m_x1", "srcap_x1")
 CUT_RECT = re.compile(r"^\s+RECT (\S+) (\S+) (\S+) (\S+) ;$")
 
 

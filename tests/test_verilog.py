@@ -236,7 +236,7 @@ PULSES = """\
 module bench;
   reg a = 1'b0;
   wire x;
-  setflt_m_x1 dut (x, a);
+  {cell} dut (x, a);
   always @(posedge x) $display("pass %0.3f", $realtime);
   initial begin
     #10 a = 1'b1;
@@ -251,18 +251,19 @@ endmodule
 
 # listed miss: at slow the rise delay less the fall delay of setflt_m_x1 is 0.975 ns, 2.2% above the
 # stated 0.954 ns, so the model also removes the pulse 2% above it (signoff/pending)
-@pytest.mark.parametrize("corner", ["typ_1p20V_25C",
-                                    pytest.param("slow_1p08V_125C", marks=pytest.mark.xfail(
-                                        strict=True, reason="model threshold 2.2% above the stated one at slow")),
-                                    "fast_1p32V_m40C"])
-def test_filter_model_passes_pulses_above_the_stated_threshold_only(tmp_path, corner):
+@pytest.mark.parametrize("cell, corner", [("setflt_s_x1", "typ_1p20V_25C"), ("setflt_s_x1", "slow_1p08V_125C"),
+                                          ("setflt_s_x1", "fast_1p32V_m40C"), ("setflt_m_x1", "typ_1p20V_25C"),
+                                          pytest.param("setflt_m_x1", "slow_1p08V_125C", marks=pytest.mark.xfail(
+                                              strict=True, reason="model threshold 2.2% above the stated one at slow")),
+                                          ("setflt_m_x1", "fast_1p32V_m40C")])
+def test_filter_model_passes_pulses_above_the_stated_threshold_only(tmp_path, cell, corner):
     from char import thresholds
     library = libread.read(ROOT / "lib" / f"psmon_{corner}.lib")
-    stated = thresholds.stated("setflt_m_x1", corner)
-    (tmp_path / "setflt_m_x1.v").write_text(verilog.model(library, "setflt_m_x1", SLEW, LOAD, "probe.lib"))
-    (tmp_path / "bench.v").write_text(PULSES.format(short=f"{0.98 * stated:.4f}", long=f"{1.02 * stated:.4f}"))
+    stated = thresholds.stated(cell, corner)
+    (tmp_path / f"{cell}.v").write_text(verilog.model(library, cell, SLEW, LOAD, "probe.lib"))
+    (tmp_path / "bench.v").write_text(PULSES.format(cell=cell, short=f"{0.98 * stated:.4f}", long=f"{1.02 * stated:.4f}"))
     subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"),
-                    str(tmp_path / "setflt_m_x1.v")], check=True, capture_output=True, text=True)
+                    str(tmp_path / f"{cell}.v")], check=True, capture_output=True, text=True)
     shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True, text=True).stdout
     passes = [float(time) for time in re.findall(r"pass (\S+)", shown)]
     # only the second pulse, which starts at 20 ns plus the first pulse, passes

@@ -127,12 +127,23 @@ def test_bench_exits_non_zero_on_a_missing_stated_value(tmp_path):
     assert figures(result.stdout) == {}
 
 
-def test_bench_exits_non_zero_when_the_narrowest_width_passes(tmp_path):
+def test_a_threshold_under_the_narrowest_width_gives_its_bound(tmp_path):
+    # the stand-in without a stage passes 170 ps at typical; against 0.95 ns that is at most -82.1%
     result = run_bench("setflt_test", "--corner", TYPICAL, "--netlist", CASES / "missing_delay_stage.spice",
                        "--work", tmp_path, "--stated", STATED)
-    assert result.returncode != 0
-    assert "narrowest width 200 ps already passes" in result.stderr
-    assert figures(result.stdout) == {}
+    assert result.returncode == 0, result.stderr
+    assert "narrowest width 170 ps already passes" in result.stderr
+    assert figures(result.stdout) == {"threshold_error_pct": pytest.approx((0.17 - 0.95) / 0.95 * 100, abs=1e-3)}
+
+
+# a bound just past the limit decides the row, one just inside it decides nothing
+@pytest.mark.parametrize("stated, decided", [(0.1889, True), (0.1888, False)])
+def test_a_bound_decides_only_past_the_limit(stated, decided):
+    if decided:
+        assert width_sorting.bound_pct(0.17, stated) < -10
+    else:
+        with pytest.raises(ValueError, match="decides nothing"):
+            width_sorting.bound_pct(0.17, stated)
 
 
 # error sign

@@ -12,10 +12,11 @@ This library holds the custom cells of an on-chip particle monitor built on puls
 | dly1_x1 | X = A, long-L delay, nominal 0.25 ns at typical | 8 | 14.52 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly2_x1 | X = A, long-L delay, nominal 0.5 ns at typical | 9 | 16.33 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
 | dly4_x1 | X = A, long-L delay, nominal 1.0 ns at typical | 11 | 19.96 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners |
+| setflt_s_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.311 ns stated at typical) | 16 | 29.03 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 3.6% of the stated value at every corner |
 | setflt_m_x1 | X = A AND A delayed, removes positive pulses narrower than its threshold (0.621 ns stated at typical) | 18 | 32.66 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners, threshold within 5.6% of the stated value at every corner |
 | srcap_x1 | RS capture latch: S high sets Q, RESET_B low clears Q and wins over S | 10 | 18.14 | drawn, DRC, LVS, LEF and abutment clean, characterised at three corners with its preset and clear arcs, pulse widths, recovery and removal |
 
-For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (setflt_s_x1, setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 is 5.44 um2, sg13g2_dlygate4sd3_1 is 16.33 um2, sg13g2_dlygate4sd3_1 with sg13g2_and2_1, the kit's nearest filter, is 25.40 um2, and the kit's latch with reset, sg13g2_dllrq_1, is 29.03 um2. The areas are those of the sign-off run of `make` on the current sources (figures CELL.area_um2). The remaining cells of the specification (setflt_l_x1, pdly_x1) are not built yet and are listed in `signoff/pending`.
 
 psc_x1 is sized for SG13G2 by the resizing study of `doc/resizing.rst` (`bench/resizing.py`, at three corners), in two rounds: 21 candidates on twelve cells sharing one output, then 12 changes of the first round's cell on their own extracted psc4_x1 and psc12_array under the routed load. NMOS1 is one 0.75 um finger, PMOS1 two 0.15 by 2 um devices in series, PMOS2 1.0 um in two fingers that share the X drain, and NMOS2 0.15 by 4.5 um. On the extracted psc12_array an Inverter 1 strike of LET 1 is a full-swing hit at every corner, and the narrowest Inverter 1 hit is at least 3.1 times the widest Inverter 2 hit. An Inverter 2 strike of LET 1 is a hit on psc4_x1 at every corner and on psc12_array at none, which stands on `signoff/pending`. psc4_x1 keeps the hit at the upper edge of the detector load band (0.9 fF), where it needs 17.65 fC at fast. `bench/charge_budget.py` (`make charge_budget`) splits the Inverter 2 detection threshold of each array into the charge on each part of X at VDD/2 (PMOS2 and NMOS2 drains, wiring, straps, routed net and OR input) and the charge that NMOS2 removes, and fails unless the sum comes within 10% of the bisected threshold. It comes within 2.0 to 6.4%, and on twelve cells the NMOS2 channel, its conduction and the strike after the peak take 68 to 76% of the threshold. `layout/psc_x1.py` draws any size of the study's family and sets the width from the devices. The N devices share one Activ run and so do the P devices, and PMOS1 and NMOS2 are drawn as gates along x across a 0.15 um channel. The Inverter 1 node is labelled n1 in the top cell so that a bench can reach it after extraction.
 
@@ -29,7 +30,9 @@ The array response study is also signoff's bench `array_response` (`python3 -m b
 
 setflt_m_x1 is two stages of two long-L inverters (L 0.42 um, on the same 0.15 um NMOS as the restoring NMOS2 of psc_x1), a NAND2 of A and the delayed A, and an output inverter. Its threshold is stated per corner in `char/thresholds.toml`, a source file that no measurement writes, at the Inverter 2 width of LET 5 of the extracted psc12_array at the stated detector load, and `bench/width_sorting.py` measures the extracted cell against it in sign-off. The run of `signoff run signoff/psmon.toml` on the current layouts gave errors of +0.8% at typical, +5.6% at slow and -5.6% at fast. The chain length was chosen from a sweep of the extracted cell from L 0.415 to 0.435 um against the thresholds at the stated load, and 0.42 um balances the errors, because the chain's corner ratios (1.609 and 0.680) differ from the array's (1.535 and 0.727). A patch that removes one stage (`tests/faults/missing_delay_stage.patch`) moves the error to -44 to -48% in the sign-off run of the current layouts, and the same row catches it.
 
-srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_m_x1 that sets the extracted srcap_x1, at each corner. Its run on the current layouts gave 0.6898, 1.1211 and 0.4680 ns at typical, slow and fast, which `char/thresholds.toml` states as the rung's range boundaries.
+setflt_s_x1 is the same filter with two stages at L 0.19 um, 16 sites wide. It is stated at T1, half of T2, because the array gives no Inverter 2 hit at LET 1, and its chain length came from a sweep of the extracted cell (doc/readout.rst, Latch boundaries). The sign-off run gave errors of +1.7% at typical, +1.7% at slow and -3.6% at fast. Its corner ratios (1.533 and 0.689) lie close to the array's, so one length holds every corner within 3.6%. `tests/faults/missing_delay_stage_s.patch` removes one of its stages, and its row catches it (-24.8 to -35.3% in the sign-off run of the current layouts). Without a stage its threshold at fast lies under the narrowest pulse that the bench's edges allow (170 ps, against a full swing of the 0.0966 ns edges of 161 ps), so its error there is known only as a bound. `bench/width_sorting.py` prints that bound only where it is already past the specification's 10%, and otherwise stops undecided.
+
+srcap_x1 is an OAI21 of S or the fed-back node, and RESET_B, with a small feedback inverter and a separate output inverter, so the load on Q never reaches the loop. The PMOS stack of S and the fed-back node is narrow against 1 um NMOS, so the latch is set by the short runt that setflt_m_x1 leaves just above its threshold. `make latch_boundary` runs `bench/latch_boundary.py`, which finds the narrowest pulse into the extracted setflt_s_x1 or setflt_m_x1 that sets the extracted srcap_x1, at each corner, and the filter's own threshold. Its run on the current layouts gave 0.3227, 0.4977 and 0.2227 ns for the T1 rung and 0.6320, 1.0227 and 0.4289 ns for the T2 rung at typical, slow and fast, which `char/thresholds.toml` states as the rungs' range boundaries.
 
 ## Characterisation
 
@@ -69,13 +72,13 @@ A delay cell removes a pulse that is narrow against its own delay, as every long
 
 ## Readout block
 
-`block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, drive one leaf sg13g2_or2_1 each, placed against their X pins, and form hit with test_pulse through an OR-tree in which every macro passes four stages, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. One rung of the ladder is built, a setflt_m_x1 whose output sets a srcap_x1, whose Q is the flag wide. The buffered ref_in drives a psc_x1 reference and a psc4_x1 reference, each through a leaf gate of its own to ref1 and ref4, and a reference delay line of one dly1_x1 and one dly4_x1, whose output is refd, so that the long-L delay can be measured on the die. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 56 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_m_x1, 1 srcap_x1 and 45 kit cells) with 2188 um2 of cell area in a 102.2 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
+`block/readout.v` is the first version of the monitor's readout: four psc12_array macros, each with A tied low by its own sg13g2_tielo, drive one leaf sg13g2_or2_1 each, placed against their X pins, and form hit with test_pulse through an OR-tree in which every macro passes four stages, and an 8-bit ripple counter of sg13g2_dfrbp_1 counts every hit on its falling edge delayed through dly2_x1. Two rungs of the ladder are built, setflt_s_x1 (T1) and setflt_m_x1 (T2), each of whose outputs sets a srcap_x1, whose Q is the flag rung[0] or rung[1]. The buffered ref_in drives a psc_x1 reference and a psc4_x1 reference, each through a leaf gate of its own to ref1 and ref4, and a reference delay line of one dly1_x1 and one dly4_x1, whose output is refd, so that the long-L delay can be measured on the die. `make block` places and routes it with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from `block/config.mk`, and `signoff run` checks the routed GDS with the kit's DRC and LVS. Each macro is placed where a TopMetal1 stripe of one supply crosses a TopMetal2 stripe of the other (`block/macro_place.tcl`), and the macro grids of `block/pdn.tcl` join its Metal4 supplies to both. check_power_grid stops the flow before placement if either supply is open. In the routed block of `make block` on the current sources, the netlist holds 59 cells (4 psc12_array, 1 psc4_x1, 1 psc_x1, 1 dly1_x1, 1 dly2_x1, 1 dly4_x1, 1 setflt_s_x1, 1 setflt_m_x1, 2 srcap_x1 and 46 kit cells) with 2243 um2 of cell area in a 102.2 by 98.3 um core. `doc/readout.rst` describes the block and what is still to come.
 
 To use the library in your own ORFS design on ihp-sg13g2, add `lef/*.lef` to ADDITIONAL_LEFS, the GDS that `make cells` writes to `build/gds/` to ADDITIONAL_GDS, and `lib/psmon_typ_1p20V_25C.lib`, `lib/psmon_slow_1p08V_125C.lib` and `lib/psmon_fast_1p32V_m40C.lib` to ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The ihp-sg13g2 platform builds its Liberty list from these three and does not read ADDITIONAL_LIBS. Put every library cell in DONT_USE_CELLS, because the resizer takes psc and dly cells for buffers. Keep your own instances of them, and the nets that psc cells drive, with set_dont_touch in a PRE_FLOORPLAN_TCL script, after a global_connect of VDD and VSS, because the flow's later global connections skip kept instances. `block/config.mk` and `block/dont_touch.tcl` show each step. The platform's own routing tracks serve, and the block uses them. The thresholds and stretch figures hold at the stated detector load (`bench/detector_load.toml`): each psc_x1, psc4_x1 and psc12_array output drives input A of one sg13g2_or2_1 and nothing else, with 0.1 to 0.9 fF of routed net. Place that gate against the X pin before global placement, as `block/leaf_place.tcl` does, keep it with set_dont_touch, and check the routed nets with `python3 -m block.route_load --judge --spef ... --netlist ...`. psc12_array is a macro, and ORFS cuts the rows around it, so its Metal4 supplies reach the grid only through a macro grid in your PDN script, and the macro must lie under platform stripes of both supplies, as `block/macro_place.tcl` and `block/pdn.tcl` show.
 
 ## Pin access
 
-`make pin_access` (`block/pin_access.py`) checks that the router reaches every pin of every row cell at any placement. It takes every CLASS CORE macro of `lef/`, so a new row cell is checked as soon as its LEF is committed, and writes a DEF in which each cell stands at the 7 x phases of the platform's 0.42 um Metal2 tracks against the 0.48 um sites and at the 8 row phases of its 0.48 um Metal1 and Metal3 tracks against the 3.78 um rows, in N, FN, FS and S, seven copies abutted in a row and seven apart. OpenROAD's pin_access then runs on it twice, once on the platform's make_tracks.tcl and once on tracks at the tech LEF's pitches, with the platform's routing layers (Metal2 to Metal5). The check fails on any pin without an access point (DRT-0073), any unique instance without an access pattern (DRT-0087), any row without a valid combination (DRT-0085), any other error, and a run that stops, hangs for 15 minutes or leaves a unique instance without its pattern, and `build/pin_access/report.txt` names the cell, orientation and track phase of each failure. It runs in CI before the block and in `make test`, and took 26 s for the seven row cells (3136 placements) on eight cores, alone on the machine. The view of psc4_x1 that offered its A and X straps on Metal2 as pins had no access pattern at x 0.06, 0.12 and 0.18 um modulo 0.42 um in rows at y 0.24 and 0.30 um modulo 0.48 um, on the platform's tracks only (design review finding 52). `tests/test_pin_access.py` runs that view, a copy of dly1_x1 with pin A boxed in by obstructions (`tests/cases/pin_access/boxed_pin.patch`), a missing LEF and a run that stops or hangs, and each must fail.
+`make pin_access` (`block/pin_access.py`) checks that the router reaches every pin of every row cell at any placement. It takes every CLASS CORE macro of `lef/`, so a new row cell is checked as soon as its LEF is committed, and writes a DEF in which each cell stands at the 7 x phases of the platform's 0.42 um Metal2 tracks against the 0.48 um sites and at the 8 row phases of its 0.48 um Metal1 and Metal3 tracks against the 3.78 um rows, in N, FN, FS and S, seven copies abutted in a row and seven apart. OpenROAD's pin_access then runs on it twice, once on the platform's make_tracks.tcl and once on tracks at the tech LEF's pitches, with the platform's routing layers (Metal2 to Metal5). The check fails on any pin without an access point (DRT-0073), any unique instance without an access pattern (DRT-0087), any row without a valid combination (DRT-0085), any other error, and a run that stops, hangs for 15 minutes or leaves a unique instance without its pattern, and `build/pin_access/report.txt` names the cell, orientation and track phase of each failure. It runs in CI before the block and in `make test`, and took 34 s for the eight row cells (3584 placements) on eight cores, alone on the machine. The view of psc4_x1 that offered its A and X straps on Metal2 as pins had no access pattern at x 0.06, 0.12 and 0.18 um modulo 0.42 um in rows at y 0.24 and 0.30 um modulo 0.48 um, on the platform's tracks only (design review finding 52). `tests/test_pin_access.py` runs that view, a copy of dly1_x1 with pin A boxed in by obstructions (`tests/cases/pin_access/boxed_pin.patch`), a missing LEF and a run that stops or hangs, and each must fail.
 
 ## Hold fixing with the delay cells
 
@@ -85,12 +88,12 @@ The hold SDC puts a divided clock on the CLK pin of each ripple stage, so that e
 
 | stage | corner | worst hold slack (ns) | hold violations | worst setup slack (ns) |
 |---|---|---|---|---|
-| placed, before repair | typ_1p20V_25C | -0.010 | 1 | 9.708 |
-| placed, before repair | slow_1p08V_125C | 0.101 | 0 | 9.533 |
+| placed, before repair | typ_1p20V_25C | -0.010 | 1 | 9.707 |
+| placed, before repair | slow_1p08V_125C | 0.101 | 0 | 9.532 |
 | placed, before repair | fast_1p32V_m40C | -0.074 | 8 | 9.815 |
-| routed | typ_1p20V_25C | 0.879 | 0 | 8.824 |
-| routed | slow_1p08V_125C | 1.544 | 0 | 8.034 |
-| routed | fast_1p32V_m40C | 0.507 | 0 | 9.196 |
+| routed | typ_1p20V_25C | 0.880 | 0 | 8.823 |
+| routed | slow_1p08V_125C | 1.547 | 0 | 8.032 |
+| routed | fast_1p32V_m40C | 0.508 | 0 | 9.196 |
 
 `signoff run signoff/hold.toml` checks the routed GDS of this run with the kit's DRC and LVS, because the [routed] table of `signoff/psmon.toml` holds the block. Its library is the three dly cells, the block's other project cells are [[cell]] entries, because routed LVS needs every project cell that the block places, and its corners repeat those of the locked limits, which only `signoff/psmon.toml` includes.
 
