@@ -8,7 +8,6 @@ import re
 import shlex
 import sys
 import time as clock
-import tomllib
 
 from block import route_load as routed
 from char import measure, spice, stretch, thresholds

@@ -2,6 +2,7 @@ import argparse
 import pathlib
 import sys
 import time as clock
+import tomllib
 
 from char import measure, spice, thresholds
 
@@ -25,9 +26,6 @@ STEP = 1.9e-12
 # bracket widths, resolution and step limit, in ps
 # the first lies just above the full swing of the pulse's edges (161 ps)
 WIDTHS = (170, 200, 300, 400, 500, 600, 700, 800, 1000, 1200, 1400, 1700, 2000, 2400, 3000, 4000)
-# the specification's limit of a filter row, in %; a threshold below the narrowest pulse is judged
-# against it, because its error is then known only as a bound
-LIMIT_PCT = 10.0
 RESOLUTION = 2.0
 STEPS = 12
 
@@ -45,11 +43,24 @@ def error_pct(measured, stated):
     return 100.0 * (measured - stated) / stated
 
 
-def bound_pct(width, stated, limit=LIMIT_PCT):
+def lower_limit(path, cell):
+    """the least error in % that the filter's row of the limits file allows"""
+    try:
+        rows = tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    figure = f"{cell.removesuffix('_x1')}.threshold_error_pct"
+    found = [row.get("min") for row in rows if row.get("figure") == figure]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)):
+        raise ValueError(f"{path}: no single row with a min for {figure}")
+    return found[0]
+
+
+def bound_pct(width, stated, limit):
     """the error in % of a threshold that lies under the narrowest pulse of width ns, known only as
-    a bound; it decides the row only where it is already past the limit"""
+    a bound; it decides the row only where it is already below the row's least error, limit"""
     bound = error_pct(width, stated)
-    if bound >= -limit:
+    if bound >= limit:
         raise ValueError(f"the narrowest width {width * 1000:g} ps already passes, and its error of at most "
                          f"{bound:.3f}% decides nothing")
     return bound
@@ -258,7 +269,7 @@ def main(argv=None):
     except BelowRange as below:
         # The threshold lies under the narrowest pulse that the edges allow. Its error is then at
         # most that pulse's, which decides the row only where it is already past the limit.
-        bound = bound_pct(below.width / 1000, stated)
+        bound = bound_pct(below.width / 1000, stated, lower_limit(args.limits, args.cell))
         print(f"threshold_error_pct = {bound:.3f}")
         print(f"{args.cell} at {corner.name}: {below}, so the threshold error is at most {bound:.3f}%, "
               f"{bench.runs} ngspice runs, {clock.monotonic() - began:.1f} s", file=sys.stderr)

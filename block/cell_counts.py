@@ -25,10 +25,9 @@ def library_cells(config=CONFIG):
     return cells
 
 
-def instances(path, top=None):
-    """Cell counts of one module, read statement by statement; anything unread is an error."""
-    path = pathlib.Path(path)
-    text = path.read_text()
+def statements(text, source="netlist", top=None):
+    """cell, instance name and connection list of every instance of one module, read statement by
+    statement; anything unread is an error"""
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
     text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
@@ -36,18 +35,18 @@ def instances(path, top=None):
 
     modules = re.findall(rf"\bmodule\s+({IDENTIFIER})\s*(\(.*?\))?\s*;(.*?)\bendmodule\b", text, re.S)
     if not modules:
-        raise NetlistError(f"{path}: no module")
+        raise NetlistError(f"{source}: no module")
     if top is None:
         if len(modules) != 1:
-            raise NetlistError(f"{path}: {len(modules)} modules and no top named")
+            raise NetlistError(f"{source}: {len(modules)} modules and no top named")
         body = modules[0][2]
     else:
         bodies = [body for name, _, body in modules if name == top]
         if len(bodies) != 1:
-            raise NetlistError(f"{path}: module {top} is not there exactly once")
+            raise NetlistError(f"{source}: module {top} is not there exactly once")
         body = bodies[0]
 
-    counts = collections.Counter()
+    found = []
     for statement in body.split(";"):
         statement = " ".join(statement.split())
         if not statement:
@@ -56,9 +55,15 @@ def instances(path, top=None):
             continue
         match = INSTANCE.match(statement)
         if not match:
-            raise NetlistError(f"{path}: cannot read statement '{statement[:80]}'")
-        counts[match.group(1)] += 1
-    return counts
+            raise NetlistError(f"{source}: cannot read statement '{statement[:80]}'")
+        found.append(match.groups())
+    return found
+
+
+def instances(path, top=None):
+    """Cell counts of one module."""
+    path = pathlib.Path(path)
+    return collections.Counter(cell for cell, _, _ in statements(path.read_text(), path, top))
 
 
 def compare(planned, routed, cells):

@@ -111,6 +111,8 @@ def stride(width_sites, gap, x_count):
 
 def plan(cells, site, row, x_count, y_count):
     """every placement: cell, arrangement, row and instance orientation, x and y in um"""
+    if ROW_STRIDE * (y_count - 1) >= GROUP_ROWS or math.gcd(ROW_STRIDE, y_count) != 1:
+        raise ValueError("row stride does not give every row phase inside a group")
     placements = []
     rows = []
     group = 0
@@ -131,8 +133,6 @@ def plan(cells, site, row, x_count, y_count):
                             "name": f"u{len(placements)}", "cell": cell, "arrangement": arrangement,
                             "orient": orient, "x": x, "y": y})
                 group += 1
-    if ROW_STRIDE * (y_count - 1) >= GROUP_ROWS or math.gcd(ROW_STRIDE, y_count) != 1:
-        raise ValueError("row stride does not give every row phase inside a group")
     return placements, rows
 
 

@@ -5,6 +5,8 @@ import re
 import sys
 import tomllib
 
+from block import cell_counts
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEF = ROOT / "build" / "block" / "readout.spef"
 NETLIST = ROOT / "build" / "block" / "readout.v"
@@ -90,24 +92,21 @@ def spef_nets(text, drivers=DRIVERS, pin=PIN):
 
 def nets(text, cell=ARRAY, pin=PIN):
     """total capacitance in F of every net that an output pin of the cell drives, by net name"""
-    found = {name: net["capacitance"] for name, net in spef_nets(text, (cell,), pin).items()}
-    if not found:
-        raise ValueError(f"no net in the SPEF is driven by {cell} pin {pin}")
-    return found
+    return {name: net["capacitance"] for name, net in spef_nets(text, (cell,), pin).items()}
 
 
 def netlist_connections(text):
-    """pins on each net of a flat structural netlist, and the instance count of each cell"""
-    text = re.sub(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", " ", text, flags=re.S)
+    """pins on each net of a flat structural netlist, and the instances of each cell"""
+    try:
+        found = cell_counts.statements(text)
+    except cell_counts.NetlistError as error:
+        raise ValueError(str(error)) from None
     pins = {}
     cells = {}
-    for statement in text.split(";"):
-        match = re.match(r"\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)\s*$", statement, re.S)
-        if not match or match.group(1) in ("module", "input", "output", "inout", "wire", "assign"):
-            continue
-        cell, instance = match.group(1), match.group(2).lstrip("\\")
+    for cell, instance, connections in found:
+        instance = instance.lstrip("\\")
         cells.setdefault(cell, []).append(instance)
-        for terminal, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]+)\s*\)", match.group(3)):
+        for terminal, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]+)\s*\)", connections):
             pins.setdefault(net.strip().lstrip("\\"), []).append(f"{instance}/{terminal}")
     return pins, cells
 

@@ -121,6 +121,16 @@ def test_a_net_with_two_drivers_fails():
         route_load.spef_nets(text)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    (" psc4_x1 ref_psc4 (.X(ref4_sense),", " psc4_x1 (.X(ref4_sense),", "cannot read statement"),
+    ("endmodule", "", "no module"),
+])
+def test_a_garbled_netlist_fails(old, new, message):
+    netlist = NETLIST.read_text().replace(old, new)
+    with pytest.raises(ValueError, match=message):
+        judged(netlist=netlist)
+
+
 def test_a_netlist_without_drivers_fails():
     netlist = "module readout (hit);\n output hit;\nendmodule\n"
     problems = judged(netlist=netlist)

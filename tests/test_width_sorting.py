@@ -130,7 +130,7 @@ def test_bench_exits_non_zero_on_a_missing_stated_value(tmp_path):
 def test_a_threshold_under_the_narrowest_width_gives_its_bound(tmp_path):
     # the stand-in without a stage passes 170 ps at typical; against 0.95 ns that is at most -82.1%
     result = run_bench("setflt_test", "--corner", TYPICAL, "--netlist", CASES / "missing_delay_stage.spice",
-                       "--work", tmp_path, "--stated", STATED)
+                       "--work", tmp_path, "--stated", STATED, "--limits", CASES / "limits.toml")
     assert result.returncode == 0, result.stderr
     assert "narrowest width 170 ps already passes" in result.stderr
     assert figures(result.stdout) == {"threshold_error_pct": pytest.approx((0.17 - 0.95) / 0.95 * 100, abs=1e-3)}
@@ -140,10 +140,24 @@ def test_a_threshold_under_the_narrowest_width_gives_its_bound(tmp_path):
 @pytest.mark.parametrize("stated, decided", [(0.1889, True), (0.1888, False)])
 def test_a_bound_decides_only_past_the_limit(stated, decided):
     if decided:
-        assert width_sorting.bound_pct(0.17, stated) < -10
+        assert width_sorting.bound_pct(0.17, stated, -10) < -10
     else:
         with pytest.raises(ValueError, match="decides nothing"):
-            width_sorting.bound_pct(0.17, stated)
+            width_sorting.bound_pct(0.17, stated, -10)
+
+
+def test_the_limit_is_the_rows_least_error():
+    limits = ROOT / "signoff" / "psmon.limits.toml"
+    assert width_sorting.lower_limit(limits, "setflt_s_x1") == -10
+    assert width_sorting.lower_limit(limits, "setflt_m_x1") == -10
+
+
+@pytest.mark.parametrize("text", ['[[spec]]\nfigure = "setflt_s.threshold_error_pct"\nmax = 10\n', "[[spec\n", ""])
+def test_a_missing_or_garbled_limit_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="limits.toml"):
+        width_sorting.lower_limit(path, "setflt_s_x1")
 
 
 # error sign
