@@ -768,6 +768,13 @@ key.
      - ``make pin_access`` in CI, and tests/test_pin_access.py, which runs the
        view of psc4_x1 at commit 9bcd944 and fails on it. signoff's routed
        DRC and LVS of the block.
+   * - 53
+     - An Inverter 2 strike of LET 3.5 on sense0 sets rung[1] at typical,
+       slow and fast. The OR-tree widens a hit (the leaf most), and T2 is a
+       width at the array output.
+     - medium
+     - Stated in doc/readout.rst (Thresholds, Detector load).
+     - ``library:readout:tree_widening``.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in
 height (NMOS Activ from y = 0.40 to 1.44 µm), the kit's NWell bottom edge is at

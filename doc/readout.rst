@@ -128,7 +128,11 @@ none. Inverter 1 hits are 3.739 to 4.406 ns from LET 1 up. trim moves T4 to T6
 after calibration.
 
 T2 and T3 are placed at the Inverter 2 widths of LET 5 and LET 30 at each
-corner. Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
+corner. These are widths at the array output, but the rungs compare the width
+at hit, which the OR-tree widens (the leaf gate most), so the built rungs fire
+at a lower LET than the bound they are placed at. An Inverter 2 strike of LET
+3.5 on a sensing macro sets rung[1] at typical, slow and fast (design review
+finding 53). Because LET 1 gives no Inverter 2 hit, T1 is placed at half of T2. The
 delay chains of the filters are built on the same narrow 0.15 µm NMOS as the
 restoring NMOS2 of psc_x1, so they follow the array across the corners. The LET 5
 width is 1.535 times the typical one at slow and 0.727 times at fast, and the
@@ -183,10 +187,10 @@ Detector load
 
 Each psc12_array output drives input A of one sg13g2_or2_1, the leaf gate,
 whose B is tied low by its own sg13g2_tielo. The four leaves and test_pulse join
-in an OR-tree in which every array passes four or2_1 stages to hit, because each
-stage widens a hit by about 45 ps at slow, and a chain in which one macro passed
-more stages than another would sort the same charge into different ranges
-(design review finding 51). The psc_x1 and psc4_x1 references drive a leaf of
+in an OR-tree in which every array passes four or2_1 stages to hit. Every stage
+widens a hit, the leaf gate far more than the later stages, and a chain in which
+one macro passed more stages than another would sort the same charge into
+different ranges (design review finding 51). The psc_x1 and psc4_x1 references drive a leaf of
 their own in the same way, ahead of their port buffers. block/leaf_place.tcl
 (POST_MACRO_PLACE_TCL) fixes every leaf before global placement: beside a macro
 in the row that holds the middle of its X pin, one halo (2.4 µm) beyond the
@@ -212,7 +216,10 @@ The band comes from one budget per boundary and corner (``python3 -m
 bench.load_budget``). The rung fires on hits wider than its boundary, which is
 the filter's threshold T(1 + e) plus the latch offset of srcap_x1. It sorts
 correctly while that boundary lies within one width step of the array's
-boundary width, at the stated load and at either edge of the band. The step is
+boundary width, at the stated load and at either edge of the band. The budget
+leaves out the OR-tree, which widens every hit between the array output and the
+filter, and the built block does not sort within it
+(``library:readout:tree_widening``). The step is
 the smaller width step to a neighbouring LET bound. The budget gives the range
 of the filter error e that keeps the rung inside the step under all three loads,
 and the symmetric limit that a filter row may hold. Its latch offsets are those
