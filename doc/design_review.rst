@@ -773,7 +773,7 @@ key.
        slow and fast. The OR-tree widens a hit (the leaf most), and T2 is a
        width at the array output.
      - medium
-     - Stated in doc/readout.rst (Thresholds, Detector load).
+     - Stated in "Readout block" (sections Thresholds and Detector load).
      - ``library:readout:tree_widening``.
 
 The first passes also judged these sound: the PSC fits the 3.78 µm row in

@@ -217,9 +217,8 @@ bench.load_budget``). The rung fires on hits wider than its boundary, which is
 the filter's threshold T(1 + e) plus the latch offset of srcap_x1. It sorts
 correctly while that boundary lies within one width step of the array's
 boundary width, at the stated load and at either edge of the band. The budget
-leaves out the OR-tree, which widens every hit between the array output and the
-filter, and the built block does not sort within it
-(``library:readout:tree_widening``). The step is
+leaves out the OR-tree between the array output and the filter, and the built
+block does not sort within it (``library:readout:tree_widening``). The step is
 the smaller width step to a neighbouring LET bound. The budget gives the range
 of the filter error e that keeps the rung inside the step under all three loads,
 and the symmetric limit that a filter row may hold. Its latch offsets are those
